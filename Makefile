@@ -1,0 +1,39 @@
+# Agquar spine: hex image -> slice netlist + layout -> DRC, LVS, extraction -> benches -> spec table.
+# `make main` is the main job (short form: tt 27, ss -40, ff 125; 8 Monte Carlo seeds);
+# `make long` the long form (9 PVT corners, 40 seeds); `make test` the test suite CI runs.
+PYTHON ?= python3
+RUN    ?= build/spine
+IMAGE  ?= tests/cases/spine.hex
+export PDK_ROOT ?= /opt/pdk
+export OMP_NUM_THREADS := 1
+FLOW = $(PYTHON) -m agquar.flow --run $(RUN) --image $(IMAGE)
+
+.PHONY: setup main long build drc lvs pex bench mc model faults check test clean
+setup:
+	bash .ci/setup
+main: setup
+	$(FLOW) main
+long: setup
+	$(FLOW) --long main
+build:
+	$(FLOW) build
+drc:
+	$(FLOW) drc
+lvs:
+	$(FLOW) lvs
+pex:
+	$(FLOW) pex
+bench:
+	$(FLOW) bench
+mc:
+	$(FLOW) mc
+model:
+	$(FLOW) model
+faults:
+	$(FLOW) faults
+check:
+	$(FLOW) check
+test: setup
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+clean:
+	rm -rf build

@@ -1,0 +1,123 @@
+"""The spine slice: a 4x2 four-level array with 2:1 column mux, three reference branches, three
+comparators and the Gray decoder, from a hex image to one netlist and one layout.
+
+Both views come from one flat device list, so the layout is drawn from the same devices that the
+schematic netlist lists; the planted faults change one view only, as a drawing error would.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+from ..cells import bitcell, column, comparator, gray_dec, spice
+from . import channel, faults
+from .image import SPINE, ImageError, read_image
+
+TOP = "spine"
+CONTROL = [f"wl{r}" for r in range(SPINE.rows)] + [f"csel{c}" for c in range(SPINE.mux)] + \
+          ["pre_b", "rwl", "sae"]
+# dl and the reference lines are analog test pins: the benches read the levels there.
+PORTS = ["vdd", "vss"] + CONTROL + ["q1", "q0", "dl"] + [f"ref_{r}" for r in column.REFS]
+
+# Layout faults (schematic unchanged); netlist faults change both views.
+LAYOUT_FAULTS = ("level2_as_level1", "bitlines_shorted", "net_open", "poly_spacing")
+NETLIST_FAULTS = ("mid_ref_double_w",)
+FAULTS = LAYOUT_FAULTS + NETLIST_FAULTS
+
+
+def first_cell_of_level(levels, level):
+    for r, row in enumerate(levels):
+        for c, lvl in enumerate(row):
+            if lvl == level:
+                return r, c
+    raise ValueError(f"image has no level-{level} cell")
+
+
+def devices(image, sizes, fault=None):
+    """Flat device list of the slice, grouped by block in layout order."""
+    levels = image.levels()
+    w_override = {}
+    if fault == "level2_as_level1":
+        w_override[first_cell_of_level(levels, 2)] = bitcell.width(1, sizes)
+    devs = bitcell.array(levels, sizes, w_override)
+    devs += column.data_column(image.geometry.cols, sizes)
+    for ref in column.REFS:
+        devs += column.reference(ref, sizes, 2.0 if (fault == "mid_ref_double_w" and ref == "r12")
+                                 else 1.0)
+    for i, ref in enumerate(column.REFS, start=1):
+        devs += comparator.devices(ref, i, sizes)
+    devs += gray_dec.devices(sizes)
+    return devs
+
+
+def netlist(image, sizes, fault=None):
+    nl_fault = fault if fault in NETLIST_FAULTS else None
+    head = f"* {TOP}: slice of image {image.path}" + (f", planted fault {fault}" if fault else "")
+    return head + "\n" + spice.subckt(TOP, PORTS, devices(image, sizes, nl_fault))
+
+
+def layout(image, sizes, fault=None):
+    """klayout.db Layout of the slice (devices in one row, nets in the channel below)."""
+    tracks = {}
+    devs = devices(image, sizes, fault)
+    lay = channel.draw(devs, placement_order(devs), PORTS, TOP, tracks=tracks)
+    cell = lay.cell(TOP)
+    if fault == "bitlines_shorted":
+        faults.short_nets(lay, cell, tracks, "bl0", "bl1")
+    elif fault == "net_open":
+        faults.open_net(lay, cell, tracks, "csel1")
+    elif fault == "poly_spacing":
+        faults.poly_spacing(lay, cell)
+    return lay
+
+
+def placement_order(devs):
+    """Natives first (one hvi region), then thin-oxide nfets, then pfets (one nwell)."""
+    rank = {"nfet_03v3_nvt": 0, "nfet_01v8_lvt": 1, "pfet_01v8_lvt": 2}
+    return [d.name for d in sorted(devs, key=lambda d: rank[d.model])]   # stable within a type
+
+
+def build(image_path, rundir, fault=None, sizes=None):
+    """Write rundir/spine.spice (schematic) and rundir/spine.gds; nothing on a bad image."""
+    rundir = Path(rundir)
+    try:
+        image = read_image(image_path, SPINE)      # validates the whole image first
+    except ImageError:
+        for old in (rundir / f"{TOP}.spice", rundir / f"{TOP}.gds"):
+            old.unlink(missing_ok=True)            # no earlier result may pass for this one
+        raise
+    if sizes is None:
+        from ..design import sizes as sizes_mod
+        sizes = sizes_mod.load()
+    schematic_text = netlist(image, sizes, fault)
+    lay = layout(image, sizes, fault)
+    rundir.mkdir(parents=True, exist_ok=True)
+    _atomic_write(rundir / f"{TOP}.spice", schematic_text)
+    tmp = rundir / f".{TOP}.tmp.gds"
+    channel.write_gds(lay, tmp)
+    tmp.replace(rundir / f"{TOP}.gds")
+    return rundir / f"{TOP}.spice", rundir / f"{TOP}.gds"
+
+
+def _atomic_write(path, text):
+    tmp = path.with_name(f".{path.name}.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Draw the spine slice from a hex image.")
+    ap.add_argument("image")
+    ap.add_argument("rundir")
+    ap.add_argument("--fault", choices=FAULTS)
+    a = ap.parse_args(argv)
+    try:
+        sch, gds = build(a.image, a.rundir, a.fault)
+    except ImageError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {sch} and {gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,418 @@
+"""Comparator benches: fixed-seed Monte Carlo offset, and nominal delay / energy / hold.
+
+cmp_n (NMOS-input StrongARM) serves ref_r01 and ref_r12, cmp_p (PMOS-input) serves ref_r23.
+Both are netlisted from their xschem schematics with sizes from agquar/design/sizes.yaml.
+
+Offset: with the kit's ``<corner>_mm`` section, for each seed ``setseed s`` / ``mc_source`` and a
+binary search of d = v(inp) - v(inn), one clocked decision a step (templates/cmp_offset.cir.j2).
+The offset of a seed is the d at which t flips; mean and sample sigma per comparator, reference
+common mode and corner.
+
+Transient: nominal models, +-vd about each common mode, six clocked decisions with the inputs
+changing while sae is low (templates/cmp_tran.cir.j2). Reports the decision delay from sae rise
+(50 %) to t and tb both crossing 50 %, whether each decision is right, whether t holds through
+the reset phase, and the energy per decision drawn from vdd plus the sae line's charge.
+
+The bench adds drain/source junction estimates (kit template: AD = W * 0.29 um, PD = 2 (W + 0.29))
+to the numeric netlist, since the LVS-form netlist carries none; layout extraction replaces them.
+
+    python3 -m agquar.benches.cmp_offset --seeds 40 --out build/h4/cmp.json        # full
+    python3 -m agquar.benches.cmp_offset --short --out build/h4/cmp_short.json     # CI form
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import statistics
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+
+from ..cells.schematic import load_sizes, netlist
+
+REPO = Path(__file__).resolve().parents[2]
+CELLS_DIR = REPO / "agquar" / "cells"
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+VDD = 1.2
+# design ranges of the three references (V): min, nominal, max over all corners
+REFS = {"r01": (0.95, 1.05, 1.15), "r12": (0.65, 0.75, 0.85), "r23": (0.35, 0.45, 0.60)}
+CELL_REFS = {"cmp_n": ("r01", "r12"), "cmp_p": ("r23",)}
+REF_CELL = {r: c for c, rs in CELL_REFS.items() for r in rs}
+PVT = [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 27, 125)]
+MC_CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
+
+# stimulus (bench values, not design sizes)
+C_OUT = 5e-15           # load on t and tb (decoder gates and wire)
+T_EDGE = 50e-12         # sae edge
+OFF = dict(t_sae=0.2e-9, t_stop=2.7e-9, t_step=5e-12, vmax=0.06, niter=11)
+TRAN = dict(t0=1e-9, t_high=2.5e-9, period=5e-9, t_step=2e-12)
+PATTERN = (+1, -1, +1, +1, -1, -1)   # sign of v(inn) - v(inp) per cycle: -1 -> t = 1
+
+BAD_LOG = ("aborted", "singular matrix", "Timestep too small", "could not find a valid modelname",
+           "Error on line", "unknown subckt", "Unknown model", "no such vector")
+
+_env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                          trim_blocks=True, lstrip_blocks=True)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def model_lib() -> Path:
+    root = os.environ.get("PDK_ROOT", "")
+    lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not root or not lib.is_file():
+        raise BenchError(f"nokit: sky130 model library not found ({lib}); set PDK_ROOT")
+    return lib
+
+
+def add_diffusion(subckt: str, ldiff: float = 0.29) -> str:
+    """Append junction area/perimeter estimates to each transistor line (bench use only)."""
+    out = []
+    for line in subckt.splitlines():
+        m = re.search(r"\bW=([0-9.eE+-]+)", line)
+        if line.startswith("X") and "sky130_fd_pr__" in line and m:
+            w = float(m.group(1))
+            a, p = w * ldiff, 2 * (w + ldiff)
+            line += f" ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def cell_subckt(cell: str, sizes: dict | None = None, diffusion: bool = True) -> str:
+    sub = netlist(CELLS_DIR / f"{cell}.sch", sizes if sizes is not None else load_sizes())
+    return add_diffusion(sub) if diffusion else sub
+
+
+def run_ngspice(deck: str, rundir: Path, name: str, timeout: float = 1800) -> str:
+    """Run one deck single-threaded; return stdout+log. Raise on a run that failed quietly."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    cir = rundir / f"{name}.cir"
+    cir.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, env=env, capture_output=True,
+                       text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    text = p.stdout + "\n" + p.stderr
+    (rundir / f"{name}.log").write_text(text)
+    bad = [w for w in BAD_LOG if w in text]
+    if p.returncode != 0 or bad or "AGQ_DONE" not in text:
+        raise BenchError(f"ngspice failed on {cir} (exit {p.returncode}, {bad or 'no AGQ_DONE'})")
+    return text
+
+
+def _stats(xs: list[float]) -> dict:
+    mean = statistics.fmean(xs)
+    sigma = statistics.stdev(xs) if len(xs) > 1 else float("nan")
+    return {"n": len(xs), "mean_mV": 1e3 * mean, "sigma_mV": 1e3 * sigma,
+            "three_sigma_mV": 3e3 * sigma,
+            "worst_abs_mean_plus_3sigma_mV": 1e3 * (abs(mean) + 3 * sigma),
+            "min_mV": 1e3 * min(xs), "max_mV": 1e3 * max(xs)}
+
+
+def offset_mc(cell: str, vcm: float, corner: str, temp: float, seeds, rundir,
+              sizes: dict | None = None, name: str | None = None, src: dict | None = None,
+              mismatch: bool = True, t_init: int = 0) -> dict:
+    """Input offsets (V, + means t needs v(inp) - v(inn) above it) for each seed.
+
+    ``src`` = dict(r_inp, c_inp, r_inn, c_inn) puts a source impedance on the inputs (kickback);
+    ``mismatch=False`` uses the plain corner section (systematic offset only); ``t_init`` is the
+    previous decision held in the SR latch (0 or 1), to see any hysteresis.
+    """
+    seeds = [int(s) for s in seeds]
+    deck = _env.get_template("cmp_offset.cir.j2").render(
+        cell=cell, subckt=cell_subckt(cell, sizes), lib=model_lib(),
+        section=f"{corner}_mm" if mismatch else corner, temp=temp, vdd=VDD, vcm=vcm, seeds=seeds,
+        c_out=C_OUT, t_edge=T_EDGE, src=src, t_init=int(t_init), **OFF)
+    name = name or f"off_{cell}_{corner}_{temp}_{vcm:g}"
+    t0 = time.time()
+    log = run_ngspice(deck, Path(rundir), name)
+    got = {int(a): float(b) for a, b in re.findall(r"AGQ_SEED (\d+) OFFSET (\S+)", log)}
+    if sorted(got) != sorted(seeds):
+        raise BenchError(f"{name}: offsets for seeds {sorted(got)}, expected {seeds}")
+    offs = [got[s] for s in seeds]
+    res = OFF["vmax"] / 2 ** (OFF["niter"] - 1)
+    sat = [s for s in seeds if abs(got[s]) > OFF["vmax"] - res]
+    if sat:
+        raise BenchError(f"{name}: offset search hit its +-{OFF['vmax']} V limit for seeds {sat}")
+    out = {"cell": cell, "vcm": vcm, "corner": corner, "temp": temp, "seeds": seeds,
+           "offsets_mV": [round(1e3 * o, 4) for o in offs], "resolution_mV": 1e3 * res,
+           "runtime_s": round(time.time() - t0, 1)}
+    out.update(_stats(offs))
+    return out
+
+
+def _pwl(vd: float) -> str:
+    pts, tr = [(0.0, PATTERN[0] * vd)], 0.1e-9
+    for k in range(1, len(PATTERN)):
+        tk = TRAN["t0"] + k * TRAN["period"]
+        tchg = tk - 0.5 * (TRAN["period"] - TRAN["t_high"])   # middle of the reset phase
+        pts += [(tchg, PATTERN[k - 1] * vd), (tchg + tr, PATTERN[k] * vd)]
+    return " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
+
+
+def _meas(log: str) -> dict:
+    vals = {}
+    for m in re.finditer(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        vals[m.group(1)] = float(m.group(2))
+    return vals
+
+
+def transient(cell: str, cms, corner: str, temp: float, rundir, vd: float = 0.02,
+              sizes: dict | None = None, name: str | None = None,
+              src: dict | None = None) -> list[dict]:
+    """Nominal transient at each common mode in ``cms``; one dict per common mode."""
+    cms = [float(c) for c in cms]
+    n = len(PATTERN)
+    t_stop = TRAN["t0"] + n * TRAN["period"]
+    deck = _env.get_template("cmp_tran.cir.j2").render(
+        cell=cell, subckt=cell_subckt(cell, sizes), lib=model_lib(), section=corner, temp=temp,
+        vdd=VDD, vd=vd, cms=cms, vcm0=cms[0], pattern=PATTERN, pwl=_pwl(vd), c_out=C_OUT,
+        t_edge=T_EDGE, t_stop=t_stop, src=src, **TRAN)
+    name = name or f"tran_{cell}_{corner}_{temp}"
+    log = run_ngspice(deck, Path(rundir), name)
+    blocks = re.split(r"AGQ_CM \d+ \S+", log)[1:]
+    if len(blocks) != len(cms):
+        raise BenchError(f"{name}: {len(blocks)} result blocks for {len(cms)} common modes")
+    results = []
+    for cm, blk in zip(cms, blocks):
+        m = _meas(blk)
+        r = {"cell": cell, "corner": corner, "temp": temp, "vcm": cm, "vd": vd,
+             "decisions_ok": True, "hold_ok": True, "cycles": []}
+        delays = []
+        for k in range(1, n + 1):
+            want_t = PATTERN[k - 1] < 0
+            vt, vtb, vth = m.get(f"c{k}_t"), m.get(f"c{k}_tb"), m.get(f"c{k}_th")
+            ok = (vt is not None and vtb is not None and
+                  (vt > 0.9 * VDD and vtb < 0.1 * VDD if want_t else vt < 0.1 * VDD and vtb > 0.9 * VDD))
+            hold = vth is not None and (vth > 0.9 * VDD if want_t else vth < 0.1 * VDD)
+            cyc = {"k": k, "t_expected": int(want_t), "t": vt, "tb": vtb, "t_after_sae_fall": vth,
+                   "ok": bool(ok), "hold": bool(hold)}
+            if f"c{k}_dt" in m or (k > 1 and PATTERN[k - 1] != PATTERN[k - 2]):
+                dt, dtb = m.get(f"c{k}_dt"), m.get(f"c{k}_dtb")
+                cyc["delay_t_ps"] = None if dt is None else 1e12 * dt
+                cyc["delay_tb_ps"] = None if dtb is None else 1e12 * dtb
+                delays.append(None if dt is None or dtb is None else max(dt, dtb))
+            if f"c{k}_gmax" in m:   # a repeated decision: t and tb must not glitch
+                if want_t:
+                    g = max(VDD - m[f"c{k}_gmin"], m[f"c{k}_gbmax"])
+                else:
+                    g = max(m[f"c{k}_gmax"], VDD - m[f"c{k}_gbmin"])
+                cyc["glitch_mV"] = 1e3 * g
+                r["glitch_mV"] = max(r.get("glitch_mV", 0.0), 1e3 * g)
+            r["decisions_ok"] &= bool(ok)
+            r["hold_ok"] &= bool(hold)
+            r["cycles"].append(cyc)
+        r["delay_ps"] = None if (not delays or None in delays) else 1e12 * max(delays)
+        if "q_vdd" in m:
+            r["energy_vdd_fJ"] = -1e15 * VDD * m["q_vdd"] / (n - 1)
+        if "q_sae" in m:
+            r["energy_sae_fJ"] = -1e15 * VDD * m["q_sae"]
+        if "energy_vdd_fJ" in r and "energy_sae_fJ" in r:
+            r["energy_fJ"] = r["energy_vdd_fJ"] + r["energy_sae_fJ"]
+        for side in ("inn", "inp"):   # charge the input takes in the first 0.3 ns of sae high
+            if f"q_kick_{side}" in m:
+                r[f"kick_{side}_fC"] = -1e15 * m[f"q_kick_{side}"]
+        if "i_static" in m:
+            r["i_static_nA"] = -1e9 * m["i_static"]
+        results.append(r)
+    return results
+
+
+def sae_min_width(cell: str, vcm: float, corner: str, temp: float, rundir, vd: float = 0.02,
+                  sizes: dict | None = None, name: str | None = None) -> dict:
+    """Shortest sae pulse (50 % to 50 %) after which t holds the right value, both directions."""
+    deck = _env.get_template("cmp_sae.cir.j2").render(
+        cell=cell, subckt=cell_subckt(cell, sizes), lib=model_lib(), section=corner, temp=temp,
+        vdd=VDD, vd=vd, vcm=vcm, c_out=C_OUT, t_edge=T_EDGE, w_max=3e-9, niter=9, t_step=2e-12,
+        t_stop=9.5e-9)
+    name = name or f"sae_{cell}_{corner}_{temp}_{vcm:g}"
+    log = run_ngspice(deck, Path(rundir), name)
+    got = {int(a): float(b) for a, b in re.findall(r"AGQ_SAEMIN (-?\d+) (\S+)", log)}
+    if sorted(got) != [-1, 1]:
+        raise BenchError(f"{name}: no result")
+    w = max(got.values())
+    return {"cell": cell, "corner": corner, "temp": temp, "vcm": vcm, "vd": vd,
+            "sae_min_ps": 1e12 * w, "limited": w > 2.9e-9,
+            "sae_min_t_rise_ps": 1e12 * got[1], "sae_min_t_fall_ps": 1e12 * got[-1]}
+
+
+GRAY = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
+DEC_LEVELS = (0, 1, 2, 3, 2, 1, 0, 2, 0, 3, 1, 3, 0)   # every level, and each one-level step
+
+
+def decoder_tran(corner: str, temp: float, rundir, sizes: dict | None = None,
+                 c_load: float = 10e-15, step: float = 2e-9, edge: float = 50e-12) -> dict:
+    """Drive gray_dec through DEC_LEVELS; check q1 q0 per level and measure the worst delay."""
+    sub = netlist(CELLS_DIR / "gray_dec.sch", sizes if sizes is not None else load_sizes())
+    sub = add_diffusion(sub)
+    bits = {"t1": lambda L: L >= 1, "t2b": lambda L: L < 2, "t3b": lambda L: L < 3}
+    pwl = {}
+    for net, f in bits.items():
+        pts = [(0.0, VDD * f(DEC_LEVELS[0]))]
+        for k in range(1, len(DEC_LEVELS)):
+            pts += [(k * step, VDD * f(DEC_LEVELS[k - 1])), (k * step + edge, VDD * f(DEC_LEVELS[k]))]
+        pwl[net] = " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
+    t_stop = len(DEC_LEVELS) * step
+    deck = _env.get_template("gray_dec.cir.j2").render(
+        subckt=sub, lib=model_lib(), section=corner, temp=temp, vdd=VDD, pwl=pwl, levels=DEC_LEVELS,
+        step=step, c_load=c_load, t_step=2e-12, t_stop=t_stop)
+    # delays: one meas per output edge, 50 % of the input edge to 50 % of the output
+    meas = []
+    for k in range(1, len(DEC_LEVELS)):
+        a, b = GRAY[DEC_LEVELS[k - 1]], GRAY[DEC_LEVELS[k]]
+        for i, q in enumerate(("q1", "q0")):
+            if a[i] != b[i]:
+                tk = k * step + edge / 2
+                meas.append(f"meas tran d{k}_{q} when v({q})={VDD / 2} td={tk:.6g} "
+                            f"{'rise' if b[i] else 'fall'}=1")
+    deck = deck.replace("meas tran e_vdd", "\n".join(meas) + "\nmeas tran e_vdd")
+    log = run_ngspice(deck, Path(rundir), f"dec_{corner}_{temp}")
+    m = _meas(log)
+    rows, ok = [], True
+    for k, L in enumerate(DEC_LEVELS):
+        q1, q0 = m.get(f"s{k}_q1"), m.get(f"s{k}_q0")
+        got = (int(q1 > VDD / 2), int(q0 > VDD / 2)) if None not in (q1, q0) else None
+        good = (got == GRAY[L] and min(abs(q1 - VDD / 2), abs(q0 - VDD / 2)) > 0.4 * VDD)
+        ok &= bool(good)
+        rows.append({"level": L, "q1": q1, "q0": q0, "want": "".join(map(str, GRAY[L])),
+                     "ok": bool(good)})
+    delays = []
+    for k in range(1, len(DEC_LEVELS)):
+        for q in ("q1", "q0"):
+            if f"d{k}_{q}" in m:
+                delays.append(m[f"d{k}_{q}"] - (k * step + edge / 2))
+    return {"corner": corner, "temp": temp, "c_load_fF": c_load * 1e15, "ok": ok, "rows": rows,
+            "delay_ps": 1e12 * max(delays) if delays else None,
+            "energy_fJ": -1e15 * VDD * m["e_vdd"] / (len(DEC_LEVELS) - 1) if "e_vdd" in m else None}
+
+
+def cms_for(cell: str, which: str = "all") -> list[float]:
+    idx = {"nom": (1,), "ext": (0, 2), "all": (0, 1, 2)}[which]
+    return [REFS[r][i] for r in CELL_REFS[cell] for i in idx]
+
+
+def run_all(rundir, seeds, mc_corners=MC_CORNERS, pvt=PVT, mc_cm="nom", jobs=3,
+            sizes: dict | None = None, sae_cm="all") -> dict:
+    """Every bench: MC offset, transient, shortest sae pulse, decoder; one JSON-able dict."""
+    rundir = Path(rundir)
+    sizes = sizes if sizes is not None else load_sizes()
+    idx = {"nom": (1,), "ext": (0, 2), "all": (0, 1, 2)}[mc_cm]
+    tasks = []
+    for corner, temp in mc_corners:
+        for ref, rng in REFS.items():
+            for i in idx:
+                tasks.append(("mc", ref, dict(cell=REF_CELL[ref], vcm=rng[i], corner=corner,
+                                              temp=temp, seeds=seeds, rundir=rundir / "mc",
+                                              sizes=sizes)))
+    for corner, temp in pvt:
+        for cell in CELL_REFS:
+            tasks.append(("tran", None, dict(cell=cell, cms=cms_for(cell), corner=corner,
+                                             temp=temp, rundir=rundir / "tran", sizes=sizes)))
+            for vcm in cms_for(cell, sae_cm):
+                tasks.append(("sae", None, dict(cell=cell, vcm=vcm, corner=corner, temp=temp,
+                                                rundir=rundir / "sae", sizes=sizes)))
+        tasks.append(("dec", None, dict(corner=corner, temp=temp, rundir=rundir / "dec",
+                                        sizes=sizes)))
+    fn = {"mc": offset_mc, "tran": transient, "sae": sae_min_width, "dec": decoder_tran}
+
+    def work(t):
+        kind, ref, kw = t
+        try:
+            r = fn[kind](**kw)
+        except (BenchError, subprocess.TimeoutExpired) as e:   # keep the rest; report the miss
+            return "error", {"kind": kind, "ref": ref, "args": {k: v for k, v in kw.items()
+                                                                 if k not in ("sizes", "rundir", "seeds")},
+                             "error": str(e)}
+        if kind == "mc":
+            r["ref"] = ref
+        return kind, r
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        done = list(ex.map(work, tasks))
+    errors = [r for k, r in done if k == "error"]
+    mc = [r for k, r in done if k == "mc"]
+    tran = [x for k, r in done if k == "tran" for x in r]
+    sae = [r for k, r in done if k == "sae"]
+    dec = [r for k, r in done if k == "dec"]
+    summary = {}
+    for cell in CELL_REFS:
+        ts = [t for t in tran if t["cell"] == cell]
+        ms = [m for m in mc if m["cell"] == cell]
+        ss = [x for x in sae if x["cell"] == cell]
+        dl = [t["delay_ps"] for t in ts]
+        sm = [t for t in ts if t["corner"] == "ss" and t["temp"] == -40]
+        summary[cell] = {
+            "all_decisions_ok": all(t["decisions_ok"] for t in ts),
+            "all_hold_ok": all(t["hold_ok"] for t in ts),
+            "worst_delay_ps": None if (None in dl or not dl) else max(dl),
+            "worst_delay_ss_m40_ps": (None if not sm or any(t["delay_ps"] is None for t in sm)
+                                      else max(t["delay_ps"] for t in sm)),
+            "worst_glitch_mV": max((t.get("glitch_mV", 0.0) for t in ts), default=None),
+            "energy_fJ_max": max((t.get("energy_fJ", math.nan) for t in ts), default=None),
+            "energy_fJ_tt27": {f"{t['vcm']:g}": round(t.get("energy_fJ", math.nan), 1)
+                               for t in ts if t["corner"] == "tt" and t["temp"] == 27},
+            "worst_sae_min_ps": max((x["sae_min_ps"] for x in ss), default=None),
+            "worst_sigma_mV": max((m["sigma_mV"] for m in ms), default=None),
+            "worst_abs_mean_plus_3sigma_mV": max((m["worst_abs_mean_plus_3sigma_mV"] for m in ms),
+                                                 default=None),
+        }
+    summary["gray_dec"] = {"all_ok": all(d["ok"] for d in dec),
+                           "worst_delay_ps": max((d["delay_ps"] for d in dec), default=None)}
+    summary["errors"] = len(errors)
+    return {"vdd": VDD, "seeds": list(seeds), "errors": errors,
+            "sizes": {k: sizes.get(k) for k in ("cmp_n", "cmp_p", "decoder")},
+            "summary": summary, "offset": mc, "transient": tran, "sae_min": sae, "decoder": dec}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--seeds", type=int, default=40, help="seeds 1..N")
+    ap.add_argument("--short", action="store_true",
+                    help="CI form: 8 seeds, MC at tt 27 / ss -40 / ff 125 at the nominal common "
+                         "mode, transient at tt 27, ss -40, ff 125")
+    ap.add_argument("--mc-cm", choices=("nom", "ext", "all"), default="all")
+    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--rundir", default=str(REPO / "build" / "cmp_bench"))
+    ap.add_argument("--out", default=None)
+    a = ap.parse_args(argv)
+    if a.short:
+        res = run_all(a.rundir, range(1, 9), MC_CORNERS, [("tt", 27), ("ss", -40), ("ff", 125)],
+                      "nom", a.jobs, sae_cm="ext")
+    else:
+        res = run_all(a.rundir, range(1, a.seeds + 1), MC_CORNERS, PVT, a.mc_cm, a.jobs)
+    text = json.dumps(res, indent=1)
+    out = Path(a.out) if a.out else Path(a.rundir) / "cmp_bench.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(json.dumps(res["summary"], indent=1))
+    for m in res["offset"]:
+        print(f"{m['cell']:6s} {m['ref']} vcm {m['vcm']:.2f} {m['corner']} {m['temp']:>4}: "
+              f"mean {m['mean_mV']:+.2f} mV sigma {m['sigma_mV']:.2f} mV "
+              f"3sigma {m['three_sigma_mV']:.1f} mV (n={m['n']})")
+    for x in res["sae_min"]:
+        print(f"{x['cell']:6s} {x['corner']} {x['temp']:>4} vcm {x['vcm']:.2f}: shortest sae "
+              f"{x['sae_min_ps']:.0f} ps")
+    for d in res["decoder"]:
+        print(f"gray_dec {d['corner']} {d['temp']:>4}: ok {d['ok']} delay {d['delay_ps']:.0f} ps")
+    for t in res["transient"]:
+        print(f"{t['cell']:6s} {t['corner']} {t['temp']:>4} vcm {t['vcm']:.2f}: delay "
+              f"{t['delay_ps'] if t['delay_ps'] is None else round(t['delay_ps'])} ps, "
+              f"E {t.get('energy_fJ', float('nan')):.1f} fJ, ok {t['decisions_ok']}, "
+              f"hold {t['hold_ok']}")
+    for e in res["errors"]:
+        print(f"ERROR {e['kind']} {e['args']}: {e['error']}")
+    print(f"wrote {out}")
+    return 1 if res["errors"] else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,39 @@
+"""Interconnect corners for post-extraction benches.
+
+Magic extracts one (nominal) R and C.  The spec pairs each device corner with an interconnect
+corner (rc_corners) and gives the factors (rc_scale); this module writes the scaled copy.
+"""
+import re
+from pathlib import Path
+
+_VALUE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
+
+
+def _scaled(tok, factor):
+    m = _VALUE.match(tok)
+    if not m:
+        raise ValueError(f"not a plain R or C value: {tok}")
+    return f"{float(m.group(1)) * factor:.6g}{m.group(2)}"
+
+
+def scale_text(text, c, r):
+    out = []
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) == 4 and w[0][0] in "CcRr":
+            w[3] = _scaled(w[3], c if w[0][0] in "Cc" else r)
+            line = " ".join(w)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def corner_netlist(pex, rundir, spec, process):
+    """The extracted netlist at the interconnect corner paired with `process`."""
+    rc = spec["rc_corners"][process]
+    f = spec["rc_scale"][rc]
+    if f["c"] == 1.0 and f["r"] == 1.0:
+        return Path(pex)
+    out = Path(rundir) / f"{Path(pex).stem}_{rc}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(scale_text(Path(pex).read_text(), f["c"], f["r"]))
+    return out

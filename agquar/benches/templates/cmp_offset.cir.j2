@@ -1,0 +1,56 @@
+* Agquar {{ cell }}: fixed-seed Monte Carlo input offset at vcm = {{ vcm }} V, {{ section }} {{ temp }} C
+* Per seed: setseed / mc_source (the first, unseeded parse is never analysed), then a binary
+* search of d = v(inp) - v(inn): one clocked decision per step, t sampled at the end of the
+* evaluate phase. The offset is the d at which t flips (t = 1 for d above it).
+.lib "{{ lib }}" {{ section }}
+.temp {{ temp }}
+.option noinit
+{{ subckt }}
+Vdd vdd 0 {{ vdd }}
+Vss vss 0 0
+Vsae sae 0 PULSE(0 {{ vdd }} {{ t_sae }} {{ t_edge }} {{ t_edge }} 10n 20n)
+* inputs: reference line (inp) and data line (inn), each through a series R (and a C to ground
+* when a source impedance is given); 10 ohm otherwise, which also keeps the timestep control sane
+Vinp inp_s 0 {{ vcm }}
+Rinp inp_s inp {{ src.r_inp if src else 10 }}
+Vinn inn_s 0 {{ vcm }}
+Rinn inn_s inn {{ src.r_inn if src else 10 }}
+{% if src %}
+Cinp inp 0 {{ src.c_inp }}
+Cinn inn 0 {{ src.c_inn }}
+{% endif %}
+Xdut vdd vss sae inp inn t tb {{ cell }}
+Ct t 0 {{ c_out }}
+Ctb tb 0 {{ c_out }}
+* previous decision held in the SR latch (t_init)
+.nodeset v(t)={{ vdd * t_init }} v(tb)={{ vdd * (1 - t_init) }}
+.control
+set num_threads=1
+foreach s {{ seeds | join(' ') }}
+  setseed $s
+  mc_source
+  let lo = {{ -vmax }}
+  let hi = {{ vmax }}
+  let k = 0
+  while k < {{ niter }}
+    let mid = (lo + hi) / 2
+    let vn = {{ vcm }} - mid
+    alter vinn dc = $&vn
+    tran {{ t_step }} {{ t_stop }}
+    let tv = v(t)[length(v(t)) - 1]
+    set tvs = "$&tv"
+    destroy all
+    if $tvs > {{ vdd / 2 }}
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let k = k + 1
+  end
+  let off = (lo + hi) / 2
+  echo "AGQ_SEED $s OFFSET $&off"
+end
+echo "AGQ_DONE"
+quit 0
+.endc
+.end

@@ -1,0 +1,321 @@
+"""The spine flow: hex image -> slice netlist and layout -> DRC, LVS, extraction -> benches on the
+extracted slice -> planted faults -> the spec table.
+
+    python3 -m agquar.flow --run build/spine [--long] [--image F] STAGE
+
+Stages: build drc lvs pex bench mc model faults check, or main (all of them in order).  Every
+stage writes its figures to RUN/figures/<stage>.json; `check` holds them against the spec.
+Short form (CI): the spec's short corners and seeds_short Monte Carlo seeds; --long: every
+process x temperature and seeds_long seeds.  ngspice runs are single-threaded and spread over
+AGQUAR_JOBS workers (default: the machine's cores), each in its own folder.
+"""
+import argparse
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .array import slice as slice_mod
+from .array.image import ImageError, read_image
+from .benches import ngspice, rc, read
+from .cells.column import REFS
+from .spec import check
+
+DEFAULT_IMAGE = Path(__file__).resolve().parents[1] / "tests" / "cases" / "spine.hex"
+TOP = slice_mod.TOP
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+class Flow:
+    def __init__(self, run, image=DEFAULT_IMAGE, long=False, sizes=None):
+        from .design import sizes as sizes_mod
+        self.run = Path(run)
+        self.image_path = Path(image)
+        self.long = long
+        self.spec = check.load_spec()
+        self.sizes = sizes or sizes_mod.load()
+        self.jobs = int(os.environ.get("AGQUAR_JOBS", os.cpu_count() or 2))
+
+    # ---------------------------------------------------------------- helpers
+    @property
+    def corners(self):
+        if self.long:
+            return [(p, t) for p in self.spec["processes"] for t in self.spec["temperatures_c"]]
+        return [tuple(c) for c in self.spec["short_corners"]]
+
+    @property
+    def seeds(self):
+        mc = self.spec["monte_carlo"]
+        n = mc["seeds_long"] if self.long else mc["seeds_short"]
+        return list(range(mc["first_seed"], mc["first_seed"] + n))
+
+    def path(self, *parts):
+        return self.run.joinpath(*parts)
+
+    def figures(self, stage, rows):
+        out = self.path("figures", f"{stage}.json")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(rows, indent=1))
+        return rows
+
+    def parallel(self, fn, items):
+        with ThreadPoolExecutor(max_workers=max(1, min(self.jobs, len(items)))) as ex:
+            return list(ex.map(fn, items))
+
+    def image(self):
+        return read_image(self.image_path, slice_mod.SPINE)
+
+    def expected_levels(self):
+        img = self.image()
+        g = img.geometry
+        return [img.level(a // g.mux, a % g.mux) for a in range(g.words)]
+
+    # ---------------------------------------------------------------- stages
+    def build(self, rundir=None, fault=None):
+        return slice_mod.build(self.image_path, rundir or self.run, fault, self.sizes)
+
+    def drc(self, rundir=None):
+        from .signoff.drc import run_drc
+        rundir = Path(rundir or self.run)
+        res = run_drc(rundir / f"{TOP}.gds", TOP, rundir / "drc")
+        print(res.summary())
+        return res
+
+    def lvs(self, rundir=None):
+        from .signoff.lvs import run_lvs
+        rundir = Path(rundir or self.run)
+        res = run_lvs(rundir / f"{TOP}.gds", TOP, rundir / f"{TOP}.spice", rundir / "lvs")
+        print(res.summary())
+        return res
+
+    def pex(self, rundir=None):
+        from .signoff.extract import run_extract
+        rundir = Path(rundir or self.run)
+        res = run_extract(rundir / f"{TOP}.gds", TOP, rundir / "pex", ports=slice_mod.PORTS)
+        print(f"extracted {res.pex_kind}: {res.n_caps} C, {res.n_res} R -> {res.pex_spice}")
+        return Path(res.pex_spice)
+
+    def read_bench(self, netlist, rundir, corner, temp, seeds=None):
+        """One read bench run (all addresses); with seeds, one result per seed."""
+        sch = read.Schedule(self.sizes["timing"], list(range(len(self.expected_levels()))),
+                            slice_mod.SPINE.mux, slice_mod.SPINE.rows)
+        netlist = rc.corner_netlist(netlist, rundir, self.spec, corner)
+        deck = read.deck(netlist, TOP, sch, corner, temp, self.spec["supply_v"],
+                         self.sizes["timing"]["c_out"], seeds)
+        ngspice.run(deck, rundir, "read")
+        files = [Path(rundir) / f"read_seed{s}.txt" for s in seeds] if seeds else \
+            [Path(rundir) / "read.txt"]
+        return [read.analyse(read.load_waves(f), sch, self.expected_levels(),
+                             self.spec["supply_v"]) for f in files]
+
+    # ---------------------------------------------------------------- figure stages
+    def stage_build(self):
+        sch, gds = self.build()
+        print(f"built {sch} and {gds}")
+        return True
+
+    def stage_drc(self):
+        res = self.drc()
+        self.figures("drc", [
+            dict(row="drc_errors_klayout", corner="layout", value=res.klayout_total, source="drc"),
+            dict(row="drc_errors_magic", corner="layout", value=res.magic_total, source="drc")])
+        return res.clean
+
+    def stage_lvs(self):
+        res = self.lvs()
+        self.figures("lvs", [dict(row="lvs_mismatches", corner="layout", source="lvs",
+                                  value=0 if res.passed else max(1, len(res.mismatch)))])
+        return res.passed
+
+    def stage_pex(self):
+        self.pex()
+        return True
+
+    def pex_netlist(self, rundir=None):
+        p = Path(rundir or self.run) / "pex" / f"{TOP}_pex.spice"
+        if not p.is_file():
+            raise FlowError(f"no extracted netlist {p}: run the pex stage first")
+        return p
+
+    def stage_bench(self):
+        net = self.pex_netlist()
+
+        def one(c):
+            res = self.read_bench(net, self.path("bench", f"{c[0]}_{c[1]}"), *c)[0]
+            self.path("bench", f"{c[0]}_{c[1]}", "result.json").write_text(
+                json.dumps(res, indent=1, default=float))
+            return c, res
+        rows = []
+        for (p, t), res in self.parallel(one, self.corners):
+            corner = f"{p}/{t}"
+            print(f"read {corner}: {res['errors']} errors, gap {1e3 * res['gap_min']:.1f} mV, "
+                  f"access {res['access']} ns, {1e12 * res['e_word']:.2f} pJ/word")
+            rows += [dict(row="pattern_errors", corner=corner, value=res["errors"], source="bench"),
+                     dict(row="access_time", corner=corner, value=res["access"], source="bench"),
+                     dict(row="energy_per_word", corner=corner, value=1e12 * res["e_word"],
+                          source="bench")]
+        self.figures("bench", rows)
+        return all(check.passes(self.spec["rows"][r["row"]], r["value"]) for r in rows)
+
+    def chunks(self, items, n):
+        """Split items into at most n nearly equal runs (one ngspice process each)."""
+        n = max(1, min(n, len(items)))
+        return [items[i::n] for i in range(n)]
+
+    def stage_mc(self):
+        """Fixed-seed mismatch runs of the extracted slice and of each comparator: read errors
+        over all seeds, and the margin (smallest level-to-reference gap minus 3 sigma of that
+        reference's comparator offset)."""
+        net = self.pex_netlist()
+        per_corner = max(1, self.jobs // len(self.corners))
+        jobs = [(c, k, seeds) for c in self.corners
+                for k, seeds in enumerate(self.chunks(self.seeds, per_corner))]
+
+        def one(job):
+            (p, t), k, seeds = job
+            return (p, t), self.read_bench(net, self.path("mc", f"{p}_{t}", f"chunk{k}"), p, t,
+                                           seeds)
+        runs = {}
+        for c, res in self.parallel(one, jobs):
+            runs.setdefault(c, []).extend(res)
+        sigma = self.cmp_sigma(runs)
+        rows, summary = [], {}
+        for (p, t), results in runs.items():
+            corner = f"{p}/{t}"
+            margin = min(g - 3 * sigma[corner][r] for res in results for rd in res["reads"]
+                         for r, g in rd["gaps"].items())
+            errors = sum(res["errors"] for res in results)
+            summary[corner] = dict(seeds=len(results), errors=errors, margin_mv=1e3 * margin,
+                                   gap_min_mv=1e3 * min(res["gap_min"] for res in results),
+                                   sigma_cmp_mv={r: 1e3 * v for r, v in sigma[corner].items()})
+            print(f"mc {corner}: {len(results)} seeds, {errors} read errors, margin "
+                  f"{1e3 * margin:.1f} mV")
+            rows += [dict(row="mc_read_errors", corner=corner, value=errors, source="mc"),
+                     dict(row="margin", corner=corner, value=1e3 * margin, source="mc")]
+        self.path("mc", "summary.json").write_text(json.dumps(summary, indent=1))
+        self.figures("mc", rows)
+        return all(check.passes(self.spec["rows"][r["row"]], r["value"]) for r in rows)
+
+    def cmp_sigma(self, runs=None, corners=None):
+        """Comparator input offset sigma (V) per corner and reference, from the comparators' own
+        fixed-seed Monte Carlo at each reference's mean level.  Cached in RUN/mc/cmp_sigma.json."""
+        from .benches import cmp_offset
+        cache = self.path("mc", "cmp_sigma.json")
+        known = json.loads(cache.read_text()) if cache.is_file() else {}
+        corners = corners or self.corners
+        todo = [(p, t, r) for p, t in corners for r in REFS if r not in known.get(f"{p}/{t}", {})]
+
+        def vcm(p, t, r):
+            if runs and (p, t) in runs:
+                vals = [rd["refs"][r] for res in runs[(p, t)] for rd in res["reads"]]
+                return sum(vals) / len(vals)
+            return cmp_offset.REFS[r][1]
+
+        def one(job):
+            p, t, r = job
+            st = cmp_offset.offset_mc(cmp_offset.REF_CELL[r], vcm(p, t, r), p, t, self.seeds,
+                                      self.path("mc", "cmp", f"{r}_{p}_{t}"))
+            return job, st["sigma_mV"] / 1e3
+        for (p, t, r), sig in self.parallel(one, todo) if todo else []:
+            known.setdefault(f"{p}/{t}", {})[r] = sig
+        cache.parent.mkdir(parents=True, exist_ok=True)
+        cache.write_text(json.dumps(known, indent=1))
+        return known
+
+    def stage_model(self):
+        """The numpy column model against an ngspice DC run of the column, each corner."""
+        from .benches import column_dc, column_model
+        spice = [r for p, t in self.corners for r in
+                 column_dc.run_dc(self.sizes, p, (t,), self.path("model"))]
+        cmp_ = column_model.compare(spice, self.sizes)
+        rows = [dict(row="model_level_error", corner=f"{r['corner']}/{r['temp']}",
+                     value=100 * max(r["rel_err"].values()), source="model") for r in cmp_["rows"]]
+        self.figures("model", rows)
+        return cmp_["passed"]
+
+    # ---------------------------------------------------------------- planted faults
+    def fault_run(self, fault):
+        rd = self.path("faults", fault)
+        self.build(rd, fault)
+        return rd
+
+    def fault_level2_as_level1(self):
+        """Pattern test on the extracted slice with one level-2 cell drawn at level-1 W."""
+        rd = self.fault_run("level2_as_level1")
+        res = self.read_bench(self.pex(rd), rd / "bench", "tt", 27)[0]
+        return res["errors"] > 0, f"{res['errors']} words read wrong"
+
+    def fault_mid_ref_double_w(self):
+        """Margin row with ref_r12 drawn at twice its W."""
+        rd = self.fault_run("mid_ref_double_w")
+        res = self.read_bench(self.pex(rd), rd / "bench", "tt", 27)[0]
+        sigma = self.cmp_sigma(corners=[("tt", 27)])["tt/27"]
+        margin = min(g - 3 * sigma[r] for rd_ in res["reads"] for r, g in rd_["gaps"].items())
+        lim = self.spec["rows"]["margin"]
+        return not check.passes(lim, 1e3 * margin), f"margin {1e3 * margin:.1f} mV"
+
+    def fault_bitlines_shorted(self):
+        res = self.lvs(self.fault_run("bitlines_shorted"))
+        return not res.passed, res.final_result
+
+    def fault_net_open(self):
+        res = self.lvs(self.fault_run("net_open"))
+        return not res.passed, res.final_result
+
+    def fault_poly_spacing(self):
+        res = self.drc(self.fault_run("poly_spacing"))
+        poly = {k: v for k, v in {**res.klayout, **res.magic}.items() if "poly" in k.lower()}
+        return bool(poly) and not res.clean, f"poly rules hit: {poly}"
+
+    def stage_faults(self):
+        names = ["level2_as_level1", "mid_ref_double_w", "bitlines_shorted", "net_open",
+                 "poly_spacing"]
+        results = self.parallel(lambda n: (n, *getattr(self, f"fault_{n}")()), names)
+        rows = []
+        for name, caught, how in results:
+            print(f"fault {name}: {'caught' if caught else 'NOT CAUGHT'} ({how})")
+            spec_row = f"fault_{name}"
+            corner = check.corner_key(self.spec["rows"][spec_row]["corners"][0])
+            rows.append(dict(row=spec_row, corner=corner, value=int(caught), source=how))
+        self.figures("faults", rows)
+        return all(r["value"] for r in rows)
+
+    def do(self, stage):
+        order = ["build", "drc", "lvs", "pex", "bench", "mc", "model", "faults"]
+        if stage == "check":
+            return self.check()
+        if stage != "main":
+            return 0 if getattr(self, f"stage_{stage}")() else 1
+        for st in order:
+            print(f"== {st}", flush=True)
+            getattr(self, f"stage_{st}")()
+        return self.check()
+
+    def check(self):
+        figs = sorted(self.path("figures").glob("*.json"))
+        return check.main([str(f) for f in figs] + ["--out", str(self.path("report.md"))])
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("stage", choices=["build", "drc", "lvs", "pex", "bench", "mc", "model",
+                                      "faults", "check", "main"])
+    ap.add_argument("--run", default="build/spine")
+    ap.add_argument("--image", default=str(DEFAULT_IMAGE))
+    ap.add_argument("--long", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        flow = Flow(a.run, a.image, a.long)
+        return flow.do(a.stage)
+    except (ImageError, FlowError, ngspice.BenchError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+"""DRC sign-off: the kit's KLayout deck AND Magic's drc(full) style; clean only if both say 0.
+
+    python3 -m agquar.signoff.drc GDS TOP RUNDIR      # exit 0 clean, 1 violations, 2 run error
+
+Why both: the KLayout deck (sky130A_mr.drc) checks nothing unless its switches are given, and
+even with all of them it has no poly.4/7/8, licon-enclosure, nwell- or implant-enclosure
+checks; Magic's drc(full) has those but misses some the deck has (nsdm.1 spacing, for one).
+
+Scope: density and fill rules are checked on a finished tile, not on a block. Neither deck run
+here contains them (sky130A_mr.drc has no density rules; Magic's density check is the separate
+check_density.py), so nothing is waived: every rule the two decks report counts.
+
+Run folder: klayout_drc.log, <top>_klayout.lyrdb, magic_drc.tcl/.log, drc_result.json (written
+last, atomically; deleted at the start of every run).
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import (SignoffError, ToolError, check_input, kit_paths, magic_load, prepare_rundir,
+                  run_magic, run_tool, write_result, MAGIC_DONE)
+
+RESULT = "drc_result.json"
+# The deck defines ~240 categories when its switches are on; far fewer means they were ignored.
+MIN_KLAYOUT_CATEGORIES = 100
+
+
+@dataclass
+class DrcResult:
+    clean: bool
+    klayout: dict = field(default_factory=dict)     # rule -> violation count (non-zero only)
+    magic: dict = field(default_factory=dict)       # rule -> error-box count (non-zero only)
+    klayout_total: int = 0
+    magic_total: int = 0                            # Magic's own total (drc listall count total)
+    klayout_categories: int = 0                     # rules the deck ran (sanity check)
+    runtime_s: dict = field(default_factory=dict)
+    rundir: str = ""
+    result_file: str = ""
+
+    def summary(self) -> str:
+        lines = [f"DRC {'CLEAN' if self.clean else 'FAIL'}: klayout {self.klayout_total}, "
+                 f"magic {self.magic_total}"]
+        for tool, rules in (("klayout", self.klayout), ("magic", self.magic)):
+            for rule, n in sorted(rules.items()):
+                lines.append(f"  {tool:8s} {rule}: {n}")
+        return "\n".join(lines)
+
+
+def _klayout(gds: Path, top: str, rundir: Path, kit: dict, threads: int, timeout: float):
+    try:
+        import klayout.rdb as rdb
+    except ImportError as exc:
+        raise ToolError(f"klayout: python module klayout.rdb not importable ({exc}); "
+                        f"run folder {rundir}") from None
+
+    report = rundir / f"{top}_klayout.lyrdb"
+    if report.exists():
+        report.unlink()
+    argv = ["klayout", "-b", "-r", str(kit["klayout_drc"]),
+            "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
+            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
+            "-rd", f"thr={threads}"]
+    log, dt = run_tool("klayout", argv, rundir, "klayout_drc.log", timeout)
+    logp = rundir / "klayout_drc.log"
+    if "ERROR" in log or not report.is_file():
+        raise ToolError(f"klayout: DRC deck did not finish (no report or ERROR in log); "
+                           f"log {logp}")
+    db = rdb.ReportDatabase("")
+    db.load(str(report))
+    ncat = sum(1 for _ in db.each_category())
+    if ncat < MIN_KLAYOUT_CATEGORIES:
+        raise ToolError(f"klayout: the deck ran only {ncat} rule categories (switches "
+                           f"ignored?) - it checked nothing; log {logp}")
+    counts: dict[str, int] = {}
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id())
+        name = cat.name() if cat is not None else "?"
+        counts[name] = counts.get(name, 0) + 1
+    return counts, ncat, dt
+
+
+_RULE = re.compile(r"\(([^()]+)\)\s*$")
+
+
+def _magic(gds: Path, top: str, rundir: Path, kit: dict, timeout: float):
+    script = magic_load(gds, top) + f"""\
+drc euclidean on
+drc style drc(full)
+if {{[drc list style] != "drc(full)"}} {{ puts "AGQUAR_ERROR drc style drc(full) not set"; quit -noprompt }}
+drc check
+drc catchup
+foreach {{rule boxes}} [drc listall why] {{
+    puts "AGQUAR_DRC_RULE\t[llength $boxes]\t$rule"
+}}
+puts "AGQUAR_DRC_TOTAL\t[drc listall count total]"
+puts "{MAGIC_DONE}"
+quit -noprompt
+"""
+    log, dt = run_magic(script, rundir, "magic_drc", timeout, kit)
+    rules: dict[str, int] = {}
+    total = None
+    for line in log.splitlines():
+        if line.startswith("AGQUAR_DRC_RULE\t"):
+            _, n, why = line.split("\t", 2)
+            m = _RULE.search(why)
+            key = m.group(1) if m else why.strip()
+            rules[key] = rules.get(key, 0) + int(n)
+        elif line.startswith("AGQUAR_DRC_TOTAL\t"):
+            val = line.split("\t", 1)[1].strip()
+            total = int(val) if val else 0
+    if total is None:
+        raise ToolError(f"magic: no DRC total in log {rundir / 'magic_drc.log'}")
+    return rules, total, dt
+
+
+def run_drc(gds, top: str, rundir, threads: int = 1, timeout: float = 3600.0) -> DrcResult:
+    """Run both decks on cell `top` of `gds`; results in rundir/drc_result.json."""
+    rundir = prepare_rundir(rundir, RESULT)
+    kit = kit_paths(("klayout_drc", "magicrc", "magic_tech"))
+    gds = check_input(gds, rundir)
+    kl, ncat, t_kl = _klayout(gds, top, rundir, kit, threads, timeout)
+    mg, mg_total, t_mg = _magic(gds, top, rundir, kit, timeout)
+    kl_total = sum(kl.values())
+    res = DrcResult(clean=(kl_total == 0 and mg_total == 0 and not mg),
+                    klayout=kl, magic=mg, klayout_total=kl_total, magic_total=mg_total,
+                    klayout_categories=ncat,
+                    runtime_s={"klayout": round(t_kl, 2), "magic": round(t_mg, 2)},
+                    rundir=str(rundir), result_file=str(rundir / RESULT))
+    write_result(rundir, RESULT, {
+        "check": "drc", "status": "clean" if res.clean else "fail",
+        "gds": str(gds), "top": top, "kit": str(kit["pdk_root"]),
+        "klayout_total": kl_total, "magic_total": mg_total,
+        "klayout": kl, "magic": mg, "klayout_categories": ncat,
+        "runtime_s": res.runtime_s,
+        "scope": "density/fill not checked on a block (tile sign-off); nothing else waived",
+    })
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m agquar.signoff.drc", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("gds")
+    ap.add_argument("top")
+    ap.add_argument("rundir")
+    ap.add_argument("--threads", type=int, default=1)
+    a = ap.parse_args(argv)
+    try:
+        res = run_drc(a.gds, a.top, a.rundir, threads=a.threads)
+    except SignoffError as exc:
+        print(f"DRC ERROR: {exc}", file=sys.stderr)
+        return 2
+    print(res.summary())
+    return 0 if res.clean else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,333 @@
+"""Magic extraction: an LVS netlist and a parasitic (pex) netlist for ngspice benches.
+
+    python3 -m agquar.signoff.extract GDS TOP RUNDIR [--ports a,b,c] [--no-r] [--no-pex]
+    # exit 0 done, 2 run error
+
+Outputs in RUNDIR:
+  <top>_lvs.spice     hierarchical, `ext2spice lvs`: devices only, for netgen.
+  <top>_pex.spice     flat, for benches: devices + every coupling/ground C (cthresh 0) and,
+                      when Magic's extresist ran, the series R of each labelled net (pex_kind
+                      "RC"; else "C"). Also <top>_pex_c.spice (C only) and, if made,
+                      <top>_pex_rc.spice (the same file as <top>_pex.spice when kind is RC).
+  magic_extract.tcl/.log, extract_result.json (written last; deleted at the start).
+
+Port order: `.subckt <top> p1 p2 ...` lists the top cell's pin labels in the order Magic
+gives (the order of the labels in the GDS). Pass `ports` to rewrite both netlists' .subckt line
+to exactly that order; a port missing from, or extra in, the layout raises ExtractError.
+
+Units of the pex netlist (checked by simulating against the schematic with the kit models):
+  Magic runs with `ext2spice scale off` (the kit's magicrc sets it; we set it again), so
+  devices are written `X.. d g s b sky130_fd_pr__<model> ad=.. pd=.. as=.. ps=.. w=.. l=..`
+  with w, l, pd, ps in um and ad, as in um^2, and no `.option scale` line. The kit's ngspice
+  models set `.option scale=1.0u`, which ngspice applies to these geometric parameters (ad/as
+  by scale^2), so they come out right once sky130.lib.spice is loaded. Without the kit lib
+  they would be read as metres: always load it. Capacitors are written with an explicit
+  unit (`C5 g vss 0.15902f`, femtofarad) and resistors in ohm; `.option scale` does not touch
+  plain R or C values. Zero-valued caps and Magic's `$ **FLOATING` remarks are dropped.
+  Extracted nets keep Magic's names (`a_46_122#`, `bl0.t0`, `vss.n1`); ngspice reads them.
+  The pex netlist is flat: the top cell is flattened in Magic (top labels only) before
+  extraction, because extresist on a hierarchical cell leaves its R networks unattached to
+  the devices inside subcells.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import (SignoffError, check_input, kit_paths, magic_load, prepare_rundir,
+                  run_magic, write_result, MAGIC_DONE)
+
+RESULT = "extract_result.json"
+
+
+class ExtractError(SignoffError):
+    """Magic ran but its netlists are unusable (missing, wrong ports, wrong units)."""
+
+
+@dataclass
+class ExtractResult:
+    top: str
+    lvs_spice: str
+    pex_spice: str | None
+    pex_kind: str | None            # "RC", "C" or None (pex not asked for)
+    pex_c_spice: str | None
+    pex_rc_spice: str | None
+    ports: list = field(default_factory=list)
+    # model -> count: flat, from the pex netlist; with pex=False from the hierarchical LVS
+    # netlist, per subckt definition (not multiplied by instances)
+    devices: dict = field(default_factory=dict)
+    n_caps: int = 0
+    n_res: int = 0
+    notes: list = field(default_factory=list)
+    runtime_s: float = 0.0
+    rundir: str = ""
+    result_file: str = ""
+
+
+def _tcl(s: str) -> str:
+    return "{" + s + "}"
+
+
+def magic_script(gds: Path, top: str, pex: bool, rc: bool) -> str:
+    flat = f"{top}__agquar_flat"
+    s = magic_load(gds, top) + f"""\
+ext2spice scale off
+file mkdir ext_lvs
+extract path ext_lvs
+extract all
+ext2spice lvs
+ext2spice scale off
+ext2spice -p ext_lvs -o {_tcl(top + '_lvs.spice')}
+puts "AGQUAR_LVS_DONE"
+"""
+    if pex:
+        s += f"""\
+load {_tcl(top)}
+select top cell
+flatten -nolabels -dotoplabels {_tcl(flat)}
+load {_tcl(flat)}
+select top cell
+file mkdir ext_pex
+extract path ext_pex
+extract do resistance
+extract all
+ext2spice format ngspice
+ext2spice scale off
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice subcircuit top on
+ext2spice extresist off
+ext2spice -p ext_pex -o {_tcl(top + '_pex_c.spice')}
+puts "AGQUAR_PEX_C_DONE"
+"""
+        if rc:
+            s += f"""\
+if {{[catch {{
+    ext2sim labels on
+    ext2sim -p ext_pex
+    extresist tolerance 10
+    extresist all
+    ext2spice extresist on
+    ext2spice -p ext_pex -o {_tcl(top + '_pex_rc.spice')}
+}} msg]}} {{
+    puts "AGQUAR_PEX_RC_FAILED $msg"
+}} else {{
+    puts "AGQUAR_PEX_RC_DONE"
+}}
+"""
+    return s + f'puts "{MAGIC_DONE}"\nquit -noprompt\n'
+
+
+# ---------------------------------------------------------------- netlist handling
+
+_KV = re.compile(r"(\w+)\s*=\s*(\S+)")
+_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+       "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_value(tok: str) -> float:
+    """'0.15902f' -> 1.5902e-16; '238.8' -> 238.8."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([a-z]*)", tok.strip().lower())
+    if not m:
+        raise ValueError(tok)
+    num, suf = float(m.group(1)), m.group(2)
+    for key in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
+        if suf.startswith(key):
+            return num * _SI[key]
+    return num
+
+
+def _logical_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:].strip()
+        else:
+            out.append(raw.rstrip())
+    return out
+
+
+def subckt_ports(text: str, name: str) -> list[str]:
+    for line in _logical_lines(text):
+        w = line.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == name:
+            return [x for x in w[2:] if "=" not in x]
+    raise ExtractError(f"no .subckt {name} in netlist")
+
+
+def count_devices(text: str, top: str | None = None) -> dict[str, int]:
+    """Device instances by model, over the whole file (flat pex) - units are checked here."""
+    counts: dict[str, int] = {}
+    for line in _logical_lines(text):
+        w = line.split()
+        if not w or not w[0][0] in "xXmM" or w[0].lower().startswith((".", "*")):
+            continue
+        model = next((t for t in w[1:] if t.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        kv = {k.lower(): v for k, v in _KV.findall(line)}
+        for key in (("w", "l") if "fet" in model else ()):
+            if key not in kv:
+                raise ExtractError(f"device without {key}: {line}")
+            v = spice_value(kv[key])
+            # um expected (scale off): a value in metres or in lambda would land outside
+            if not 0.1 <= v <= 1000:
+                raise ExtractError(f"device {key}={kv[key]} not in um (scale?): {line}")
+        counts[model] = counts.get(model, 0) + 1
+    return counts
+
+
+def reorder_ports(text: str, name: str, ports: list[str]) -> str:
+    """Rewrite `.subckt name ...` with exactly `ports` (same set, new order)."""
+    have = subckt_ports(text, name)
+    if sorted(have) != sorted(ports):
+        raise ExtractError(f".subckt {name}: layout ports {have} != requested {ports} "
+                           f"(missing {sorted(set(ports) - set(have))}, "
+                           f"extra {sorted(set(have) - set(ports))})")
+    out, done = [], False
+    lines = text.splitlines()
+    i = 0
+    while i < len(lines):
+        w = lines[i].split()
+        if not done and len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == name:
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                j += 1
+            params = [x for x in " ".join(lines[i:j]).replace("+", " ").split()[2:] if "=" in x]
+            out.append(" ".join([".subckt", name] + ports + params))
+            done = True
+            i = j
+            continue
+        out.append(lines[i])
+        i += 1
+    return "\n".join(out) + "\n"
+
+
+def fix_pex(text: str, flat_name: str, top: str, kind: str) -> tuple[str, int, int]:
+    """Make Magic's flat pex netlist bench-ready. Returns (text, n_caps, n_res)."""
+    out = [f"* {top} parasitic netlist ({kind}) from Magic, fixed by agquar.signoff.extract",
+           "* w/l/pd/ps in um, ad/as in um^2: scaled by the kit models' .option scale=1.0u;",
+           "* C with explicit unit (f = fF), R in ohm: not scaled. Load sky130.lib.spice."]
+    n_c = n_r = 0
+    for line in _logical_lines(text):
+        if re.match(r"\s*\.option\s+scale", line, re.I):
+            raise ExtractError("Magic wrote .option scale (ext2spice scale on?): units would "
+                               "clash with the kit models")
+        w = line.split()
+        if w and w[0].lower() in (".subckt", ".ends") and len(w) > 1 and w[1] == flat_name:
+            w[1] = top
+            line = " ".join(w)
+        if "$" in line:
+            line = line.split("$", 1)[0].rstrip()
+        w = line.split()
+        if w and w[0][0] in "cC" and len(w) >= 4:
+            if spice_value(w[3]) == 0.0:
+                continue
+            n_c += 1
+        elif w and w[0][0] in "rR" and len(w) >= 4:
+            n_r += 1
+        out.append(line)
+    return "\n".join(out) + "\n", n_c, n_r
+
+
+def run_extract(gds, top: str, rundir, ports: list[str] | None = None, pex: bool = True,
+                rc: bool = True, timeout: float = 3600.0) -> ExtractResult:
+    """Extract cell `top` of `gds` into rundir (see module doc)."""
+    rundir = prepare_rundir(rundir, RESULT)
+    kit = kit_paths(("magicrc", "magic_tech"))
+    gds = check_input(gds, rundir)
+    lvs_p = rundir / f"{top}_lvs.spice"
+    pex_p = rundir / f"{top}_pex.spice"
+    pex_c = rundir / f"{top}_pex_c.spice"
+    pex_rc = rundir / f"{top}_pex_rc.spice"
+    for p in (lvs_p, pex_p, pex_c, pex_rc):
+        if p.exists():
+            p.unlink()
+    log, dt = run_magic(magic_script(gds, top, pex, rc), rundir, "magic_extract", timeout, kit)
+    logp = rundir / "magic_extract.log"
+    if "AGQUAR_LVS_DONE" not in log or not lvs_p.is_file():
+        raise ExtractError(f"magic: no LVS netlist {lvs_p}; log {logp}")
+    notes: list[str] = []
+    lvs_text = lvs_p.read_text()
+    port_list = subckt_ports(lvs_text, top)
+    if ports is not None:
+        lvs_text = reorder_ports(lvs_text, top, list(ports))
+        lvs_p.write_text(lvs_text)
+        port_list = list(ports)
+    if not port_list:
+        notes.append("top cell has no ports: pin shapes (xx/16) missing under the labels?")
+    devices = count_devices(lvs_text)
+    kind = None
+    n_c = n_r = 0
+    if pex:
+        flat = f"{top}__agquar_flat"
+        if "AGQUAR_PEX_C_DONE" not in log or not pex_c.is_file():
+            raise ExtractError(f"magic: no C netlist {pex_c}; log {logp}")
+        ctext, n_c, _ = fix_pex(pex_c.read_text(), flat, top, "C")
+        if ports is not None:
+            ctext = reorder_ports(ctext, top, list(ports))
+        elif subckt_ports(ctext, top) != port_list:
+            ctext = reorder_ports(ctext, top, port_list)
+        pex_c.write_text(ctext)
+        devices = count_devices(ctext)
+        final = ctext
+        kind = "C"
+        if rc:
+            if "AGQUAR_PEX_RC_DONE" in log and pex_rc.is_file():
+                rtext, n_c_rc, n_r = fix_pex(pex_rc.read_text(), flat, top, "RC")
+                rtext = reorder_ports(rtext, top, port_list)
+                if count_devices(rtext) != devices:
+                    raise ExtractError(f"RC netlist lost devices vs the C netlist; log {logp}")
+                pex_rc.write_text(rtext)
+                final, kind, n_c = rtext, "RC", n_c_rc
+            else:
+                msg = next((l for l in log.splitlines() if "AGQUAR_PEX_RC_FAILED" in l), "")
+                notes.append(f"extresist failed, pex is C only: {msg.strip()}")
+                if pex_rc.exists():
+                    pex_rc.unlink()
+        pex_p.write_text(final)
+    res = ExtractResult(top=top, lvs_spice=str(lvs_p),
+                        pex_spice=str(pex_p) if pex else None, pex_kind=kind,
+                        pex_c_spice=str(pex_c) if pex else None,
+                        pex_rc_spice=str(pex_rc) if kind == "RC" else None,
+                        ports=port_list, devices=devices, n_caps=n_c, n_res=n_r, notes=notes,
+                        runtime_s=round(dt, 2), rundir=str(rundir),
+                        result_file=str(rundir / RESULT))
+    write_result(rundir, RESULT, {"check": "extract", "status": "done", "gds": str(gds),
+                                  "top": top, "kit": str(kit["pdk_root"]),
+                                  **{k: v for k, v in res.__dict__.items()
+                                     if k not in ("rundir", "result_file", "top")}})
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m agquar.signoff.extract", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("gds")
+    ap.add_argument("top")
+    ap.add_argument("rundir")
+    ap.add_argument("--ports", help="comma-separated port order for the .subckt lines")
+    ap.add_argument("--no-r", action="store_true", help="skip extresist (C-only pex)")
+    ap.add_argument("--no-pex", action="store_true", help="LVS netlist only")
+    a = ap.parse_args(argv)
+    try:
+        res = run_extract(a.gds, a.top, a.rundir,
+                          ports=a.ports.split(",") if a.ports else None,
+                          pex=not a.no_pex, rc=not a.no_r)
+    except SignoffError as exc:
+        print(f"EXTRACT ERROR: {exc}", file=sys.stderr)
+        return 2
+    print(f"extracted {res.top}: lvs {res.lvs_spice}; pex ({res.pex_kind}) {res.pex_spice}; "
+          f"ports {' '.join(res.ports)}; devices {res.devices}; "
+          f"{res.n_caps} C, {res.n_res} R; {res.runtime_s} s")
+    for n in res.notes:
+        print("note:", n)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+"""Read column: level/reference order, numpy model against ngspice, and the planted mid-reference
+fault, at the short corners (tt 27, ss -40, ff 125) with a few fixed mismatch seeds."""
+import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from agquar.benches import column_dc, column_model
+from agquar.design import sizes as sizes_mod
+
+SHORT = [("tt", 27), ("ss", -40), ("ff", 125)]
+MC = [("tt", 27), ("ss", -40)]
+SEEDS = [1, 2, 3, 4]
+MARGIN = 0.020          # V: the brief's margin row
+ORDER = ["l0", "r01", "l1", "r12", "l2", "r23", "l3"]   # falling line voltage
+
+
+def _kit():
+    root = os.environ.get("PDK_ROOT")
+    lib = Path(root or "/nonexistent") / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not root or not lib.is_file():
+        pytest.fail("nokit: PDK_ROOT is not set or has no sky130A model library")
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return sizes_mod.load()
+
+
+def _run_short(sizes, rundir, ref_scale=None, seeds=None, corners=SHORT):
+    _kit()
+    with ThreadPoolExecutor(max_workers=3) as ex:
+        runs = ex.map(lambda ct: column_dc.run_dc(sizes, ct[0], [ct[1]], rundir, ref_scale=ref_scale,
+                                                  seeds=seeds, name=f"{ct[0]}_{ct[1]}"), corners)
+        return [r for rr in runs for r in rr]
+
+
+@pytest.fixture(scope="module")
+def nominal(sizes, tmp_path_factory):
+    return _run_short(sizes, tmp_path_factory.mktemp("column_dc"))
+
+
+def _line(r, name):
+    return r["levels"][int(name[1])] if name.startswith("l") else r["refs"][name]
+
+
+def test_levels_ordered_references_between(nominal):
+    assert {(r["corner"], r["temp"]) for r in nominal} == set(SHORT)
+    for r in nominal:
+        v = [_line(r, n) for n in ORDER]
+        assert all(a > b for a, b in zip(v, v[1:])), f"{r['corner']} {r['temp']}: {dict(zip(ORDER, v))}"
+        assert r["gap_min"] > MARGIN + 0.05, f"{r['corner']} {r['temp']}: gap {r['gap_min']:.3f} V"
+        assert r["levels"][0] > 1.15                                  # level 0 holds vdd
+        # comparator common-mode windows the references are sized for
+        assert 0.95 <= r["refs"]["r01"] <= 1.15
+        assert 0.65 <= r["refs"]["r12"] <= 0.85
+        assert 0.35 <= r["refs"]["r23"] <= 0.60
+
+
+def test_order_holds_for_mismatch_seeds(sizes, tmp_path_factory):
+    res = _run_short(sizes, tmp_path_factory.mktemp("column_mc"), seeds=SEEDS, corners=MC)
+    assert len(res) == len(MC) * len(SEEDS)
+    assert len({round(r["levels"][1], 6) for r in res}) > 1          # mismatch is really on
+    for r in res:
+        v = [_line(r, n) for n in ORDER]
+        assert all(a > b for a, b in zip(v, v[1:])), f"seed {r['seed']} {r['corner']}: {v}"
+        assert r["gap_min"] > MARGIN
+
+
+def test_numpy_model_within_15_percent(sizes, nominal):
+    cmp = column_model.compare(nominal, sizes)
+    assert cmp["passed"], f"worst {100 * cmp['worst_rel_err']:.1f} % at {cmp['worst_at']}"
+    assert cmp["worst_rel_err"] <= 0.15
+    # the model is a real solve, not a copy: it responds to a size change on its own
+    bigger = dict(sizes, cell=dict(sizes["cell"], w={1: 0.42, 2: 1.01, 3: 5.6}))
+    m0 = column_model.predict(sizes, "tt", 27)
+    m1 = column_model.predict(bigger, "tt", 27)
+    assert m1["levels"][3] < m0["levels"][3] - 0.02
+
+
+def test_planted_fault_mid_reference_double_w_breaks_margin(sizes, tmp_path_factory):
+    res = _run_short(sizes, tmp_path_factory.mktemp("column_fault"),
+                     ref_scale=column_dc.FAULTS["r12x2"])
+    worst = min(r["gap_min"] for r in res)
+    assert worst < MARGIN, f"doubled ref_r12 still leaves {1e3 * worst:.1f} mV"
+    assert all(r["gap_min_at"] in ("l1-r12", "r12-l2") for r in res)
+
+
+def test_sizes_validation_rejects_out_of_bin(sizes, tmp_path):
+    import yaml
+    base = yaml.safe_load(sizes_mod.SIZES_YAML.read_text())
+    for sec, key, val in [("load", "l", 0.95), ("precharge", "l", 0.3), ("cell", "w1", 0.3),
+                          ("ref", "r01_w", 0.5), ("ref", "r12_w", 1.5), ("mux", "l", 0.1)]:
+        bad = yaml.safe_load(yaml.safe_dump(base))
+        bad[sec][key] = val
+        p = tmp_path / f"bad_{sec}_{key}.yaml"
+        p.write_text(yaml.safe_dump(bad))
+        with pytest.raises(sizes_mod.SizesError):
+            sizes_mod.load(p)

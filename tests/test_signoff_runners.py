@@ -1,0 +1,269 @@
+"""The sign-off runners (agquar.signoff.drc / extract / lvs) on tiny layouts, pass and fail.
+
+Fixture: two nfet_01v8_lvt "cells" on one word line and two bitlines (W 0.42 on bl0, W 0.84
+on bl1, L 0.15), drawn by the project's own row engine (agquar.array.channel on the
+primitives of agquar.cells.primitives; layers from agquar.process.sky130). The engine's flat
+cell is placed as a subcell of the top, with the pins moved up to the top, so the runners
+also see a hierarchical layout (the pex path flattens it in Magic). Planted faults:
+  polycut - a poly line 0.10 um above A's gate pad (poly.2 is 0.21): DRC must fail;
+  short   - bl0's met1 track extended and joined to bl1's: LVS must fail;
+  open    - bl1's met1 track cut between its pin and B's drain: LVS must fail;
+  W       - the schematic's B at W 0.63 instead of 0.84: LVS property error.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from agquar.array import channel
+from agquar.cells.device import Device
+from agquar.process import sky130 as P
+from agquar.signoff import drc as sdrc
+from agquar.signoff import extract as sext
+from agquar.signoff import lvs as slvs
+from agquar.signoff.kit import NoKitError, ToolError
+
+TOP = "tpair"
+DEVICES = [Device("a", "nfet_01v8_lvt", 0.42, 0.15, "bl0", "wl", "vss", "vss"),
+           Device("b", "nfet_01v8_lvt", 0.84, 0.15, "bl1", "wl", "vss", "vss")]
+PORTS = ["bl0", "bl1", "wl", "vss"]
+UM = 1000          # nm per um
+
+
+def schematic(w_b=0.84) -> str:
+    devs = [DEVICES[0], Device("b", "nfet_01v8_lvt", w_b, 0.15, "bl1", "wl", "vss", "vss")]
+    return channel.schematic(devs, PORTS, TOP)
+
+
+def _layer(ly, key, table=P.DRAWING):
+    return ly.layer(*table[key])
+
+
+def _track(ly, cell, net) -> db.Box:
+    """Bounding box of the met1 track carrying `net` (the met1 polygon under its pin)."""
+    pin = next(s.box for s in cell.shapes(_layer(ly, "met1", P.PIN)).each()
+               if any(t.text.string == net and s.box.contains(t.text.trans.disp)
+                      for t in cell.shapes(_layer(ly, "met1", P.LABEL)).each()))
+    m1 = db.Region(cell.shapes(_layer(ly, "met1"))).merged()
+    return next(p.bbox() for p in m1.each() if p.bbox().contains(pin.center()))
+
+
+def make_layout(path: Path, variant: str = "clean") -> Path:
+    ly = channel.draw(DEVICES, [d.name for d in DEVICES], PORTS, TOP + "_core")
+    core = ly.cell(TOP + "_core")
+    if variant == "polycut":
+        poly = db.Region(core.shapes(_layer(ly, "poly"))).merged()
+        pad = min((p.bbox() for p in poly.each()), key=lambda b: b.left)   # A's gate + pad
+        core.shapes(_layer(ly, "poly")).insert(
+            db.Box(pad.left, pad.top + 100, pad.right, pad.top + 400))
+    elif variant == "short":
+        b0, b1 = _track(ly, core, "bl0"), _track(ly, core, "bl1")
+        assert b0.bottom > b1.top                      # tracks: wl, bl0, bl1, vss downwards
+        m1 = _layer(ly, "met1")
+        core.shapes(m1).insert(db.Box(b0.right, b0.bottom, b1.right, b0.top))
+        core.shapes(m1).insert(db.Box(b1.right - 320, b1.bottom, b1.right, b0.top))
+    elif variant == "open":
+        b1 = _track(ly, core, "bl1")
+        m1 = _layer(ly, "met1")
+        cut = db.Region(db.Box(b1.left + 420, b1.bottom, b1.left + 570, b1.top))
+        rest = db.Region(core.shapes(m1)) - cut
+        core.shapes(m1).clear()
+        core.shapes(m1).insert(rest)
+    elif variant != "clean":
+        raise ValueError(variant)
+    top = ly.create_cell(TOP)
+    top.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+    for table in (P.PIN, P.LABEL):                    # ports belong to the top cell
+        for key in table:
+            li = ly.find_layer(*table[key])
+            if li is not None:
+                top.shapes(li).insert(core.shapes(li))
+                core.shapes(li).clear()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("nokit: PDK_ROOT is not set; the SKY130 kit is needed")
+    return Path(os.environ["PDK_ROOT"])
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    d = tmp_path_factory.mktemp("signoff")
+    return {v: make_layout(d / f"{v}.gds", v) for v in ("clean", "polycut", "short", "open")}
+
+
+@pytest.fixture(scope="module")
+def sch(tmp_path_factory):
+    d = tmp_path_factory.mktemp("sch")
+    (d / "good.spice").write_text(schematic())
+    (d / "w063.spice").write_text(schematic(w_b=0.63))
+    return d
+
+
+def _result(rundir, name):
+    return json.loads((Path(rundir) / name).read_text())
+
+
+# ------------------------------------------------------------------ DRC
+def test_drc_clean_block_passes(kit, gds, tmp_path):
+    res = sdrc.run_drc(gds["clean"], TOP, tmp_path / "drc")
+    assert res.clean, res.summary()
+    assert res.klayout_total == 0 and res.magic_total == 0 and not res.magic
+    assert res.klayout_categories >= sdrc.MIN_KLAYOUT_CATEGORIES     # the switches took
+    assert _result(tmp_path / "drc", sdrc.RESULT)["status"] == "clean"
+
+
+def test_drc_poly_spacing_cut_fails_both_decks(kit, gds, tmp_path):
+    rundir = tmp_path / "drc"
+    rundir.mkdir()
+    (rundir / sdrc.RESULT).write_text('{"status": "clean"}')        # stale pass: must go
+    code = sdrc.main([str(gds["polycut"]), TOP, str(rundir)])       # the CLI path
+    assert code == 1
+    r = _result(rundir, sdrc.RESULT)
+    assert r["status"] == "fail"
+    assert r["klayout"].get("poly.2", 0) >= 1 and r["magic"].get("poly.2", 0) >= 1, r
+
+
+# ------------------------------------------------------------------ LVS
+def test_lvs_matching_pair_passes(kit, gds, sch, tmp_path):
+    res = slvs.run_lvs(gds["clean"], TOP, sch / "good.spice", tmp_path / "lvs")
+    assert res.passed, res.summary()
+    assert res.devices == (2, 2) and res.nets == (4, 4)
+    assert res.pins_matched and not res.property_errors and not res.black_boxes
+    assert _result(tmp_path / "lvs", slvs.RESULT)["status"] == "pass"
+
+
+def test_lvs_width_mismatch_is_property_error(kit, gds, sch, tmp_path):
+    res = slvs.run_lvs(gds["clean"], TOP, sch / "w063.spice", tmp_path / "lvs")
+    assert not res.passed, res.summary()
+    assert res.property_errors
+    assert any("0.84" in m and "0.63" in m for m in res.mismatch), res.mismatch
+    assert _result(tmp_path / "lvs", slvs.RESULT)["status"] == "fail"
+
+
+def test_lvs_bitline_short_fails(kit, gds, sch, tmp_path):
+    res = slvs.run_lvs(gds["short"], TOP, sch / "good.spice", tmp_path / "lvs")
+    assert not res.passed and not res.pins_matched, res.summary()
+    assert res.nets[0] == res.nets[1] - 1                # bl0 and bl1 merged
+    assert slvs.main([str(gds["short"]), TOP, str(sch / "good.spice"),
+                      str(tmp_path / "lvs_cli")]) == 1
+
+
+def test_lvs_bitline_open_fails(kit, gds, sch, tmp_path):
+    res = slvs.run_lvs(gds["open"], TOP, sch / "good.spice", tmp_path / "lvs")
+    assert not res.passed and not res.pins_matched, res.summary()
+
+
+# ------------------------------------------------------------------ extraction + ngspice
+def test_pex_netlist_simulates_like_schematic(kit, gds, tmp_path):
+    """Extracted C and RC netlists in ngspice with the kit models against the schematic:
+    same drain current for C-only (so W/L units are right), a little less with R; drain
+    capacitance grows by junction (AD/PD, so their units are right) plus wiring C, by
+    fractions of a fF, not by orders of magnitude."""
+    order = ["wl", "bl0", "bl1", "vss"]
+    ext = sext.run_extract(gds["clean"], TOP, tmp_path / "ext", ports=order)
+    assert ext.pex_kind == "RC", ext.notes
+    assert ext.devices == {"sky130_fd_pr__nfet_01v8_lvt": 2}
+    for f in (ext.pex_spice, ext.pex_c_spice, ext.lvs_spice):
+        head = next(l for l in Path(f).read_text().splitlines()
+                    if l.startswith(f".subckt {TOP} "))
+        assert head.split()[2:] == order
+    sch_text = schematic().replace(f".subckt {TOP} bl0 bl1 wl vss", f".subckt sch wl bl0 bl1 vss")
+    sch_text = sch_text.replace(f".ends {TOP}", ".ends sch")
+    def renamed(path, name):
+        text = re.sub(rf"^\.subckt {TOP} ", f".subckt {name} ", Path(path).read_text(),
+                      flags=re.M)
+        return re.sub(r"^\.ends.*$", f".ends {name}", text, flags=re.M)
+
+    c_text, rc_text = renamed(ext.pex_c_spice, "pexc"), renamed(ext.pex_spice, "pexrc")
+    lib = kit / P.KIT_FILES["spice_lib"]
+    lines = [f"* pex check", f".lib {lib} tt", sch_text, c_text, rc_text]
+    for k in ("sch", "pexc", "pexrc"):
+        lines += [f"X{k} g_{k} d0_{k} d1_{k} 0 {k}", f"Vg_{k} g_{k} 0 1.2",
+                  f"Vd0_{k} d0_{k} 0 PWL(0 0.6 1n 0.6 2n 1.2)",
+                  f"Vd1_{k} d1_{k} 0 PWL(0 0.6 1n 0.6 2n 1.2)"]
+    ctl = [".control", "set num_threads=1", "op"]
+    for k in ("sch", "pexc", "pexrc"):
+        for n in ("0", "1"):
+            ctl += [f"let id{n}_{k} = i(Vd{n}_{k})", f"echo RES id{n}_{k} $&id{n}_{k}"]
+        ctl += [f"alter Vg_{k} dc=0"]
+    ctl += ["tran 2p 2n"]
+    for k in ("sch", "pexc", "pexrc"):
+        for n in ("0", "1"):
+            ctl += [f"meas tran a{n}_{k} find i(Vd{n}_{k}) at=0.9n",
+                    f"meas tran b{n}_{k} find i(Vd{n}_{k}) at=1.5n",
+                    f"echo RES c{n}_{k} $&a{n}_{k} $&b{n}_{k}"]
+    ctl += ["quit 0", ".endc", ".end"]
+    deck = tmp_path / "pex_check.sp"
+    deck.write_text("\n".join(lines + ctl) + "\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                         timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log = out.stdout + out.stderr
+    assert out.returncode == 0 and "error" not in log.lower(), log[-3000:]
+    res = {}
+    for line in log.splitlines():
+        if line.startswith("RES "):
+            w = line.split()
+            vals = [float(x) for x in w[2:]]
+            res[w[1]] = -vals[0] if len(vals) == 1 else (vals[0] - vals[1]) / 0.6e9
+    for n in ("0", "1"):
+        i_sch, i_c, i_rc = (res[f"id{n}_{k}"] for k in ("sch", "pexc", "pexrc"))
+        assert i_sch > 50e-6                                   # 75 uA for W 0.42 at tt
+        assert abs(i_c / i_sch - 1) < 0.01, (n, i_sch, i_c)    # C only: DC unchanged
+        assert 0.7 < i_rc / i_sch < 1.0, (n, i_sch, i_rc)      # contact/li R: a bit less
+        c_sch, c_c = res[f"c{n}_sch"], res[f"c{n}_pexc"]
+        assert 0.05e-15 < c_c - c_sch < 2e-15, (n, c_sch, c_c)
+
+
+# ------------------------------------------------------------------ run errors
+def test_nokit_raises_and_leaves_no_pass(gds, sch, tmp_path, monkeypatch):
+    empty = tmp_path / "emptykit"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    calls = [(sdrc.run_drc, (gds["clean"], TOP), sdrc.RESULT),
+             (sext.run_extract, (gds["clean"], TOP), sext.RESULT),
+             (slvs.run_lvs, (gds["clean"], TOP, sch / "good.spice"), slvs.RESULT)]
+    for fn, args, result in calls:
+        rundir = tmp_path / fn.__name__
+        rundir.mkdir()
+        (rundir / result).write_text('{"status": "pass"}')
+        with pytest.raises(NoKitError, match="nokit"):
+            fn(*args, rundir)
+        assert not (rundir / result).exists()
+    assert sdrc.main([str(gds["clean"]), TOP, str(tmp_path / "cli")]) == 2
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(NoKitError, match="nokit"):
+        sdrc.run_drc(gds["clean"], TOP, tmp_path / "unset")
+
+
+def test_missing_or_crashing_tool_is_named(kit, gds, tmp_path, monkeypatch):
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    monkeypatch.setenv("PATH", str(bindir))
+    with pytest.raises(ToolError, match="magic.*not found"):
+        sext.run_extract(gds["clean"], TOP, tmp_path / "none")
+    fake = bindir / "magic"
+    fake.write_text("#!/bin/sh\necho starting\nkill -SEGV $$\n")
+    fake.chmod(0o755)
+    with pytest.raises(ToolError, match=r"magic: crashed.*magic_extract\.log"):
+        sext.run_extract(gds["clean"], TOP, tmp_path / "crash")
+    assert not (tmp_path / "crash" / sext.RESULT).exists()
+    fake.write_text("#!/bin/sh\necho 'Sourcing design .magicrc'\nexit 0\n")   # no end marker
+    with pytest.raises(ToolError, match="magic: stopped"):
+        sext.run_extract(gds["clean"], TOP, tmp_path / "early")
+
+
+def test_unknown_top_cell_is_a_run_error(kit, gds, tmp_path):
+    with pytest.raises(ToolError, match="nosuch"):
+        sext.run_extract(gds["clean"], "nosuch", tmp_path / "ext")

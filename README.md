@@ -1,0 +1,47 @@
+# Agquar
+
+A two-bit-per-cell mask ROM read path on SKY130 at 1.2 V, for sensor-node chips that wake, read a
+few hundred bits of trim and boot code, and cut the supply. The client's statement of work is
+`../shared/brief.md`; its table of figures lives here as data in `agquar/spec/spec.yaml`.
+
+## Two commands (all set-up included, fresh machine of the `chip` kind)
+
+```sh
+make main     # the main job: image -> slice -> DRC, LVS, extraction -> benches -> spec table
+make test     # the test suite that CI runs (.ci/run calls it)
+```
+
+Both first run `.ci/setup`, which installs the Python packages (`requirements.txt`, from PyPI) and
+checks that ngspice, Magic, netgen, KLayout, xschem, Icarus and Verilator and the sky130A kit
+(`$PDK_ROOT`, default `/opt/pdk`) are present, saying clearly what is missing. `make main` writes
+everything to `build/spine/` (run folder; `RUN=...` picks another) and prints the spec table with
+the not-yet-met list; the same table is in `build/spine/report.md`. `make long` is the long form
+(all nine process x temperature corners, 40 Monte Carlo seeds). Single stages: `make build drc lvs
+pex bench mc model faults check`.
+
+## What is built (the spine, issue 2)
+
+A 4x2-cell slice of the read path from `tests/cases/spine.hex`:
+
+| block | file (netlist / layout) | what it is |
+|---|---|---|
+| cell | `agquar/cells/bitcell.py` | level 0 = no transistor, levels 1..3 = nfet_01v8_lvt at three widths |
+| column | `agquar/cells/column.py` | native nfet_03v3_nvt load, pfet precharge, 2:1 nfet mux; three reference branches built like a data column |
+| comparator | `agquar/cells/cmp_n.sch`, `cmp_p.sch`, `comparator.py` | clocked StrongARM + SR latch; NMOS input for ref_r01/ref_r12, PMOS input for ref_r23 |
+| decoder | `agquar/cells/gray_dec.sch`, `gray_dec.py` | thermometer to Gray: levels 0..3 read 00, 01, 11, 10 |
+| slice | `agquar/array/slice.py` | assembles one flat device list into the netlist and the layout |
+| layout engine | `agquar/cells/primitives.py`, `agquar/array/channel.py` | our own MOS, contact, tap and well primitives; one device row over a routing channel |
+| process | `agquar/process/sky130.py` | every layer number and rule value |
+| sizes | `agquar/design/sizes.yaml` | every device size and bench timing value |
+| sign-off | `agquar/signoff/` | KLayout deck + Magic drc(full), Magic extraction (R and C), netgen LVS |
+| benches | `agquar/benches/` | read bench (pattern, levels, gaps, access, energy), Monte Carlo, comparator offset, numpy column model |
+| spec | `agquar/spec/spec.yaml`, `not_yet_met.yaml`, `check.py` | the table, the one not-yet-met list, the checker |
+
+Hex images: one word per line in address order, `#` or `//` comments; each 2-bit cell holds the
+Gray code of its level. A malformed, wrong-size or out-of-range image stops the generator with
+`file:line:` and writes nothing.
+
+## Tool notes
+- Packages named in the brief are all served here; none was replaced.
+- `../shared/notes/toolchain.md` has the measured tool facts the flow relies on (exit codes
+  that lie, DRC switches, model bins, mismatch seeding).
