@@ -12,6 +12,7 @@ AGQUAR_JOBS workers (default: the machine's cores), each in its own folder.
 import argparse
 import json
 import os
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -290,6 +291,8 @@ class Flow:
             return self.check()
         if stage != "main":
             return 0 if getattr(self, f"stage_{stage}")() else 1
+        shutil.rmtree(self.path("figures"), ignore_errors=True)    # no stale figure may count
+        self.path("report.md").unlink(missing_ok=True)
         for st in order:
             print(f"== {st}", flush=True)
             getattr(self, f"stage_{st}")()

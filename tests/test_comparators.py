@@ -137,7 +137,7 @@ def test_decides_and_holds(tran, cell, corner, temp):
         assert r["decisions_ok"], f"{cell} {corner} {temp} vcm {r['vcm']}: wrong t in {bad}"
         held = [c for c in r["cycles"] if not c["hold"]]
         assert r["hold_ok"], f"{cell} {corner} {temp} vcm {r['vcm']}: t lost after sae fell {held}"
-        assert r["delay_ps"] is not None and r["delay_ps"] < 2500, r["delay_ps"]
+        assert r["delay_ps"] is not None and r["delay_ps"] < 1e12 * cb.TRAN["t_high"], r["delay_ps"]
         assert r.get("glitch_mV", 0.0) < 0.25 * cb.VDD * 1e3, r.get("glitch_mV")
 
 

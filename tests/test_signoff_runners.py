@@ -55,7 +55,8 @@ def _track(ly, cell, net) -> db.Box:
 
 
 def make_layout(path: Path, variant: str = "clean") -> Path:
-    ly = channel.draw(DEVICES, [d.name for d in DEVICES], PORTS, TOP + "_core")
+    tracks = {}
+    ly = channel.draw(DEVICES, [d.name for d in DEVICES], PORTS, TOP + "_core", tracks=tracks)
     core = ly.cell(TOP + "_core")
     if variant == "polycut":
         poly = db.Region(core.shapes(_layer(ly, "poly"))).merged()
@@ -63,11 +64,15 @@ def make_layout(path: Path, variant: str = "clean") -> Path:
         core.shapes(_layer(ly, "poly")).insert(
             db.Box(pad.left, pad.top + 100, pad.right, pad.top + 400))
     elif variant == "short":
-        b0, b1 = _track(ly, core, "bl0"), _track(ly, core, "bl1")
-        assert b0.bottom > b1.top                      # tracks: wl, bl0, bl1, vss downwards
+        b0, b1 = (db.Box(*tracks[n]["box"]) for n in ("bl0", "bl1"))
         m1 = _layer(ly, "met1")
-        core.shapes(m1).insert(db.Box(b0.right, b0.bottom, b1.right, b0.top))
-        core.shapes(m1).insert(db.Box(b1.right - 320, b1.bottom, b1.right, b0.top))
+        if b0.top == b1.top:                           # one shared row: bridge the gap
+            left, right = sorted((b0, b1), key=lambda b: b.left)
+            core.shapes(m1).insert(db.Box(left.right, left.bottom, right.left, left.top))
+        else:                                          # two rows: a bar at bl1's right end
+            hi, lo = sorted((b0, b1), key=lambda b: -b.top)
+            x = min(hi.right, lo.right)
+            core.shapes(m1).insert(db.Box(x - 320, lo.bottom, x, hi.top))
     elif variant == "open":
         b1 = _track(ly, core, "bl1")
         m1 = _layer(ly, "met1")

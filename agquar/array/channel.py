@@ -75,7 +75,7 @@ def _segments(devices, order):
     return segs
 
 
-def _place_segment(cv, model, devs, x, y_gc, terms):
+def _place_segment(cv, model, devs, x, terms):
     """Draw one segment starting at x (nm); append (net, Terminal) to terms; return its right
     edge (outermost diff/tap)."""
     pol = P.MODELS[model]["pol"]
@@ -97,7 +97,9 @@ def _place_segment(cv, model, devs, x, y_gc, terms):
         if x + pr.mos_extent(d.l)[1] - last_tap > TAP_EVERY:
             x, last_tap = add_tap(x)
             x += ELEM_GAP
-        m = pr.mos(cv, d.model, d.w, d.l, x, 0, y_gc)
+        # each gate contact sits just above its own diff: a short device's gate stub stays
+        # short instead of running down from the tallest device's height (wire C on the node)
+        m = pr.mos(cv, d.model, d.w, d.l, x, 0, pr.gate_contact_height(d.w))
         terms.extend((getattr(d, k), m.terms[k]) for k in ("s", "g", "d"))
         slots.append((pol, m.diff[0], m.diff[2], m.diff[3]))
         x = m.diff[2]
@@ -105,6 +107,7 @@ def _place_segment(cv, model, devs, x, y_gc, terms):
     _implants(cv, slots, tap_h)
     if P.MODELS[model]["thick"] and pol == "n":
         _hvntm(cv, slots, pol)
+    y_gc = pr.gate_contact_height(max(d.w for d in devs))
     pr.markers(cv, model, (x0_seg - MARK_M, -MARK_M, x + MARK_M, y_gc + 2 * MARK_M))
     return x
 
@@ -143,37 +146,65 @@ def _hvntm(cv, slots, pol):
         cv.box("hvntm", run[0][1] - e, -e, run[-1][2] + e, max(s[3] for s in run) + e)
 
 
+def _span(mine):
+    """x extent (nm) of a net's track: its stubs, the track ends and the label box."""
+    return (min(t.x for t in mine) - pr.PAD_HW - TRACK_END - PIN_LEN,
+            max(t.x for t in mine) + pr.PAD_HW + TRACK_END)
+
+
+def _rows(spans):
+    """Left-edge packing: nets whose tracks do not overlap share a row. Short nets are packed
+    first so they take the rows nearest the devices (short stubs, little C on local nodes);
+    long nets go lower. Returns [[net, ...], ...] from the top row down."""
+    rows = []                                    # each: list of (x0, x1, net)
+    for net in sorted(spans, key=lambda n: (spans[n][1] - spans[n][0], spans[n][0])):
+        x0, x1 = spans[net]
+        for row in rows:
+            if all(x1 + TRACK_SP <= a or b + TRACK_SP <= x0 for a, b, _ in row):
+                row.append((x0, x1, net))
+                break
+        else:
+            rows.append([(x0, x1, net)])
+    return [[n for _, _, n in row] for row in rows]
+
+
 def _route(cv, terms, ports, power_w, y_top, tracks):
-    """One met1 track per net below y_top, met2 stubs from every terminal down to it; each
-    net's track box and stub xs go into `tracks` (the fault planter needs them)."""
+    """Met1 tracks below y_top (one per net, packed into shared rows), met2 stubs from every
+    terminal down to its net's track; each net's track box and stub xs go into `tracks` (the
+    fault planter needs them)."""
     xs = sorted(t.x for _, t in terms)
     if any(b - a < pr.STUB_PITCH for a, b in zip(xs, xs[1:])):
         raise AssertionError("two terminals closer than the stub pitch")      # engine bug
-    nets = []
-    for net, _ in sorted(terms, key=lambda nt: nt[1].x):
-        if net not in nets and net not in SUPPLIES:
-            nets.append(net)
-    nets += [s for s in SUPPLIES if any(n == s for n, _ in terms)]
+    by_net = {}
+    for net, t in terms:
+        by_net.setdefault(net, []).append(t)
+    signals = {n: _span(m) for n, m in by_net.items() if n not in SUPPLIES}
+    rows = _rows(signals) + [[s] for s in SUPPLIES if s in by_net]
     y = y_top
-    for net in nets:
-        w = power_w if net in SUPPLIES else SIG_W
-        yb, yt = y - w, y
-        y = yb - TRACK_SP
-        mine = [t for n, t in terms if n == net]
-        tx0 = min(t.x for t in mine) - pr.PAD_HW - TRACK_END - PIN_LEN
-        tx1 = max(t.x for t in mine) + pr.PAD_HW + TRACK_END
-        cv.box("met1", tx0, yb, tx1, yt)
-        if net in ports:
-            cv.pin("met1", net, tx0, yb, tx0 + PIN_LEN, yt)
-        track_vias = pr.centred(yb, yt, pr.VIA, pr.VIA_PITCH, pr.nm(P.MET1_ENC_VIA1_1D))
-        tracks[net] = dict(box=(tx0, yb, tx1, yt), stubs=[t.x for t in mine],
-                           vias=[v + pr.VIA // 2 for v in track_vias])
-        for t in mine:
-            h = pr.VIA // 2
-            for yv in [v + h for v in track_vias] + list(t.ys):
-                cv.box("via1", t.x - h, yv - h, t.x + h, yv + h)
-            cv.box("met2", t.x - pr.PAD_HW, track_vias[0] + h - pr.PAD_END,
-                   t.x + pr.PAD_HW, max(t.ys) + pr.PAD_END)
+    for row in rows:
+        w = power_w if row[0] in SUPPLIES else SIG_W
+        for net in row:
+            _track(cv, net, by_net[net], y - w, y, net in ports, tracks)
+        y -= w + TRACK_SP
+
+
+def _track(cv, net, mine, yb, yt, is_port, tracks):
+    """One net's met1 track in [yb, yt], its label (and pin), and its stubs with via1s."""
+    tx0, tx1 = _span(mine)
+    cv.box("met1", tx0, yb, tx1, yt)
+    if is_port:
+        cv.pin("met1", net, tx0, yb, tx0 + PIN_LEN, yt)
+    else:       # internal nets keep their schematic names in the extracted netlist
+        cv.label("met1", net, tx0, yb, tx0 + PIN_LEN, yt)
+    track_vias = pr.centred(yb, yt, pr.VIA, pr.VIA_PITCH, pr.nm(P.MET1_ENC_VIA1_1D))
+    tracks[net] = dict(box=(tx0, yb, tx1, yt), stubs=[t.x for t in mine],
+                       vias=[v + pr.VIA // 2 for v in track_vias])
+    h = pr.VIA // 2
+    for t in mine:
+        for yv in [v + h for v in track_vias] + list(t.ys):
+            cv.box("via1", t.x - h, yv - h, t.x + h, yv + h)
+        cv.box("met2", t.x - pr.PAD_HW, track_vias[0] + h - pr.PAD_END,
+               t.x + pr.PAD_HW, max(t.ys) + pr.PAD_END)
 
 
 def draw(devices: list[Device], order: list[str], ports: list[str], top: str,
@@ -189,11 +220,10 @@ def draw(devices: list[Device], order: list[str], ports: list[str], top: str,
     layout.dbu = P.DBU
     cell = layout.create_cell(top)
     cv = pr.Canvas(layout, cell)
-    y_gc = pr.gate_contact_height(max(d.w for d in devices))
     terms = []
     x = 0
     for i, (model, devs) in enumerate(_segments(devices, order)):
-        x = _place_segment(cv, model, devs, x + (SEG_GAP if i else 0), y_gc, terms)
+        x = _place_segment(cv, model, devs, x + (SEG_GAP if i else 0), terms)
     _route(cv, terms, set(ports), pw, cell.bbox().bottom - CH_TOP_SP,
            tracks if tracks is not None else {})
     return layout

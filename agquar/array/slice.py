@@ -71,9 +71,45 @@ def layout(image, sizes, fault=None):
 
 
 def placement_order(devs):
-    """Natives first (one hvi region), then thin-oxide nfets, then pfets (one nwell)."""
-    rank = {"nfet_03v3_nvt": 0, "nfet_01v8_lvt": 1, "pfet_01v8_lvt": 2}
-    return [d.name for d in sorted(devs, key=lambda d: rank[d.model])]   # stable within a type
+    """Block by block, so each block's nets stay short: the loads (one hvi region), the
+    precharge pfets, the array with its mux and reference cells, then each comparator and the
+    decoder with their nfets beside their pfets, ordered inside to shorten their own nets."""
+    def block(d):
+        head = d.name.split("_")[0]
+        if head == "cmp":
+            return d.name.rsplit("_", 1)[0]
+        if head == "dec":
+            return "dec"
+        return {"nfet_03v3_nvt": "0load", "pfet_01v8_lvt": "1pre"}.get(d.model, "2array")
+    blocks = {}
+    for d in devs:
+        blocks.setdefault(block(d), []).append(d)
+    order = []
+    for name in sorted(blocks, key=lambda b: (not b[0].isdigit(), b if b[0].isdigit() else "")):
+        group = blocks[name]
+        if name.startswith(("cmp", "dec")):
+            group = shorten_nets(group)
+        order += [d.name for d in group]
+    return order
+
+
+def shorten_nets(group, passes=12):
+    """Barycentre ordering of one block: nfets left, pfets right, each device moved towards the
+    mean position of the devices it shares a net with (supplies excluded), so the internal
+    nodes of a comparator (regenerating, with no time for wire C) get short tracks."""
+    pos = {d.name: i for i, d in enumerate(group)}
+    nets = {}
+    for d in group:
+        for n in {d.d, d.g, d.s} - {"vdd", "vss"}:
+            nets.setdefault(n, []).append(d.name)
+    for _ in range(passes):
+        centre = {n: sum(pos[m] for m in ms) / len(ms) for n, ms in nets.items()}
+        def bary(d):
+            own = [centre[n] for n in {d.d, d.g, d.s} - {"vdd", "vss"}]
+            return sum(own) / len(own) if own else pos[d.name]
+        ranked = sorted(group, key=lambda d: (d.model != "nfet_01v8_lvt", bary(d)))
+        pos = {d.name: i for i, d in enumerate(ranked)}
+    return sorted(group, key=lambda d: pos[d.name])
 
 
 def build(image_path, rundir, fault=None, sizes=None):

@@ -52,7 +52,7 @@ MC_CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
 C_OUT = 5e-15           # load on t and tb (decoder gates and wire)
 T_EDGE = 50e-12         # sae edge
 OFF = dict(t_sae=0.2e-9, t_stop=2.7e-9, t_step=5e-12, vmax=0.06, niter=11)
-TRAN = dict(t0=1e-9, t_high=2.5e-9, period=5e-9, t_step=2e-12)
+TRAN = dict(t0=1e-9, t_high=4e-9, period=8e-9, t_step=2e-12)
 PATTERN = (+1, -1, +1, +1, -1, -1)   # sign of v(inn) - v(inp) per cycle: -1 -> t = 1
 
 BAD_LOG = ("aborted", "singular matrix", "Timestep too small", "could not find a valid modelname",
@@ -223,6 +223,8 @@ def transient(cell: str, cms, corner: str, temp: float, rundir, vd: float = 0.02
                 r[f"kick_{side}_fC"] = -1e15 * m[f"q_kick_{side}"]
         if "i_static" in m:
             r["i_static_nA"] = -1e9 * m["i_static"]
+            if "energy_fJ" in r:   # per decision without the leakage of this bench's long period
+                r["energy_dyn_fJ"] = r["energy_fJ"] - 1e15 * VDD * (-m["i_static"]) * TRAN["period"]
         results.append(r)
     return results
 
@@ -357,9 +359,10 @@ def run_all(rundir, seeds, mc_corners=MC_CORNERS, pvt=PVT, mc_cm="nom", jobs=3,
             "worst_delay_ss_m40_ps": (None if not sm or any(t["delay_ps"] is None for t in sm)
                                       else max(t["delay_ps"] for t in sm)),
             "worst_glitch_mV": max((t.get("glitch_mV", 0.0) for t in ts), default=None),
-            "energy_fJ_max": max((t.get("energy_fJ", math.nan) for t in ts), default=None),
-            "energy_fJ_tt27": {f"{t['vcm']:g}": round(t.get("energy_fJ", math.nan), 1)
-                               for t in ts if t["corner"] == "tt" and t["temp"] == 27},
+            "energy_dyn_fJ_max": max((t.get("energy_dyn_fJ", math.nan) for t in ts), default=None),
+            "energy_dyn_fJ_tt27": {f"{t['vcm']:g}": round(t.get("energy_dyn_fJ", math.nan), 1)
+                                   for t in ts if t["corner"] == "tt" and t["temp"] == 27},
+            "i_static_nA_max": max((t.get("i_static_nA", math.nan) for t in ts), default=None),
             "worst_sae_min_ps": max((x["sae_min_ps"] for x in ss), default=None),
             "worst_sigma_mV": max((m["sigma_mV"] for m in ms), default=None),
             "worst_abs_mean_plus_3sigma_mV": max((m["worst_abs_mean_plus_3sigma_mV"] for m in ms),
@@ -406,7 +409,8 @@ def main(argv=None):
     for t in res["transient"]:
         print(f"{t['cell']:6s} {t['corner']} {t['temp']:>4} vcm {t['vcm']:.2f}: delay "
               f"{t['delay_ps'] if t['delay_ps'] is None else round(t['delay_ps'])} ps, "
-              f"E {t.get('energy_fJ', float('nan')):.1f} fJ, ok {t['decisions_ok']}, "
+              f"E {t.get('energy_dyn_fJ', float('nan')):.1f} fJ (+leak {t.get('i_static_nA', 0):.0f} nA), "
+              f"ok {t['decisions_ok']}, "
               f"hold {t['hold_ok']}")
     for e in res["errors"]:
         print(f"ERROR {e['kind']} {e['args']}: {e['error']}")

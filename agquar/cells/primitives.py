@@ -88,6 +88,10 @@ class Canvas:
     def pin(self, name, text, x0, y0, x1, y1):
         """Pin shape + label: Magic makes a port only from a label over a pin shape."""
         self.box(name, x0, y0, x1, y1, P.PIN)
+        self.label(name, text, x0, y0, x1, y1)
+
+    def label(self, name, text, x0, y0, x1, y1):
+        """A label alone names the net in extraction without making it a port."""
         t = db.Text(text, db.Trans(int((x0 + x1) // 2 // G * G), int((y0 + y1) // 2 // G * G)))
         self.cell.shapes(self._layer(name, P.LABEL)).insert(t)
 
