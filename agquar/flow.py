@@ -136,8 +136,11 @@ class Flow:
         self.pex()
         return True
 
-    def pex_netlist(self, rundir=None):
-        p = Path(rundir or self.run) / "pex" / f"{TOP}_pex.spice"
+    def pex_netlist(self, rundir=None, kind="rc"):
+        """The extracted netlist: R and C (benches), or C only (Monte Carlo: ten times faster;
+        the wire R shifts data and reference lines alike and is covered by the RC benches)."""
+        name = f"{TOP}_pex.spice" if kind == "rc" else f"{TOP}_pex_c.spice"
+        p = Path(rundir or self.run) / "pex" / name
         if not p.is_file():
             raise FlowError(f"no extracted netlist {p}: run the pex stage first")
         return p
@@ -171,7 +174,7 @@ class Flow:
         """Fixed-seed mismatch runs of the extracted slice and of each comparator: read errors
         over all seeds, and the margin (smallest level-to-reference gap minus 3 sigma of that
         reference's comparator offset)."""
-        net = self.pex_netlist()
+        net = self.pex_netlist(kind="c")
         per_corner = max(1, self.jobs // len(self.corners))
         jobs = [(c, k, seeds) for c in self.corners
                 for k, seeds in enumerate(self.chunks(self.seeds, per_corner))]
@@ -236,6 +239,7 @@ class Flow:
         rows = [dict(row="model_level_error", corner=f"{r['corner']}/{r['temp']}",
                      value=100 * max(r["rel_err"].values()), source="model") for r in cmp_["rows"]]
         self.figures("model", rows)
+        print(f"numpy model: worst {100 * cmp_['worst_rel_err']:.1f} % at {cmp_['worst_at']}")
         return cmp_["passed"]
 
     # ---------------------------------------------------------------- planted faults

@@ -9,11 +9,13 @@ import pytest
 
 from agquar.benches import column_dc, column_model
 from agquar.design import sizes as sizes_mod
+from agquar.spec import check
 
-SHORT = [("tt", 27), ("ss", -40), ("ff", 125)]
-MC = [("tt", 27), ("ss", -40)]
+SPEC = check.load_spec()
+SHORT = [tuple(c) for c in SPEC["short_corners"]]
+MC = SHORT[:2]
 SEEDS = [1, 2, 3, 4]
-MARGIN = 0.020          # V: the brief's margin row
+MARGIN = SPEC["rows"]["margin"]["limit"] / 1e3      # V: the margin row's limit
 ORDER = ["l0", "r01", "l1", "r12", "l2", "r23", "l3"]   # falling line voltage
 
 

@@ -5,12 +5,15 @@ agquar.cells.schematic makes from the xschem schematics with agquar/design/sizes
 
 Offset limit (8 fixed seeds, tt 27 C, nominal reference):
   The read margin row needs (level-to-reference gap) - 3 sigma(comparator) >= 20 mV; the worst
-  gaps are about 90 mV, so 3 sigma must stay well under 40 mV.  The 40-seed design values are
-  sigma = 4.1 mV (cmp_n, nfet pair 8/0.4) and 7.7 mV (cmp_p, pfet pair 16/0.35).  The limits are
-  1.5x those (cmp_n 6 mV, cmp_p 11.5 mV): 3 sigma stays under 18 / 35 mV, a factor-of-2
-  regression (for example the input pair at a quarter of its area) fails, and the 8-seed estimate
-  (relative standard error about 27 %) of the design as drawn passes.  |mean| must stay under
-  3 mV: the circuit is symmetric, so a larger mean means a wiring or sense error.
+  gaps are about 90 mV, so 3 sigma must stay well under 40 mV.  The 40-seed design values at
+  tt 27 C are sigma = 5.1 mV (cmp_n at 0.75 V), 6.1 mV (cmp_n at 1.05 V; nfet pair 8/0.4) and
+  6.4 mV (cmp_p at 0.45 V; pfet pair 16/0.35); the 8-seed values are 3.9, 4.1 and 7.2 mV.
+  Limits: cmp_n 8 mV, cmp_p 10 mV, so 3 sigma stays at or under 24 / 30 mV (< 40 mV), a
+  factor-of-2 regression (for example the input pair at a quarter of its area) fails, and the
+  8-seed estimate (relative standard error about 27 %) of the design as drawn passes.  The 8-seed mean must be
+  consistent with zero (under 3 sigma / sqrt(8)); the systematic offset is checked separately
+  without mismatch (under 1 mV for either previous decision: the circuit is symmetric, so more
+  means a wiring, sense or loading error).
 """
 from __future__ import annotations
 
@@ -34,8 +37,8 @@ PORTS = {"cmp_n": ["vdd", "vss", "sae", "inp", "inn", "t", "tb"],
          "cmp_p": ["vdd", "vss", "sae", "inp", "inn", "t", "tb"],
          "gray_dec": ["vdd", "vss", "t1", "t2b", "t3b", "q1", "q0"]}
 CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
-SIGMA_LIMIT_MV = {"cmp_n": 6.0, "cmp_p": 11.5}
-MEAN_LIMIT_MV = 3.0
+SIGMA_LIMIT_MV = {"cmp_n": 8.0, "cmp_p": 10.0}
+MEAN_LIMIT_MV = 1.0     # systematic offset (no mismatch), either previous decision
 MC_POINTS = [("cmp_n", "r12"), ("cmp_n", "r01"), ("cmp_p", "r23")]
 SEEDS = range(1, 9)
 
@@ -154,9 +157,27 @@ def test_mc_offset_sigma(mc, point):
     r = mc[point]
     cell = point[0]
     assert r["n"] == len(SEEDS)
+    print(f"{point}: mean {r['mean_mV']:+.2f} mV sigma {r['sigma_mV']:.2f} mV")
     assert r["sigma_mV"] < SIGMA_LIMIT_MV[cell], r
-    assert abs(r["mean_mV"]) < MEAN_LIMIT_MV, r
+    # the mean of 8 seeds is consistent with zero (systematic offset is tested without mismatch)
+    assert abs(r["mean_mV"]) < 3 * r["sigma_mV"] / len(SEEDS) ** 0.5, r
     assert r["sigma_mV"] > 0.5, "no mismatch: is the _mm section in use?"
+
+
+@pytest.mark.parametrize("cell", sorted(cb.CELL_REFS))
+def test_systematic_offset_and_hysteresis(rundir, sizes, cell):
+    """Without mismatch the offset is below 1 mV at the extreme common modes, whichever
+    decision the SR latch held before (the buffers keep lp/ln loads state-independent)."""
+    jobs = [(v, ti) for v in cb.cms_for(cell, "ext") for ti in (0, 1)]
+
+    def work(j):
+        v, ti = j
+        r = cb.offset_mc(cell, v, "tt", 27, [1], rundir / "sys", sizes=sizes, mismatch=False,
+                         t_init=ti, name=f"sys_{cell}_{v:g}_{ti}")
+        return j, r["offsets_mV"][0]
+    with ThreadPoolExecutor(3) as ex:
+        got = dict(ex.map(work, jobs))
+    assert all(abs(o) < MEAN_LIMIT_MV for o in got.values()), got
 
 
 def test_mc_seeds_repeat(rundir, sizes, mc):

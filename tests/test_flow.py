@@ -2,23 +2,9 @@
 Monte Carlo on the extracted slice -> planted faults -> spec table.  One flow run serves every
 test here; its run folder is build/ci (report.md there is what CI prints)."""
 import json
-from pathlib import Path
-
-import pytest
 
 from agquar.array import slice as slice_mod
-from agquar.flow import Flow
 from agquar.spec import check
-
-ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "build" / "ci"
-
-
-@pytest.fixture(scope="session")
-def flow():
-    f = Flow(RUN)
-    status = f.do("main")
-    return f, status
 
 
 def figures(f, stage):

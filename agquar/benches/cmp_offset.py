@@ -1,23 +1,31 @@
-"""Comparator benches: fixed-seed Monte Carlo offset, and nominal delay / energy / hold.
+"""Comparator and decoder benches: fixed-seed Monte Carlo offset, delay, energy, hold, shortest
+sense-enable pulse, and the Gray decoder's truth table.
 
 cmp_n (NMOS-input StrongARM) serves ref_r01 and ref_r12, cmp_p (PMOS-input) serves ref_r23.
 Both are netlisted from their xschem schematics with sizes from agquar/design/sizes.yaml.
+Every stimulus drives inp (the reference) and inn (the data line); t must be 1 iff inn < inp.
 
-Offset: with the kit's ``<corner>_mm`` section, for each seed ``setseed s`` / ``mc_source`` and a
-binary search of d = v(inp) - v(inn), one clocked decision a step (templates/cmp_offset.cir.j2).
-The offset of a seed is the d at which t flips; mean and sample sigma per comparator, reference
-common mode and corner.
+offset_mc     the kit's ``<corner>_mm`` section; per seed ``setseed s`` / ``mc_source`` (the first,
+              unseeded parse is never analysed) and a binary search of d = v(inp) - v(inn), one
+              clocked decision a step, 4 ns to decide (templates/cmp_offset.cir.j2). The offset of
+              a seed is the d at which t flips; mean and sample sigma per comparator, reference
+              common mode and corner. ``mismatch=False`` + ``t_init`` give the systematic offset
+              for either previous decision (hysteresis); ``src`` puts a source R/C on the inputs
+              (kickback).
+transient     nominal models, +-vd about each common mode, six decisions with the inputs changing
+              while sae is low (templates/cmp_tran.cir.j2): delay from sae rise (50 %) to t and tb
+              both past 50 %, right decision, t held through reset, glitches on repeated
+              decisions, energy per decision (vdd, minus the reset-phase leakage over the bench
+              period, plus the sae line's charge x VDD), leakage, kickback charge on each input.
+sae_min_width shortest sae pulse after which t holds the right +-vd decision (templates/cmp_sae.cir.j2).
+decoder_tran  gray_dec through every level and one-level step with 10 fF loads (templates/gray_dec.cir.j2).
 
-Transient: nominal models, +-vd about each common mode, six clocked decisions with the inputs
-changing while sae is low (templates/cmp_tran.cir.j2). Reports the decision delay from sae rise
-(50 %) to t and tb both crossing 50 %, whether each decision is right, whether t holds through
-the reset phase, and the energy per decision drawn from vdd plus the sae line's charge.
-
-The bench adds drain/source junction estimates (kit template: AD = W * 0.29 um, PD = 2 (W + 0.29))
+The benches add drain/source junction estimates (kit template: AD = W * 0.29 um, PD = 2 (W + 0.29))
 to the numeric netlist, since the LVS-form netlist carries none; layout extraction replaces them.
+At most ``--jobs`` (3) ngspice runs at a time, one thread each.
 
-    python3 -m agquar.benches.cmp_offset --seeds 40 --out build/h4/cmp.json        # full
-    python3 -m agquar.benches.cmp_offset --short --out build/h4/cmp_short.json     # CI form
+    python3 -m agquar.benches.cmp_offset --seeds 40 --out build/h4/cmp.json        # full (~35 min)
+    python3 -m agquar.benches.cmp_offset --short --out build/h4/cmp_short.json     # CI form (~3 min)
 """
 from __future__ import annotations
 
@@ -51,7 +59,7 @@ MC_CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
 # stimulus (bench values, not design sizes)
 C_OUT = 5e-15           # load on t and tb (decoder gates and wire)
 T_EDGE = 50e-12         # sae edge
-OFF = dict(t_sae=0.2e-9, t_stop=2.7e-9, t_step=5e-12, vmax=0.06, niter=11)
+OFF = dict(t_sae=0.2e-9, t_stop=4.2e-9, t_step=5e-12, vmax=0.06, niter=11)   # 4 ns to decide
 TRAN = dict(t0=1e-9, t_high=4e-9, period=8e-9, t_step=2e-12)
 PATTERN = (+1, -1, +1, +1, -1, -1)   # sign of v(inn) - v(inp) per cycle: -1 -> t = 1
 

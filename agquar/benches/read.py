@@ -39,12 +39,12 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 {% if seeds -%}
-foreach s {{ seeds|join(' ') }}
-  setseed $s
-  mc_source
-  tran {{ step }}n {{ tstop }}n 0 {{ step }}n
-  wrdata read_seed$s.txt {{ vectors }}
-end
+{% for s in seeds -%}
+setseed {{ s }}
+mc_source
+tran {{ step }}n {{ tstop }}n 0 {{ step }}n
+wrdata read_seed{{ s }}.txt {{ vectors }}
+{% endfor -%}
 {%- else -%}
 tran {{ step }}n {{ tstop }}n 0 {{ step }}n
 wrdata read.txt {{ vectors }}

@@ -9,16 +9,14 @@
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
 Vsae sae 0 PULSE(0 {{ vdd }} {{ t_sae }} {{ t_edge }} {{ t_edge }} 10n 20n)
-* inputs: reference line (inp) and data line (inn), each through a series R (and a C to ground
-* when a source impedance is given); 10 ohm otherwise, which also keeps the timestep control sane
+* inputs: reference line (inp) and data line (inn), each through a series R and a C to ground
+* (the given source impedance; else 10 ohm and 1 fF, which keep the timestep control sane)
 Vinp inp_s 0 {{ vcm }}
 Rinp inp_s inp {{ src.r_inp if src else 10 }}
 Vinn inn_s 0 {{ vcm }}
 Rinn inn_s inn {{ src.r_inn if src else 10 }}
-{% if src %}
-Cinp inp 0 {{ src.c_inp }}
-Cinn inn 0 {{ src.c_inn }}
-{% endif %}
+Cinp inp 0 {{ src.c_inp if src else 1e-15 }}
+Cinn inn 0 {{ src.c_inn if src else 1e-15 }}
 Xdut vdd vss sae inp inn t tb {{ cell }}
 Ct t 0 {{ c_out }}
 Ctb tb 0 {{ c_out }}

@@ -10,9 +10,11 @@ Vss vss 0 0
 Vsae sae 0 PWL(0 0 1n 0)
 Vcmp inp_s 0 {{ vcm }}
 Rinp inp_s inp 10
+Cinp inp 0 1f
 Vcmn inn_cm 0 {{ vcm }}
 Vdn inn_s inn_cm PWL(0 0 1n 0)
 Rinn inn_s inn 10
+Cinn inn 0 1f
 Xdut vdd vss sae inp inn t tb {{ cell }}
 Ct t 0 {{ c_out }}
 Ctb tb 0 {{ c_out }}

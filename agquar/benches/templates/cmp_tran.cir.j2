@@ -7,17 +7,15 @@
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
 Vsae sae 0 PULSE(0 {{ vdd }} {{ t0 }} {{ t_edge }} {{ t_edge }} {{ t_high }} {{ period }})
-* inputs: reference line (inp) and data line (inn), each through a series R (and a C to ground
-* when a source impedance is given); 10 ohm otherwise, which also keeps the timestep control sane
+* inputs: reference line (inp) and data line (inn), each through a series R and a C to ground
+* (the given source impedance; else 10 ohm and 1 fF, which keep the timestep control sane)
 Vcmp inp_s 0 {{ vcm0 }}
 Rinp inp_s inp {{ src.r_inp if src else 10 }}
 Vcmn inn_cm 0 {{ vcm0 }}
 Vdn inn_s inn_cm PWL({{ pwl }})
 Rinn inn_s inn {{ src.r_inn if src else 10 }}
-{% if src %}
-Cinp inp 0 {{ src.c_inp }}
-Cinn inn 0 {{ src.c_inn }}
-{% endif %}
+Cinp inp 0 {{ src.c_inp if src else 1e-15 }}
+Cinn inn 0 {{ src.c_inn if src else 1e-15 }}
 Xdut vdd vss sae inp inn t tb {{ cell }}
 Ct t 0 {{ c_out }}
 Ctb tb 0 {{ c_out }}

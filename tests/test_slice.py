@@ -1,0 +1,83 @@
+"""The slice generator: image to devices, sizes from sizes.yaml, faults in one view only, and
+nothing written for a bad image."""
+from pathlib import Path
+
+import pytest
+
+from agquar.array import slice as slice_mod
+from agquar.array.image import ImageError, read_image
+from agquar.cells import bitcell
+from agquar.design import sizes as sizes_mod
+
+CASES = Path(__file__).parent / "cases"
+SIZES = sizes_mod.load()
+
+
+@pytest.fixture(scope="module")
+def image():
+    return read_image(CASES / "spine.hex")
+
+
+@pytest.fixture(scope="module")
+def devs(image):
+    return {d.name: d for d in slice_mod.devices(image, SIZES)}
+
+
+def test_each_cell_is_drawn_at_its_levels_width(image, devs):
+    for r, row in enumerate(image.levels()):
+        for c, lvl in enumerate(row):
+            name = f"cell_r{r}_c{c}"
+            if lvl == 0:
+                assert name not in devs
+            else:
+                d = devs[name]
+                assert (d.model, d.w, d.l) == ("nfet_01v8_lvt", SIZES["cell"]["w"][lvl],
+                                               SIZES["cell"]["l"])
+                assert (d.d, d.g, d.s) == (f"bl{c}", f"wl{r}", "vss")
+
+
+def test_references_are_built_like_a_data_column(devs):
+    for ref in ("r01", "r12", "r23"):
+        assert devs[f"ref_{ref}_load"].w == devs["dcol_load"].w
+        assert devs[f"ref_{ref}_mux"].w == devs["dcol_c0_mux"].w
+        cell = devs[f"ref_{ref}_cell"]
+        assert (cell.w, cell.l) == (SIZES["ref"][ref]["w"], SIZES["ref"][ref]["l"])
+    # the lowest reference sits below the smallest cell by a longer L, not a narrower W
+    assert devs["ref_r01_cell"].w == SIZES["cell"]["w"][1]
+    assert devs["ref_r01_cell"].l > SIZES["cell"]["l"]
+
+
+def test_loads_and_precharge_are_the_briefs_devices(devs):
+    assert devs["dcol_load"].model == "nfet_03v3_nvt"
+    assert devs["dcol_pre"].model == "pfet_01v8_lvt" and devs["dcol_pre"].l >= 0.35
+
+
+def test_level2_fault_changes_the_layout_only(image):
+    plain = slice_mod.netlist(image, SIZES)
+    assert slice_mod.netlist(image, SIZES, "level2_as_level1").split("\n", 1)[1] == \
+        plain.split("\n", 1)[1]
+    r, c = slice_mod.first_cell_of_level(image.levels(), 2)
+    drawn = {d.name: d for d in slice_mod.devices(image, SIZES, "level2_as_level1")}
+    assert drawn[f"cell_r{r}_c{c}"].w == bitcell.width(1, SIZES)
+
+
+def test_mid_reference_fault_doubles_ref_r12_in_both_views(image):
+    devs = {d.name: d for d in slice_mod.devices(image, SIZES, "mid_ref_double_w")}
+    assert devs["ref_r12_cell"].w == pytest.approx(2 * SIZES["ref"]["r12"]["w"])
+    assert "W=%g" % (2 * SIZES["ref"]["r12"]["w"]) in slice_mod.netlist(image, SIZES,
+                                                                         "mid_ref_double_w")
+
+
+@pytest.mark.parametrize("bad", ["bad_char.hex", "bad_level.hex", "bad_long.hex", "bad_short.hex"])
+def test_bad_image_writes_nothing_and_clears_an_old_result(bad, tmp_path):
+    slice_mod.build(CASES / "spine.hex", tmp_path, sizes=SIZES)
+    assert (tmp_path / "spine.gds").is_file()
+    with pytest.raises(ImageError, match=bad):
+        slice_mod.build(CASES / bad, tmp_path, sizes=SIZES)
+    assert not (tmp_path / "spine.gds").exists() and not (tmp_path / "spine.spice").exists()
+
+
+def test_cli_names_the_file_and_line(tmp_path, capsys):
+    assert slice_mod.main([str(CASES / "bad_char.hex"), str(tmp_path)]) == 2
+    assert "bad_char.hex:4:" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
