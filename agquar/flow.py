@@ -252,6 +252,7 @@ class Flow:
         """Pattern test on the extracted slice with one level-2 cell drawn at level-1 W."""
         rd = self.fault_run("level2_as_level1")
         res = self.read_bench(self.pex(rd), rd / "bench", "tt", 27)[0]
+        (rd / "bench" / "result.json").write_text(json.dumps(res, indent=1, default=float))
         return res["errors"] > 0, f"{res['errors']} words read wrong"
 
     def fault_mid_ref_double_w(self):
