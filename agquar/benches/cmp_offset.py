@@ -1,8 +1,10 @@
 """Comparator and decoder benches: fixed-seed Monte Carlo offset, delay, energy, hold, shortest
 sense-enable pulse, and the Gray decoder's truth table.
 
-cmp_n (NMOS-input StrongARM) serves ref_r01 and ref_r12, cmp_p (PMOS-input) serves ref_r23.
-Both are netlisted from their xschem schematics with sizes from agquar/design/sizes.yaml.
+cmp_n (NMOS StrongARM, lvt input pair) serves ref_r01 and ref_r12, cmp_p (the same StrongARM with a
+native nfet_03v3_nvt input pair) serves ref_r23.  Both are netlisted from their xschem schematics
+with sizes from agquar/design/sizes.yaml, and carry the extracted slice's wire C (WIRE_FF) and a
+20 fF load on t and tb, so the cell benches predict the extracted delays.
 Every stimulus drives inp (the reference) and inn (the data line); t must be 1 iff inn < inp.
 
 offset_mc     the kit's ``<corner>_mm`` section; per seed ``setseed s`` / ``mc_source`` (the first,
@@ -21,7 +23,8 @@ sae_min_width shortest sae pulse after which t holds the right +-vd decision (te
 decoder_tran  gray_dec through every level and one-level step with 10 fF loads (templates/gray_dec.cir.j2).
 
 The benches add drain/source junction estimates (kit template: AD = W * 0.29 um, PD = 2 (W + 0.29))
-to the numeric netlist, since the LVS-form netlist carries none; layout extraction replaces them.
+and the wire C to the numeric netlist, since the LVS-form netlist carries neither; in the slice,
+layout extraction replaces both.
 At most ``--jobs`` (3) ngspice runs at a time, one thread each.
 
     python3 -m agquar.benches.cmp_offset --seeds 40 --out build/h4/cmp.json        # full (~35 min)
@@ -57,7 +60,17 @@ PVT = [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 27, 125)]
 MC_CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
 
 # stimulus (bench values, not design sizes)
-C_OUT = 5e-15           # load on t and tb (decoder gates and wire)
+C_OUT = 20e-15          # load on t and tb (decoder gates and wire: 5-33 fF in the extracted slice)
+# Wire C (fF, to vss) that the extracted slice puts on each comparator's internal nets (Magic C,
+# build of the spine slice, rounded and made symmetric so it adds no offset); the benches add it
+# so that the cell predicts the extracted delay.  Every device sits in one row over a routing
+# channel, so even a local net carries its track and the stubs across the channel.
+WIRE_FF = {
+    "cmp_n": {"lp": 16, "ln": 16, "dp": 11, "dn": 11, "tail": 11, "x": 17, "xb": 17,
+              "x_m": 2.5, "xb_m": 2.5},
+    "cmp_p": {"lp": 20, "ln": 20, "dp": 12, "dn": 12, "tail": 11, "x": 14, "xb": 14,
+              "x_m": 2, "xb_m": 2},
+}
 T_EDGE = 50e-12         # sae edge
 OFF = dict(t_sae=0.2e-9, t_stop=4.2e-9, t_step=5e-12, vmax=0.06, niter=11)   # 4 ns to decide
 TRAN = dict(t0=1e-9, t_high=4e-9, period=8e-9, t_step=2e-12)
@@ -95,9 +108,23 @@ def add_diffusion(subckt: str, ldiff: float = 0.29) -> str:
     return "\n".join(out) + "\n"
 
 
-def cell_subckt(cell: str, sizes: dict | None = None, diffusion: bool = True) -> str:
+def add_wire(subckt: str, wire: dict) -> str:
+    """Append a grounded C per internal net (fF) just before .ends (bench use only)."""
+    caps = "".join(f"Cw_{net} {net} vss {c:g}f\n" for net, c in wire.items())
+    head, sep, tail = subckt.rpartition(".ends")
+    if not sep:
+        raise BenchError("no .ends in the comparator netlist")
+    return head + caps + sep + tail
+
+
+def cell_subckt(cell: str, sizes: dict | None = None, diffusion: bool = True,
+                wire: bool = True) -> str:
+    """The comparator netlisted from its schematic, with junction estimates and, unless
+    ``wire=False``, the extracted slice's wire C on its internal nets (WIRE_FF)."""
     sub = netlist(CELLS_DIR / f"{cell}.sch", sizes if sizes is not None else load_sizes())
-    return add_diffusion(sub) if diffusion else sub
+    if diffusion:
+        sub = add_diffusion(sub)
+    return add_wire(sub, WIRE_FF[cell]) if wire else sub
 
 
 def run_ngspice(deck: str, rundir: Path, name: str, timeout: float = 1800) -> str:

@@ -1,6 +1,7 @@
 """Clocked StrongARM comparators with SR-latched outputs (schematics cmp_n.sch, cmp_p.sch beside
-this file).  cmp_n has an NMOS input pair for the high references (ref_r01, ref_r12); cmp_p a
-PMOS input pair for ref_r23, whose common mode (~0.45 V) starves an NMOS pair at ss -40 C.
+this file).  Both are the same NMOS StrongARM; cmp_n has an nfet_01v8_lvt input pair for the high
+references (ref_r01, ref_r12), cmp_p a native nfet_03v3_nvt pair for ref_r23, whose common mode
+(~0.4 V) leaves an lvt pair off and a PMOS pair too slow at ss -40 C (the name is historical).
 Ports of both: vdd vss sae inp inn t tb; t = 1 when inn (the data line) is below inp (the
 reference), i.e. the cell conducts at least the level just below that reference.
 """

@@ -41,6 +41,17 @@ Hex images: one word per line in address order, `#` or `//` comments; each 2-bit
 Gray code of its level. A malformed, wrong-size or out-of-range image stops the generator with
 `file:line:` and writes nothing.
 
+## Figures, limits and the not-yet-met list
+`agquar/spec/spec.yaml` holds every row of the brief's table with the brief's figure beside the
+limit in force. The first-milestone hand analysis (`docs/hand_analysis.md`) found every Use case 2
+figure reachable at 1.2 V, so no limit was revised. Binding rows not met yet stand in
+`agquar/spec/not_yet_met.yaml`, the one list CI prints; `released: false` until it is empty.
+
+Post-extraction benches pair each process corner with an interconnect corner (`rc_corners`,
+`rc_scale`: tt-nominal, ss-max, ff-min, factors from the kit's OpenRCX tables). The read bench and
+its nominal figures use Magic's R+C extraction; the Monte Carlo runs use the C-only extraction
+(ten times faster; wire R shifts data and reference lines alike and is covered by the R+C runs).
+
 ## Tool notes
 - Packages named in the brief are all served here; none was replaced.
 - `../shared/notes/toolchain.md` has the measured tool facts the flow relies on (exit codes
