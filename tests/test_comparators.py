@@ -5,12 +5,12 @@ agquar.cells.schematic makes from the xschem schematics with agquar/design/sizes
 
 Offset limit (8 fixed seeds, tt 27 C, nominal reference):
   The read margin row needs (level-to-reference gap) - 3 sigma(comparator) >= 20 mV; the worst
-  gaps are about 90 mV, so 3 sigma must stay well under 40 mV.  The 40-seed design values at
-  tt 27 C are sigma = 5.1 mV (cmp_n at 0.75 V), 6.1 mV (cmp_n at 1.05 V; nfet pair 8/0.4) and
-  6.4 mV (cmp_p at 0.45 V; pfet pair 16/0.35); the 8-seed values are 3.9, 4.1 and 7.2 mV.
-  Limits: cmp_n 8 mV, cmp_p 10 mV, so 3 sigma stays at or under 24 / 30 mV (< 40 mV), a
-  factor-of-2 regression (for example the input pair at a quarter of its area) fails, and the
-  8-seed estimate (relative standard error about 27 %) of the design as drawn passes.  The 8-seed mean must be
+  Monte Carlo gaps of the extracted slice are about 72 mV, so 3 sigma must stay under ~50 mV.
+  After the redesign for extraction (stronger latch, kick dummies; cmp_p with a native input
+  pair) the 8-seed values at tt 27 C are about 3.7 mV (cmp_n at ref_r12), 8.7 mV (cmp_n at
+  ref_r01) and 9.1 mV (cmp_p at ref_r23).  Limit 12 mV for both: 3 sigma stays at or under
+  36 mV, a factor-of-2 regression (17 mV or more) fails, and the 8-seed estimate (relative
+  standard error about 27 %) of the design as drawn passes.  The 8-seed mean must be
   consistent with zero (under 3 sigma / sqrt(8)); the systematic offset is checked separately
   without mismatch (under 1 mV for either previous decision: the circuit is symmetric, so more
   means a wiring, sense or loading error).
@@ -28,16 +28,18 @@ import pytest
 from agquar.benches import cmp_offset as cb
 from agquar.cells import schematic
 
-pytestmark = pytest.mark.skipif(
-    not (os.environ.get("PDK_ROOT") and shutil.which("ngspice") and shutil.which("xschem")),
-    reason="nokit: PDK_ROOT, ngspice or xschem missing")
+@pytest.fixture(autouse=True)
+def _kit():
+    """A missing kit or tool fails (never skips), and says nokit."""
+    if not (os.environ.get("PDK_ROOT") and shutil.which("ngspice") and shutil.which("xschem")):
+        pytest.fail("nokit: PDK_ROOT, ngspice or xschem missing")
 
 CELLS = Path(schematic.REPO) / "agquar" / "cells"
 PORTS = {"cmp_n": ["vdd", "vss", "sae", "inp", "inn", "t", "tb"],
          "cmp_p": ["vdd", "vss", "sae", "inp", "inn", "t", "tb"],
          "gray_dec": ["vdd", "vss", "t1", "t2b", "t3b", "q1", "q0"]}
 CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
-SIGMA_LIMIT_MV = {"cmp_n": 8.0, "cmp_p": 10.0}
+SIGMA_LIMIT_MV = {"cmp_n": 12.0, "cmp_p": 12.0}
 MEAN_LIMIT_MV = 1.0     # systematic offset (no mismatch), either previous decision
 MC_POINTS = [("cmp_n", "r12"), ("cmp_n", "r01"), ("cmp_p", "r23")]
 SEEDS = range(1, 9)
@@ -86,7 +88,9 @@ def test_netlist_numeric_and_ports(cell, sizes, monkeypatch, tmp_path):
     for line in devs:
         w = line.split()
         assert len(w) == 10, line                                  # X d g s b model L W nf m
-        assert w[5] in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"), line
+        # lvt devices, and the native input pair of cmp_p (ref_r23 sits below an lvt Vt)
+        assert w[5] in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
+                        "sky130_fd_pr__nfet_03v3_nvt"), line
         kv = dict(x.split("=") for x in w[6:])
         assert list(kv) == ["L", "W", "nf", "m"] and kv["nf"] == "1" and kv["m"] == "1", line
         L, W = float(kv["L"]), float(kv["W"])

@@ -62,12 +62,15 @@ def test_energy_per_word_matches_the_column_cycle_bench(tt, cycle_tt):
     assert close(1e12 * res["e_word"], ref["worst_pj"]), (1e12 * res["e_word"], ref)
 
 
-def test_access_time_matches_sense_delay_plus_comparator_delay(tt, tmp_path_factory):
-    """Access = word line to latched data: the sense-enable delay plus the comparator's own
-    decision delay (its transient bench, at ref_r12's level)."""
+def test_access_time_matches_sense_delay_plus_comparator_and_decoder_delay(tt, tmp_path_factory):
+    """Access = word line to latched data: the sense-enable delay, plus the comparator's own
+    decision delay (its transient bench with the slice's wire load, at ref_r12's level), plus
+    the Gray decoder's delay (its own bench)."""
     f, res = tt
-    run = cmp_offset.transient("cmp_n", [res["reads"][0]["refs"]["r12"]], "tt", 27,
-                               tmp_path_factory.mktemp("xcmp"), sizes=f.sizes)[0]
-    predicted = f.sizes["timing"]["wl_to_sae"] + run["delay_ps"] / 1e3
+    rd = tmp_path_factory.mktemp("xcmp")
+    cmp_run = cmp_offset.transient("cmp_n", [res["reads"][0]["refs"]["r12"]], "tt", 27, rd,
+                                   sizes=f.sizes)[0]
+    dec_run = cmp_offset.decoder_tran("tt", 27, rd, sizes=f.sizes)
+    predicted = f.sizes["timing"]["wl_to_sae"] + (cmp_run["delay_ps"] + dec_run["delay_ps"]) / 1e3
     assert res["access"] >= f.sizes["timing"]["wl_to_sae"]          # never before sense enable
     assert close(res["access"], predicted), (res["access"], predicted)
