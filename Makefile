@@ -1,6 +1,8 @@
 # Agquar spine: hex image -> slice netlist + layout -> DRC, LVS, extraction -> benches -> spec table.
 # `make main` is the main job (short form: tt 27, ss -40, ff 125; 8 Monte Carlo seeds);
-# `make long` the long form (9 PVT corners, 40 seeds); `make test` the test suite CI runs.
+# `make long` the long form (9 PVT corners, 40 seeds) in build/long, whose corner matrix becomes
+# reports/long.md (committed: CI's short form holds each row's worst corner from it);
+# `make test` the test suite CI runs.
 PYTHON ?= python3
 RUN    ?= build/spine
 IMAGE  ?= tests/cases/spine.hex
@@ -14,7 +16,9 @@ setup:
 main: setup
 	$(FLOW) main
 long: setup
-	$(FLOW) --long main
+	@$(PYTHON) -m agquar.flow --run build/long --image $(IMAGE) --long main; status=$$?; \
+	  if [ -f build/long/long.md ]; then mkdir -p reports && cp build/long/long.md reports/long.md \
+	  && echo "wrote reports/long.md"; fi; exit $$status
 build:
 	$(FLOW) build
 drc:

@@ -4,16 +4,23 @@ extracted slice -> planted faults -> the spec table.
     python3 -m agquar.flow --run build/spine [--long] [--image F] STAGE
 
 Stages: build drc lvs pex bench mc model faults check, or main (all of them in order).  Every
-stage writes its figures to RUN/figures/<stage>.json; `check` holds them against the spec.
+stage writes its figures to RUN/figures/<stage>.json, stamped with the run's id, the image's
+sha256 and the form (RUN/manifest.json); `check` holds them against the spec and refuses figures
+of another run or image.  Every figure names what it was measured on (`on`: the slice today).
 Short form (CI): the spec's short corners and seeds_short Monte Carlo seeds; --long: every
-process x temperature and seeds_long seeds.  ngspice runs are single-threaded and spread over
-AGQUAR_JOBS workers (default: the machine's cores), each in its own folder.
+process x temperature and seeds_long seeds, and a corner matrix (RUN/long.md, copied to
+reports/long.md by `make long`).  ngspice runs are single-threaded and spread over AGQUAR_JOBS
+workers (default: the machine's cores), each in its own folder.
+Exit status: 0 the spec holds, 1 a check failed, 2 a run error (bad image, missing kit or tool).
 """
 import argparse
+import hashlib
 import json
 import os
 import shutil
 import sys
+import time
+import uuid
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,7 +28,7 @@ from .array import slice as slice_mod
 from .array.image import ImageError, read_image
 from .benches import ngspice, rc, read
 from .cells.column import REFS
-from .spec import check
+from .spec import check, conditions
 
 DEFAULT_IMAGE = Path(__file__).resolve().parents[1] / "tests" / "cases" / "spine.hex"
 TOP = slice_mod.TOP
@@ -32,11 +39,14 @@ class FlowError(RuntimeError):
 
 
 class Flow:
+    OBJECT = "slice"          # what this flow measures on (spec `objects`)
+
     def __init__(self, run, image=DEFAULT_IMAGE, long=False, sizes=None):
         from .design import sizes as sizes_mod
         self.run = Path(run)
         self.image_path = Path(image)
         self.long = long
+        self.form = "long" if long else "short"
         self.spec = check.load_spec()
         self.sizes = sizes or sizes_mod.load()
         self.jobs = int(os.environ.get("AGQUAR_JOBS", os.cpu_count() or 2))
@@ -44,23 +54,45 @@ class Flow:
     # ---------------------------------------------------------------- helpers
     @property
     def corners(self):
-        if self.long:
-            return [(p, t) for p in self.spec["processes"] for t in self.spec["temperatures_c"]]
-        return [tuple(c) for c in self.spec["short_corners"]]
+        return conditions.corners(self.long)
 
     @property
     def seeds(self):
-        mc = self.spec["monte_carlo"]
-        n = mc["seeds_long"] if self.long else mc["seeds_short"]
-        return list(range(mc["first_seed"], mc["first_seed"] + n))
+        return conditions.seeds(self.long)
 
     def path(self, *parts):
         return self.run.joinpath(*parts)
 
+    def image_sha256(self):
+        try:
+            return hashlib.sha256(self.image_path.read_bytes()).hexdigest()
+        except OSError as e:
+            raise FlowError(f"{self.image_path}: cannot read image: {e}") from None
+
+    def manifest(self, new=False):
+        """The run's identity: a new id for `main`; a lone stage joins the run in the folder when
+        its image and form are the same, else starts a new one (older figures are then refused)."""
+        mpath = self.path("manifest.json")
+        sha = self.image_sha256()
+        if not new and mpath.is_file():
+            m = json.loads(mpath.read_text())
+            if m.get("image_sha256") == sha and m.get("form") == self.form:
+                return m
+        m = dict(run_id=uuid.uuid4().hex[:12], image=str(self.image_path), image_sha256=sha,
+                 form=self.form, corners=[f"{p}/{t}" for p, t in self.corners],
+                 seeds=len(self.seeds), jobs=self.jobs, cores=os.cpu_count())
+        mpath.parent.mkdir(parents=True, exist_ok=True)
+        mpath.write_text(json.dumps(m, indent=1))
+        return m
+
     def figures(self, stage, rows):
+        """Write a stage's figures, each stamped with the object it was measured on."""
+        m = self.manifest()
+        rows = [dict(r, on=r.get("on", self.OBJECT)) for r in rows]
         out = self.path("figures", f"{stage}.json")
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps(rows, indent=1))
+        out.write_text(json.dumps(dict(run_id=m["run_id"], image_sha256=m["image_sha256"],
+                                       form=m["form"], figures=rows), indent=1))
         return rows
 
     def parallel(self, fn, items):
@@ -248,18 +280,24 @@ class Flow:
         self.build(rd, fault)
         return rd
 
+    def fault_corner(self, name):
+        """(process, temperature) where the spec checks a fault row."""
+        p, t = self.spec["rows"][f"fault_{name}"]["corners"][0]
+        return p, t
+
     def fault_level2_as_level1(self):
         """Pattern test on the extracted slice with one level-2 cell drawn at level-1 W."""
         rd = self.fault_run("level2_as_level1")
-        res = self.read_bench(self.pex(rd), rd / "bench", "tt", 27)[0]
+        res = self.read_bench(self.pex(rd), rd / "bench", *self.fault_corner("level2_as_level1"))[0]
         (rd / "bench" / "result.json").write_text(json.dumps(res, indent=1, default=float))
         return res["errors"] > 0, f"{res['errors']} words read wrong"
 
     def fault_mid_ref_double_w(self):
         """Margin row with ref_r12 drawn at twice its W."""
         rd = self.fault_run("mid_ref_double_w")
-        res = self.read_bench(self.pex(rd), rd / "bench", "tt", 27)[0]
-        sigma = self.cmp_sigma(corners=[("tt", 27)])["tt/27"]
+        p, t = self.fault_corner("mid_ref_double_w")
+        res = self.read_bench(self.pex(rd), rd / "bench", p, t)[0]
+        sigma = self.cmp_sigma(corners=[(p, t)])[f"{p}/{t}"]
         margin = min(g - 3 * sigma[r] for rd_ in res["reads"] for r, g in rd_["gaps"].items())
         lim = self.spec["rows"]["margin"]
         return not check.passes(lim, 1e3 * margin), f"margin {1e3 * margin:.1f} mV"
@@ -297,15 +335,46 @@ class Flow:
         if stage != "main":
             return 0 if getattr(self, f"stage_{stage}")() else 1
         shutil.rmtree(self.path("figures"), ignore_errors=True)    # no stale figure may count
-        self.path("report.md").unlink(missing_ok=True)
+        for old in ("report.md", "long.md"):
+            self.path(old).unlink(missing_ok=True)
+        self.manifest(new=True)
+        t0, times = time.monotonic(), {}
         for st in order:
             print(f"== {st}", flush=True)
+            t1 = time.monotonic()
             getattr(self, f"stage_{st}")()
-        return self.check()
+            times[st] = time.monotonic() - t1
+        times["total"] = time.monotonic() - t0
+        self.path("stage_times.json").write_text(json.dumps(times, indent=1))
+        status = self.check()
+        if self.long:
+            self.write_long_report(times)
+        return status
+
+    def figure_files(self):
+        return sorted(self.path("figures").glob("*.json"))
 
     def check(self):
-        figs = sorted(self.path("figures").glob("*.json"))
-        return check.main([str(f) for f in figs] + ["--out", str(self.path("report.md"))])
+        self.manifest()
+        return check.main([str(f) for f in self.figure_files()] +
+                          ["--manifest", str(self.path("manifest.json")),
+                           "--out", str(self.path("report.md"))])
+
+    def write_long_report(self, times):
+        """RUN/long.md: each pvt row at each corner with its worst corner, then the whole spec
+        table and the list; the run time and the cores it had."""
+        m = json.loads(self.path("manifest.json").read_text())
+        figs = check.load_figures(self.figure_files(), m)
+        steps = ", ".join(f"{k} {v / 60:.1f}" for k, v in times.items() if k != "total")
+        text = (f"# Long form: {len(self.corners)} corners, {len(self.seeds)} Monte Carlo seeds\n\n"
+                f"Run {m['run_id']}, image `{self.image_path.name}` (sha256 "
+                f"{m['image_sha256'][:12]}), measured on the {self.OBJECT}. Run time "
+                f"{times['total'] / 60:.1f} min on {m['cores']} cores with {m['jobs']} workers "
+                f"(minutes: {steps}).\n\n"
+                f"## Binding and stretch rows at every corner (worst corner named; '-' where every "
+                f"corner gives the same figure)\n\n{check.corner_matrix(self.spec, figs)}\n\n"
+                f"## Spec table and the not-yet-met list\n\n{self.path('report.md').read_text()}")
+        self.path("long.md").write_text(text)
 
 
 def main(argv=None):
@@ -317,11 +386,23 @@ def main(argv=None):
     ap.add_argument("--image", default=str(DEFAULT_IMAGE))
     ap.add_argument("--long", action="store_true")
     a = ap.parse_args(argv)
+    # A run error (bad input, missing kit, failed or missing tool) exits 2, apart from a failed
+    # check (1), as one line without a traceback.  Imported here: only main() needs them all.
+    import contextlib
+    from .benches import cmp_offset, column_dc, column_model
+    from .cells import schematic, spice
+    from .design.sizes import SizesError
+    from .signoff.kit import SignoffError         # NoKitError, ToolError, ExtractError
+    run_errors = (ImageError, FlowError, SignoffError, ngspice.BenchError, cmp_offset.BenchError,
+                  column_dc.ColumnBenchError, column_model.ModelError, schematic.NetlistError,
+                  spice.NetlistError, SizesError, check.SpecError, OSError)
     try:
-        flow = Flow(a.run, a.image, a.long)
-        return flow.do(a.stage)
-    except (ImageError, FlowError, ngspice.BenchError) as e:
-        print(f"error: {e}", file=sys.stderr)
+        return Flow(a.run, a.image, a.long).do(a.stage)
+    except run_errors as e:
+        with contextlib.suppress(OSError):        # an older figure must not stand for this run
+            Path(a.run, "figures", f"{a.stage}.json").unlink(missing_ok=True)
+        lines = [l.strip() for l in str(e).splitlines() if l.strip()]   # tool output is multi-line
+        print(f"error: {' | '.join(lines) or type(e).__name__}", file=sys.stderr)
         return 2
 
 

@@ -1,16 +1,20 @@
 """What the benches run against what the spec says: corners, temperatures, seeds, corner-RC
-pairs and limits, and the spec's brief figures against the brief itself."""
+pairs and limits; the spec against the brief itself; the short form against the committed
+long-form report (each binding row's worst corner)."""
 import re
 from pathlib import Path
 
 import pytest
+from scipy.stats import chi2
 
 from agquar.benches import rc, read
 from agquar.flow import Flow
 from agquar.spec import check
 
 SPEC = check.load_spec()
-BRIEF = Path(__file__).resolve().parents[2] / "shared" / "brief.md"
+REPO = Path(__file__).resolve().parents[1]
+BRIEF = REPO.parent / "shared" / "brief.md"
+LONG_REPORT = REPO / "reports" / "long.md"
 
 
 def test_short_and_long_corners_are_the_specs():
@@ -20,6 +24,38 @@ def test_short_and_long_corners_are_the_specs():
     assert len(long_) == 9                      # tt/ss/ff x -40/27/125 C, as the brief asks
     short = {tuple(c) for c in SPEC["short_corners"]}
     assert ("tt", 27) in short and len(short) >= 3    # typical and at least two extremes
+
+
+def test_short_form_is_typical_the_extremes_and_each_rows_worst_corner():
+    """CI's short form = the typical corner, the brief's two extremes, and the corner where each
+    binding row was worst in the committed long-form report; nothing more, nothing less."""
+    assert LONG_REPORT.is_file(), "reports/long.md (make long) is not committed"
+    worst = check.parse_worst(LONG_REPORT.read_text())
+    binding_pvt = [r for r, v in SPEC["rows"].items()
+                   if v["kind"] == "binding" and v["corners"] == "pvt"]
+    assert set(worst) <= set(SPEC["rows"]), worst
+    want = {tuple(SPEC["typical_corner"])} | {tuple(c) for c in SPEC["extreme_corners"]}
+    for rid in binding_pvt:
+        if rid in worst:
+            p, t = worst[rid].split("/")
+            want.add((p, int(t)))
+    assert {tuple(c) for c in SPEC["short_corners"]} == want, (worst, SPEC["short_corners"])
+
+
+def test_the_extremes_are_slow_cold_and_fast_hot():
+    assert SPEC["typical_corner"] == ["tt", 27]
+    cold, hot = min(SPEC["temperatures_c"]), max(SPEC["temperatures_c"])
+    assert sorted(map(tuple, SPEC["extreme_corners"])) == sorted([("ss", cold), ("ff", hot)])
+    assert (cold, hot) == (-40, 125)                       # the brief's -40 and 125 C
+    assert SPEC["processes"] == ["tt", "ss", "ff"]         # the brief's tt, ss and ff
+
+
+def test_short_monte_carlo_has_seeds_enough_for_sigma_within_a_factor_of_two():
+    """With n seeds the sample sigma is within a factor of 2 of the true one at 95 % only for
+    n >= N (chi-square, n - 1 degrees of freedom); fewer seeds could hide a doubled offset."""
+    n_min = next(n for n in range(2, 100) if ((n - 1) / chi2.ppf(0.05, n - 1)) ** 0.5 < 2)
+    assert SPEC["monte_carlo"]["seeds_short"] >= n_min >= 7
+    assert SPEC["monte_carlo"]["seeds_short"] <= SPEC["monte_carlo"]["seeds_long"]
 
 
 def test_monte_carlo_seeds_are_the_specs():
@@ -59,13 +95,6 @@ def test_extracted_netlist_gets_the_rc_corner_the_spec_pairs_with_each_process(p
     assert SPEC["rc_corners"] == {"tt": "nom", "ss": "max", "ff": "min"}   # slow devices, slow RC
 
 
-def test_limits_equal_the_brief_unless_revised_with_a_reason():
-    for rid, row in SPEC["rows"].items():
-        if row["limit"] != row["brief"]:
-            assert row.get("revised_because"), rid
-        check._check_revision(rid, row)
-
-
 def test_spec_brief_figures_are_the_briefs_own_numbers():
     assert BRIEF.is_file(), f"the client's brief is not at {BRIEF} (shared/ beside the clone)"
     text = BRIEF.read_text()
@@ -81,3 +110,37 @@ def test_spec_brief_figures_are_the_briefs_own_numbers():
         assert SPEC["rows"][rid]["brief"] == int(m.group(1)), rid
     assert "Zero read errors across those 40 runs" in text
     assert SPEC["rows"]["mc_read_errors"]["brief"] == 0
+
+
+# The brief's sentence for each binding row of Use case 2 and its sense: "at most" is a max row,
+# "at least" a min row, "zero" a max row at 0.
+BRIEF_ROWS = {
+    "wake_time": ("Wake from switch-on to first valid word: at most", "max", "pvt"),
+    "access_time": ("Access from word line to latched data: at most", "max", "pvt"),
+    "energy_per_word": ("Energy per 16-bit word: at most", "max", "pvt"),
+    "gated_leakage": ("Gated leakage at tt and 27 C: at most", "max", [["tt", 27]]),
+    "margin": ("minus 3 sigma of comparator offset from 40 fixed-seed Monte Carlo runs: at least",
+               "min", "pvt"),
+    "mc_read_errors": ("Zero read errors across those 40 runs", "max", "pvt"),
+    "pattern_errors": ("every word reads back equal to the image", "max", "pvt"),
+}
+
+
+@pytest.mark.parametrize("rid", list(BRIEF_ROWS))
+def test_each_rows_sense_kind_and_corners_follow_the_brief(rid):
+    text = BRIEF.read_text()
+    phrase, sense, corners = BRIEF_ROWS[rid]
+    assert phrase in text, f"the brief no longer says: {phrase}"
+    row = SPEC["rows"][rid]
+    assert (row["sense"], row["kind"], row["corners"]) == (sense, "binding", corners), rid
+    assert "all binding" in text                          # Use case 2: "Acceptance figures, all binding"
+
+
+def test_faults_and_signoff_rows_are_binding_and_stretch_rows_print_only():
+    for rid, row in SPEC["rows"].items():
+        if rid.startswith("fault_"):
+            assert (row["sense"], row["limit"], row["kind"]) == ("min", 1, "binding"), rid
+        if rid.startswith(("drc_", "lvs_")):
+            assert (row["sense"], row["limit"], row["kind"]) == ("max", 0, "binding"), rid
+    assert {r for r, v in SPEC["rows"].items() if v["kind"] == "stretch"} == \
+        {"area_saving", "read_at_1v0"}

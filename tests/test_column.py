@@ -1,5 +1,5 @@
 """Read column: level/reference order, numpy model against ngspice, and the planted mid-reference
-fault, at the short corners (tt 27, ss -40, ff 125) with a few fixed mismatch seeds."""
+fault, at the spec's short corners with its short-form mismatch seeds (agquar/spec/conditions.py)."""
 import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -9,14 +9,15 @@ import pytest
 
 from agquar.benches import column_dc, column_model
 from agquar.design import sizes as sizes_mod
-from agquar.spec import check
+from agquar.spec import check, conditions
 
 SPEC = check.load_spec()
-SHORT = [tuple(c) for c in SPEC["short_corners"]]
+SHORT = conditions.corners(long=False)
 MC = SHORT[:2]
-SEEDS = [1, 2, 3, 4]
+SEEDS = conditions.seeds(long=False)
 MARGIN = SPEC["rows"]["margin"]["limit"] / 1e3      # V: the margin row's limit
 ORDER = ["l0", "r01", "l1", "r12", "l2", "r23", "l3"]   # falling line voltage
+JOBS = max(1, min(3, int(os.environ.get("AGQUAR_JOBS", 3))))   # ngspice runs at a time
 
 
 def _kit():
@@ -35,7 +36,7 @@ def sizes():
 
 def _run_short(sizes, rundir, ref_scale=None, seeds=None, corners=SHORT):
     _kit()
-    with ThreadPoolExecutor(max_workers=3) as ex:
+    with ThreadPoolExecutor(max_workers=JOBS) as ex:
         runs = ex.map(lambda ct: column_dc.run_dc(sizes, ct[0], [ct[1]], rundir, ref_scale=ref_scale,
                                                   seeds=seeds, name=f"{ct[0]}_{ct[1]}"), corners)
         return [r for rr in runs for r in rr]
@@ -56,7 +57,7 @@ def test_levels_ordered_references_between(nominal):
         v = [_line(r, n) for n in ORDER]
         assert all(a > b for a, b in zip(v, v[1:])), f"{r['corner']} {r['temp']}: {dict(zip(ORDER, v))}"
         assert r["gap_min"] > MARGIN + 0.05, f"{r['corner']} {r['temp']}: gap {r['gap_min']:.3f} V"
-        assert r["levels"][0] > 1.15                                  # level 0 holds vdd
+        assert r["levels"][0] > conditions.VDD - 0.05                 # level 0 holds vdd
         # comparator common-mode windows the references are sized for
         assert 0.95 <= r["refs"]["r01"] <= 1.15
         assert 0.65 <= r["refs"]["r12"] <= 0.85
@@ -79,8 +80,8 @@ def test_numpy_model_within_15_percent(sizes, nominal):
     assert cmp["worst_rel_err"] <= 0.15
     # the model is a real solve, not a copy: it responds to a size change on its own
     bigger = dict(sizes, cell=dict(sizes["cell"], w={1: 0.42, 2: 1.01, 3: 5.6}))
-    m0 = column_model.predict(sizes, "tt", 27)
-    m1 = column_model.predict(bigger, "tt", 27)
+    m0 = column_model.predict(sizes, *conditions.TYPICAL)
+    m1 = column_model.predict(bigger, *conditions.TYPICAL)
     assert m1["levels"][3] < m0["levels"][3] - 0.02
 
 

@@ -3,6 +3,9 @@
 Runs ngspice (at most three at a time, one thread each) on the netlists that
 agquar.cells.schematic makes from the xschem schematics with agquar/design/sizes.yaml.
 
+Corners, seeds and supply are the spec's (agquar/spec/conditions.py): the short corners, the
+short form's seeds, the typical corner for the Monte Carlo.
+
 Offset limit (8 fixed seeds, tt 27 C, nominal reference):
   The read margin row needs (level-to-reference gap) - 3 sigma(comparator) >= 20 mV; the worst
   Monte Carlo gaps of the extracted slice are about 72 mV, so 3 sigma must stay under ~50 mV.
@@ -27,6 +30,7 @@ import pytest
 
 from agquar.benches import cmp_offset as cb
 from agquar.cells import schematic
+from agquar.spec import conditions
 
 @pytest.fixture(autouse=True)
 def _kit():
@@ -38,11 +42,13 @@ CELLS = Path(schematic.REPO) / "agquar" / "cells"
 PORTS = {"cmp_n": ["vdd", "vss", "sae", "inp", "inn", "t", "tb"],
          "cmp_p": ["vdd", "vss", "sae", "inp", "inn", "t", "tb"],
          "gray_dec": ["vdd", "vss", "t1", "t2b", "t3b", "q1", "q0"]}
-CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
+CORNERS = conditions.corners(long=False)
+TYPICAL = tuple(conditions.TYPICAL)
 SIGMA_LIMIT_MV = {"cmp_n": 12.0, "cmp_p": 12.0}
 MEAN_LIMIT_MV = 1.0     # systematic offset (no mismatch), either previous decision
 MC_POINTS = [("cmp_n", "r12"), ("cmp_n", "r01"), ("cmp_p", "r23")]
-SEEDS = range(1, 9)
+JOBS = max(1, min(3, int(os.environ.get("AGQUAR_JOBS", 3))))   # ngspice runs at a time
+SEEDS = conditions.seeds(long=False)
 
 
 @pytest.fixture(scope="module")
@@ -63,7 +69,7 @@ def tran(rundir, sizes):
     def work(j):
         cell, c, t = j
         return j, cb.transient(cell, cb.cms_for(cell, "ext"), c, t, rundir / "tran", sizes=sizes)
-    with ThreadPoolExecutor(3) as ex:
+    with ThreadPoolExecutor(JOBS) as ex:
         return dict(ex.map(work, jobs))
 
 
@@ -71,8 +77,8 @@ def tran(rundir, sizes):
 def mc(rundir, sizes):
     def work(p):
         cell, ref = p
-        return p, cb.offset_mc(cell, cb.REFS[ref][1], "tt", 27, SEEDS, rundir / "mc", sizes=sizes)
-    with ThreadPoolExecutor(3) as ex:
+        return p, cb.offset_mc(cell, cb.REFS[ref][1], *TYPICAL, SEEDS, rundir / "mc", sizes=sizes)
+    with ThreadPoolExecutor(JOBS) as ex:
         return dict(ex.map(work, MC_POINTS))
 
 
@@ -145,15 +151,15 @@ def test_decides_and_holds(tran, cell, corner, temp):
         held = [c for c in r["cycles"] if not c["hold"]]
         assert r["hold_ok"], f"{cell} {corner} {temp} vcm {r['vcm']}: t lost after sae fell {held}"
         assert r["delay_ps"] is not None and r["delay_ps"] < 1e12 * cb.TRAN["t_high"], r["delay_ps"]
-        assert r.get("glitch_mV", 0.0) < 0.25 * cb.VDD * 1e3, r.get("glitch_mV")
+        assert r.get("glitch_mV", 0.0) < 0.25 * conditions.VDD * 1e3, r.get("glitch_mV")
 
 
 def test_sense_of_t(tran):
     """t = 1 exactly in the cycles where the data line (inn) is below the reference (inp)."""
-    r = tran[("cmp_n", "tt", 27)][0]
+    r = tran[("cmp_n", *TYPICAL)][0]
     for cyc, sign in zip(r["cycles"], cb.PATTERN):
-        assert (cyc["t"] > cb.VDD / 2) == (sign < 0)
-        assert (cyc["tb"] > cb.VDD / 2) == (sign > 0)
+        assert (cyc["t"] > conditions.VDD / 2) == (sign < 0)
+        assert (cyc["tb"] > conditions.VDD / 2) == (sign > 0)
 
 
 @pytest.mark.parametrize("point", MC_POINTS, ids=lambda p: f"{p[0]}-{p[1]}")
@@ -176,24 +182,25 @@ def test_systematic_offset_and_hysteresis(rundir, sizes, cell):
 
     def work(j):
         v, ti = j
-        r = cb.offset_mc(cell, v, "tt", 27, [1], rundir / "sys", sizes=sizes, mismatch=False,
+        r = cb.offset_mc(cell, v, *TYPICAL, SEEDS[:1], rundir / "sys", sizes=sizes, mismatch=False,
                          t_init=ti, name=f"sys_{cell}_{v:g}_{ti}")
         return j, r["offsets_mV"][0]
-    with ThreadPoolExecutor(3) as ex:
+    with ThreadPoolExecutor(JOBS) as ex:
         got = dict(ex.map(work, jobs))
     assert all(abs(o) < MEAN_LIMIT_MV for o in got.values()), got
 
 
 def test_mc_seeds_repeat(rundir, sizes, mc):
     """Fixed seeds give the same offsets when run again, alone and in another order."""
-    again = cb.offset_mc("cmp_n", cb.REFS["r12"][1], "tt", 27, [3, 1], rundir / "mc2", sizes=sizes)
+    again = cb.offset_mc("cmp_n", cb.REFS["r12"][1], *TYPICAL, [SEEDS[2], SEEDS[0]], rundir / "mc2",
+                         sizes=sizes)
     first = mc[("cmp_n", "r12")]["offsets_mV"]
     assert again["offsets_mV"] == [first[2], first[0]]
 
 
 # ---------------------------------------------------------------- decoder
 
-@pytest.mark.parametrize("corner,temp", [("tt", 27), ("ss", -40), ("ff", 125)])
+@pytest.mark.parametrize("corner,temp", CORNERS)
 def test_gray_decoder(rundir, sizes, corner, temp):
     r = cb.decoder_tran(corner, temp, rundir / "dec", sizes=sizes)
     got = {row["level"]: row for row in r["rows"]}

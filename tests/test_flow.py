@@ -10,7 +10,7 @@ from agquar.spec import check
 
 
 def figures(f, stage):
-    return json.loads(f.path("figures", f"{stage}.json").read_text())
+    return json.loads(f.path("figures", f"{stage}.json").read_text())["figures"]
 
 
 def values(f, stage, row):
@@ -20,6 +20,27 @@ def values(f, stage, row):
 def test_spec_table_passes_with_only_listed_rows_open(flow):
     f, status = flow
     assert status == 0, f.path("report.md").read_text()
+
+
+def test_every_figure_names_the_run_image_and_object(flow):
+    f, _ = flow
+    m = json.loads(f.path("manifest.json").read_text())
+    assert m["form"] == "short" and m["corners"] == [f"{p}/{t}" for p, t in f.corners]
+    for path in f.figure_files():
+        data = json.loads(path.read_text())
+        assert (data["run_id"], data["image_sha256"]) == (m["run_id"], m["image_sha256"])
+        assert all(r["on"] == "slice" for r in data["figures"]), path
+
+
+def test_check_refuses_a_stale_figures_file(flow, tmp_path):
+    """A figures file from an earlier run (another run id) is refused, exit 2."""
+    f, _ = flow
+    stale = json.loads(f.path("figures", "bench.json").read_text())
+    stale["run_id"] = "earlier"
+    (tmp_path / "bench.json").write_text(json.dumps(stale))
+    files = [str(p) for p in f.figure_files() if p.name != "bench.json"]
+    assert check.main(files + [str(tmp_path / "bench.json"),
+                               "--manifest", str(f.path("manifest.json"))]) == 2
 
 
 def test_drc_clean_in_both_decks(flow):
@@ -40,7 +61,7 @@ def met_or_listed(f, stage, row):
     """A binding figure passes at every corner, or stands on the one not-yet-met list."""
     got = values(f, stage, row)
     assert set(got) >= {f"{p}/{t}" for p, t in f.corners}, got
-    ok = all(v is not None and check.passes(f.spec["rows"][row], v) for v in got.values())
+    ok = all(check.passes(f.spec["rows"][row], v) for v in got.values())
     assert ok or row in check.load_not_yet_met(), (row, got)
     return ok
 
@@ -85,16 +106,21 @@ def test_one_wrong_bit_fails_the_pattern_row(flow):
 
 
 def test_one_property_error_fails_lvs(flow):
-    """Just past the LVS gate: the same fault is one device W off in layout."""
+    """Just past the LVS gate: the same fault is one device W off in layout: a property error
+    with the circuits matched and the pins matched (not a pin mismatch standing in for it)."""
     f, _ = flow
     res = f.lvs(f.path("faults", "level2_as_level1"))
-    assert not res.passed and (res.property_errors or not res.pins_matched)
+    assert not res.passed and res.property_errors
+    assert res.circuits_match and res.pins_matched
 
 
 def test_one_drc_error_fails_drc(flow):
+    """Just past the DRC gate: poly one grid step closer than poly.2 is one violation, counted
+    once by each deck."""
     f, _ = flow
     res = json.loads(f.path("faults", "poly_spacing", "drc", "drc_result.json").read_text())
-    assert res["status"] != "clean" and res["klayout_total"] + res["magic_total"] >= 1
+    assert res["status"] == "fail"
+    assert (res["klayout_total"], res["magic_total"]) == (1, 1), res
     clean = json.loads(f.path("drc", "drc_result.json").read_text())     # just inside: passes
     assert clean["status"] == "clean"
 
@@ -102,5 +128,7 @@ def test_one_drc_error_fails_drc(flow):
 def test_report_prints_table_and_list(flow):
     f, _ = flow
     text = f.path("report.md").read_text()
-    assert "| row | corner | measured | limit | brief |" in text
+    assert "| row | corner | on | measured | limit | brief |" in text
     assert "Not yet met" in text
+    for name in check.load_not_yet_met():
+        assert f"- {name} (" in text, name

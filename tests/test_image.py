@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from agquar.array import image as image_mod
+from agquar.array import slice as slice_mod
 from agquar.array.image import GRAY_OF_LEVEL, ImageError, read_image
 
 CASES = Path(__file__).parent / "cases"
@@ -26,6 +28,8 @@ def test_gray_code_changes_one_bit_per_level_step():
     ("bad_level.hex", 5, "level out of range"),
     ("bad_long.hex", 9, "too many words"),
     ("bad_short.hex", 7, "7 words"),
+    ("bad_digits.hex", 4, "has 2 hex digits; a 2-bit word has at most 1"),
+    ("bad_utf8.hex", 6, "not UTF-8 text: byte 0xe9"),
 ])
 def test_bad_image_names_file_and_line(name, line, words):
     with pytest.raises(ImageError) as e:
@@ -37,3 +41,20 @@ def test_bad_image_names_file_and_line(name, line, words):
 def test_missing_image_is_named(tmp_path):
     with pytest.raises(ImageError, match="nothere.hex"):
         read_image(tmp_path / "nothere.hex")
+
+
+def test_oversized_image_stops_at_the_cap(monkeypatch):
+    # the cap is lowered rather than a megabyte case file committed
+    monkeypatch.setattr(image_mod, "MAX_IMAGE_BYTES", 200)
+    with pytest.raises(ImageError, match=r"spine.hex:\d+: image larger than 200 bytes"):
+        read_image(CASES / "spine.hex")
+
+
+@pytest.mark.parametrize("bad", ["bad_digits.hex", "bad_utf8.hex"])
+def test_bad_image_clears_a_stale_slice(bad, tmp_path):
+    # stale files stand in for an earlier good build: no tool or kit is needed to check this
+    for name in ("spine.gds", "spine.spice"):
+        (tmp_path / name).write_text("stale")
+    with pytest.raises(ImageError, match=bad):
+        slice_mod.build(CASES / bad, tmp_path)
+    assert list(tmp_path.iterdir()) == []

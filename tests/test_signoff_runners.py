@@ -4,11 +4,17 @@ Fixture: two nfet_01v8_lvt "cells" on one word line and two bitlines (W 0.42 on 
 on bl1, L 0.15), drawn by the project's own row engine (agquar.array.channel on the
 primitives of agquar.cells.primitives; layers from agquar.process.sky130). The engine's flat
 cell is placed as a subcell of the top, with the pins moved up to the top, so the runners
-also see a hierarchical layout (the pex path flattens it in Magic). Planted faults:
-  polycut - a poly line 0.10 um above A's gate pad (poly.2 is 0.21): DRC must fail;
-  short   - bl0's met1 track extended and joined to bl1's: LVS must fail;
-  open    - bl1's met1 track cut between its pin and B's drain: LVS must fail;
-  W       - the schematic's B at W 0.63 instead of 0.84: LVS property error.
+also see a hierarchical layout (the pex path flattens it in Magic). Planted faults, each
+gate with a case just past its limit (must fail) and one just inside (must pass):
+  polycut  - the slice's planted poly.2 fault (agquar.array.faults.poly_spacing): a bar one
+             grid step closer than poly.2 to A's gate endcap: exactly 1 error in each deck;
+  polyrule - the same bar at exactly poly.2: clean in both decks;
+  short    - bl0's met1 track extended and joined to bl1's: LVS must fail;
+  open     - bl1's met1 track cut between its pin and B's drain: LVS must fail;
+  pinlabel - bl1's pin label misspelt (and, in the schematic, bl1's port renamed): LVS
+             fails on pins alone, with no property error;
+  W        - the schematic's B at W 0.63, and just past / just inside netgen's W tolerance
+             (read from the kit's setup file) on both sides of 0.84.
 """
 from __future__ import annotations
 
@@ -21,7 +27,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from agquar.array import channel
+from agquar.array import channel, faults
+from agquar.cells import primitives as pr
 from agquar.cells.device import Device
 from agquar.process import sky130 as P
 from agquar.signoff import drc as sdrc
@@ -58,11 +65,10 @@ def make_layout(path: Path, variant: str = "clean") -> Path:
     tracks = {}
     ly = channel.draw(DEVICES, [d.name for d in DEVICES], PORTS, TOP + "_core", tracks=tracks)
     core = ly.cell(TOP + "_core")
-    if variant == "polycut":
-        poly = db.Region(core.shapes(_layer(ly, "poly"))).merged()
-        pad = min((p.bbox() for p in poly.each()), key=lambda b: b.left)   # A's gate + pad
-        core.shapes(_layer(ly, "poly")).insert(
-            db.Box(pad.left, pad.top + 100, pad.right, pad.top + 400))
+    if variant == "polycut":                           # the slice's fault, same code
+        faults.poly_spacing(ly, core)
+    elif variant == "polyrule":
+        faults.poly_spacing(ly, core, gap_nm=pr.nm(P.POLY_SP))
     elif variant == "short":
         b0, b1 = (db.Box(*tracks[n]["box"]) for n in ("bl0", "bl1"))
         m1 = _layer(ly, "met1")
@@ -80,7 +86,7 @@ def make_layout(path: Path, variant: str = "clean") -> Path:
         rest = db.Region(core.shapes(m1)) - cut
         core.shapes(m1).clear()
         core.shapes(m1).insert(rest)
-    elif variant != "clean":
+    elif variant not in ("clean", "pinlabel"):
         raise ValueError(variant)
     top = ly.create_cell(TOP)
     top.insert(db.CellInstArray(core.cell_index(), db.Trans()))
@@ -90,6 +96,10 @@ def make_layout(path: Path, variant: str = "clean") -> Path:
             if li is not None:
                 top.shapes(li).insert(core.shapes(li))
                 core.shapes(li).clear()
+    if variant == "pinlabel":                          # a misspelt pin: bl1 becomes blx
+        for t in list(top.shapes(_layer(ly, "met1", P.LABEL)).each()):
+            if t.text.string == "bl1":
+                t.text = db.Text("blx", t.text.trans)
     path.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(path))
     return path
@@ -105,7 +115,8 @@ def kit():
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
     d = tmp_path_factory.mktemp("signoff")
-    return {v: make_layout(d / f"{v}.gds", v) for v in ("clean", "polycut", "short", "open")}
+    return {v: make_layout(d / f"{v}.gds", v)
+            for v in ("clean", "polycut", "polyrule", "short", "open", "pinlabel")}
 
 
 @pytest.fixture(scope="module")
@@ -113,11 +124,28 @@ def sch(tmp_path_factory):
     d = tmp_path_factory.mktemp("sch")
     (d / "good.spice").write_text(schematic())
     (d / "w063.spice").write_text(schematic(w_b=0.63))
+    (d / "portname.spice").write_text(schematic().replace("bl1", "blx"))   # port renamed
     return d
 
 
 def _result(rundir, name):
     return json.loads((Path(rundir) / name).read_text())
+
+
+def netgen_w_tolerance(setup: Path, model="sky130_fd_pr__nfet_01v8_lvt") -> float:
+    """The W tolerance the kit's netgen setup gives `model`: the `tolerance {w X}` of the
+    foreach block whose device list names it (both circuits must agree)."""
+    blocks = re.split(r"^set devices \{\}$", setup.read_text(), flags=re.M)
+    block = next(b for b in blocks if re.search(rf"lappend devices .*\b{model}\b", b))
+    tols = {float(x) for x in re.findall(r"tolerance .*\{w ([0-9.eE+-]+)\}", block)}
+    assert len(tols) == 1, tols
+    return tols.pop()
+
+
+def w_at(w0: float, rel: float) -> float:
+    """The W whose netgen delta from w0 is `rel`: netgen divides |a-b| by the mean of the
+    two (its report: 0.84 against 0.8485 is delta=1.01%)."""
+    return w0 * (2 + rel) / (2 - rel)
 
 
 # ------------------------------------------------------------------ DRC
@@ -137,7 +165,19 @@ def test_drc_poly_spacing_cut_fails_both_decks(kit, gds, tmp_path):
     assert code == 1
     r = _result(rundir, sdrc.RESULT)
     assert r["status"] == "fail"
-    assert r["klayout"].get("poly.2", 0) >= 1 and r["magic"].get("poly.2", 0) >= 1, r
+    # One grid step past poly.2 is one error, and each deck counts it once: Magic by its
+    # `drc listall why` boxes. (Magic's `listall count total` counts a subcell's error again
+    # in each cell above it, so it is 2 here, in core and top: kept beside, not the figure.)
+    assert r["klayout"] == {"poly.2": 1} and r["klayout_total"] == 1, r
+    assert r["magic"] == {"poly.2": 1} and r["magic_total"] == 1, r
+    assert r["magic_listall_total"] >= 1, r
+
+
+def test_drc_poly_spacing_at_rule_is_clean(kit, gds, tmp_path):
+    """Just inside the gate: the same bar at exactly poly.2 passes both decks."""
+    res = sdrc.run_drc(gds["polyrule"], TOP, tmp_path / "drc")
+    assert res.clean, res.summary()
+    assert res.klayout_total == 0 and res.magic_total == 0 and not res.magic
 
 
 # ------------------------------------------------------------------ LVS
@@ -152,8 +192,38 @@ def test_lvs_matching_pair_passes(kit, gds, sch, tmp_path):
 def test_lvs_width_mismatch_is_property_error(kit, gds, sch, tmp_path):
     res = slvs.run_lvs(gds["clean"], TOP, sch / "w063.spice", tmp_path / "lvs")
     assert not res.passed, res.summary()
-    assert res.property_errors
+    # a property error on a circuit that otherwise matches: pins or topology may not stand in
+    assert res.property_errors and res.pins_matched and res.circuits_match, res.summary()
     assert any("0.84" in m and "0.63" in m for m in res.mismatch), res.mismatch
+    assert _result(tmp_path / "lvs", slvs.RESULT)["status"] == "fail"
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["wider", "narrower"])
+@pytest.mark.parametrize("where, fails", [(1.01, True), (0.99, False)],
+                         ids=["just_past", "just_inside"])
+def test_lvs_w_at_netgen_tolerance(kit, gds, tmp_path, side, where, fails):
+    """B's schematic W 1 % of the tolerance past / inside netgen's W tolerance for the
+    kit's nfet_01v8_lvt, on each side of the drawn 0.84: past is a property error on a
+    circuit that otherwise matches, inside passes."""
+    tol = netgen_w_tolerance(kit / P.KIT_FILES["netgen_setup"])
+    w = w_at(0.84, side * where * tol)
+    spice = tmp_path / "sch.spice"
+    spice.write_text(schematic(w_b=w))
+    res = slvs.run_lvs(gds["clean"], TOP, spice, tmp_path / "lvs")
+    assert res.circuits_match and res.pins_matched, res.summary()
+    assert res.passed is not fails and res.property_errors is fails, (w, res.summary())
+    if fails:
+        assert any(f"cutoff={100 * tol:g}%" in m for m in res.mismatch), res.mismatch
+
+
+@pytest.mark.parametrize("layout, netlist", [("pinlabel", "good"), ("clean", "portname")],
+                         ids=["layout_label", "schematic_port"])
+def test_lvs_pin_name_only_is_not_a_property_error(kit, gds, sch, tmp_path, layout, netlist):
+    """Only bl1's pin name differs, in the layout or in the schematic (same devices, sizes,
+    nets): a pin failure, and it must not read as a property error."""
+    res = slvs.run_lvs(gds[layout], TOP, sch / f"{netlist}.spice", tmp_path / "lvs")
+    assert not res.passed and not res.pins_matched, res.summary()
+    assert not res.property_errors and res.devices == (2, 2) and res.nets == (4, 4)
     assert _result(tmp_path / "lvs", slvs.RESULT)["status"] == "fail"
 
 
@@ -233,7 +303,7 @@ def test_pex_netlist_simulates_like_schematic(kit, gds, tmp_path):
 
 # ------------------------------------------------------------------ run errors
 def test_nokit_raises_and_leaves_no_pass(gds, sch, tmp_path, monkeypatch):
-    empty = tmp_path / "emptykit"
+    empty = tmp_path / "nokit"
     empty.mkdir()
     monkeypatch.setenv("PDK_ROOT", str(empty))
     calls = [(sdrc.run_drc, (gds["clean"], TOP), sdrc.RESULT),

@@ -5,7 +5,10 @@ import klayout.db as db
 from ..cells import primitives as pr
 from ..process import sky130 as P
 
-POLY_CUT = pr.nm(P.POLY_SP) - 40        # 40 nm short of poly.2: one spacing error
+# One grid step short of poly.2: the smallest drawable spacing error, so DRC must catch the
+# error right at its limit, not only a gross one.
+POLY_CUT = pr.nm(P.POLY_SP) - pr.nm(P.GRID)
+BAR_LEN = 2 * pr.nm(P.POLY_W)           # ours: any bar at least poly.1a wide
 
 
 def _layer(layout, name):
@@ -37,11 +40,18 @@ def open_net(layout, cell, tracks, net):
         shapes.erase(s)
 
 
-def poly_spacing(layout, cell):
-    """A poly bar POLY_CUT beside the gate of the narrowest device, above its diff."""
-    poly = db.Region(cell.begin_shapes_rec(_layer(layout, "poly")))
+def poly_spacing(layout, cell, gap_nm=POLY_CUT):
+    """A poly bar gap_nm below the endcap of the narrowest device's gate, as wide as the gate.
+
+    End faces end: one edge pair, so each deck counts exactly one poly.2 error (a bar beside
+    the gate also faces the gate pad or gets Magic corner boxes: 2-6 counts for one error).
+    Below the endcap nothing else is near: the diff is gap + endcap away (poly.4 holds) and
+    the routing channel below has no poly. gap_nm = POLY_SP gives the clean twin."""
+    if gap_nm % pr.G:
+        raise ValueError(f"gap {gap_nm} nm is off the {P.GRID} um grid")
+    poly = db.Region(cell.begin_shapes_rec(_layer(layout, "poly"))).merged()
     diff = db.Region(cell.begin_shapes_rec(_layer(layout, "diff")))
     gate = min((g.bbox() for g in (poly & diff).each()), key=lambda b: (b.height(), b.left))
-    x0 = gate.right + POLY_CUT
-    y0 = gate.top + pr.nm(P.POLY_DIFF_SP) + 50
-    cell.shapes(_layer(layout, "poly")).insert(db.Box(x0, y0, x0 + gate.width(), y0 + 300))
+    stripe = poly.interacting(db.Region(gate)).bbox()     # gate, endcap, contact pad
+    y1 = stripe.bottom - gap_nm
+    cell.shapes(_layer(layout, "poly")).insert(db.Box(gate.left, y1 - BAR_LEN, gate.right, y1))

@@ -1,9 +1,10 @@
 """Hex ROM images: one word per line, in address order.
 
-Format: each non-blank line holds one word as hex digits; '#' or '//' starts a comment.  A word is
-`outputs` cells of 2 bits each, cell k in bits [2k+1:2k].  The two bits are the Gray code of the
-cell's level (00 -> level 0 = no transistor, 01 -> 1, 11 -> 2, 10 -> 3) so that a one-level slip
-costs one bit.  Address a selects word line a // mux and column-select a % mux.
+Format: UTF-8 text; each non-blank line holds one word as hex digits, at most ceil(word_bits/4)
+of them counting leading zeros; '#' or '//' starts a comment.  A word is `outputs` cells of 2 bits
+each, cell k in bits [2k+1:2k].  The two bits are the Gray code of the cell's level (00 -> level 0
+= no transistor, 01 -> 1, 11 -> 2, 10 -> 3) so that a one-level slip costs one bit.  Address a
+selects word line a // mux and column-select a % mux.
 """
 import re
 from dataclasses import dataclass
@@ -12,6 +13,8 @@ from pathlib import Path
 GRAY_OF_LEVEL = (0b00, 0b01, 0b11, 0b10)
 LEVEL_OF_GRAY = {g: lvl for lvl, g in enumerate(GRAY_OF_LEVEL)}
 HEX_WORD = re.compile(r"^[0-9a-fA-F]+$")
+# A 16x16 image with comments is a few KiB; the cap keeps a wrong file from being read whole.
+MAX_IMAGE_BYTES = 1 << 20
 
 
 class ImageError(ValueError):
@@ -62,26 +65,52 @@ def _strip(line):
     return line.split("#", 1)[0].split("//", 1)[0].strip()
 
 
+def _lines(path):
+    """Yield (line number, text), reading at most MAX_IMAGE_BYTES.  Bytes are decoded one line at
+    a time so that a non-UTF-8 byte is reported with its line, not just its file offset."""
+    try:
+        fh = open(path, "rb")
+    except OSError as e:
+        raise ImageError(f"{path}: cannot read image: {e.strerror or e}") from None
+    with fh:
+        n, left = 0, MAX_IMAGE_BYTES
+        while raw := fh.readline(left + 1):      # the +1 shows a file that runs past the cap
+            n, left = n + 1, left - len(raw)
+            if left < 0:
+                raise ImageError(f"{path}:{n}: image larger than {MAX_IMAGE_BYTES} bytes")
+            try:
+                yield n, raw.decode("utf-8")
+            except UnicodeDecodeError as e:
+                raise ImageError(f"{path}:{n}: not UTF-8 text: byte 0x{raw[e.start]:02x} "
+                                 f"at column {e.start + 1}") from None
+
+
+def _word(tok, path, n, geometry):
+    """The value of one hex word; ImageError (file:line) unless it fits the word exactly."""
+    if not HEX_WORD.match(tok):
+        raise ImageError(f"{path}:{n}: not a hex word: {tok!r}")
+    digits = (geometry.word_bits + 3) // 4
+    if len(tok) > digits:       # 00002 is not a 2-bit word even though its value fits
+        raise ImageError(f"{path}:{n}: word {tok!r} has {len(tok)} hex digits; a "
+                         f"{geometry.word_bits}-bit word has at most {digits} "
+                         f"(leading zeros count)")
+    value = int(tok, 16)
+    if value >> geometry.word_bits:
+        raise ImageError(f"{path}:{n}: word 0x{tok} does not fit {geometry.word_bits} bits "
+                         f"(level out of range for {geometry.outputs} two-bit cells)")
+    return value
+
+
 def read_image(path, geometry=SPINE):
     """Parse and validate a whole image before anything is drawn or written."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise ImageError(f"{path}: cannot read image: {e}") from None
     words, last_line = [], 0
-    max_word = (1 << geometry.word_bits) - 1
-    for n, raw in enumerate(text.splitlines(), start=1):
-        tok = _strip(raw)
+    for n, text in _lines(path):
+        tok = _strip(text)
         if not tok:
             continue
         last_line = n
-        if not HEX_WORD.match(tok):
-            raise ImageError(f"{path}:{n}: not a hex word: {raw.strip()!r}")
-        value = int(tok, 16)
-        if value > max_word:
-            raise ImageError(f"{path}:{n}: word 0x{tok} does not fit {geometry.word_bits} bits "
-                             f"(level out of range for {geometry.outputs} two-bit cells)")
+        value = _word(tok, path, n, geometry)
         if len(words) == geometry.words:
             raise ImageError(f"{path}:{n}: too many words: the array holds {geometry.words}")
         words.append(value)

@@ -26,6 +26,9 @@ The benches add drain/source junction estimates (kit template: AD = W * 0.29 um,
 and the wire C to the numeric netlist, since the LVS-form netlist carries neither; in the slice,
 layout extraction replaces both.
 At most ``--jobs`` (3) ngspice runs at a time, one thread each.
+Supply, corners, temperatures and seeds come from the spec (agquar/spec/conditions.py): the long
+form runs the transient benches at every process x temperature, the short form at the spec's
+short corners; the Monte Carlo runs at the short corners in both forms.
 
     python3 -m agquar.benches.cmp_offset --seeds 40 --out build/h4/cmp.json        # full (~35 min)
     python3 -m agquar.benches.cmp_offset --short --out build/h4/cmp_short.json     # CI form (~3 min)
@@ -45,19 +48,18 @@ from pathlib import Path
 
 import jinja2
 
+from . import ngspice
 from ..cells.schematic import load_sizes, netlist
+from ..spec import conditions
 
 REPO = Path(__file__).resolve().parents[2]
 CELLS_DIR = REPO / "agquar" / "cells"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
-VDD = 1.2
 # design ranges of the three references (V): min, nominal, max over all corners
 REFS = {"r01": (0.95, 1.05, 1.15), "r12": (0.65, 0.75, 0.85), "r23": (0.35, 0.45, 0.60)}
 CELL_REFS = {"cmp_n": ("r01", "r12"), "cmp_p": ("r23",)}
 REF_CELL = {r: c for c, rs in CELL_REFS.items() for r in rs}
-PVT = [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 27, 125)]
-MC_CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
 
 # stimulus (bench values, not design sizes)
 C_OUT = 20e-15          # load on t and tb (decoder gates and wire: 5-33 fF in the extracted slice)
@@ -77,22 +79,17 @@ TRAN = dict(t0=1e-9, t_high=4e-9, period=8e-9, t_step=2e-12)
 PATTERN = (+1, -1, +1, +1, -1, -1)   # sign of v(inn) - v(inp) per cycle: -1 -> t = 1
 
 BAD_LOG = ("aborted", "singular matrix", "Timestep too small", "could not find a valid modelname",
-           "Error on line", "unknown subckt", "Unknown model", "no such vector")
+           "Error on line", "unknown subckt", "Unknown model", "no such vector",
+           "interrupted")      # the transient point cap stopped a run short of its end
 
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                           trim_blocks=True, lstrip_blocks=True)
+# every deck is bounded by count (agquar/benches/ngspice.py): Newton caps, transient points
+_env.globals.update(count_limits=ngspice.count_limits(), tran_cap=ngspice.tran_cap)
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def model_lib() -> Path:
-    root = os.environ.get("PDK_ROOT", "")
-    lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not root or not lib.is_file():
-        raise BenchError(f"nokit: sky130 model library not found ({lib}); set PDK_ROOT")
-    return lib
+BenchError = ngspice.BenchError     # one error class for every bench (old name kept for imports)
+model_lib = ngspice.model_lib       # the kit's combined library; "nokit" when PDK_ROOT is missing
 
 
 def add_diffusion(subckt: str, ldiff: float = 0.29) -> str:
@@ -127,15 +124,16 @@ def cell_subckt(cell: str, sizes: dict | None = None, diffusion: bool = True,
     return add_wire(sub, WIRE_FF[cell]) if wire else sub
 
 
-def run_ngspice(deck: str, rundir: Path, name: str, timeout: float = 1800) -> str:
-    """Run one deck single-threaded; return stdout+log. Raise on a run that failed quietly."""
+def run_ngspice(deck: str, rundir: Path, name: str) -> str:
+    """Run one deck single-threaded; return stdout+log. Raise on a run that failed quietly.
+    (No wall-clock limit: every deck bounds its own work by count, e.g. niter, seeds.)"""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     cir = rundir / f"{name}.cir"
     cir.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, env=env, capture_output=True,
-                       text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+                       text=True, stdin=subprocess.DEVNULL)
     text = p.stdout + "\n" + p.stderr
     (rundir / f"{name}.log").write_text(text)
     bad = [w for w in BAD_LOG if w in text]
@@ -153,6 +151,23 @@ def _stats(xs: list[float]) -> dict:
             "min_mV": 1e3 * min(xs), "max_mV": 1e3 * max(xs)}
 
 
+def _subckt_lib(cell, sizes, subckt, lib):
+    """The cell's netlist and the model library, unless given (decks rendered without a kit)."""
+    return (subckt if subckt is not None else cell_subckt(cell, sizes),
+            lib if lib is not None else model_lib())
+
+
+def offset_deck(cell: str, vcm: float, corner: str, temp: float, seeds, sizes: dict | None = None,
+                src: dict | None = None, mismatch: bool = True, t_init: int = 0,
+                subckt: str | None = None, lib=None) -> str:
+    """The Monte Carlo offset deck at the spec's supply (see offset_mc)."""
+    subckt, lib = _subckt_lib(cell, sizes, subckt, lib)
+    return _env.get_template("cmp_offset.cir.j2").render(
+        cell=cell, subckt=subckt, lib=lib, section=f"{corner}_mm" if mismatch else corner,
+        temp=temp, vdd=conditions.VDD, vcm=vcm, seeds=[int(s) for s in seeds], c_out=C_OUT,
+        t_edge=T_EDGE, src=src, t_init=int(t_init), **OFF)
+
+
 def offset_mc(cell: str, vcm: float, corner: str, temp: float, seeds, rundir,
               sizes: dict | None = None, name: str | None = None, src: dict | None = None,
               mismatch: bool = True, t_init: int = 0) -> dict:
@@ -163,10 +178,7 @@ def offset_mc(cell: str, vcm: float, corner: str, temp: float, seeds, rundir,
     previous decision held in the SR latch (0 or 1), to see any hysteresis.
     """
     seeds = [int(s) for s in seeds]
-    deck = _env.get_template("cmp_offset.cir.j2").render(
-        cell=cell, subckt=cell_subckt(cell, sizes), lib=model_lib(),
-        section=f"{corner}_mm" if mismatch else corner, temp=temp, vdd=VDD, vcm=vcm, seeds=seeds,
-        c_out=C_OUT, t_edge=T_EDGE, src=src, t_init=int(t_init), **OFF)
+    deck = offset_deck(cell, vcm, corner, temp, seeds, sizes, src, mismatch, t_init)
     name = name or f"off_{cell}_{corner}_{temp}_{vcm:g}"
     t0 = time.time()
     log = run_ngspice(deck, Path(rundir), name)
@@ -201,17 +213,26 @@ def _meas(log: str) -> dict:
     return vals
 
 
+def tran_deck(cell: str, cms, corner: str, temp: float, vd: float = 0.02,
+              sizes: dict | None = None, src: dict | None = None, subckt: str | None = None,
+              lib=None) -> str:
+    """The nominal transient deck at the spec's supply (see transient)."""
+    cms = [float(c) for c in cms]
+    subckt, lib = _subckt_lib(cell, sizes, subckt, lib)
+    return _env.get_template("cmp_tran.cir.j2").render(
+        cell=cell, subckt=subckt, lib=lib, section=corner, temp=temp, vdd=conditions.VDD, vd=vd,
+        cms=cms, vcm0=cms[0], pattern=PATTERN, pwl=_pwl(vd), c_out=C_OUT, t_edge=T_EDGE,
+        t_stop=TRAN["t0"] + len(PATTERN) * TRAN["period"], src=src, **TRAN)
+
+
 def transient(cell: str, cms, corner: str, temp: float, rundir, vd: float = 0.02,
               sizes: dict | None = None, name: str | None = None,
               src: dict | None = None) -> list[dict]:
     """Nominal transient at each common mode in ``cms``; one dict per common mode."""
     cms = [float(c) for c in cms]
     n = len(PATTERN)
-    t_stop = TRAN["t0"] + n * TRAN["period"]
-    deck = _env.get_template("cmp_tran.cir.j2").render(
-        cell=cell, subckt=cell_subckt(cell, sizes), lib=model_lib(), section=corner, temp=temp,
-        vdd=VDD, vd=vd, cms=cms, vcm0=cms[0], pattern=PATTERN, pwl=_pwl(vd), c_out=C_OUT,
-        t_edge=T_EDGE, t_stop=t_stop, src=src, **TRAN)
+    vdd = conditions.VDD
+    deck = tran_deck(cell, cms, corner, temp, vd, sizes, src)
     name = name or f"tran_{cell}_{corner}_{temp}"
     log = run_ngspice(deck, Path(rundir), name)
     blocks = re.split(r"AGQ_CM \d+ \S+", log)[1:]
@@ -227,8 +248,8 @@ def transient(cell: str, cms, corner: str, temp: float, rundir, vd: float = 0.02
             want_t = PATTERN[k - 1] < 0
             vt, vtb, vth = m.get(f"c{k}_t"), m.get(f"c{k}_tb"), m.get(f"c{k}_th")
             ok = (vt is not None and vtb is not None and
-                  (vt > 0.9 * VDD and vtb < 0.1 * VDD if want_t else vt < 0.1 * VDD and vtb > 0.9 * VDD))
-            hold = vth is not None and (vth > 0.9 * VDD if want_t else vth < 0.1 * VDD)
+                  (vt > 0.9 * vdd and vtb < 0.1 * vdd if want_t else vt < 0.1 * vdd and vtb > 0.9 * vdd))
+            hold = vth is not None and (vth > 0.9 * vdd if want_t else vth < 0.1 * vdd)
             cyc = {"k": k, "t_expected": int(want_t), "t": vt, "tb": vtb, "t_after_sae_fall": vth,
                    "ok": bool(ok), "hold": bool(hold)}
             if f"c{k}_dt" in m or (k > 1 and PATTERN[k - 1] != PATTERN[k - 2]):
@@ -238,9 +259,9 @@ def transient(cell: str, cms, corner: str, temp: float, rundir, vd: float = 0.02
                 delays.append(None if dt is None or dtb is None else max(dt, dtb))
             if f"c{k}_gmax" in m:   # a repeated decision: t and tb must not glitch
                 if want_t:
-                    g = max(VDD - m[f"c{k}_gmin"], m[f"c{k}_gbmax"])
+                    g = max(vdd - m[f"c{k}_gmin"], m[f"c{k}_gbmax"])
                 else:
-                    g = max(m[f"c{k}_gmax"], VDD - m[f"c{k}_gbmin"])
+                    g = max(m[f"c{k}_gmax"], vdd - m[f"c{k}_gbmin"])
                 cyc["glitch_mV"] = 1e3 * g
                 r["glitch_mV"] = max(r.get("glitch_mV", 0.0), 1e3 * g)
             r["decisions_ok"] &= bool(ok)
@@ -248,9 +269,9 @@ def transient(cell: str, cms, corner: str, temp: float, rundir, vd: float = 0.02
             r["cycles"].append(cyc)
         r["delay_ps"] = None if (not delays or None in delays) else 1e12 * max(delays)
         if "q_vdd" in m:
-            r["energy_vdd_fJ"] = -1e15 * VDD * m["q_vdd"] / (n - 1)
+            r["energy_vdd_fJ"] = -1e15 * vdd * m["q_vdd"] / (n - 1)
         if "q_sae" in m:
-            r["energy_sae_fJ"] = -1e15 * VDD * m["q_sae"]
+            r["energy_sae_fJ"] = -1e15 * vdd * m["q_sae"]
         if "energy_vdd_fJ" in r and "energy_sae_fJ" in r:
             r["energy_fJ"] = r["energy_vdd_fJ"] + r["energy_sae_fJ"]
         for side in ("inn", "inp"):   # charge the input takes in the first 0.3 ns of sae high
@@ -259,18 +280,24 @@ def transient(cell: str, cms, corner: str, temp: float, rundir, vd: float = 0.02
         if "i_static" in m:
             r["i_static_nA"] = -1e9 * m["i_static"]
             if "energy_fJ" in r:   # per decision without the leakage of this bench's long period
-                r["energy_dyn_fJ"] = r["energy_fJ"] - 1e15 * VDD * (-m["i_static"]) * TRAN["period"]
+                r["energy_dyn_fJ"] = r["energy_fJ"] - 1e15 * vdd * (-m["i_static"]) * TRAN["period"]
         results.append(r)
     return results
+
+
+def sae_deck(cell: str, vcm: float, corner: str, temp: float, vd: float = 0.02,
+             sizes: dict | None = None, subckt: str | None = None, lib=None) -> str:
+    """The shortest-sae-pulse deck at the spec's supply (see sae_min_width)."""
+    subckt, lib = _subckt_lib(cell, sizes, subckt, lib)
+    return _env.get_template("cmp_sae.cir.j2").render(
+        cell=cell, subckt=subckt, lib=lib, section=corner, temp=temp, vdd=conditions.VDD, vd=vd,
+        vcm=vcm, c_out=C_OUT, t_edge=T_EDGE, w_max=3e-9, niter=9, t_step=2e-12, t_stop=9.5e-9)
 
 
 def sae_min_width(cell: str, vcm: float, corner: str, temp: float, rundir, vd: float = 0.02,
                   sizes: dict | None = None, name: str | None = None) -> dict:
     """Shortest sae pulse (50 % to 50 %) after which t holds the right value, both directions."""
-    deck = _env.get_template("cmp_sae.cir.j2").render(
-        cell=cell, subckt=cell_subckt(cell, sizes), lib=model_lib(), section=corner, temp=temp,
-        vdd=VDD, vd=vd, vcm=vcm, c_out=C_OUT, t_edge=T_EDGE, w_max=3e-9, niter=9, t_step=2e-12,
-        t_stop=9.5e-9)
+    deck = sae_deck(cell, vcm, corner, temp, vd, sizes)
     name = name or f"sae_{cell}_{corner}_{temp}_{vcm:g}"
     log = run_ngspice(deck, Path(rundir), name)
     got = {int(a): float(b) for a, b in re.findall(r"AGQ_SAEMIN (-?\d+) (\S+)", log)}
@@ -286,22 +313,25 @@ GRAY = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
 DEC_LEVELS = (0, 1, 2, 3, 2, 1, 0, 2, 0, 3, 1, 3, 0)   # every level, and each one-level step
 
 
-def decoder_tran(corner: str, temp: float, rundir, sizes: dict | None = None,
-                 c_load: float = 10e-15, step: float = 2e-9, edge: float = 50e-12) -> dict:
-    """Drive gray_dec through DEC_LEVELS; check q1 q0 per level and measure the worst delay."""
-    sub = netlist(CELLS_DIR / "gray_dec.sch", sizes if sizes is not None else load_sizes())
-    sub = add_diffusion(sub)
+def decoder_deck(corner: str, temp: float, sizes: dict | None = None, c_load: float = 10e-15,
+                 step: float = 2e-9, edge: float = 50e-12, subckt: str | None = None,
+                 lib=None) -> str:
+    """The gray_dec deck at the spec's supply, with one meas per output edge (see decoder_tran)."""
+    vdd = conditions.VDD
+    if subckt is None:
+        subckt = add_diffusion(netlist(CELLS_DIR / "gray_dec.sch",
+                                       sizes if sizes is not None else load_sizes()))
     bits = {"t1": lambda L: L >= 1, "t2b": lambda L: L < 2, "t3b": lambda L: L < 3}
     pwl = {}
     for net, f in bits.items():
-        pts = [(0.0, VDD * f(DEC_LEVELS[0]))]
+        pts = [(0.0, vdd * f(DEC_LEVELS[0]))]
         for k in range(1, len(DEC_LEVELS)):
-            pts += [(k * step, VDD * f(DEC_LEVELS[k - 1])), (k * step + edge, VDD * f(DEC_LEVELS[k]))]
+            pts += [(k * step, vdd * f(DEC_LEVELS[k - 1])), (k * step + edge, vdd * f(DEC_LEVELS[k]))]
         pwl[net] = " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
     t_stop = len(DEC_LEVELS) * step
     deck = _env.get_template("gray_dec.cir.j2").render(
-        subckt=sub, lib=model_lib(), section=corner, temp=temp, vdd=VDD, pwl=pwl, levels=DEC_LEVELS,
-        step=step, c_load=c_load, t_step=2e-12, t_stop=t_stop)
+        subckt=subckt, lib=lib if lib is not None else model_lib(), section=corner, temp=temp,
+        vdd=vdd, pwl=pwl, levels=DEC_LEVELS, step=step, c_load=c_load, t_step=2e-12, t_stop=t_stop)
     # delays: one meas per output edge, 50 % of the input edge to 50 % of the output
     meas = []
     for k in range(1, len(DEC_LEVELS)):
@@ -309,16 +339,23 @@ def decoder_tran(corner: str, temp: float, rundir, sizes: dict | None = None,
         for i, q in enumerate(("q1", "q0")):
             if a[i] != b[i]:
                 tk = k * step + edge / 2
-                meas.append(f"meas tran d{k}_{q} when v({q})={VDD / 2} td={tk:.6g} "
+                meas.append(f"meas tran d{k}_{q} when v({q})={vdd / 2} td={tk:.6g} "
                             f"{'rise' if b[i] else 'fall'}=1")
-    deck = deck.replace("meas tran e_vdd", "\n".join(meas) + "\nmeas tran e_vdd")
+    return deck.replace("meas tran e_vdd", "\n".join(meas) + "\nmeas tran e_vdd")
+
+
+def decoder_tran(corner: str, temp: float, rundir, sizes: dict | None = None,
+                 c_load: float = 10e-15, step: float = 2e-9, edge: float = 50e-12) -> dict:
+    """Drive gray_dec through DEC_LEVELS; check q1 q0 per level and measure the worst delay."""
+    vdd = conditions.VDD
+    deck = decoder_deck(corner, temp, sizes, c_load, step, edge)
     log = run_ngspice(deck, Path(rundir), f"dec_{corner}_{temp}")
     m = _meas(log)
     rows, ok = [], True
     for k, L in enumerate(DEC_LEVELS):
         q1, q0 = m.get(f"s{k}_q1"), m.get(f"s{k}_q0")
-        got = (int(q1 > VDD / 2), int(q0 > VDD / 2)) if None not in (q1, q0) else None
-        good = (got == GRAY[L] and min(abs(q1 - VDD / 2), abs(q0 - VDD / 2)) > 0.4 * VDD)
+        got = (int(q1 > vdd / 2), int(q0 > vdd / 2)) if None not in (q1, q0) else None
+        good = (got == GRAY[L] and min(abs(q1 - vdd / 2), abs(q0 - vdd / 2)) > 0.4 * vdd)
         ok &= bool(good)
         rows.append({"level": L, "q1": q1, "q0": q0, "want": "".join(map(str, GRAY[L])),
                      "ok": bool(good)})
@@ -329,7 +366,7 @@ def decoder_tran(corner: str, temp: float, rundir, sizes: dict | None = None,
                 delays.append(m[f"d{k}_{q}"] - (k * step + edge / 2))
     return {"corner": corner, "temp": temp, "c_load_fF": c_load * 1e15, "ok": ok, "rows": rows,
             "delay_ps": 1e12 * max(delays) if delays else None,
-            "energy_fJ": -1e15 * VDD * m["e_vdd"] / (len(DEC_LEVELS) - 1) if "e_vdd" in m else None}
+            "energy_fJ": -1e15 * vdd * m["e_vdd"] / (len(DEC_LEVELS) - 1) if "e_vdd" in m else None}
 
 
 def cms_for(cell: str, which: str = "all") -> list[float]:
@@ -337,10 +374,19 @@ def cms_for(cell: str, which: str = "all") -> list[float]:
     return [REFS[r][i] for r in CELL_REFS[cell] for i in idx]
 
 
-def run_all(rundir, seeds, mc_corners=MC_CORNERS, pvt=PVT, mc_cm="nom", jobs=3,
+def _where(r) -> str:
+    return f"{r['corner']}/{r['temp']}"
+
+
+def run_all(rundir, seeds, mc_corners=None, pvt=None, mc_cm="nom", jobs=3,
             sizes: dict | None = None, sae_cm="all") -> dict:
-    """Every bench: MC offset, transient, shortest sae pulse, decoder; one JSON-able dict."""
+    """Every bench: MC offset, transient, shortest sae pulse, decoder; one JSON-able dict.
+    Corners default to the spec's: Monte Carlo at the short corners, the rest at every
+    process x temperature."""
     rundir = Path(rundir)
+    mc_corners = conditions.corners(long=False) if mc_corners is None else list(mc_corners)
+    pvt = conditions.corners(long=True) if pvt is None else list(pvt)
+    typical = tuple(conditions.TYPICAL)
     sizes = sizes if sizes is not None else load_sizes()
     idx = {"nom": (1,), "ext": (0, 2), "all": (0, 1, 2)}[mc_cm]
     tasks = []
@@ -365,7 +411,7 @@ def run_all(rundir, seeds, mc_corners=MC_CORNERS, pvt=PVT, mc_cm="nom", jobs=3,
         kind, ref, kw = t
         try:
             r = fn[kind](**kw)
-        except (BenchError, subprocess.TimeoutExpired) as e:   # keep the rest; report the miss
+        except BenchError as e:   # keep the rest; report the miss
             return "error", {"kind": kind, "ref": ref, "args": {k: v for k, v in kw.items()
                                                                  if k not in ("sizes", "rundir", "seeds")},
                              "error": str(e)}
@@ -386,17 +432,20 @@ def run_all(rundir, seeds, mc_corners=MC_CORNERS, pvt=PVT, mc_cm="nom", jobs=3,
         ms = [m for m in mc if m["cell"] == cell]
         ss = [x for x in sae if x["cell"] == cell]
         dl = [t["delay_ps"] for t in ts]
-        sm = [t for t in ts if t["corner"] == "ss" and t["temp"] == -40]
+        timed = [t for t in ts if t["delay_ps"] is not None]
+        slowest = max(timed, key=lambda t: t["delay_ps"]) if timed else None
         summary[cell] = {
             "all_decisions_ok": all(t["decisions_ok"] for t in ts),
             "all_hold_ok": all(t["hold_ok"] for t in ts),
             "worst_delay_ps": None if (None in dl or not dl) else max(dl),
-            "worst_delay_ss_m40_ps": (None if not sm or any(t["delay_ps"] is None for t in sm)
-                                      else max(t["delay_ps"] for t in sm)),
+            # where the slowest decision was (from the data, not assumed), and the untimed ones
+            "worst_delay_at": None if slowest is None else _where(slowest),
+            "untimed_at": sorted({_where(t) for t in ts if t["delay_ps"] is None}),
             "worst_glitch_mV": max((t.get("glitch_mV", 0.0) for t in ts), default=None),
             "energy_dyn_fJ_max": max((t.get("energy_dyn_fJ", math.nan) for t in ts), default=None),
-            "energy_dyn_fJ_tt27": {f"{t['vcm']:g}": round(t.get("energy_dyn_fJ", math.nan), 1)
-                                   for t in ts if t["corner"] == "tt" and t["temp"] == 27},
+            "typical": "/".join(map(str, typical)),
+            "energy_dyn_fJ_typical": {f"{t['vcm']:g}": round(t.get("energy_dyn_fJ", math.nan), 1)
+                                      for t in ts if (t["corner"], t["temp"]) == typical},
             "i_static_nA_max": max((t.get("i_static_nA", math.nan) for t in ts), default=None),
             "worst_sae_min_ps": max((x["sae_min_ps"] for x in ss), default=None),
             "worst_sigma_mV": max((m["sigma_mV"] for m in ms), default=None),
@@ -406,27 +455,38 @@ def run_all(rundir, seeds, mc_corners=MC_CORNERS, pvt=PVT, mc_cm="nom", jobs=3,
     summary["gray_dec"] = {"all_ok": all(d["ok"] for d in dec),
                            "worst_delay_ps": max((d["delay_ps"] for d in dec), default=None)}
     summary["errors"] = len(errors)
-    return {"vdd": VDD, "seeds": list(seeds), "errors": errors,
+    return {"vdd": conditions.VDD, "seeds": list(seeds), "errors": errors,
             "sizes": {k: sizes.get(k) for k in ("cmp_n", "cmp_p", "decoder")},
             "summary": summary, "offset": mc, "transient": tran, "sae_min": sae, "decoder": dec}
 
 
+def _corner_text(cs) -> str:
+    return ", ".join(f"{p} {t}" for p, t in cs)
+
+
 def main(argv=None):
+    short = conditions.corners(long=False)
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--seeds", type=int, default=40, help="seeds 1..N")
+    ap.add_argument("--seeds", type=int, default=None,
+                    help=f"seeds {conditions.FIRST_SEED}.. (N of them; default the spec's long "
+                         f"form, {conditions.SEEDS_LONG})")
     ap.add_argument("--short", action="store_true",
-                    help="CI form: 8 seeds, MC at tt 27 / ss -40 / ff 125 at the nominal common "
-                         "mode, transient at tt 27, ss -40, ff 125")
+                    help=f"CI form: the spec's {conditions.SEEDS_SHORT} short-form seeds, MC and "
+                         f"transient at the short corners ({_corner_text(short)}), MC at the "
+                         f"nominal common mode")
     ap.add_argument("--mc-cm", choices=("nom", "ext", "all"), default="all")
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--rundir", default=str(REPO / "build" / "cmp_bench"))
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
-    if a.short:
-        res = run_all(a.rundir, range(1, 9), MC_CORNERS, [("tt", 27), ("ss", -40), ("ff", 125)],
-                      "nom", a.jobs, sae_cm="ext")
+    if a.seeds is None:
+        seeds = conditions.seeds(long=not a.short)
     else:
-        res = run_all(a.rundir, range(1, a.seeds + 1), MC_CORNERS, PVT, a.mc_cm, a.jobs)
+        seeds = list(range(conditions.FIRST_SEED, conditions.FIRST_SEED + a.seeds))
+    if a.short:
+        res = run_all(a.rundir, seeds, short, short, "nom", a.jobs, sae_cm="ext")
+    else:
+        res = run_all(a.rundir, seeds, short, conditions.corners(long=True), a.mc_cm, a.jobs)
     text = json.dumps(res, indent=1)
     out = Path(a.out) if a.out else Path(a.rundir) / "cmp_bench.json"
     out.parent.mkdir(parents=True, exist_ok=True)

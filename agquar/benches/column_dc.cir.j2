@@ -26,6 +26,7 @@ Vi_{{ b.name }} vdd vdd_{{ b.name }} 0
 {{ line }}
 {% endfor %}
 {% endfor %}
+{{ count_limits }}
 .control
 set num_threads=1
 {% if seeds %}

@@ -23,6 +23,9 @@ missing result) and the log is scanned for error words (agquar/benches/ngspice.p
     python3 -m agquar.benches.column_dc mismatch --corners tt,ss --temps 27,-40 --seeds 20 --out X.json
     python3 -m agquar.benches.column_dc tran --corners tt,ss --temps 27,-40 --out X.json
     python3 -m agquar.benches.column_dc dc --fault r12x2 ...      # planted fault: ref_r12 at 2 W
+
+Supply, default corners, temperatures and seeds are the spec's (agquar/spec/conditions.py): every
+process x temperature, and the long form's seeds for mismatch.
 """
 from __future__ import annotations
 
@@ -40,10 +43,10 @@ import numpy as np
 from . import ngspice
 from ..cells.device import Device
 from ..design import sizes as sizes_mod
+from ..spec import conditions
 
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parents[1]
-VDD = 1.2
 LEVELS = (0, 1, 2, 3)
 REFS = ("r01", "r12", "r23")
 # (upper, lower) pairs in voltage order: level 0 is the highest line voltage
@@ -56,6 +59,8 @@ FAULTS = {"r12x2": {"r12": 2.0}}   # planted fault: the middle reference doubled
 
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
                           trim_blocks=True, lstrip_blocks=True)
+# every deck is bounded by count (agquar/benches/ngspice.py): Newton caps, transient points
+_env.globals.update(count_limits=ngspice.count_limits(), tran_cap=ngspice.tran_cap)
 
 
 class ColumnBenchError(RuntimeError):
@@ -111,7 +116,7 @@ def dc_deck(sizes, corner, temps, seeds=None, rows=ROWS, ref_scale=None, lib=Non
     return _env.get_template("column_dc.cir.j2").render(
         mode="mismatch" if seeds else "dc", section=f"{corner}_mm" if seeds else corner,
         temps=list(temps), seeds=list(seeds or []), rows=rows, lib=lib or ngspice.model_lib(),
-        vdd=VDD, branches=brs, vectors=_vectors(brs), probe=f"v({brs[0]['line']})")
+        vdd=conditions.VDD, branches=brs, vectors=_vectors(brs), probe=f"v({brs[0]['line']})")
 
 
 # ------------------------------------------------------------------------------------ results
@@ -158,10 +163,13 @@ def _rundir(base, *parts):
     return d
 
 
-def run_dc(sizes=None, corner="tt", temps=(27,), rundir="build/h3/column", rows=ROWS,
+def run_dc(sizes=None, corner=None, temps=None, rundir="build/h3/column", rows=ROWS,
            ref_scale=None, seeds=None, name=None) -> list[dict]:
-    """One ngspice run: every temperature (and every seed) at one process corner."""
+    """One ngspice run: every temperature (and every seed) at one process corner (default the
+    spec's typical corner and temperature)."""
     sizes = sizes or sizes_mod.load()
+    corner = conditions.TYPICAL[0] if corner is None else corner
+    temps = (conditions.TYPICAL[1],) if temps is None else temps
     tag = name or ("mc" if seeds else "dc") + f"_{corner}" + \
         ("_" + "_".join(f"{k}x{v:g}" for k, v in sorted(ref_scale.items())) if ref_scale else "")
     deck = dc_deck(sizes, corner, temps, seeds, rows, ref_scale)
@@ -182,10 +190,13 @@ def _pmap(fn, items, jobs=None):
         return list(ex.map(fn, items))
 
 
-def dc_corners(sizes=None, corners=("tt", "ss", "ff"), temps=(-40, 27, 125),
-               rundir="build/h3/column", ref_scale=None, rows=ROWS, seeds=None) -> list[dict]:
-    """dc (or mismatch with seeds) over process corners in parallel; flat list of results."""
+def dc_corners(sizes=None, corners=None, temps=None, rundir="build/h3/column", ref_scale=None,
+               rows=ROWS, seeds=None) -> list[dict]:
+    """dc (or mismatch with seeds) over process corners in parallel; flat list of results.
+    Default: the spec's processes and temperatures."""
     sizes = sizes or sizes_mod.load()
+    corners = conditions.PROCESSES if corners is None else corners
+    temps = conditions.TEMPS if temps is None else temps
     runs = _pmap(lambda c: run_dc(sizes, c, temps, rundir, rows, ref_scale, seeds), list(corners))
     return [r for rr in runs for r in rr]
 
@@ -220,6 +231,7 @@ def _pwl(pts):
 
 def tran_deck(sizes, corner, temp, what="settle", c_scale=1.0, rows=ROWS, hold=20.0, lib=None):
     t = sizes["timing"]
+    vdd = conditions.VDD
     e, tp = t["edge"], t["precharge"]
     if what == "settle":
         t_off, tstop = tp + hold, tp + hold
@@ -227,19 +239,19 @@ def tran_deck(sizes, corner, temp, what="settle", c_scale=1.0, rows=ROWS, hold=2
         t_off, tstop = tp + t["wl_to_sae"] + t["sae_width"], t["period"]
     else:
         raise ValueError(what)
-    pre = [(0, 0), (tp - e, 0), (tp, VDD)]                 # pre_b: low until just before wl
-    wl = [(0, 0), (tp, 0), (tp + e, VDD)]
+    pre = [(0, 0), (tp - e, 0), (tp, vdd)]                 # pre_b: low until just before wl
+    wl = [(0, 0), (tp, 0), (tp + e, vdd)]
     if t_off < tstop:
-        wl += [(t_off, VDD), (t_off + e, 0)]
+        wl += [(t_off, vdd), (t_off + e, 0)]
     brs = branches(sizes, rows)
     vec = " ".join([f"v({b['line']})" for b in brs] + [f"v({bl})" for b in brs for bl in b["bitlines"]]
                    + [f"i(vi_{b['name']})" for b in brs])
     deck = _env.get_template("column_tran.cir.j2").render(
-        what=what, section=corner, temp=temp, lib=lib or ngspice.model_lib(), vdd=VDD,
+        what=what, section=corner, temp=temp, lib=lib or ngspice.model_lib(), vdd=vdd,
         pwl=dict(pre_b=_pwl(pre), wl=_pwl(wl)), branches=brs,
         c_dl_ff=t["c_dl_ff"] * c_scale, c_bl_ff=t["c_bl_ff"] * c_scale,
         step=min(t["step"], 0.01), tstop=tstop, out="tran.txt", vectors=vec)
-    return deck, dict(t_wl=tp + e / 2, t_off=t_off, tstop=tstop, branches=brs)
+    return deck, dict(t_wl=tp + e / 2, t_off=t_off, tstop=tstop, branches=brs, vdd=vdd)
 
 
 def _load_waves(path):
@@ -248,11 +260,14 @@ def _load_waves(path):
     return {n.lower(): data[:, i] for i, n in enumerate(names)}
 
 
-def run_tran(sizes=None, corner="tt", temp=27, what="settle", c_scale=1.0,
+def run_tran(sizes=None, corner=None, temp=None, what="settle", c_scale=1.0,
              rundir="build/h3/column", rows=ROWS) -> dict:
     """Settle time (ns, word line 50 % to the last exit from a +-10 mV band around the final
-    value) and charge / energy per branch over the run; 'cycle' uses the sizes.yaml timing."""
+    value) and charge / energy per branch over the run; 'cycle' uses the sizes.yaml timing.
+    Default corner and temperature: the spec's typical."""
     sizes = sizes or sizes_mod.load()
+    corner = conditions.TYPICAL[0] if corner is None else corner
+    temp = conditions.TYPICAL[1] if temp is None else temp
     deck, info = tran_deck(sizes, corner, temp, what, c_scale, rows)
     rd = _rundir(rundir, f"tran_{what}_{corner}_{temp}_c{c_scale:g}")
     ngspice.run(deck, rd, "column_tran")
@@ -265,7 +280,7 @@ def run_tran(sizes=None, corner="tt", temp=27, what="settle", c_scale=1.0,
         v = w[f"v({b['line']})"]
         i = w[f"i(vi_{b['name']})"]
         q = float(np.trapezoid(i, w["time"]))
-        rec = dict(energy_fj=q * VDD * 1e15, v_end=float(v[-1]))
+        rec = dict(energy_fj=q * info["vdd"] * 1e15, v_end=float(v[-1]))
         if what == "settle":
             final = v[-1]
             after = tt >= info["t_wl"]
@@ -300,9 +315,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("mode", choices=["dc", "mismatch", "tran"])
-    ap.add_argument("--corners", default="tt,ss,ff")
-    ap.add_argument("--temps", default="-40,27,125")
-    ap.add_argument("--seeds", type=int, default=20, help="mismatch: seeds 1..N")
+    ap.add_argument("--corners", default=",".join(conditions.PROCESSES))
+    ap.add_argument("--temps", default=",".join(str(t) for t in conditions.TEMPS))
+    ap.add_argument("--seeds", type=int, default=conditions.SEEDS_LONG,
+                    help=f"mismatch: N seeds from {conditions.FIRST_SEED} (default: the spec's "
+                         f"long form)")
     ap.add_argument("--fault", choices=sorted(FAULTS), default=None)
     ap.add_argument("--rows", type=int, default=ROWS)
     ap.add_argument("--c-scale", type=float, default=1.0, help="tran: scale c_dl_ff and c_bl_ff")
@@ -323,7 +340,7 @@ def main(argv=None):
                       f"  gap_min {1e3 * r['gap_min']:.1f} mV ({r['gap_min_at']})")
             out = dict(mode="dc", fault=a.fault, results=res)
         elif a.mode == "mismatch":
-            seeds = list(range(1, a.seeds + 1))
+            seeds = list(range(conditions.FIRST_SEED, conditions.FIRST_SEED + a.seeds))
             res = dc_corners(sizes, corners, temps, a.rundir, FAULTS.get(a.fault), a.rows, seeds)
             summ = mc_summary(res)
             for k, s in summ.items():

@@ -21,6 +21,9 @@ the result against column_dc's ngspice levels (the brief: within 15 %).
 
     python3 -m agquar.benches.column_model extract            # re-fit (3 ngspice runs)
     python3 -m agquar.benches.column_model compare --out X.json   # model vs ngspice, 9 corners
+
+Supply, corners and temperatures are the spec's (agquar/spec/conditions.py).  The fit holds at
+the supply it was made at (kept in the parameter JSON): a changed supply needs a re-fit.
 """
 from __future__ import annotations
 
@@ -34,13 +37,11 @@ from scipy.optimize import least_squares
 
 from . import ngspice
 from ..design import sizes as sizes_mod
+from ..spec import conditions
 
 HERE = Path(__file__).resolve().parent
 PARAMS = HERE / "column_model_params.json"
-VDD = 1.2
 KB_Q = 8.617333262e-5          # Boltzmann / q, V/K
-CORNERS = ("tt", "ss", "ff")
-TEMPS = (-40, 27, 125)
 LVT_FIT_W = (0.42, 1.0, 3.0)   # widths the lvt group is fitted at
 NAMES = ("vt0", "gam", "nw", "n", "k", "dw", "th", "lam")
 TOLERANCE = 0.15
@@ -67,9 +68,10 @@ def ids(p: dict, w, vg, vd, vs, temp):
 # ------------------------------------------------------------------------------ extraction
 def _extract_deck(sizes, corner, temps, lib):
     c, ld, r01 = sizes["cell"], sizes["load"], sizes["ref"]["r01"]
+    vdd = conditions.VDD
     lines = [f"* column_model extraction: lone devices, {corner}",
              f'.lib "{lib}" {corner}', f".temp {temps[0]}", ".option noinit",
-             "Vg g 0 1.2", "Vd d 0 0.6", "Vs s 0 0", "Vvdd vdd 0 1.2"]
+             f"Vg g 0 {vdd:g}", f"Vd d 0 {vdd / 2:g}", "Vs s 0 0", f"Vvdd vdd 0 {vdd:g}"]
     devs = [(f"lvt{i}", "nfet_01v8_lvt", w, c["l"]) for i, w in enumerate(LVT_FIT_W)]
     devs.append(("r01", "nfet_01v8_lvt", r01["w"], r01["l"]))
     devs.append(("mux", "nfet_01v8_lvt", sizes["mux"]["w"], sizes["mux"]["l"]))
@@ -81,9 +83,10 @@ def _extract_deck(sizes, corner, temps, lib):
               f"Xload d_load vdd s 0 sky130_fd_pr__nfet_03v3_nvt W={ld['w']:g} L={ld['l']:g} nf=1 m=1"]
     names = [d[0] for d in devs] + ["load"]
     vec = "v(d) v(s) " + " ".join(f"i(vam_{n})" for n in names)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [ngspice.count_limits(),
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for i, t in enumerate(temps):
-        lines += [f"option temp={t}", "dc vd 0 1.2 0.04 vs 0 1.2 0.1",
+        lines += [f"option temp={t}", f"dc vd 0 {vdd:g} 0.04 vs 0 {vdd:g} 0.1",
                   "if length(v(d)) < 10", "  quit 3", "end",
                   f"wrdata iv_{i}.txt {vec}", "destroy all"]
     lines += ['echo "@@ done"', "quit 0", ".endc", ".end"]
@@ -118,11 +121,15 @@ def _fit(vg, vd, vs, i_meas, w, temp, p0, fixed=None, imin=5e-7, vs_max=0.9):
     return {k: float(v) for k, v in p.items()}
 
 
-def extract(sizes=None, corners=CORNERS, temps=TEMPS, rundir="build/h3/column_model",
+def extract(sizes=None, corners=None, temps=None, rundir="build/h3/column_model",
             out=PARAMS) -> dict:
-    """Run the lone-device sweeps and fit every group; write the parameter JSON."""
+    """Run the lone-device sweeps and fit every group; write the parameter JSON.
+    Default: the spec's processes and temperatures, at the spec's supply."""
     from concurrent.futures import ThreadPoolExecutor
     sizes = sizes or sizes_mod.load()
+    corners = conditions.PROCESSES if corners is None else corners
+    temps = conditions.TEMPS if temps is None else temps
+    vdd = conditions.VDD
     lib = ngspice.model_lib()
 
     def one(corner):
@@ -139,7 +146,7 @@ def extract(sizes=None, corners=CORNERS, temps=TEMPS, rundir="build/h3/column_mo
             a = np.loadtxt(rd / f"iv_{i}.txt", skiprows=1)
             col = {h.lower(): a[:, j] for j, h in enumerate(hdr)}
             vd, vs = col["v(d)"], col["v(s)"]
-            vg = np.full_like(vd, VDD)
+            vg = np.full_like(vd, vdd)
             # lvt group: all fit widths together (shared dW)
             vgs, vds_, vss_, ii, ww = [], [], [], [], []
             for j, w in enumerate(LVT_FIT_W):
@@ -160,10 +167,10 @@ def extract(sizes=None, corners=CORNERS, temps=TEMPS, rundir="build/h3/column_mo
             # set, any vd gives the same load current)
             m = np.isclose(vd, vd.min())
             ld = sizes["load"]
-            load = _fit(np.full(m.sum(), VDD), np.full(m.sum(), VDD), vs[m],
+            load = _fit(np.full(m.sum(), vdd), np.full(m.sum(), vdd), vs[m],
                         col["i(vam_load)"][m], ld["w"], t,
                         dict(vt0=-0.2, gam=0.5, n=1.3, k=2e-4, th=0.5),
-                        fixed=dict(dw=0.0, nw=0.0, lam=0.0), imin=1e-9, vs_max=VDD)
+                        fixed=dict(dw=0.0, nw=0.0, lam=0.0), imin=1e-9, vs_max=vdd)
             fits[f"{corner}/{t}"] = dict(lvt=lvt, mux=mux, r01=r01, load=load)
         return fits
 
@@ -171,7 +178,7 @@ def extract(sizes=None, corners=CORNERS, temps=TEMPS, rundir="build/h3/column_mo
         allfits = {}
         for f in ex.map(one, list(corners)):
             allfits.update(f)
-    data = dict(geometry=_geometry(sizes), fit_widths=list(LVT_FIT_W), params=allfits)
+    data = dict(geometry=_geometry(sizes), fit_widths=list(LVT_FIT_W), vdd=vdd, params=allfits)
     if out:
         Path(out).write_text(json.dumps(data, indent=1))
     return data
@@ -190,6 +197,9 @@ def load_params(sizes, path=PARAMS) -> dict:
         if abs(g[k] - want[k]) > 1e-9:
             raise ModelError(f"{path} was fitted at {k}={g[k]}, sizes.yaml has {want[k]}: "
                              "re-run `python3 -m agquar.benches.column_model extract`")
+    if "vdd" in data and abs(data["vdd"] - conditions.VDD) > 1e-9:   # older files: no vdd kept
+        raise ModelError(f"{path} was fitted at vdd={data['vdd']} V, the spec's supply is "
+                         f"{conditions.VDD} V: re-run `python3 -m agquar.benches.column_model extract`")
     return data
 
 
@@ -210,30 +220,34 @@ def solve(params: dict, sizes: dict, temp: float, w_cell, cell_group="lvt"):
     ld, mx = sizes["load"], sizes["mux"]
     w_cell = np.atleast_1d(np.asarray(w_cell, float))
     w_ld = ld["w"] * params.get("_load_w_scale", 1.0)
+    vdd = conditions.VDD
 
     def i_load(dl):
-        return ids(p_ld, w_ld, VDD, VDD, dl, temp)
+        return ids(p_ld, w_ld, vdd, vdd, dl, temp)
 
     def i_cell(bl):
-        return np.where(w_cell > 0, ids(p_cell, np.maximum(w_cell, 1e-3), VDD, bl, 0.0, temp), 0.0)
+        return np.where(w_cell > 0, ids(p_cell, np.maximum(w_cell, 1e-3), vdd, bl, 0.0, temp), 0.0)
 
     def dl_of_bl(bl):
         ic = i_cell(bl)
         # mux current rises with dl: find dl in [bl, vdd] with I_mux(dl, bl) = ic
-        return _bisect(lambda dl: ic - ids(p_mux, mx["w"], VDD, dl, bl, temp),
-                       bl, np.full_like(bl, VDD))
+        return _bisect(lambda dl: ic - ids(p_mux, mx["w"], vdd, dl, bl, temp),
+                       bl, np.full_like(bl, vdd))
 
     def f(bl):     # decreasing in bl: load current minus cell current at the matching dl
         return i_load(dl_of_bl(bl)) - i_cell(bl)
 
-    bl = _bisect(f, np.zeros_like(w_cell), np.full_like(w_cell, VDD))
-    dl = np.where(w_cell > 0, dl_of_bl(bl), VDD)
+    bl = _bisect(f, np.zeros_like(w_cell), np.full_like(w_cell, vdd))
+    dl = np.where(w_cell > 0, dl_of_bl(bl), vdd)
     return dl, np.where(w_cell > 0, i_cell(bl), 0.0)
 
 
-def predict(sizes=None, corner="tt", temp=27, data=None) -> dict:
-    """Model levels 0..3 and references (V) at one corner and temperature."""
+def predict(sizes=None, corner=None, temp=None, data=None) -> dict:
+    """Model levels 0..3 and references (V) at one corner and temperature (default the spec's
+    typical)."""
     sizes = sizes or sizes_mod.load()
+    corner = conditions.TYPICAL[0] if corner is None else corner
+    temp = conditions.TYPICAL[1] if temp is None else temp
     data = data or load_params(sizes)
     p = dict(data["params"][f"{corner}/{temp}"])
     p["_load_w_scale"] = sizes["load"]["w"] / data["geometry"]["load_w"]
@@ -269,8 +283,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("mode", choices=["extract", "compare", "predict"])
-    ap.add_argument("--corners", default="tt,ss,ff")
-    ap.add_argument("--temps", default="-40,27,125")
+    ap.add_argument("--corners", default=",".join(conditions.PROCESSES))
+    ap.add_argument("--temps", default=",".join(str(t) for t in conditions.TEMPS))
     ap.add_argument("--rundir", default="build/h3/column_model")
     ap.add_argument("--params", default=str(PARAMS))
     ap.add_argument("--out", default=None)

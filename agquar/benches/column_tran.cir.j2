@@ -27,7 +27,9 @@ Cb_{{ bl }} {{ bl }} 0 {{ c_bl_ff }}f
 {% endfor %}
 .ic {% for b in branches %}v({{ b.line }})=0.3 {% for bl in b.bitlines %}v({{ bl }})=0 {% endfor %}{% endfor %}
 
+{{ count_limits }}
 .control
+{{ tran_cap(tstop, step) }}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -2,9 +2,12 @@
 
 Magic extracts one (nominal) R and C.  The spec pairs each device corner with an interconnect
 corner (rc_corners) and gives the factors (rc_scale); this module writes the scaled copy.
+Both are read from agquar/spec/conditions.py unless a spec dict is passed.
 """
 import re
 from pathlib import Path
+
+from ..spec import conditions
 
 _VALUE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
 
@@ -27,10 +30,20 @@ def scale_text(text, c, r):
     return "\n".join(out) + "\n"
 
 
-def corner_netlist(pex, rundir, spec, process):
-    """The extracted netlist at the interconnect corner paired with `process`."""
-    rc = spec["rc_corners"][process]
-    f = spec["rc_scale"][rc]
+def corner_netlist(pex, rundir, spec=None, process=None):
+    """The extracted netlist at the interconnect corner paired with `process`.
+
+    `spec` (a loaded spec.yaml dict) is optional: without it the pairs and factors are
+    conditions.RC_CORNERS / RC_SCALE.  Both corner_netlist(pex, rundir, spec, "ss") and
+    corner_netlist(pex, rundir, "ss") (or process="ss") work."""
+    if isinstance(spec, str) and process is None:      # corner_netlist(pex, rundir, "ss")
+        spec, process = None, spec
+    if process is None:
+        raise TypeError("corner_netlist() needs the process corner")
+    pairs = conditions.RC_CORNERS if spec is None else spec["rc_corners"]
+    scale = conditions.RC_SCALE if spec is None else spec["rc_scale"]
+    rc = pairs[process]
+    f = scale[rc]
     if f["c"] == 1.0 and f["r"] == 1.0:
         return Path(pex)
     out = Path(rundir) / f"{Path(pex).stem}_{rc}.spice"

@@ -24,6 +24,7 @@ DECK = jinja2.Template("""\
 .include "{{ netlist }}"
 .temp {{ temp }}
 .option method=gear reltol=1e-4
+{{ option_limits }}
 Vvdd vdd 0 {{ vdd }}
 Vvss vss 0 0
 {% for pin, pwl in drives.items() -%}
@@ -35,6 +36,7 @@ Cl_{{ q }} {{ q }} 0 {{ c_load }}
 {% endfor -%}
 .control
 set num_threads=1
+{{ stop_limit }}
 set wr_singlescale
 set wr_vecnames
 option noinit
@@ -133,7 +135,8 @@ def deck(netlist, top, sch, corner, temp, vdd, c_load, seeds=None):
                        netlist=Path(netlist).resolve(), vdd=vdd, drives=drives(sch, vdd),
                        ports=subckt_ports(netlist, top), top=top, loads=["q1", "q0"],
                        c_load=c_load, seeds=seeds, step=sch.t["step"], tstop=sch.tstop,
-                       vectors=vectors)
+                       vectors=vectors, option_limits=ngspice.count_limits(),
+                       stop_limit=ngspice.tran_cap(sch.tstop, sch.t["step"]))
 
 
 def load_waves(path):

@@ -41,17 +41,19 @@ def load_sizes(path: str | os.PathLike | None = None) -> dict:
 def _xschem(sch: Path, outdir: Path) -> str:
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        raise NetlistError("PDK_ROOT is not set: the kit's xschemrc cannot find the symbols")
+        raise NetlistError("nokit: PDK_ROOT is not set: the kit's xschemrc cannot find the symbols")
     exe = shutil.which("xschem")
     if not exe:
         raise NetlistError("xschem not found on PATH")
     rc = Path(pdk) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    if not rc.is_file():
+        raise NetlistError(f"nokit: {rc} missing (PDK_ROOT={pdk})")
     home = tempfile.mkdtemp(prefix="xschem_home_", dir=outdir)
     env = dict(os.environ, HOME=home)   # xschem writes ~/.xschem; HOME may be empty in CI
     cmd = [exe, "--rcfile", str(rc), "--tcl", "set bespice_listen_port {}",
            "--tcl", "set lvs_netlist 1", "-n", "-s", "-q", "-x", "-o", str(outdir), str(sch)]
-    r = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=120,
-                       stdin=subprocess.DEVNULL)
+    # no time limit: one schematic netlisted once, then -q quits (see agquar/signoff/kit.py)
+    r = subprocess.run(cmd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = outdir / (sch.stem + ".spice")
     if r.returncode != 0 or not out.exists():
         raise NetlistError(f"xschem failed on {sch} (rc {r.returncode}):\n{r.stdout}\n{r.stderr}")

@@ -35,7 +35,7 @@ class DrcResult:
     klayout: dict = field(default_factory=dict)     # rule -> violation count (non-zero only)
     magic: dict = field(default_factory=dict)       # rule -> error-box count (non-zero only)
     klayout_total: int = 0
-    magic_total: int = 0                            # Magic's own total (drc listall count total)
+    magic_total: int = 0                            # Magic error boxes (drc listall why)
     klayout_categories: int = 0                     # rules the deck ran (sanity check)
     runtime_s: dict = field(default_factory=dict)
     rundir: str = ""
@@ -50,7 +50,7 @@ class DrcResult:
         return "\n".join(lines)
 
 
-def _klayout(gds: Path, top: str, rundir: Path, kit: dict, threads: int, timeout: float):
+def _klayout(gds: Path, top: str, rundir: Path, kit: dict, threads: int):
     try:
         import klayout.rdb as rdb
     except ImportError as exc:
@@ -64,7 +64,7 @@ def _klayout(gds: Path, top: str, rundir: Path, kit: dict, threads: int, timeout
             "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
             "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
             "-rd", f"thr={threads}"]
-    log, dt = run_tool("klayout", argv, rundir, "klayout_drc.log", timeout)
+    log, dt = run_tool("klayout", argv, rundir, "klayout_drc.log")
     logp = rundir / "klayout_drc.log"
     if "ERROR" in log or not report.is_file():
         raise ToolError(f"klayout: DRC deck did not finish (no report or ERROR in log); "
@@ -86,7 +86,7 @@ def _klayout(gds: Path, top: str, rundir: Path, kit: dict, threads: int, timeout
 _RULE = re.compile(r"\(([^()]+)\)\s*$")
 
 
-def _magic(gds: Path, top: str, rundir: Path, kit: dict, timeout: float):
+def _magic(gds: Path, top: str, rundir: Path, kit: dict):
     script = magic_load(gds, top) + f"""\
 drc euclidean on
 drc style drc(full)
@@ -100,7 +100,7 @@ puts "AGQUAR_DRC_TOTAL\t[drc listall count total]"
 puts "{MAGIC_DONE}"
 quit -noprompt
 """
-    log, dt = run_magic(script, rundir, "magic_drc", timeout, kit)
+    log, dt = run_magic(script, rundir, "magic_drc", kit)
     rules: dict[str, int] = {}
     total = None
     for line in log.splitlines():
@@ -117,23 +117,27 @@ quit -noprompt
     return rules, total, dt
 
 
-def run_drc(gds, top: str, rundir, threads: int = 1, timeout: float = 3600.0) -> DrcResult:
+def run_drc(gds, top: str, rundir, threads: int = 1) -> DrcResult:
     """Run both decks on cell `top` of `gds`; results in rundir/drc_result.json."""
     rundir = prepare_rundir(rundir, RESULT)
     kit = kit_paths(("klayout_drc", "magicrc", "magic_tech"))
     gds = check_input(gds, rundir)
-    kl, ncat, t_kl = _klayout(gds, top, rundir, kit, threads, timeout)
-    mg, mg_total, t_mg = _magic(gds, top, rundir, kit, timeout)
+    kl, ncat, t_kl = _klayout(gds, top, rundir, kit, threads)
+    mg, mg_total, t_mg = _magic(gds, top, rundir, kit)
     kl_total = sum(kl.values())
-    res = DrcResult(clean=(kl_total == 0 and mg_total == 0 and not mg),
-                    klayout=kl, magic=mg, klayout_total=kl_total, magic_total=mg_total,
+    # Magic's own total counts an error in a subcell once per level of hierarchy; its error
+    # boxes (drc listall why) count it once: the figure is the box count, and either count
+    # above zero fails.
+    mg_boxes = sum(mg.values())
+    res = DrcResult(clean=(kl_total == 0 and mg_total == 0 and mg_boxes == 0),
+                    klayout=kl, magic=mg, klayout_total=kl_total, magic_total=mg_boxes,
                     klayout_categories=ncat,
                     runtime_s={"klayout": round(t_kl, 2), "magic": round(t_mg, 2)},
                     rundir=str(rundir), result_file=str(rundir / RESULT))
     write_result(rundir, RESULT, {
         "check": "drc", "status": "clean" if res.clean else "fail",
         "gds": str(gds), "top": top, "kit": str(kit["pdk_root"]),
-        "klayout_total": kl_total, "magic_total": mg_total,
+        "klayout_total": kl_total, "magic_total": mg_boxes, "magic_listall_total": mg_total,
         "klayout": kl, "magic": mg, "klayout_categories": ncat,
         "runtime_s": res.runtime_s,
         "scope": "density/fill not checked on a block (tile sign-off); nothing else waived",

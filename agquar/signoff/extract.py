@@ -235,7 +235,7 @@ def fix_pex(text: str, flat_name: str, top: str, kind: str) -> tuple[str, int, i
 
 
 def run_extract(gds, top: str, rundir, ports: list[str] | None = None, pex: bool = True,
-                rc: bool = True, timeout: float = 3600.0) -> ExtractResult:
+                rc: bool = True) -> ExtractResult:
     """Extract cell `top` of `gds` into rundir (see module doc)."""
     rundir = prepare_rundir(rundir, RESULT)
     kit = kit_paths(("magicrc", "magic_tech"))
@@ -247,7 +247,7 @@ def run_extract(gds, top: str, rundir, ports: list[str] | None = None, pex: bool
     for p in (lvs_p, pex_p, pex_c, pex_rc):
         if p.exists():
             p.unlink()
-    log, dt = run_magic(magic_script(gds, top, pex, rc), rundir, "magic_extract", timeout, kit)
+    log, dt = run_magic(magic_script(gds, top, pex, rc), rundir, "magic_extract", kit)
     logp = rundir / "magic_extract.log"
     if "AGQUAR_LVS_DONE" not in log or not lvs_p.is_file():
         raise ExtractError(f"magic: no LVS netlist {lvs_p}; log {logp}")

@@ -4,6 +4,28 @@ Kit look-up (a missing kit raises NoKitError, whose message starts with "nokit")
 look-up and execution (a missing or crashing tool raises ToolError naming the tool and the
 log in the run folder), and result files that are deleted at the start of a run and written
 atomically at its end, so a failed run never leaves a file that looks like a pass.
+
+What bounds each tool run.  No run is limited by wall-clock seconds: a time limit makes the
+result depend on the machine's load, so the same design could pass on an idle machine and fail
+on a busy one.  Every tool call is bounded by count instead, and every call gets stdin from
+/dev/null so that no tool can wait for a keyboard:
+- Magic (DRC, extraction): one fixed layout, one pass of a fixed script (gds read, one
+  `drc check`/`drc catchup`, one extract) that ends in `quit -noprompt`; the end marker
+  MAGIC_DONE tells a finished script from one that stopped early.
+- KLayout (DRC): one pass of the kit's fixed list of rules over one fixed layout (thr=1
+  thread unless asked).
+- netgen (LVS): one comparison of two fixed netlists in batch mode; its matching refines a
+  partition of the devices and nets and stops when a pass splits no class, so the passes
+  are bounded by the number of devices and nets.
+- xschem: one netlist of one schematic (-n -s -q -x: netlist, then quit), no GUI.
+- ngspice: benches/ngspice.count_limits() puts the Newton iteration caps on the deck (ITL1 for
+  the operating point, ITL2 for each gmin/source step and DC sweep point, ITL4 per transient
+  time point; ngspice raises any cap below 100 to 100) and the gmin/source step counts; a
+  transient has a fixed tstop and maximum step, and benches/ngspice.point_cap() stops an
+  analysis after a fixed number of time points (ngspice-45 ignores ITL5, the old total
+  transient limit: it warns "option itl5 is currently unsupported").  Searches are bounded
+  the same way: comparator offset by a fixed number of bisection steps, Monte Carlo by a
+  fixed list of seeds, corners by a fixed list.
 """
 from __future__ import annotations
 
@@ -38,7 +60,7 @@ class NoKitError(SignoffError):
 
 
 class ToolError(SignoffError):
-    """A tool is missing, crashed, timed out or stopped before its end marker."""
+    """A tool is missing, crashed, failed or stopped before its end marker."""
 
 
 def kit_paths(need=tuple(KIT_FILES)) -> dict[str, Path]:
@@ -70,10 +92,11 @@ def tool(name: str, rundir: Path | None = None) -> str:
     return path
 
 
-def run_tool(name: str, argv: list[str], rundir: Path, log: str, timeout: float,
+def run_tool(name: str, argv: list[str], rundir: Path, log: str,
              env: dict | None = None, ok_codes=(0,)) -> tuple[str, float]:
-    """Run `argv` in `rundir`, stdout+stderr to rundir/log. Returns (log text, seconds).
-    Raises ToolError on a missing tool, a time-out, a signal or an exit code not in ok_codes."""
+    """Run `argv` in `rundir`, stdout+stderr to rundir/log. Returns (log text, seconds taken,
+    recorded only). Raises ToolError on a missing tool, a signal or an exit code not in
+    ok_codes. No time limit: the caller's input bounds the run (see the module doc)."""
     exe = tool(argv[0], rundir)
     logp = rundir / log
     full_env = dict(os.environ)
@@ -85,9 +108,7 @@ def run_tool(name: str, argv: list[str], rundir: Path, log: str, timeout: float,
         with open(logp, "w") as fh:
             proc = subprocess.run([exe] + argv[1:], cwd=rundir, stdout=fh,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                  timeout=timeout, env=full_env)
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"{name}: timed out after {timeout:.0f} s; log {logp}") from None
+                                  env=full_env)
     except OSError as exc:
         raise ToolError(f"{name}: could not start ({exc}); log {logp}") from None
     dt = time.monotonic() - t0
@@ -99,14 +120,13 @@ def run_tool(name: str, argv: list[str], rundir: Path, log: str, timeout: float,
     return text, dt
 
 
-def run_magic(script_text: str, rundir: Path, stem: str, timeout: float,
-              kit: dict) -> tuple[str, float]:
+def run_magic(script_text: str, rundir: Path, stem: str, kit: dict) -> tuple[str, float]:
     """Run a Magic batch script (written to rundir/stem.tcl, log rundir/stem.log).
     The script must end by printing MAGIC_DONE; a log without it is a crash."""
     script = rundir / f"{stem}.tcl"
     script.write_text(script_text)
     text, dt = run_tool("magic", ["magic", "-dnull", "-noconsole", "-rcfile", str(kit["magicrc"]),
-                                  script.name], rundir, f"{stem}.log", timeout)
+                                  script.name], rundir, f"{stem}.log")
     if "AGQUAR_ERROR" in text:
         line = next(l for l in text.splitlines() if "AGQUAR_ERROR" in l)
         raise ToolError(f"magic: {line.strip()}; log {rundir / (stem + '.log')}")

@@ -136,8 +136,8 @@ def parse_netgen(report: str, log: str, top: str, json_data=None) -> dict:
     return out
 
 
-def run_lvs(gds, top: str, schematic_spice, rundir, schematic_top: str | None = None,
-            timeout: float = 3600.0) -> LvsResult:
+def run_lvs(gds, top: str, schematic_spice, rundir,
+            schematic_top: str | None = None) -> LvsResult:
     """Extract `top` from `gds` and compare it with subckt `schematic_top` (default `top`) of
     `schematic_spice`. Results in rundir/lvs_result.json."""
     rundir = prepare_rundir(rundir, RESULT)
@@ -146,7 +146,7 @@ def run_lvs(gds, top: str, schematic_spice, rundir, schematic_top: str | None = 
     if not sch.is_file():
         raise SignoffError(f"no schematic netlist {sch} (run folder {rundir})")
     sch_top = schematic_top or top
-    ext = run_extract(gds, top, rundir, pex=False, timeout=timeout)
+    ext = run_extract(gds, top, rundir, pex=False)
     report_p = rundir / "lvs_report.out"
     json_p = rundir / "lvs_report.json"
     for p in (report_p, json_p):
@@ -154,7 +154,7 @@ def run_lvs(gds, top: str, schematic_spice, rundir, schematic_top: str | None = 
             p.unlink()
     argv = ["netgen", "-batch", "lvs", f"{ext.lvs_spice} {top}", f"{sch} {sch_top}",
             str(kit["netgen_setup"]), report_p.name, "-json"]
-    log, dt = run_tool("netgen", argv, rundir, "netgen.log", timeout)
+    log, dt = run_tool("netgen", argv, rundir, "netgen.log")
     if not report_p.is_file() or "Final result" not in (report_p.read_text() + log):
         raise ToolError(f"netgen: no comparison result (cell {top} / {sch_top} not "
                            f"found or netlist unreadable?); log {rundir / 'netgen.log'}")

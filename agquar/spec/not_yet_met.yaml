@@ -1,8 +1,37 @@
-# THE one list of binding rows not yet met (brief: no release while it holds a row).
-# Each entry: row id and why.  CI prints it; a binding row that misses and is not here fails CI.
-- {row: wake_time, why: "wake sequencer and power switch not built yet (later issue)"}
-- {row: liberty_access_error, why: "Liberty views not built yet (later issue)"}
-- {row: liberty_setup_error, why: "Liberty views not built yet (later issue)"}
-- {row: fault_replica_half, why: "replica-timed sense enable not built yet (later issue)"}
-- {row: gated_leakage, why: "power switch not built yet (later issue)"}
-- {row: mc_read_errors, why: "8-seed Monte Carlo of the extracted slice reads 1 word wrong at ff 125 C although gap - 3 sigma (comparator alone) is 38 mV: the kickback-dependent offset in the slice exceeds the comparator's own sigma; kick balancing of ref vs data line in progress"}
+# THE one list of what is not met or not built yet (brief: no release while it holds an entry).
+# CI prints it.  Each entry names a spec row (`row:`) or an inventory item of spec.yaml (`item:`)
+# and says why, with the best figure and its corner where one was measured.
+# agquar/spec/check.py fails CI when a binding row misses and is not here, when a row here passes
+# now (take it off), and when an item's files do not exist and it is not here.
+
+# ---- rows measured short of their limit (figures: reports/long.md, long form) ----
+- {row: pattern_errors, why: "counts only on the 16x16 array, not built yet; the 4x2 slice reads 1 of 8 words wrong at ss/125 with no mismatch (lines not settled at the fixed 1.0 ns sense instant)"}
+- {row: mc_read_errors, why: "slice Monte Carlo reads wrong at 7 of 9 corners (worst ss/125); comparators and sense timing are the next issues"}
+- {row: margin, why: "negative at ss/125 and under 20 mV at tt/125 and ss/27 (slice, 40 seeds)"}
+- {row: energy_per_word, why: "over 10 pJ at ff/-40 and ff/27: the word line stays on a fixed 2 ns (replica issue)"}
+# ---- rows with no measurement yet (their blocks are not built) ----
+- {row: wake_time, why: "wake sequencer and power switch not built yet"}
+- {row: gated_leakage, why: "power switch not built yet"}
+- {row: liberty_access_error, why: "Liberty views not built yet"}
+- {row: liberty_setup_error, why: "Liberty views not built yet"}
+- {row: fault_replica_half, why: "replica-timed sense enable not built yet"}
+# ---- stretch rows: measured and printed, not measured yet ----
+- {row: area_saving, why: "stretch: needs the 16x16 array and a one-bit-per-cell build of the same generator"}
+- {row: read_at_1v0, why: "stretch: 1.0 V read bench not built yet"}
+# ---- blocks, benches, deliverables and images of the brief not built yet ----
+- {item: array_16x16, why: "only the 4x2 slice is drawn"}
+- {item: row_decoder, why: "the slice's word lines are bench sources"}
+- {item: wake_sequencer, why: "no Verilog control yet"}
+- {item: power_switch, why: "not drawn yet"}
+- {item: replica_sae, why: "sense enable is a fixed bench delay"}
+- {item: control_icarus, why: "no Verilog control yet"}
+- {item: dcosim_run, why: "no Verilog control yet"}
+- {item: lef, why: "hand-over views not built yet"}
+- {item: liberty, why: "hand-over views not built yet"}
+- {item: behavioural_verilog, why: "hand-over views not built yet"}
+- {item: datasheet, why: "hand-over views not built yet"}
+- {item: image_all_levels, why: "needs the 16x16 array"}
+- {item: image_checkerboard, why: "needs the 16x16 array"}
+- {item: next_nand_string, why: "next release"}
+- {item: next_banked_tables, why: "next release"}
+- {item: next_otp, why: "next release"}

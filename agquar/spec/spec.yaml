@@ -1,17 +1,24 @@
 # The client's table of figures (../shared/brief.md), as data.  One source of truth for every limit.
-#   brief   : the brief's figure, printed beside the limit in force forever
-#   limit   : the limit in force; equal to brief until the first-milestone hand analysis revises it
-#             once, by a factor of 2 at most (see docs/hand_analysis.md for any revision)
-#   sense   : max (measured <= limit) or min (measured >= limit)
-#   corners : where the row is checked; "pvt" = every process x temperature below
-#   kind    : binding rows gate CI (or sit on the not-yet-met list); stretch rows print only
+#   brief       : the brief's figure, printed beside the limit
+#   limit       : the limit in force; it equals the brief's figure and never changes (the
+#                 first-milestone hand analysis, docs/hand_analysis.md, revised none)
+#   sense       : max (measured <= limit) or min (measured >= limit)
+#   corners     : where the row is checked; "pvt" = every process x temperature in the long form
+#                 and the short corners in CI's short form
+#   kind        : binding rows gate CI (or sit on the not-yet-met list); stretch rows print only,
+#                 and stay on the list until they are measured
+#   measured_on : the objects a figure may be measured on to count (default: any of `objects`)
 released: false          # from the first release on, the not-yet-met list must be empty
 
 supply_v: 1.2
 processes: [tt, ss, ff]
 temperatures_c: [-40, 27, 125]
-# The CI short form of every bench: typical and two extremes.
-short_corners: [[tt, 27], [ss, -40], [ff, 125]]
+typical_corner: [tt, 27]
+# The brief's two extremes: slow and cold, fast and hot.
+extreme_corners: [[ss, -40], [ff, 125]]
+# CI's short form of every bench: typical, the two extremes, and the corner where each binding row
+# was worst in the last long run (reports/long.md; tests/test_bench_config.py holds the two equal).
+short_corners: [[tt, 27], [ss, -40], [ff, 125], [ss, 125], [ff, -40]]
 # Interconnect corner paired with each device corner for post-extraction benches: slow devices see
 # the largest wire R and C, fast devices the smallest.  The factors scale Magic's (nominal)
 # extraction; they come from the kit's OpenRCX tables (libs.tech/openlane/rules.openrcx.sky130A.
@@ -23,17 +30,22 @@ rc_scale:
   max: {c: 1.1, r: 1.33}
   min: {c: 0.9, r: 0.75}
 monte_carlo: {seeds_long: 40, seeds_short: 8, first_seed: 1}
+# What a figure is measured on.  The brief's pattern test reads the 16x16 array.
+objects:
+  slice: 4x2-cell slice (agquar/array/slice.py)
+  array16: 16x16-cell array with row decoder and column mux
 
 rows:
   # ---- Use case 1: read a programmed image ----
   pattern_errors:
-    what: words read back different from the image, extracted slice, transistor level
+    what: words read back different from the image, extracted 16x16 array, transistor level
     brief: 0
     limit: 0
     unit: words
     sense: max
     corners: pvt
     kind: binding
+    measured_on: [array16]
   # ---- Use case 2: wake and read (binding figures) ----
   wake_time:
     what: switch-on to first valid word
@@ -199,3 +211,24 @@ rows:
     sense: max
     corners: [[tt, 27]]
     kind: stretch
+
+# Everything else the brief asks to be built, each with the files that show it exists
+# ({process} and {temp} expand over every corner).  An item whose files are missing stands on the
+# not-yet-met list; tests/test_spec_check.py fails if one leaves the list before its files exist.
+inventory:
+  array_16x16:        {kind: block, what: "16x16-cell array drawn from a hex image (Use case 1)", evidence: [agquar/array/array16.py]}
+  row_decoder:        {kind: block, what: "row decoder driving the 16 word lines", evidence: [agquar/array/row_decoder.py]}
+  wake_sequencer:     {kind: block, what: "wake sequencer (Verilog control)", evidence: [agquar/control/wake_seq.v]}
+  power_switch:       {kind: block, what: "pfet_01v8_lvt power switch, L >= 0.35", evidence: [agquar/cells/power_switch.py]}
+  replica_sae:        {kind: block, what: "replica-timed sense enable", evidence: [agquar/cells/replica.py]}
+  control_icarus:     {kind: bench, what: "control logic (wake, address decode, precharge, sense enable) tested alone in Icarus", evidence: [agquar/control/tb_control.v]}
+  dcosim_run:         {kind: bench, what: "ngspice d_cosim (Verilator) run of the control logic with the transistor-level read path", evidence: [agquar/benches/dcosim.py]}
+  lef:                {kind: deliverable, what: LEF view, evidence: [views/agquar_rom.lef]}
+  liberty:            {kind: deliverable, what: Liberty per corner, evidence: ["views/agquar_rom_{process}_{temp}C.lib"]}
+  behavioural_verilog: {kind: deliverable, what: "behavioural Verilog model that reads the same image", evidence: [views/agquar_rom.v]}
+  datasheet:          {kind: deliverable, what: datasheet, evidence: [docs/datasheet.md]}
+  image_all_levels:   {kind: image, what: "all-level image, read back after extraction", evidence: [tests/cases/all_levels.hex]}
+  image_checkerboard: {kind: image, what: "checkerboard image, read back after extraction", evidence: [tests/cases/checkerboard.hex]}
+  next_nand_string:   {kind: next_release, what: "NAND-string cell variant with in-string select transistors", evidence: [agquar/cells/nand_string.py]}
+  next_banked_tables: {kind: next_release, what: "bank of tables sharing one bitline pull-up through enable transistors", evidence: [agquar/array/bank.py]}
+  next_otp:           {kind: next_release, what: "OTP option", evidence: [agquar/cells/otp.py]}

@@ -22,7 +22,9 @@ Ct t 0 {{ c_out }}
 Ctb tb 0 {{ c_out }}
 * previous decision held in the SR latch (t_init)
 .nodeset v(t)={{ vdd * t_init }} v(tb)={{ vdd * (1 - t_init) }}
+{{ count_limits }}
 .control
+{{ tran_cap(t_stop, t_step) }}
 set num_threads=1
 foreach s {{ seeds | join(' ') }}
   setseed $s

@@ -19,7 +19,9 @@ Xdut vdd vss sae inp inn t tb {{ cell }}
 Ct t 0 {{ c_out }}
 Ctb tb 0 {{ c_out }}
 .nodeset v(t)=0 v(tb)={{ vdd }}
+{{ count_limits }}
 .control
+{{ tran_cap(t_stop, t_step) }}
 set num_threads=1
 {% for s in (1, -1) %}
 alter @vdn[pwl] = [ 0 {{ s * vd }} 4n {{ s * vd }} 4.1n {{ -s * vd }} ]

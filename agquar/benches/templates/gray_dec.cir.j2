@@ -11,7 +11,9 @@ Vt3b t3b 0 PWL({{ pwl.t3b }})
 Xdut vdd vss t1 t2b t3b q1 q0 gray_dec
 Cq1 q1 0 {{ c_load }}
 Cq0 q0 0 {{ c_load }}
+{{ count_limits }}
 .control
+{{ tran_cap(t_stop, t_step) }}
 set num_threads=1
 tran {{ t_step }} {{ t_stop }}
 {% for k in range(levels | length) %}

@@ -42,10 +42,27 @@ Gray code of its level. A malformed, wrong-size or out-of-range image stops the 
 `file:line:` and writes nothing.
 
 ## Figures, limits and the not-yet-met list
-`agquar/spec/spec.yaml` holds every row of the brief's table with the brief's figure beside the
-limit in force. The first-milestone hand analysis (`docs/hand_analysis.md`) found every Use case 2
-figure reachable at 1.2 V, so no limit was revised. Binding rows not met yet stand in
-`agquar/spec/not_yet_met.yaml`, the one list CI prints; `released: false` until it is empty.
+`agquar/spec/spec.yaml` holds every row of the brief's table. Every limit equals the brief's figure
+and never moves: the checker refuses a spec whose limit differs, whatever reason it gives. The
+first-milestone hand analysis (`docs/hand_analysis.md`) revised none.
+
+`agquar/spec/not_yet_met.yaml` is the one list CI prints: every binding row measured short of its
+limit (with its worst figure and corner) or not measured yet, every stretch row not measured yet,
+and every block, bench, deliverable and image of the brief that is not built (`inventory` in
+spec.yaml names the files that show each exists). The checker (`agquar/spec/check.py`) fails when
+a binding row misses and is not listed, when a listed row now passes (take it off), and when an
+unbuilt item is not listed; `released: false` until the list is empty. Each figure names what it
+was measured on (`on: slice` today); the pattern row counts only on the 16x16 array.
+
+Every figures file carries the run's id, the image's sha256 and the form (`RUN/manifest.json`);
+`check` refuses figures of another run or image (exit 2). Exit status of the flow and the checker:
+0 the spec holds, 1 a check failed, 2 a run error (bad image, missing kit, failed tool).
+
+Short and long form: `make long` runs every process x temperature corner with 40 seeds and writes
+`reports/long.md` (committed): each row at each corner, its worst corner, run time and cores. CI's
+short form (`short_corners` in spec.yaml, 8 seeds) is the typical corner, the brief's two extremes
+(ss -40 C, ff 125 C) and the corner where each binding row was worst in that report; a test holds
+the two equal, so run `make long` and update `short_corners` together.
 
 Post-extraction benches pair each process corner with an interconnect corner (`rc_corners`,
 `rc_scale`: tt-nominal, ss-max, ff-min, factors from the kit's OpenRCX tables). The read bench and

@@ -1,15 +1,16 @@
-# Agquar code map (spine, issue 2)
+# Agquar code map
 
 | stage | folder | what lives there |
 |---|---|---|
 | process | agquar/process/sky130.py | every SKY130 layer number and rule value; model names; corner/lib paths |
 | design | agquar/design/sizes.yaml | every device size and bench timing value (one source of truth) |
-| spec | agquar/spec/spec.yaml, check.py | the brief's table as data; the checker and the not-yet-met list |
+| spec | agquar/spec/spec.yaml, check.py, conditions.py, not_yet_met.yaml | the brief's table, corners, supply, seeds and the brief's inventory as data; the checker; the one not-yet-met list |
 | cells | agquar/cells/ | primitives.py (MOS, contact, tap, well); one module per block with its schematic beside it |
 | array | agquar/array/ | hex image reader, slice assembly (netlist + layout), row/channel layout engine |
 | benches | agquar/benches/ | ngspice bench templates and runners, numpy column model |
 | sign-off | agquar/signoff/ | KLayout + Magic DRC, Magic extraction, netgen LVS |
 | views | agquar/views/ | LEF, Liberty, behavioural Verilog (later issues) |
+| reports | reports/long.md | the last long-form run: each row at each corner, worst corner named |
 
 Conventions
 - Python is `python3` (3.11); `python3 -m agquar.<module>`; klayout.db from pip `klayout`.
