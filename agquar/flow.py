@@ -38,6 +38,11 @@ class FlowError(RuntimeError):
     pass
 
 
+def cores():
+    """Cores this process may run on (a CI machine may have 2; taskset may give fewer)."""
+    return len(os.sched_getaffinity(0))
+
+
 class Flow:
     OBJECT = "slice"          # what this flow measures on (spec `objects`)
 
@@ -49,7 +54,7 @@ class Flow:
         self.form = "long" if long else "short"
         self.spec = check.load_spec()
         self.sizes = sizes or sizes_mod.load()
-        self.jobs = int(os.environ.get("AGQUAR_JOBS", os.cpu_count() or 2))
+        self.jobs = int(os.environ.get("AGQUAR_JOBS", cores()))
 
     # ---------------------------------------------------------------- helpers
     @property
@@ -80,7 +85,7 @@ class Flow:
                 return m
         m = dict(run_id=uuid.uuid4().hex[:12], image=str(self.image_path), image_sha256=sha,
                  form=self.form, corners=[f"{p}/{t}" for p, t in self.corners],
-                 seeds=len(self.seeds), jobs=self.jobs, cores=os.cpu_count())
+                 seeds=len(self.seeds), jobs=self.jobs, cores=cores())
         mpath.parent.mkdir(parents=True, exist_ok=True)
         mpath.write_text(json.dumps(m, indent=1))
         return m
