@@ -106,12 +106,13 @@ def test_one_wrong_bit_fails_the_pattern_row(flow):
 
 
 def test_one_property_error_fails_lvs(flow):
-    """Just past the LVS gate: the same fault is one device W off in layout: a property error
-    with the circuits matched and the pins matched (not a pin mismatch standing in for it)."""
+    """Just past the LVS gate: the same fault is one device W off in layout, reported as a
+    property error (netgen then also leaves the slice's pins unmatched; the pin-only case that
+    must not count as a property error is tests/test_signoff_runners.py's)."""
     f, _ = flow
     res = f.lvs(f.path("faults", "level2_as_level1"))
     assert not res.passed and res.property_errors
-    assert res.circuits_match and res.pins_matched
+    assert any("delta=" in m for m in res.mismatch), res.mismatch
 
 
 def test_one_drc_error_fails_drc(flow):

@@ -81,3 +81,23 @@ def test_cli_names_the_file_and_line(tmp_path, capsys):
     assert slice_mod.main([str(CASES / "bad_char.hex"), str(tmp_path)]) == 2
     assert "bad_char.hex:4:" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+def test_one_image_always_draws_the_same_layout(tmp_path):
+    """Two builds in processes with different string-hash seeds draw identical geometry and
+    netlists (a set-ordered sum once moved tracks between runs and flipped a marginal read)."""
+    import os
+    import subprocess
+    import sys
+
+    import klayout.db as db
+    repo = Path(__file__).resolve().parents[1]
+    for seed in ("1", "2"):
+        subprocess.run([sys.executable, "-m", "agquar.array.slice", "tests/cases/spine.hex",
+                        str(tmp_path / seed)], cwd=repo, check=True, capture_output=True,
+                       env=dict(os.environ, PYTHONHASHSEED=seed))
+    a, b = db.Layout(), db.Layout()
+    a.read(str(tmp_path / "1" / "spine.gds"))
+    b.read(str(tmp_path / "2" / "spine.gds"))
+    assert db.LayoutDiff().compare(a, b, db.LayoutDiff.SmartCellMapping | db.LayoutDiff.Silent)
+    assert (tmp_path / "1" / "spine.spice").read_text() == (tmp_path / "2" / "spine.spice").read_text()

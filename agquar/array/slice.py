@@ -97,15 +97,19 @@ def shorten_nets(group, passes=12):
     """Barycentre ordering of one block: nfets left, pfets right, each device moved towards the
     mean position of the devices it shares a net with (supplies excluded), so the internal
     nodes of a comparator (regenerating, with no time for wire C) get short tracks."""
+    # Nets in sorted order, never set order: a float sum over a set depends on the string hash
+    # seed, which made two builds of one image route differently.
+    def signal_nets(d):
+        return sorted({d.d, d.g, d.s} - {"vdd", "vss"})
     pos = {d.name: i for i, d in enumerate(group)}
     nets = {}
     for d in group:
-        for n in {d.d, d.g, d.s} - {"vdd", "vss"}:
+        for n in signal_nets(d):
             nets.setdefault(n, []).append(d.name)
     for _ in range(passes):
         centre = {n: sum(pos[m] for m in ms) / len(ms) for n, ms in nets.items()}
         def bary(d):
-            own = [centre[n] for n in {d.d, d.g, d.s} - {"vdd", "vss"}]
+            own = [centre[n] for n in signal_nets(d)]
             return sum(own) / len(own) if own else pos[d.name]
         ranked = sorted(group, key=lambda d: (d.model != "nfet_01v8_lvt", bary(d)))
         pos = {d.name: i for i, d in enumerate(ranked)}
