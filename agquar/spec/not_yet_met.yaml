@@ -4,11 +4,11 @@
 # agquar/spec/check.py fails CI when a binding row misses and is not here, when a row here passes
 # now (take it off), and when an item's files do not exist and it is not here.
 
-# ---- rows measured short of their limit (figures: reports/long.md, long form) ----
-- {row: pattern_errors, why: "counts only on the 16x16 array, not built yet; the 4x2 slice reads 1 of 8 words wrong at ss/125 with no mismatch (lines not settled at the fixed 1.0 ns sense instant)"}
-- {row: mc_read_errors, why: "slice Monte Carlo reads wrong at 7 of 9 corners (worst ss/125); comparators and sense timing are the next issues"}
-- {row: margin, why: "negative at ss/125 and under 20 mV at tt/125 and ss/27 (slice, 40 seeds)"}
-- {row: energy_per_word, why: "over 10 pJ at ff/-40 and ff/27: the word line stays on a fixed 2 ns (replica issue)"}
+# ---- rows measured short of their limit (figures: reports/long.md, the long form) ----
+- {row: pattern_errors, why: "counts only on the 16x16 array, not built yet; the 4x2 slice reads 1 of 8 words wrong at ss/125 with no mismatch (gap 13.9 mV at the fixed 1.0 ns sense instant; replica issue)"}
+- {row: mc_read_errors, why: "slice, 40 seeds: wrong reads at 7 of 9 corners, 87 of 2,880 (ss/125 50, tt/125 17, ss/27 7); comparator and replica issues"}
+- {row: margin, why: "slice, 40 seeds: -19.2 mV at ss/125, 5.5 at tt/125, 15.2 at ss/27 (comparator-alone sigma; in-situ offset is the comparator issue)"}
+- {row: energy_per_word, why: "slice: 10.35 pJ at ff/-40 (9.75 at ff/27); the word line stays on a fixed 2 ns (replica issue); supplies other than vdd not counted yet (measuring issue)"}
 # ---- rows with no measurement yet (their blocks are not built) ----
 - {row: wake_time, why: "wake sequencer and power switch not built yet"}
 - {row: gated_leakage, why: "power switch not built yet"}
