@@ -23,18 +23,20 @@ def status(row, value, corners=None, on="array16", form="short"):
     return res[row].status
 
 
-def just_past(row):
+def beside_limit(row, outward):
+    """The limit moved by a thousandth (at least 0.001) past it (outward) or inside it."""
     spec_row = SPEC["rows"][row]
     lim = spec_row["limit"]
-    step = max(abs(lim) * 1e-3, 1e-3)
+    step = max(abs(lim) * 1e-3, 1e-3) * (1 if outward else -1)
     return lim + step if spec_row["sense"] == "max" else lim - step
 
 
+def just_past(row):
+    return beside_limit(row, True)
+
+
 def just_inside(row):
-    spec_row = SPEC["rows"][row]
-    lim = spec_row["limit"]
-    step = max(abs(lim) * 1e-3, 1e-3)
-    return lim - step if spec_row["sense"] == "max" else lim + step
+    return beside_limit(row, False)
 
 
 @pytest.mark.parametrize("row", BINDING)
