@@ -17,6 +17,8 @@ from pathlib import Path
 
 import yaml
 
+from ..process import sky130
+
 REPO = Path(__file__).resolve().parents[2]
 SIZES_YAML = REPO / "agquar" / "design" / "sizes.yaml"
 
@@ -39,15 +41,13 @@ def load_sizes(path: str | os.PathLike | None = None) -> dict:
 
 
 def _xschem(sch: Path, outdir: Path) -> str:
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise NetlistError("nokit: PDK_ROOT is not set: the kit's xschemrc cannot find the symbols")
+    try:
+        rc = sky130.kit_file("xschemrc")      # the kit's symbols; "nokit" when missing
+    except FileNotFoundError as e:
+        raise NetlistError(str(e)) from None
     exe = shutil.which("xschem")
     if not exe:
         raise NetlistError("xschem not found on PATH")
-    rc = Path(pdk) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    if not rc.is_file():
-        raise NetlistError(f"nokit: {rc} missing (PDK_ROOT={pdk})")
     home = tempfile.mkdtemp(prefix="xschem_home_", dir=outdir)
     env = dict(os.environ, HOME=home)   # xschem writes ~/.xschem; HOME may be empty in CI
     cmd = [exe, "--rcfile", str(rc), "--tcl", "set bespice_listen_port {}",

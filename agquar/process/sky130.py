@@ -153,6 +153,7 @@ KIT_FILES = {
     "klayout_drc": f"{KIT}/libs.tech/klayout/drc/{KIT}_mr.drc",
     "magicrc": f"{KIT}/libs.tech/magic/{KIT}.magicrc",
     "netgen_setup": f"{KIT}/libs.tech/netgen/{KIT}_setup.tcl",
+    "xschemrc": f"{KIT}/libs.tech/xschem/xschemrc",
 }
 
 
