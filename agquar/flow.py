@@ -26,7 +26,7 @@ from pathlib import Path
 
 from .array import slice as slice_mod
 from .array.image import ImageError, read_image
-from .benches import ngspice, rc, read
+from .benches import array_load, ngspice, rc, read
 from .cells.column import REFS
 from .spec import check, conditions
 
@@ -114,7 +114,13 @@ class Flow:
 
     # ---------------------------------------------------------------- stages
     def build(self, rundir=None, fault=None):
-        return slice_mod.build(self.image_path, rundir or self.run, fault, self.sizes)
+        """The slice (netlist, layout) and, beside it, the 16x16 array's load on its control
+        lines that the benches hang on the slice's pins."""
+        sch, gds = slice_mod.build(self.image_path, rundir or self.run, fault, self.sizes)
+        devs = slice_mod.devices(self.image(), self.sizes)
+        load = Path(rundir or self.run) / "array_load.spice"
+        load.write_text(array_load.subckt(slice_mod.CONTROL, devs, self.sizes))
+        return sch, gds
 
     def drc(self, rundir=None):
         from .signoff.drc import run_drc
@@ -137,18 +143,38 @@ class Flow:
         print(f"extracted {res.pex_kind}: {res.n_caps} C, {res.n_res} R -> {res.pex_spice}")
         return Path(res.pex_spice)
 
+    def schedule(self):
+        """The read bench's sequence: every address in order, then the reference-only period."""
+        return read.Schedule(self.sizes["timing"], list(range(len(self.expected_levels()))),
+                             slice_mod.SPINE.mux, slice_mod.SPINE.rows)
+
+    def figures_of(self, meas):
+        """One run's reads and figures from its .meas results."""
+        return read.analyse(meas, self.schedule(), self.expected_levels(), self.spec["supply_v"],
+                            slice_mod.CONTROL, array_load.data_columns(self.sizes))
+
     def read_bench(self, netlist, rundir, corner, temp, seeds=None):
-        """One read bench run (all addresses); with seeds, one result per seed."""
-        sch = read.Schedule(self.sizes["timing"], list(range(len(self.expected_levels()))),
-                            slice_mod.SPINE.mux, slice_mod.SPINE.rows)
+        """One read bench run (all addresses); with seeds, one result per seed.  The deck
+        measures (.meas); this collects its results and forms the figures."""
+        return self.run_read(self.read_deck(netlist, rundir, corner, temp, seeds), rundir, seeds)
+
+    def read_deck(self, netlist, rundir, corner, temp, seeds=None):
+        """The read bench deck on `netlist` (at the interconnect corner paired with `corner`)."""
+        load = Path(netlist).parents[1] / "array_load.spice"
+        if not load.is_file():
+            raise FlowError(f"no array load {load}: run the build stage first")
         netlist = rc.corner_netlist(netlist, rundir, self.spec, corner)
-        deck = read.deck(netlist, TOP, sch, corner, temp, self.spec["supply_v"],
-                         self.sizes["timing"]["c_out"], seeds)
-        ngspice.run(deck, rundir, "read")
-        files = [Path(rundir) / f"read_seed{s}.txt" for s in seeds] if seeds else \
-            [Path(rundir) / "read.txt"]
-        return [read.analyse(read.load_waves(f), sch, self.expected_levels(),
-                             self.spec["supply_v"]) for f in files]
+        return read.deck(netlist, load, TOP, array_load.SUBCKT, self.schedule(),
+                         self.expected_levels(), corner, temp, self.spec["supply_v"],
+                         self.sizes["timing"]["c_out"], slice_mod.CONTROL, seeds)
+
+    def run_read(self, deck, rundir, seeds=None):
+        """Run a read deck and form each run's figures from its .meas results."""
+        runs = read.collect(ngspice.run(deck, rundir, "read", may_fail=("acc_",)))
+        if len(runs) != len(seeds or [None]):
+            raise FlowError(f"{rundir}/read.log: {len(runs)} runs measured, "
+                            f"{len(seeds or [None])} expected")
+        return [self.figures_of(m) for _, m in runs]
 
     # ---------------------------------------------------------------- figure stages
     def stage_build(self):
@@ -212,7 +238,9 @@ class Flow:
         over all seeds, and the margin (smallest level-to-reference gap minus 3 sigma of that
         reference's comparator offset)."""
         net = self.pex_netlist(kind="c")
-        per_corner = max(1, self.jobs // len(self.corners))
+        # about four runs a worker, so the last round is short (40 seeds x 9 corners in the long
+        # form; one run a corner in CI's short form on 2 cores)
+        per_corner = min(len(self.seeds), max(1, -(-4 * self.jobs // len(self.corners))))
         jobs = [(c, k, seeds) for c in self.corners
                 for k, seeds in enumerate(self.chunks(self.seeds, per_corner))]
 
@@ -227,9 +255,10 @@ class Flow:
         rows, summary = [], {}
         for (p, t), results in runs.items():
             corner = f"{p}/{t}"
-            margin = min(g - 3 * sigma[corner][r] for res in results for rd in res["reads"]
-                         for r, g in rd["gaps"].items())
-            errors = sum(res["errors"] for res in results)
+            margin = read.margin(results, sigma[corner])
+            errors = read.errors_over_seeds(results)
+            self.path("mc", f"{p}_{t}", "results.json").write_text(
+                json.dumps(results, indent=1, default=float))
             summary[corner] = dict(seeds=len(results), errors=errors, margin_mv=1e3 * margin,
                                    gap_min_mv=1e3 * min(res["gap_min"] for res in results),
                                    sigma_cmp_mv={r: 1e3 * v for r, v in sigma[corner].items()})
@@ -273,8 +302,10 @@ class Flow:
         spice = [r for p, t in self.corners for r in
                  column_dc.run_dc(self.sizes, p, (t,), self.path("model"))]
         cmp_ = column_model.compare(spice, self.sizes)
+        self.path("model", "compare.json").write_text(json.dumps(cmp_, indent=1, default=float))
         rows = [dict(row="model_level_error", corner=f"{r['corner']}/{r['temp']}",
-                     value=100 * max(r["rel_err"].values()), source="model") for r in cmp_["rows"]]
+                     value=100 * column_model.worst_error(r["rel_err"]), source="model")
+                for r in cmp_["rows"]]
         self.figures("model", rows)
         print(f"numpy model: worst {100 * cmp_['worst_rel_err']:.1f} % at {cmp_['worst_at']}")
         return cmp_["passed"]
@@ -290,10 +321,17 @@ class Flow:
         p, t = self.spec["rows"][f"fault_{name}"]["corners"][0]
         return p, t
 
+    def fault_netlist(self, rd):
+        """A fault's extracted netlist for its bench: C only, as the Monte Carlo reads (a fifth of
+        the R+C run time; the fault shows as a level or a gap, which the wire R moves little)."""
+        self.pex(rd)
+        return self.pex_netlist(rd, kind="c")
+
     def fault_level2_as_level1(self):
         """Pattern test on the extracted slice with one level-2 cell drawn at level-1 W."""
         rd = self.fault_run("level2_as_level1")
-        res = self.read_bench(self.pex(rd), rd / "bench", *self.fault_corner("level2_as_level1"))[0]
+        res = self.read_bench(self.fault_netlist(rd), rd / "bench",
+                              *self.fault_corner("level2_as_level1"))[0]
         (rd / "bench" / "result.json").write_text(json.dumps(res, indent=1, default=float))
         return res["errors"] > 0, f"{res['errors']} words read wrong"
 
@@ -301,9 +339,9 @@ class Flow:
         """Margin row with ref_r12 drawn at twice its W."""
         rd = self.fault_run("mid_ref_double_w")
         p, t = self.fault_corner("mid_ref_double_w")
-        res = self.read_bench(self.pex(rd), rd / "bench", p, t)[0]
+        res = self.read_bench(self.fault_netlist(rd), rd / "bench", p, t)[0]
         sigma = self.cmp_sigma(corners=[(p, t)])[f"{p}/{t}"]
-        margin = min(g - 3 * sigma[r] for rd_ in res["reads"] for r, g in rd_["gaps"].items())
+        margin = read.margin([res], sigma)
         lim = self.spec["rows"]["margin"]
         return not check.passes(lim, 1e3 * margin), f"margin {1e3 * margin:.1f} mV"
 

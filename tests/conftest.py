@@ -1,4 +1,6 @@
-"""Shared fixtures: one short-form flow run serves every end-to-end test of the session."""
+"""Shared fixtures: one short-form flow run serves every end-to-end test of the session, and one
+run of the independent cross-check decks on its netlists serves the cross-check and mutation
+tests."""
 from pathlib import Path
 
 import pytest
@@ -13,3 +15,13 @@ def flow():
     f = Flow(RUN)
     status = f.do("main")
     return f, status
+
+
+@pytest.fixture(scope="session")
+def crosscheck(flow):
+    """(flow figures, cross-check figures): every figure at the typical corner and at its row's
+    worst corner, on the flow run's own netlists."""
+    from agquar.benches.xcheck import run as xcheck
+    f, _ = flow
+    got = xcheck.figures(f.run, xcheck.plan(), f.path("xcheck"), long=f.long)
+    return xcheck.flow_figures(f.run), got

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 from scipy.stats import chi2
 
+from agquar.array import slice as slice_mod
 from agquar.benches import rc, read
 from agquar.flow import Flow
 from agquar.spec import check
@@ -68,9 +69,10 @@ def test_monte_carlo_seeds_are_the_specs():
 
 def _deck(corner, temp, seeds=None):
     sch = read.Schedule(dict(edge=0.05, step=0.01, settle=2, period=8, precharge=2,
-                             wl_to_sae=1, sae_width=0.5), list(range(8)), 2, 4)
+                             wl_to_sae=1, sae_width=0.5, sense_at=0.1), list(range(8)), 2, 4)
     net = Path(__file__).parent / "cases" / "ports_only.spice"
-    return read.deck(net, "spine", sch, corner, temp, SPEC["supply_v"], 5e-15, seeds)
+    return read.deck(net, net, "spine", "array_load", sch, [0, 1, 2, 3, 3, 2, 1, 0], corner,
+                     temp, SPEC["supply_v"], 5e-15, slice_mod.CONTROL, seeds)
 
 
 @pytest.mark.parametrize("corner, temp", [tuple(c) for c in SPEC["short_corners"]])
@@ -78,7 +80,8 @@ def test_read_deck_runs_the_corner_temperature_and_supply_it_is_given(corner, te
     d = _deck(corner, temp)
     assert re.search(rf"^\.lib \S+ {corner}$", d, re.M)
     assert f".temp {temp}\n" in d
-    assert f"Vvdd vdd 0 {SPEC['supply_v']}" in d
+    for supply in ["vdd"] + slice_mod.DRIVER_SUPPLIES:     # every supply at the spec's voltage
+        assert f"V{supply} {supply} 0 {SPEC['supply_v']}\n" in d
     mc = _deck(corner, temp, seeds=[1, 2])
     assert re.search(rf"^\.lib \S+ {corner}_mm$", mc, re.M) and "setseed 2\nmc_source" in mc
 

@@ -1,76 +1,123 @@
-"""Each figure the flow reports against an independent simulation at tt 27 C, tight enough to catch
-a factor of 2, a swapped edge or sense, and min for max.
+"""Every figure the flow reports against its independent, hand-written deck
+(agquar/benches/xcheck/: read_xcheck.cir, mc_xcheck.cir, cmp_offset_xcheck.cir,
+column_dc_xcheck.cir and run.py), at the typical corner and at each row's worst corner of the
+committed long-form report; and that the agreement rule bites.
 
-The flow measures on the extracted slice (read bench); the independent runs are the column's own
-cycle bench on the schematic column with lumped line C (agquar/benches/column_dc.py: levels and
-references at the sense instant, energy) and the comparator's own transient bench
-(agquar/benches/cmp_offset.py).  Each pair must agree within a ratio of RATIO either way: a
-factor of 2 (or a swapped sense, which turns a gap negative) falls outside it.
+The decks share no template and no analysis code with the flow: their own stimulus, their own
+.meas, their own comparator offset method (a slow triangular ramp under continuous clocking, not
+a bisection).  They run on the netlists of the flow run the other end-to-end tests use (the
+session fixtures `flow` and `crosscheck` of tests/conftest.py: build/ci), in one pool of at most
+as many ngspice runs as this process has cores.
+
+Agreement (agquar.benches.xcheck.run.agree): counts (pattern errors, Monte Carlo read errors)
+equal; any other figure within TOL * max(|flow|, |xcheck|), TOL the spec's crosscheck tolerance;
+the margin, which crosses zero, within TOL * max(|flow|, |xcheck|, its row's limit).
 """
-import json
-
 import pytest
 
-from agquar.benches import cmp_offset, column_dc
-from agquar.cells.column import REFS
+from agquar.benches.xcheck import run as xcheck
+from agquar.spec import check, conditions
 
-RATIO = 1.8
-
-
-def close(measured, independent):
-    return measured > 0 and independent > 0 and 1 / RATIO < measured / independent < RATIO
-
-
-@pytest.fixture(scope="module")
-def tt(flow):
-    f, _ = flow
-    return f, json.loads(f.path("bench", "tt_27", "result.json").read_text())
+SPEC = check.load_spec()
+TOL = conditions.TOLERANCES["crosscheck"]
+PLAN = xcheck.plan()                               # {corner: [figures]}
+CASES = [(fig, c) for c, figs in PLAN.items() for fig in figs]
+SCALED = ("access_ns", "energy_pj", "gap_min_v", "margin_mv")
+COUNTS = ("pattern", "mc_errors")
 
 
-@pytest.fixture(scope="module")
-def cycle_tt(flow, tmp_path_factory):
-    f, _ = flow
-    return column_dc.run_tran(f.sizes, "tt", 27, "cycle", rundir=tmp_path_factory.mktemp("xcyc"))
+def cid(c):
+    return f"{c[0]}_{c[1]}"
 
 
-def sense(cycle, name):
-    return cycle["branches"][name]["v_sense"]
+def limit(fig):
+    """The agreement floor of a figure (None but for the margin)."""
+    return xcheck.floor_of(fig, SPEC)
 
 
-def test_levels_and_references_match_the_column_bench(tt, cycle_tt):
-    _, res = tt
-    for rd in res["reads"]:
-        assert close(rd["v_dl"], sense(cycle_tt, f"l{rd['level']}")), rd
-    for r in REFS:
-        assert close(res["reads"][0]["refs"][r], sense(cycle_tt, f"ref_{r}")), r
+def test_plan_is_the_typical_corner_and_each_rows_worst():
+    worst = xcheck.worst_corners()
+    assert set(worst) == {k for k, v in xcheck.FIGURES.items() if v[0]}, worst
+    assert set(PLAN[tuple(conditions.TYPICAL)]) == set(xcheck.FIGURES)
+    for fig, c in worst.items():
+        assert fig in PLAN[c] and c in conditions.corners(), (fig, c)
 
 
-def test_smallest_gap_matches_the_column_bench(tt, cycle_tt):
-    """Sense included: a gap measured on the wrong side of its reference would be negative."""
-    _, res = tt
-    v = {**{f"l{k}": sense(cycle_tt, f"l{k}") for k in range(4)},
-         **{r: sense(cycle_tt, f"ref_{r}") for r in REFS}}
-    order = ["l0", "r01", "l1", "r12", "l2", "r23", "l3"]      # falling line voltage
-    independent = min(v[a] - v[b] for a, b in zip(order, order[1:]))
-    assert close(res["gap_min"], independent), (res["gap_min"], independent)
+@pytest.mark.parametrize("fig, corner", CASES, ids=[f"{f}-{cid(c)}" for f, c in CASES])
+def test_figure_agrees_with_its_independent_deck(crosscheck, fig, corner):
+    fl, got = crosscheck
+    a, b = fl[fig].get(corner), got[corner].get(fig)
+    assert a is not None, f"the flow reports no {fig} at {corner}"
+    assert b is not None, f"the cross-check measured no {fig} at {corner}"
+    detail = {k: got[corner][k] for k in ("read", "sigma_mv", "vcm") if k in got[corner]}
+    detail.get("read", {}).pop("meas", None)
+    assert xcheck.agree(a, b, limit(fig), TOL, count=xcheck.FIGURES[fig][2]), \
+        (fig, corner, "flow", a, "xcheck", b, detail)
 
 
-def test_energy_per_word_matches_the_column_cycle_bench(tt, cycle_tt):
-    _, res = tt
-    ref = column_dc.word_energy(cycle_tt)
-    # the read bench's worst read is the level-3 word; the column bench's worst is all level 3
-    assert close(1e12 * res["e_word"], ref["worst_pj"]), (1e12 * res["e_word"], ref)
+# ------------------------------------------------------------------ the rule bites
+def _bite_cases():
+    return [(fig, c, k) for fig, c in CASES if fig in SCALED for k in (2.0, 0.5)]
 
 
-def test_access_time_matches_sense_delay_plus_comparator_and_decoder_delay(tt, tmp_path_factory):
-    """Access = word line to latched data: the sense-enable delay, plus the comparator's own
-    decision delay (its transient bench with the slice's wire load, at ref_r12's level), plus
-    the Gray decoder's delay (its own bench)."""
-    f, res = tt
-    rd = tmp_path_factory.mktemp("xcmp")
-    cmp_run = cmp_offset.transient("cmp_n", [res["reads"][0]["refs"]["r12"]], "tt", 27, rd,
-                                   sizes=f.sizes)[0]
-    dec_run = cmp_offset.decoder_tran("tt", 27, rd, sizes=f.sizes)
-    predicted = f.sizes["timing"]["wl_to_sae"] + (cmp_run["delay_ps"] + dec_run["delay_ps"]) / 1e3
-    assert res["access"] >= f.sizes["timing"]["wl_to_sae"]          # never before sense enable
-    assert close(res["access"], predicted), (res["access"], predicted)
+@pytest.mark.parametrize("fig, corner, factor", _bite_cases(),
+                         ids=[f"{f}-{cid(c)}-x{k:g}" for f, c, k in _bite_cases()])
+def test_a_scaled_figure_fails_the_rule(crosscheck, fig, corner, factor):
+    """The flow's figure times 2 or 0.5 disagrees with the cross-check's, at every corner the
+    cross-check runs (the margin there is far enough from zero for its 2 mV floor)."""
+    fl, got = crosscheck
+    a, b = fl[fig].get(corner), got[corner].get(fig)
+    assert a is not None and b is not None, f"no {fig} at {corner} (flow {a}, xcheck {b})"
+    lim = limit(fig)
+    assert not xcheck.agree(a * factor, b, lim, TOL), (fig, corner, a, b, factor)
+
+
+@pytest.mark.parametrize("fig, corner", [(f, c) for f, c in CASES if f in COUNTS],
+                         ids=[f"{f}-{cid(c)}" for f, c in CASES if f in COUNTS])
+def test_a_count_off_by_one_fails_the_rule(crosscheck, fig, corner):
+    fl, got = crosscheck
+    a, b = fl[fig].get(corner), got[corner].get(fig)
+    assert a is not None and b is not None
+    for d in (+1, -1):
+        assert not xcheck.agree(a + d, b, limit(fig), TOL, count=True), (fig, corner, a, b, d)
+
+
+# ------------------------------------------------------------------ the rule itself (no simulation)
+def test_agreement_rule():
+    assert xcheck.agree(4.0, 4.3, None, TOL)                     # 0.3 <= 0.1 * 4.3
+    assert not xcheck.agree(3.5, 1.75, None, TOL)                # a halved access: no floor
+    assert not xcheck.agree(3.5, 4.0, None, TOL)                 # 0.5 > 0.1 * 4.0
+    assert xcheck.agree(-19.0, -17.5, 20, TOL)                   # margin: signs kept, 1.5 <= 2
+    assert not xcheck.agree(-19.0, 19.0, 20, TOL)                # a swapped sign
+    assert {f for f in xcheck.FIGURES if xcheck.floor_of(f, SPEC) is not None} == {"margin_mv"}
+    assert xcheck.floor_of("margin_mv", SPEC) == SPEC["rows"]["margin"]["limit"]
+    assert xcheck.agree(0.100, 0.109, None, TOL)                 # no row: own magnitude
+    assert not xcheck.agree(0.100, 0.112, None, TOL)
+    assert xcheck.agree(3, 3, 0, TOL, count=True)
+    assert not xcheck.agree(3, 4, 0, TOL, count=True)
+    assert not xcheck.agree(None, 1.0, 25, TOL)
+    assert not xcheck.agree(1.0, float("inf"), 25, TOL)
+
+
+def test_neighbouring_references_and_their_sense():
+    """Level k lies between REFS[k-1] (above it) and REFS[k] (below it)."""
+    assert xcheck.neighbours(0) == [("r01", +1)]
+    assert xcheck.neighbours(1) == [("r01", -1), ("r12", +1)]
+    assert xcheck.neighbours(3) == [("r23", -1)]
+
+
+def test_decks_fill_completely_and_take_the_specs_supply(tmp_path):
+    """Every placeholder of the read deck is filled from the spec and sizes; none is left."""
+    net = tmp_path / "spine_pex.spice"
+    net.write_text(".subckt spine " + " ".join(sorted(xcheck.SLICE_NODES)) + "\n.ends\n")
+    load = tmp_path / "array_load.spice"
+    load.write_text(".subckt array_load " + " ".join(xcheck.LOAD_PORTS) + "\n.ends array_load\n")
+    c = tuple(conditions.TYPICAL)
+    vals = xcheck.read_values(net, load, c[0], c[1])
+    vals["LIB"] = "/kit/lib"
+    deck = xcheck.fill("read_xcheck.cir", vals)
+    assert f".param vdd={conditions.VDD}\n" in deck and f".temp {c[1]}\n" in deck
+    assert deck.index("Xdut ") < deck.index("Xload ")
+    t = xcheck.timing()
+    tstop = t["settle"] + (xcheck.READS + 1) * t["period"]
+    assert f"stop after {round(xcheck.POINTS_PER_STEP * tstop / t['step'])}\n" in deck

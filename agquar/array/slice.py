@@ -1,5 +1,6 @@
 """The spine slice: a 4x2 four-level array with 2:1 column mux, three reference branches, three
-comparators and the Gray decoder, from a hex image to one netlist and one layout.
+comparators, the Gray decoder and the drivers of its control lines, from a hex image to one
+netlist and one layout.
 
 Both views come from one flat device list, so the layout is drawn from the same devices that the
 schematic netlist lists; the planted faults change one view only, as a drawing error would.
@@ -8,15 +9,21 @@ import argparse
 import sys
 from pathlib import Path
 
-from ..cells import bitcell, column, comparator, gray_dec, spice
+from ..cells import bitcell, column, comparator, driver, gray_dec, spice
 from . import channel, faults
 from .image import SPINE, ImageError, read_image
 
 TOP = "spine"
 CONTROL = [f"wl{r}" for r in range(SPINE.rows)] + [f"csel{c}" for c in range(SPINE.mux)] + \
           ["pre_b", "rwl", "sae"]
-# dl and the reference lines are analog test pins: the benches read the levels there.
-PORTS = ["vdd", "vss"] + CONTROL + ["q1", "q0", "dl"] + [f"ref_{r}" for r in column.REFS]
+# Each control line is driven by its drawn inverter chain (cells/driver.py) from a logic input
+# <line>_in and a supply pin of its own, so a bench measures every supply's energy.
+INPUTS = [driver.input_pin(c) for c in CONTROL]
+DRIVER_SUPPLIES = driver.supplies(CONTROL)
+# The control lines stay pins: the bench hangs the rest of the 16x16 array's load on them and
+# times the read from them.  dl and the reference lines are analog test pins (level voltages).
+PORTS = ["vdd", "vss"] + DRIVER_SUPPLIES + INPUTS + CONTROL + ["q1", "q0", "dl"] + \
+        [f"ref_{r}" for r in column.REFS]
 
 # Layout faults (schematic unchanged); netlist faults change both views.
 LAYOUT_FAULTS = ("level2_as_level1", "bitlines_shorted", "net_open", "poly_spacing")
@@ -46,6 +53,7 @@ def devices(image, sizes, fault=None):
     for i, ref in enumerate(column.REFS, start=1):
         devs += comparator.devices(ref, i, sizes)
     devs += gray_dec.devices(sizes)
+    devs += driver.devices(CONTROL, sizes)
     return devs
 
 
@@ -73,13 +81,14 @@ def layout(image, sizes, fault=None):
 def placement_order(devs):
     """Block by block, so each block's nets stay short: the loads (one hvi region), the
     precharge pfets, the array with its mux and reference cells, then each comparator and the
-    decoder with their nfets beside their pfets, ordered inside to shorten their own nets."""
+    decoder with their nfets beside their pfets, ordered inside to shorten their own nets, and
+    the control-line drivers chain by chain (driver.chain gives their order)."""
     def block(d):
         head = d.name.split("_")[0]
         if head == "cmp":
             return d.name.rsplit("_", 1)[0]
-        if head == "dec":
-            return "dec"
+        if head in ("dec", "drv"):
+            return head
         return {"nfet_03v3_nvt": "0load", "pfet_01v8_lvt": "1pre"}.get(d.model, "2array")
     blocks = {}
     for d in devs:
@@ -87,7 +96,7 @@ def placement_order(devs):
     order = []
     for name in sorted(blocks, key=lambda b: (not b[0].isdigit(), b if b[0].isdigit() else "")):
         group = blocks[name]
-        if name.startswith(("cmp", "dec")):
+        if name.startswith(("cmp", "dec")):      # the drivers come in their drawing order
             group = shorten_nets(group)
         order += [d.name for d in group]
     return order

@@ -8,8 +8,9 @@ with sizes from agquar/design/sizes.yaml, and carry the extracted slice's wire C
 Every stimulus drives inp (the reference) and inn (the data line); t must be 1 iff inn < inp.
 
 offset_mc     the kit's ``<corner>_mm`` section; per seed ``setseed s`` / ``mc_source`` (the first,
-              unseeded parse is never analysed) and a binary search of d = v(inp) - v(inn), one
-              clocked decision a step, 4 ns to decide (templates/cmp_offset.cir.j2). The offset of
+              unseeded parse is never analysed) and a binary search of d = v(inp) - v(inn), each
+              step clocked as the read clocks it (OFF, off_clock: a decision before the measured
+              one, t read a period after it; templates/cmp_offset.cir.j2). The offset of
               a seed is the d at which t flips; mean and sample sigma per comparator, reference
               common mode and corner. ``mismatch=False`` + ``t_init`` give the systematic offset
               for either previous decision (hysteresis); ``src`` puts a source R/C on the inputs
@@ -74,7 +75,35 @@ WIRE_FF = {
               "x_m": 2, "xb_m": 2},
 }
 T_EDGE = 50e-12         # sae edge
-OFF = dict(t_sae=0.2e-9, t_stop=4.2e-9, t_step=5e-12, vmax=0.06, niter=11)   # 4 ns to decide
+# Offset search: each step clocks the comparator as the read does (sae_width high every period,
+# sizes.yaml timing) for `pre` decisions on the same input, then reads t one period after the last
+# decision's sae edge.  A comparator decided once sits in the state a read finds it in (dp/dn
+# near 0.55-0.6 V after the equaliser, not at the 1.0 V of the DC operating point); started
+# from the operating point, the offsets came out ~1.4x smaller than in the clocked state
+# (found by the independent cross-check, agquar/benches/xcheck/, tt 27 ref_r01: sigma 9.2
+# against 13.3 mV).  The offset still depends on the decisions before it: 1, 2 and 4 of them
+# gave sigma 13.3, 12.3 and 12.0 mV (tt 27 ref_r01, 8 seeds), and at ss 125 the same-input
+# search gave 22.0 mV where the cross-check's up-and-down ramp gave 19.8.  So the search forces
+# the decision before the measured one to each side in turn (a full-scale input that ends half a
+# period before it) and takes the mean of the two trip points, as the ramp's mean of its up and
+# down flips does: the offset without the comparator's memory, whose half-width is kept apart
+# (hysteresis_mV).  The offset in the read path itself is the comparator issue's.
+OFF = dict(t_sae=0.2e-9, t_step=5e-12, vmax=0.06, niter=10, pre=1)
+
+
+def off_clock(timing=None, pre=None):
+    """sae period, width and the stop time (s) of one offset search step with `pre` decisions
+    before the measured one."""
+    t = timing or _timing()
+    pre = OFF["pre"] if pre is None else pre
+    period, width = 1e-9 * t["period"], 1e-9 * t["sae_width"]
+    return dict(t_period=period, t_width=width, t_stop=OFF["t_sae"] + (pre + 1) * period,
+                t_switch=OFF["t_sae"] + (pre - 0.5) * period)
+
+
+def _timing():
+    from ..design import sizes as sizes_mod
+    return sizes_mod.load()["timing"]
 TRAN = dict(t0=1e-9, t_high=4e-9, period=8e-9, t_step=2e-12)
 PATTERN = (+1, -1, +1, +1, -1, -1)   # sign of v(inn) - v(inp) per cycle: -1 -> t = 1
 
@@ -159,42 +188,70 @@ def _subckt_lib(cell, sizes, subckt, lib):
 
 def offset_deck(cell: str, vcm: float, corner: str, temp: float, seeds, sizes: dict | None = None,
                 src: dict | None = None, mismatch: bool = True, t_init: int = 0,
-                subckt: str | None = None, lib=None) -> str:
+                subckt: str | None = None, lib=None, pre: int | None = None,
+                prev_t: int | None = None) -> str:
     """The Monte Carlo offset deck at the spec's supply (see offset_mc)."""
     subckt, lib = _subckt_lib(cell, sizes, subckt, lib)
+    off = dict(OFF, pre=OFF["pre"] if pre is None else int(pre))
+    if prev_t is not None and off["pre"] < 1:
+        raise ValueError("a forced previous decision needs pre >= 1")
     return _env.get_template("cmp_offset.cir.j2").render(
         cell=cell, subckt=subckt, lib=lib, section=f"{corner}_mm" if mismatch else corner,
         temp=temp, vdd=conditions.VDD, vcm=vcm, seeds=[int(s) for s in seeds], c_out=C_OUT,
-        t_edge=T_EDGE, src=src, t_init=int(t_init), **OFF)
+        t_edge=T_EDGE, src=src, t_init=int(t_init), prev_t=prev_t, **off,
+        **off_clock(pre=off["pre"]))
 
 
 def offset_mc(cell: str, vcm: float, corner: str, temp: float, seeds, rundir,
               sizes: dict | None = None, name: str | None = None, src: dict | None = None,
-              mismatch: bool = True, t_init: int = 0) -> dict:
+              mismatch: bool = True, t_init: int = 0, pre: int | None = None,
+              prev: str | int | None = "both") -> dict:
     """Input offsets (V, + means t needs v(inp) - v(inn) above it) for each seed.
 
+    ``prev="both"`` (default): the mean of two searches whose decision before the measured one is
+    forced to t = 0 and to t = 1 (OFF); ``hysteresis_mV`` is half their difference.  ``prev`` 0 or
+    1: that one search; ``None``: the decisions before run on the searched input itself.
     ``src`` = dict(r_inp, c_inp, r_inn, c_inn) puts a source impedance on the inputs (kickback);
     ``mismatch=False`` uses the plain corner section (systematic offset only); ``t_init`` is the
-    previous decision held in the SR latch (0 or 1), to see any hysteresis.
+    decision held in the SR latch at the start (with ``pre=0`` the one just before the measured
+    decision); ``pre`` decisions come first (default OFF["pre"], as the read clocks it).
     """
     seeds = [int(s) for s in seeds]
-    deck = offset_deck(cell, vcm, corner, temp, seeds, sizes, src, mismatch, t_init)
     name = name or f"off_{cell}_{corner}_{temp}_{vcm:g}"
     t0 = time.time()
+    if prev == "both":
+        lo, hi = (_search(cell, vcm, corner, temp, seeds, rundir, sizes, f"{name}_prev{p}", src,
+                          mismatch, t_init, pre, p) for p in (0, 1))
+        offs = [(a + b) / 2 for a, b in zip(lo, hi)]
+        hyst = [(b - a) / 2 for a, b in zip(lo, hi)]
+    else:
+        offs = _search(cell, vcm, corner, temp, seeds, rundir, sizes, name, src, mismatch,
+                       t_init, pre, prev)
+        hyst = None
+    out = {"cell": cell, "vcm": vcm, "corner": corner, "temp": temp, "seeds": seeds,
+           "offsets_mV": [round(1e3 * o, 4) for o in offs],
+           "resolution_mV": 1e3 * OFF["vmax"] / 2 ** (OFF["niter"] - 1),
+           "runtime_s": round(time.time() - t0, 1)}
+    if hyst is not None:
+        out["hysteresis_mV"] = [round(1e3 * h, 4) for h in hyst]
+    out.update(_stats(offs))
+    return out
+
+
+def _search(cell, vcm, corner, temp, seeds, rundir, sizes, name, src, mismatch, t_init, pre,
+            prev_t):
+    """One bisection deck: the trip point (V) of each seed."""
+    deck = offset_deck(cell, vcm, corner, temp, seeds, sizes, src, mismatch, t_init, pre=pre,
+                       prev_t=prev_t)
     log = run_ngspice(deck, Path(rundir), name)
     got = {int(a): float(b) for a, b in re.findall(r"AGQ_SEED (\d+) OFFSET (\S+)", log)}
     if sorted(got) != sorted(seeds):
         raise BenchError(f"{name}: offsets for seeds {sorted(got)}, expected {seeds}")
-    offs = [got[s] for s in seeds]
     res = OFF["vmax"] / 2 ** (OFF["niter"] - 1)
     sat = [s for s in seeds if abs(got[s]) > OFF["vmax"] - res]
     if sat:
         raise BenchError(f"{name}: offset search hit its +-{OFF['vmax']} V limit for seeds {sat}")
-    out = {"cell": cell, "vcm": vcm, "corner": corner, "temp": temp, "seeds": seeds,
-           "offsets_mV": [round(1e3 * o, 4) for o in offs], "resolution_mV": 1e3 * res,
-           "runtime_s": round(time.time() - t0, 1)}
-    out.update(_stats(offs))
-    return out
+    return [got[s] for s in seeds]
 
 
 def _pwl(vd: float) -> str:

@@ -261,6 +261,11 @@ def predict(sizes=None, corner=None, temp=None, data=None) -> dict:
                 i_refs={"r01": float(i01[0]), "r12": float(ir[0]), "r23": float(ir[1])})
 
 
+def worst_error(rel_err: dict) -> float:
+    """The model's error at one corner: its worst level or reference."""
+    return max(rel_err.values())
+
+
 def compare(spice_results: list[dict], sizes=None, data=None) -> dict:
     """Relative error |V_model - V_ngspice| / V_ngspice of every level and reference."""
     sizes = sizes or sizes_mod.load()

@@ -73,8 +73,20 @@ def tran_cap(tstop, tstep):
     return point_cap(POINTS_PER_STEP * tstop / tstep)
 
 
-def run(deck, rundir, name):
-    """Write `deck` to rundir/name.cir, run it, return the log text; raise on any failure."""
+def _meas_failure(line, may_fail):
+    """A log line of a failed .meas whose name starts with one of `may_fail`."""
+    w = line.split()
+    if len(w) >= 3 and w[0] == "Error:" and w[1] == "measure":
+        return w[2].lower().startswith(may_fail)
+    if len(w) >= 3 and w[0].lower() == ".meas" and line.rstrip().endswith("failed!"):
+        return w[2].lower().startswith(may_fail)
+    return len(w) == 3 and w[1] == "=" and w[2] == "failed" and w[0].lower().startswith(may_fail)
+
+
+def run(deck, rundir, name, may_fail=()):
+    """Write `deck` to rundir/name.cir, run it, return the log text; raise on any failure.
+    A .meas whose name starts with one of `may_fail` may fail (say, an output bit that did not
+    toggle, which the caller then counts); any other failed measurement stops the run."""
     if not shutil.which("ngspice"):
         raise BenchError(f"ngspice: tool not found on PATH (run folder {rundir})")
     rundir = Path(rundir)
@@ -86,7 +98,10 @@ def run(deck, rundir, name):
     proc = subprocess.run(["ngspice", "-b", cir.name, "-o", log.name], cwd=rundir, env=env,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace") if log.exists() else ""
-    bad = [w for w in BAD_LOG_WORDS if w in text]
+    may_fail = tuple(may_fail)
+    checked = "\n".join(l for l in text.splitlines()
+                        if not (may_fail and _meas_failure(l, may_fail)))
+    bad = [w for w in BAD_LOG_WORDS if w in checked]
     if proc.returncode != 0 or bad:
         how = f"signal {-proc.returncode}" if proc.returncode < 0 else f"exit {proc.returncode}"
         raise BenchError(f"ngspice: failed on {cir} ({how}, {bad or 'no log words'}); log {log}")

@@ -1,55 +1,79 @@
 """Transistor-level read bench of the slice: read every address, hold each word against the image,
-and measure the levels, references, gaps, access time and energy.
+and measure the levels, references, gaps, access time and energy with .meas in the deck.
 
-The same bench runs on the schematic netlist or the extracted one (ports are matched by name).
-Sequence per address: precharge (pre_b low, column select already on), then word line and rwl
-high, sense enable after `wl_to_sae`, word line off after the sense pulse.  One last period with
-rwl alone and no sense gives the reference branches' own energy, so a 16-bit word (8 data columns
-sharing the 3 references) is 8 x E_read - 7 x E_ref.
+The bench drives only the logic inputs of the slice's drawn control-line drivers (<line>_in) and
+powers each driver group from its own supply (vdd_wl, vdd_csel, vdd_pre, vdd_rwl, vdd_sae) beside
+the array's vdd; the rest of the 16x16 array's load hangs on the control lines (array_load.py).
+Sequence per address, at the driver inputs: precharge (pre_b low, column select already on),
+then word line and rwl high, sense enable after `wl_to_sae`, word line off after the sense pulse.
+One last period with rwl alone and no sense gives the reference branches' own energy.
+
+The deck solves with KLU (`.option klu`): on the R+C slice (16 k resistors) it runs 2.4x faster
+than ngspice's default sparse solver with every .meas result the same to its last digit (tt 27).
+
+What the deck measures (ngspice .meas, printed in the log; collect() reads them, nothing is
+re-derived from waveforms):
+  acc_<i>_<bit> : word line 50 % (rise) to the latched output bit 50 %, in its expected direction,
+                  for each output bit the image makes toggle in read i;
+  v_<i>_<line>  : dl and each reference line when sae reaches `sense_at` x vdd (the sense instant,
+                  before sae's kick reaches the lines);
+  q_<i>_<bit>   : the output bits one edge before the end of read i;
+  e_<k>_<sup>   : integral of -v*i of each supply over period k (reads, then the rwl-only one);
+  e_<k>_in      : the same summed over the logic-input sources.
+Energy of a 16-bit word (8 data columns sharing the 3 references; the drivers are sized for the
+16x16 array and count once): 8 x (E_vdd(read) - E_vdd(ref)) + E_vdd(ref) + E_drivers + E_inputs.
 """
+import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
-import numpy as np
 
 from . import ngspice
 from ..array.image import GRAY_OF_LEVEL
+from ..cells import driver
 from ..cells.column import REFS
 
-OBSERVED = ["q1", "q0", "dl"] + [f"ref_{r}" for r in REFS]
+BITS = ("q1", "q0")
+LINES = ["dl"] + [f"ref_{r}" for r in REFS]
 DECK = jinja2.Template("""\
 * agquar read bench: {{ corner }} {{ temp }} C{{ ' mismatch' if seeds else '' }}
 .lib "{{ lib }}" {{ section }}
 .include "{{ netlist }}"
+.include "{{ load_netlist }}"
 .temp {{ temp }}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 {{ option_limits }}
-Vvdd vdd 0 {{ vdd }}
+{% for s in supplies -%}
+V{{ s }} {{ s }} 0 {{ vdd }}
+{% endfor -%}
 Vvss vss 0 0
 {% for pin, pwl in drives.items() -%}
 V{{ pin }} {{ pin }} 0 PWL({{ pwl }})
 {% endfor -%}
 Xdut {{ ports|join(' ') }} {{ top }}
-{% for q in loads -%}
+Xload vdd vss {{ controls|join(' ') }} {{ load_top }}
+{% for q in bits -%}
 Cl_{{ q }} {{ q }} 0 {{ c_load }}
+{% endfor -%}
+{% for m in measures -%}
+{{ m }}
 {% endfor -%}
 .control
 set num_threads=1
 {{ stop_limit }}
-set wr_singlescale
-set wr_vecnames
 option noinit
 {% if seeds -%}
 {% for s in seeds -%}
 setseed {{ s }}
 mc_source
+echo "AGQUAR_RUN {{ s }}"
 tran {{ step }}n {{ tstop }}n 0 {{ step }}n
-wrdata read_seed{{ s }}.txt {{ vectors }}
 {% endfor -%}
 {%- else -%}
+echo "AGQUAR_RUN nominal"
 tran {{ step }}n {{ tstop }}n 0 {{ step }}n
-wrdata read.txt {{ vectors }}
 {%- endif %}
 quit 0
 .endc
@@ -59,7 +83,7 @@ quit 0
 
 @dataclass
 class Schedule:
-    """Edges of the read sequence, all in ns, from sizes['timing']."""
+    """Edges of the read sequence at the driver inputs, all in ns, from sizes['timing']."""
     t: dict
     addresses: list
     mux: int
@@ -90,6 +114,9 @@ class Schedule:
     def tstop(self):
         return self.end(self.ref_only)
 
+    def row(self, i):
+        return self.addresses[i] // self.mux
+
 
 def _pwl(pulses, vdd, edge, idle_high=False):
     """Piecewise-linear text for a list of (t_on, t_off) pulses (inverted when idle_high)."""
@@ -101,13 +128,12 @@ def _pwl(pulses, vdd, edge, idle_high=False):
 
 
 def drives(sch, vdd):
-    """PWL sources for every control pin."""
-    t, e = sch.t, sch.t["edge"]
-    reads = list(enumerate(sch.addresses))
+    """PWL sources for the logic input of every control-line driver."""
+    e = sch.t["edge"]
     pulses = {f"wl{r}": [] for r in range(sch.rows)}
     pulses.update({f"csel{c}": [] for c in range(sch.mux)})
     pulses.update(rwl=[], sae=[], pre_b=[])
-    for i, a in reads:
+    for i, a in enumerate(sch.addresses):
         pulses[f"wl{a // sch.mux}"].append((sch.wl_rise(i), sch.wl_fall(i)))
         pulses[f"csel{a % sch.mux}"].append((sch.start(i), sch.end(i) - e))
         pulses["rwl"].append((sch.wl_rise(i), sch.wl_fall(i)))
@@ -116,8 +142,8 @@ def drives(sch, vdd):
     k = sch.ref_only
     pulses["rwl"].append((sch.wl_rise(k), sch.wl_fall(k)))
     pulses["pre_b"].append((sch.start(k), sch.wl_rise(k) - e))
-    out = {p: _pwl(v, vdd, e, idle_high=(p == "pre_b")) for p, v in pulses.items()}
-    return out
+    return {driver.input_pin(p): _pwl(v, vdd, e, idle_high=(p == "pre_b"))
+            for p, v in pulses.items()}
 
 
 def subckt_ports(netlist, top):
@@ -128,36 +154,90 @@ def subckt_ports(netlist, top):
     raise ngspice.BenchError(f"{netlist}: no .subckt {top}")
 
 
-def deck(netlist, top, sch, corner, temp, vdd, c_load, seeds=None):
+def supplies(controls):
+    """The array's vdd and each driver group's supply: every source whose energy is counted."""
+    return ["vdd"] + driver.supplies(controls)
+
+
+def expected_bits(level):
+    g = GRAY_OF_LEVEL[level]
+    return {"q1": g >> 1 & 1, "q0": g & 1}
+
+
+# The access measurement's trigger: the word line's 50 % on its rising edge.
+ACCESS_TRIGGER = dict(line="wl", edge="rise")
+
+
+def access_measures(sch, levels, vdd):
+    """acc_<i>_<bit> for each bit the image makes toggle in read i (read 0 has no known
+    previous state), from the word line of read i to the bit's 50 % in its expected direction."""
+    out, half = [], vdd / 2
+    for i in range(1, len(sch.addresses)):
+        now, before = expected_bits(levels[i]), expected_bits(levels[i - 1])
+        trig_line = f"{ACCESS_TRIGGER['line']}{sch.row(i)}" if ACCESS_TRIGGER["line"] == "wl" \
+            else ACCESS_TRIGGER["line"]
+        for b in BITS:
+            if now[b] == before[b]:
+                continue
+            edge = "rise" if now[b] else "fall"
+            out.append(f".meas tran acc_{i}_{b} trig v({trig_line}) val={half:g} "
+                       f"{ACCESS_TRIGGER['edge']}=1 td={sch.start(i):.4f}n "
+                       f"targ v({b}) val={half:g} {edge}=1 td={sch.start(i):.4f}n")
+    return out
+
+
+def measures(sch, levels, vdd, controls):
+    """Every .meas line of the deck (see the module doc)."""
+    t, out = sch.t, []
+    out += access_measures(sch, levels, vdd)
+    for i in range(len(sch.addresses)):
+        for n in LINES:
+            out.append(f".meas tran v_{i}_{n} find v({n}) when v(sae)={t['sense_at'] * vdd:g} "
+                       f"rise=1 td={sch.start(i):.4f}n")
+        for b in BITS:
+            out.append(f".meas tran q_{i}_{b} find v({b}) at={sch.end(i) - t['edge']:.4f}n")
+    inputs = [driver.input_pin(c) for c in controls]
+    for k in range(len(sch.addresses) + 1):
+        window = f"from={sch.start(k):.4f}n to={sch.end(k):.4f}n"
+        for s in supplies(controls):
+            out.append(f".meas tran e_{k}_{s} integ par('-v({s})*i(v{s})') {window}")
+        power_in = "+".join(f"v({p})*i(v{p})" for p in inputs)
+        out.append(f".meas tran e_{k}_in integ par('-({power_in})') {window}")
+    return out
+
+
+def deck(netlist, load_netlist, top, load_top, sch, levels, corner, temp, vdd, c_load,
+         controls, seeds=None):
     section = f"{corner}_mm" if seeds else corner
-    vectors = " ".join(f"v({n})" for n in OBSERVED) + " i(vvdd)"
     return DECK.render(corner=corner, temp=temp, lib=ngspice.model_lib(), section=section,
-                       netlist=Path(netlist).resolve(), vdd=vdd, drives=drives(sch, vdd),
-                       ports=subckt_ports(netlist, top), top=top, loads=["q1", "q0"],
-                       c_load=c_load, seeds=seeds, step=sch.t["step"], tstop=sch.tstop,
-                       vectors=vectors, option_limits=ngspice.count_limits(),
+                       netlist=Path(netlist).resolve(), load_netlist=Path(load_netlist).resolve(),
+                       vdd=vdd, supplies=supplies(controls), drives=drives(sch, vdd),
+                       ports=subckt_ports(netlist, top), top=top, load_top=load_top,
+                       controls=controls, bits=BITS, c_load=c_load, seeds=seeds,
+                       measures=measures(sch, levels, vdd, controls), step=sch.t["step"],
+                       tstop=sch.tstop, option_limits=ngspice.count_limits(),
                        stop_limit=ngspice.tran_cap(sch.tstop, sch.t["step"]))
 
 
-def load_waves(path):
-    data = np.loadtxt(path, skiprows=1)
-    names = Path(path).read_text().split("\n", 1)[0].split()
-    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+# ---------------------------------------------------------------- collecting the .meas results
+_MEAS = re.compile(r"^(\w+)\s+=\s+(\S+)")
 
 
-def _at(w, name, t):
-    return float(np.interp(t * 1e-9, w["time"], w[name]))
-
-
-def _last_crossing(time, v, level, t0, t1):
-    """Time (ns) of the last crossing of `level` inside [t0, t1] ns, or None."""
-    m = (time >= t0 * 1e-9) & (time <= t1 * 1e-9)
-    tt, vv = time[m], v[m] - level
-    idx = np.nonzero(np.sign(vv[1:]) != np.sign(vv[:-1]))[0]
-    if len(idx) == 0:
-        return None
-    i = idx[-1]
-    return 1e9 * (tt[i] - vv[i] * (tt[i + 1] - tt[i]) / (vv[i + 1] - vv[i]))
+def collect(log):
+    """The .meas results of each run in the log, in run order: [(run, {name: value or None})].
+    A measurement ngspice could not make (a bit that never toggled) is None."""
+    runs = []
+    for line in log.splitlines():
+        if line.startswith("AGQUAR_RUN"):
+            runs.append((line.split()[1], {}))
+            continue
+        m = _MEAS.match(line)
+        if runs and m:
+            try:
+                runs[-1][1][m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                runs[-1][1][m.group(1).lower()] = None          # "failed"
+    return runs
 
 
 def neighbours(level):
@@ -165,37 +245,68 @@ def neighbours(level):
     return [REFS[i] for i in (level - 1, level) if 0 <= i < len(REFS)]
 
 
-def analyse(w, sch, expected_levels, vdd):
-    """Per-read results and the figures of one run."""
-    reads, t = [], sch.t
-    itot = -w["i(vvdd)"]
-    time = w["time"]
+def slowest(values):
+    """Access time of a set of bits or reads: the slowest one."""
+    return max(values)
 
-    def energy(k):
-        m = (time >= sch.start(k) * 1e-9) & (time <= sch.end(k) * 1e-9)
-        return float(np.trapezoid(itot[m], time[m]) * vdd)
+
+def highest(values):
+    """Energy of a set of reads: the costliest one."""
+    return max(values)
+
+
+def smallest(values):
+    """Margin over seeds, reads and references: the smallest one."""
+    return min(values)
+
+
+def margin(results, sigma):
+    """Smallest level-to-reference gap minus 3 sigma of that reference's comparator offset, over
+    every seed's reads (V); sigma maps reference -> V."""
+    return smallest(g - 3 * sigma[r] for res in results for rd in res["reads"]
+                    for r, g in rd["gaps"].items())
+
+
+def errors_over_seeds(results):
+    """Words read wrong, summed over every Monte Carlo seed."""
+    return sum(res["errors"] for res in results)
+
+
+def word_energy(m, k, ref, controls, data_columns):
+    """Energy (J) of one 16-bit word read in period k (module doc)."""
+    vdd_read, vdd_ref = m[f"e_{k}_vdd"], m[f"e_{ref}_vdd"]
+    drivers = sum(m[f"e_{k}_{s}"] for s in driver.supplies(controls)) + m[f"e_{k}_in"]
+    return data_columns * (vdd_read - vdd_ref) + vdd_ref + drivers
+
+
+def analyse(m, sch, levels, vdd, controls, data_columns):
+    """Per-read results and the figures of one run, from its .meas results `m`."""
+    reads = []
     for i, a in enumerate(sch.addresses):
-        lvl = expected_levels[a]
-        t_sense = sch.sae_rise(i) - 0.02
-        q = ((_at(w, "v(q1)", sch.end(i) - 0.05) > vdd / 2) << 1) | (_at(w, "v(q0)", sch.end(i) - 0.05) > vdd / 2)
-        v_dl = _at(w, "v(dl)", t_sense)
+        lvl = levels[i]
+        got = sum((m[f"q_{i}_{b}"] > vdd / 2) << (1 - k) for k, b in enumerate(BITS))
+        v = {n: m[f"v_{i}_{n}"] for n in LINES}
         # signed gap to each neighbouring reference: positive when dl is on the right side
-        gaps = {r: (v_dl - _at(w, f"v(ref_{r})", t_sense)) * (1 if REFS.index(r) >= lvl else -1)
+        gaps = {r: (v["dl"] - v[f"ref_{r}"]) * (1 if REFS.index(r) >= lvl else -1)
                 for r in neighbours(lvl)}
-        crossings = [c for c in (_last_crossing(time, w[f"v({b})"], vdd / 2, sch.wl_rise(i), sch.end(i))
-                                 for b in ("q1", "q0")) if c is not None]
-        access = (max(crossings) - sch.wl_rise(i) - t["edge"] / 2) if crossings else None
-        reads.append(dict(address=a, level=lvl, want=GRAY_OF_LEVEL[lvl], got=q, v_dl=v_dl,
-                          refs={r: _at(w, f"v(ref_{r})", t_sense) for r in REFS},
-                          gap=min(gaps.values()), gaps=gaps, access=access, energy=energy(i)))
-    e_ref = energy(sch.ref_only)
-    e_read = max(r["energy"] for r in reads)
+        # a bit that latched only in a later read counts its whole delay; one that never did
+        # (its .meas failed) makes the read's access infinite
+        acc = [math.inf if m[f"acc_{i}_{b}"] is None else 1e9 * m[f"acc_{i}_{b}"]
+               for b in BITS if f"acc_{i}_{b}" in m]
+        reads.append(dict(address=a, level=lvl, want=GRAY_OF_LEVEL[lvl], got=got,
+                          v_dl=v["dl"], refs={r: v[f"ref_{r}"] for r in REFS},
+                          gap=min(gaps.values()), gaps=gaps,
+                          access=slowest(acc) if acc else None,
+                          energy=word_energy(m, i, sch.ref_only, controls, data_columns),
+                          energy_by_supply={s: m[f"e_{i}_{s}"] for s in
+                                            supplies(controls) + ["in"]}))
     timed = [r["access"] for r in reads if r["access"] is not None]
     return dict(
+        meas=m,
         reads=reads,
         errors=sum(r["got"] != r["want"] for r in reads),
         gap_min=min(r["gap"] for r in reads),
-        access=max(timed) if timed else None,
-        e_read=e_read, e_ref=e_ref,
-        e_word=8 * e_read - 7 * e_ref,
+        access=slowest(timed) if timed else None,
+        e_word=highest([r["energy"] for r in reads]),
+        e_ref_vdd=m[f"e_{sch.ref_only}_vdd"],
     )

@@ -39,7 +39,7 @@ REFS = ("r01", "r12", "r23")
 # section -> model of its one device (read column)
 COLUMN_MODELS = {"load": "nfet_03v3_nvt", "precharge": "pfet_01v8_lvt", "mux": "nfet_01v8_lvt"}
 TIMING_KEYS = ("edge", "step", "settle", "period", "precharge", "wl_to_sae", "sae_width",
-               "c_dl_ff", "c_bl_ff", "c_out")
+               "sense_at", "c_dl_ff", "c_bl_ff", "c_out")
 
 
 class SizesError(ValueError):
@@ -102,11 +102,37 @@ def validate(s: dict) -> dict:
                 raise SizesError(f"{sec}.{k} = {v} below the 0.42 um minimum W")
             if k.startswith("l_") and _num(s[sec], k, sec) < 0.15 - 1e-9:
                 raise SizesError(f"{sec}.{k} = {v} below the 0.15 um minimum L")
+    _check_drivers(s)
     # derived views used by the netlist builders
     cell["w"] = {1: w[0], 2: w[1], 3: w[2]}
     for r in REFS:
         ref[r] = {"w": rw[r], "l": rl[r]}
     return s
+
+
+DRIVER_GROUPS = ("wl", "csel", "pre_b", "rwl", "sae")
+
+
+def _check_drivers(s: dict) -> None:
+    """Driver chains: an even, non-empty list of [wp, wn] stages per group, inside the bins; the
+    16x16 array they are sized for: positive numbers."""
+    drv = s.get("drivers")
+    lp, ln = _num(drv, "l_p", "drivers"), _num(drv, "l_n", "drivers")
+    _num(drv, "finger", "drivers")
+    for g in DRIVER_GROUPS:
+        stages = drv.get(g)
+        if not isinstance(stages, list) or not stages or len(stages) % 2:
+            raise SizesError(f"sizes.yaml: drivers.{g} needs an even number of [wp, wn] stages "
+                             f"(the chain must not invert), has {stages!r}")
+        for k, st in enumerate(stages):
+            if not (isinstance(st, list) and len(st) == 2):
+                raise SizesError(f"sizes.yaml: drivers.{g}[{k}] = {st!r} is not [wp, wn]")
+            check_device("pfet_01v8_lvt", _num(dict(wp=st[0]), "wp", f"drivers.{g}[{k}]"), lp,
+                          f"drivers.{g}[{k}] pfet")
+            check_device("nfet_01v8_lvt", _num(dict(wn=st[1]), "wn", f"drivers.{g}[{k}]"), ln,
+                          f"drivers.{g}[{k}] nfet")
+    for k in ("rows", "cols", "ref_cols", "pitch", "wire_w"):
+        _num(s.get("array16"), k, "array16")
 
 
 def load(path: str | os.PathLike | None = None) -> dict:

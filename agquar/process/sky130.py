@@ -132,6 +132,23 @@ MET2_ENC_VIA1 = 0.055   # m2.4
 MET2_ENC_VIA1_1D = 0.085  # m2.5 (on one of every two adjacent sides)
 MET2_AREA = 0.0676      # m2.6
 
+# ---------------------------------------------------------------- wire capacitance
+# met1 over field, from the kit's Magic extraction tables (sky130A.tech, "#metal1":
+# defaultareacap 25.78 aF/um2, defaultperimeter 40.57 aF/um per edge, defaultsidewall 44 aF/um
+# to a neighbour 0.25 um away).  Used only for lines not drawn yet (the 16x16 array's control
+# lines in the bench); drawn wires get their C from extraction.
+MET1_C_AREA = 25.78e-18     # F/um2
+MET1_C_FRINGE = 40.57e-18   # F/um, each edge
+MET1_C_SIDE = 44e-18        # F/um to one neighbour at MET1_C_SIDE_SP
+MET1_C_SIDE_SP = 0.25       # um
+
+
+def met1_c_per_um(width, neighbours=2):
+    """C per um (F) of a met1 line of `width` um over field with `neighbours` lines beside it at
+    MET1_C_SIDE_SP (a neighbour's C counted as if it were ground: the worst case for a driver)."""
+    return MET1_C_AREA * width + 2 * MET1_C_FRINGE + neighbours * MET1_C_SIDE
+
+
 # ---------------------------------------------------------------- models
 MODEL_PREFIX = "sky130_fd_pr__"
 # Per model: polarity, the marker layers Magic reads the device type from, and size limits

@@ -9,6 +9,10 @@ Outputs in RUNDIR:
                       when Magic's extresist ran, the series R of each labelled net (pex_kind
                       "RC"; else "C"). Also <top>_pex_c.spice (C only) and, if made,
                       <top>_pex_rc.spice (the same file as <top>_pex.spice when kind is RC).
+                      Magic's R+C netlist holds every R-extracted net's coupling C twice; it is
+                      rewritten to hold it once (count_c_once), and each net's total C must then
+                      match the C-only netlist within the spec's extraction_c tolerance
+                      (check_c_once), else ExtractError.
   magic_extract.tcl/.log, extract_result.json (written last; deleted at the start).
 
 Port order: `.subckt <top> p1 p2 ...` lists the top cell's pin labels in the order Magic
@@ -37,6 +41,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..spec.conditions import TOLERANCES
 from .kit import (SignoffError, check_input, kit_paths, magic_load, prepare_rundir,
                   run_magic, write_result, MAGIC_DONE)
 
@@ -234,6 +239,197 @@ def fix_pex(text: str, flat_name: str, top: str, kind: str) -> tuple[str, int, i
     return "\n".join(out) + "\n", n_c, n_r
 
 
+# ---------------------------------------------------------------- C counted once in R+C
+
+_RNODE = re.compile(r"^(.+)\.[nt]\d+$")     # extresist's nodes of net N: N.n3, N.t4
+C_FLOOR = 1e-17                            # F (0.01 fF): nets below it are not compared
+
+
+def net_of(node: str) -> str:
+    """The net a node belongs to: `dl.n3`, `dl.t4` and `dl` are all net `dl`."""
+    m = _RNODE.match(node)
+    return m.group(1) if m else node
+
+
+def _fmt_f(value: float) -> str:
+    return f"{value * 1e15:.6g}f"
+
+
+def _caps(lines: list[str]):
+    """(line index, name, node a, node b, value in F) of each capacitor line."""
+    for i, line in enumerate(lines):
+        w = line.split()
+        if len(w) >= 4 and w[0][0] in "cC":
+            yield i, w[0], w[1], w[2], spice_value(w[3])
+
+
+def count_caps(text: str) -> int:
+    return sum(1 for _ in _caps(_logical_lines(text)))
+
+
+def count_c_once(rc_text: str, ground: str | None = None, stats: dict | None = None) -> str:
+    """Remove the coupling C that Magic's R+C netlist holds twice; returns the netlist.
+
+    Why: for every net N that extresist turned into a resistor network (nodes `N.nK`, `N.tK`;
+    the main node `N` is one end of the network), Magic's resis code (ResReadExt.c) moves each
+    of N's coupling caps to the substrate node and spreads the result over N's network in
+    area weights: every resistor node gets a cap to ground (the substrate node, `vss` here), and
+    the share of the main node is added to its own grounded cap (the `rnode` caps of N in
+    ext_pex/*.res.ext, main node included, sum to N's coupling C). ext2spice then writes those
+    caps *and* keeps the original coupling caps on the main node (open Magic issue #550), so N's
+    coupling C is in the netlist twice: once as coupling, once as ground C. Measured on the
+    slice: net dl 56.0 fF in the C-only netlist, 89.5 fF in the R+C one.
+
+    What it does, per such net N (K = N's coupling C, the caps to other nets, left as they are;
+    G = the main node's grounded cap(s); R = the sum of N's resistor-node caps to ground):
+    Magic's weights are the resistor-node caps plus the main node's share s = K - R (not below
+    0); N's own ground C is G - s. That ground C is spread back over the network in those
+    weights (resistor-node caps rescaled, the main node keeps a cap only for its share s), so
+    N's total is its C-only total (ground C + K) with the coupling once, at the main node.
+    If N has no ground C left, its ground caps all go. Nets without a network are untouched.
+    The ground net itself: caps between two nodes of one net (`vss.n3` to `vss`) are not C to
+    anything and go. `ground` is the node the resistor-node caps go to; by default the node
+    most of them go to. Caps that fit none of these patterns (between resistor nodes of two
+    nets, from a resistor node to another net's main node or to a ground resistor node) are
+    kept as they are and counted in `stats` (a dict, filled when given) under "odd_caps";
+    nets with resistor nodes whose main node is no end of a resistor (its caps would float)
+    are listed under "main_not_in_network". Apply it once, to Magic's output: a second pass
+    would take ground C off again.
+    """
+    lines = _logical_lines(rc_text)
+    caps = list(_caps(lines))
+    r_nodes: set[str] = set()
+    for line in lines:
+        w = line.split()
+        if len(w) >= 4 and w[0][0] in "rR":
+            r_nodes.update(w[1:3])
+    nets_with_network = {net_of(n) for n in r_nodes if _RNODE.match(n)}
+    if ground is None:
+        votes: dict[str, int] = {}
+        for _, _, a, b, _ in caps:
+            for x, y in ((a, b), (b, a)):
+                if _RNODE.match(x) and not _RNODE.match(y) and net_of(x) != y:
+                    votes[y] = votes.get(y, 0) + 1
+        ground = max(votes, key=lambda k: votes[k]) if votes else None
+    st = {"ground": ground, "nets_fixed": 0, "self_caps": 0, "odd_caps": 0,
+          "dropped_caps": 0, "main_not_in_network": sorted(
+              n for n in nets_with_network if n != ground and n not in r_nodes)}
+    if ground is None:              # no resistor network: nothing is counted twice
+        if stats is not None:
+            stats.update(st)
+        return "\n".join(lines) + "\n"
+    gnet = net_of(ground)
+    main_g: dict[str, list] = {}            # net -> [(line, F)] main node to ground
+    res_g: dict[str, list] = {}             # net -> [(line, F)] resistor node to ground
+    coupling: dict[str, float] = {}         # net -> F to other (non-ground) nets
+    drop: set[int] = set()
+    for i, _, a, b, v in caps:
+        na, nb = net_of(a), net_of(b)
+        if na == nb:                                     # within one net: not C
+            drop.add(i)
+            st["self_caps"] += 1
+            continue
+        if gnet in (na, nb):
+            x, g = (a, b) if nb == gnet else (b, a)
+            n = net_of(x)
+            if g != ground or n not in nets_with_network:
+                if g != ground:
+                    st["odd_caps"] += 1
+                continue
+            (res_g if x != n else main_g).setdefault(n, []).append((i, v))
+            continue
+        if _RNODE.match(a) or _RNODE.match(b):
+            st["odd_caps"] += 1                          # kept as coupling
+        coupling[na] = coupling.get(na, 0.0) + v
+        coupling[nb] = coupling.get(nb, 0.0) + v
+    new_val: dict[int, float] = {}
+    for n in sorted(nets_with_network - {gnet}):
+        mg, rg = main_g.get(n, []), res_g.get(n, [])
+        g_main = sum(v for _, v in mg)
+        r_sum = sum(v for _, v in rg)
+        share = max(coupling.get(n, 0.0) - r_sum, 0.0)
+        weight = r_sum + share
+        own = g_main - share
+        st["nets_fixed"] += 1
+        if weight <= 0.0:                                # nothing was moved onto this net
+            continue
+        if own <= 0.0:
+            drop.update(i for i, _ in mg + rg)
+            continue
+        scale = own / weight
+        for i, v in rg:
+            new_val[i] = v * scale
+        if mg:
+            if share > 0.0:
+                new_val[mg[0][0]] = share * scale
+            else:
+                drop.add(mg[0][0])
+            drop.update(i for i, _ in mg[1:])
+    st["dropped_caps"] = len(drop)
+    out = []
+    for i, line in enumerate(lines):
+        if i in drop:
+            continue
+        if i in new_val:
+            w = line.split()
+            line = " ".join(w[:3] + [_fmt_f(new_val[i])] + w[4:])
+        out.append(line)
+    if stats is not None:
+        stats.update(st)
+    return "\n".join(out) + "\n"
+
+
+def net_totals(text: str) -> dict[str, float]:
+    """Total C (F) of each net: resistor nodes `N.nK`/`N.tK` fold into N; a cap between two
+    nets counts on both; a cap between two nodes of one net counts once on it."""
+    tot: dict[str, float] = {}
+    for _, _, a, b, v in _caps(_logical_lines(text)):
+        for n in {net_of(a), net_of(b)}:
+            tot[n] = tot.get(n, 0.0) + v
+    return tot
+
+
+def check_c_once(c_text: str, rc_text: str, tol: float,
+                 skipped: list | None = None) -> list[tuple[str, float, float]]:
+    """Nets whose total C in the R+C netlist is off the C-only netlist's by more than `tol`
+    (relative to the C-only total): [(net, c_only F, rc F)], worst first. Nets whose C-only
+    total is below C_FLOOR (0.01 fF) are not held to the relative tolerance (it means nothing
+    there); they are listed only if the two totals differ by C_FLOOR or more (e.g. a net the
+    C-only netlist lacks). The nets let through on the floor are appended to `skipped`."""
+    c_tot, rc_tot = net_totals(c_text), net_totals(rc_text)
+    bad = []
+    for n in sorted(set(c_tot) | set(rc_tot)):
+        c, r = c_tot.get(n, 0.0), rc_tot.get(n, 0.0)
+        if c < C_FLOOR:
+            if abs(r - c) >= C_FLOOR:
+                bad.append((float("inf"), n, c, r))
+            elif skipped is not None:
+                skipped.append(n)
+            continue
+        dev = abs(r - c) / c
+        if dev > tol:
+            bad.append((dev, n, c, r))
+    bad.sort(key=lambda x: (-x[0], x[1]))
+    return [(n, c, r) for _, n, c, r in bad]
+
+
+def _c_once_notes(st: dict) -> list[str]:
+    if not st.get("ground"):                    # no resistor network: nothing was changed
+        return []
+    notes = [f"C counted once: ground C of {st['nets_fixed']} R-extracted nets spread over "
+             f"their resistor nodes (ground node {st['ground']}), the coupling C Magic copied "
+             f"there removed; {st['dropped_caps']} caps dropped"]
+    if st["self_caps"]:
+        notes.append(f"{st['self_caps']} caps between two nodes of one net dropped")
+    if st["odd_caps"]:
+        notes.append(f"{st['odd_caps']} caps at resistor nodes of two nets (or at a ground "
+                     f"resistor node) kept as coupling")
+    if st["main_not_in_network"]:
+        notes.append("main node on no resistor (its caps float): "
+                     + ", ".join(st["main_not_in_network"]))
+    return notes
+
+
 def run_extract(gds, top: str, rundir, ports: list[str] | None = None, pex: bool = True,
                 rc: bool = True) -> ExtractResult:
     """Extract cell `top` of `gds` into rundir (see module doc)."""
@@ -278,11 +474,27 @@ def run_extract(gds, top: str, rundir, ports: list[str] | None = None, pex: bool
         kind = "C"
         if rc:
             if "AGQUAR_PEX_RC_DONE" in log and pex_rc.is_file():
-                rtext, n_c_rc, n_r = fix_pex(pex_rc.read_text(), flat, top, "RC")
+                rtext, _, n_r = fix_pex(pex_rc.read_text(), flat, top, "RC")
                 rtext = reorder_ports(rtext, top, port_list)
                 if count_devices(rtext) != devices:
                     raise ExtractError(f"RC netlist lost devices vs the C netlist; log {logp}")
+                st: dict = {}
+                rtext = count_c_once(rtext, stats=st)
+                n_c_rc = count_caps(rtext)
                 pex_rc.write_text(rtext)
+                notes += _c_once_notes(st)
+                floor: list = []
+                bad = check_c_once(ctext, rtext, TOLERANCES["extraction_c"], floor)
+                if floor:
+                    notes.append(f"C check: {len(floor)} nets under {C_FLOOR * 1e15:g} fF in "
+                                 f"the C-only netlist not compared ({', '.join(floor[:5])}"
+                                 f"{' ...' if len(floor) > 5 else ''})")
+                if bad:
+                    worst = ", ".join(f"{n} {c * 1e15:.3f} fF C-only vs {r * 1e15:.3f} fF RC"
+                                      for n, c, r in bad[:5])
+                    raise ExtractError(
+                        f"RC netlist {pex_rc}: {len(bad)} nets' total C off the C-only "
+                        f"netlist by more than {TOLERANCES['extraction_c']:.0%}; worst: {worst}")
                 final, kind, n_c = rtext, "RC", n_c_rc
             else:
                 msg = next((l for l in log.splitlines() if "AGQUAR_PEX_RC_FAILED" in l), "")

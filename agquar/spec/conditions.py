@@ -20,6 +20,7 @@ _MC = _SPEC["monte_carlo"]
 FIRST_SEED = int(_MC["first_seed"])
 SEEDS_LONG = int(_MC["seeds_long"])
 SEEDS_SHORT = int(_MC["seeds_short"])
+TOLERANCES = {k: float(v) for k, v in _SPEC["tolerances"].items()}
 
 
 def corners(long=False):

@@ -30,6 +30,11 @@ rc_scale:
   max: {c: 1.1, r: 1.33}
   min: {c: 0.9, r: 0.75}
 monte_carlo: {seeds_long: 40, seeds_short: 8, first_seed: 1}
+# How closely a measurement must agree with its check (the measuring issue):
+#   extraction_c: each net's total C in the R+C netlist against the C-only netlist (relative)
+#   crosscheck  : each reported figure against its independent hand-written deck (relative to
+#                 the larger of the two figures and the row's limit; counts must be equal)
+tolerances: {extraction_c: 0.05, crosscheck: 0.10}
 # What a figure is measured on.  The brief's pattern test reads the 16x16 array.
 objects:
   slice: 4x2-cell slice (agquar/array/slice.py)
@@ -56,7 +61,7 @@ rows:
     corners: pvt
     kind: binding
   access_time:
-    what: word line to latched data
+    what: "word line to latched data: the word line pin's 50 % (rise) to each output bit's 50 % in its expected direction, slowest bit of the slowest read (.meas in the read bench)"
     brief: 25
     limit: 25
     unit: ns
@@ -64,7 +69,7 @@ rows:
     corners: pvt
     kind: binding
   energy_per_word:
-    what: energy per 16-bit word read
+    what: "energy per 16-bit word read, every supply counted (.meas integrals of -v*i over the read): the array's vdd for 8 data columns sharing the 3 references (8 x (read - reference-only period) + reference-only), plus each drawn control-line driver's own supply (word line, column select, precharge, rwl, sae; sized for the 16x16 array and loaded with its gates and wire) and the drivers' logic inputs; the costliest read"
     brief: 10
     limit: 10
     unit: pJ

@@ -1,0 +1,638 @@
+"""Independent cross-check of every figure the flow reports: hand-written ngspice decks beside this
+file, filled here by plain text replacement, run in batch, measured with their own .meas.
+
+    from agquar.benches.xcheck import run as xcheck
+    got = xcheck.figures("build/xh", [("tt", 27)], "build/xh/xcheck")
+    got[("tt", 27)]["access_ns"], ...
+
+Decks (nothing shared with the flow's templates or its analysis code):
+  read_xcheck.cir        the extracted slice (R+C, at the interconnect corner the spec pairs with
+                         the process) with the 16x16 array's load; 8 reads and one reference-only
+                         period; .meas for the outputs, the word-line to output delay, the line
+                         voltages at the sense instant and the energy drawn per period from every
+                         supply and input.
+  mc_xcheck.cir          the same read on the C-only netlist, kit `<corner>_mm` section, per seed
+                         `setseed s` / `mc_source` / `tran` (slice first, array load second).
+  cmp_offset_xcheck.cir  one comparator alone (the project's netlist of cmp_n / cmp_p with the
+                         bench's junction and wire C), per seed: a slow triangular ramp of the
+                         differential input while sae clocks as in the read (one decision per
+                         period, sae_width high); the offset is the mean of the input difference
+                         where the output flips on the way up and on the way down (quantisation,
+                         decision delay and any hysteresis cancel).  Each decision starts from the
+                         state the previous one left (internal nodes recharged for one period), as
+                         in the read; not from a DC operating point.
+  column_dc_xcheck.cir   operating point of the schematic read column (one branch per level, the
+                         three references), against the numpy column model's prediction.
+
+Figures (per process / temperature corner):
+  pattern        words whose (q1, q0), one edge before the end of the read, threshold VDD/2,
+                 differ from the image's Gray code;
+  access_ns      slowest output bit of the slowest read: word-line pin 50 % rising to the first
+                 50 % crossing after it, in its expected direction, of every output bit that the
+                 image makes toggle from read i-1 to read i (i >= 1); a bit that misses its read
+                 counts with the delay to where it does toggle (inf if never): access_late()
+                 lists them;
+  energy_pj      costliest read: N_data_columns * (E_vdd(read) - E_vdd(ref-only)) + E_vdd(ref-only)
+                 + energy of the five driver supplies and the nine logic inputs in that read;
+  gap_min_v      smallest signed distance, at the sense instant (sae through sense_at * VDD), from
+                 the data line to each reference next to the read level (positive on the right
+                 side);
+  mc_errors      pattern errors summed over the Monte Carlo seeds (C-only netlist);
+  margin_mv      min over seeds, reads and neighbouring references of gap - 3 sigma(ref), sigma
+                 the sample standard deviation of the comparator offset over the same seeds, at
+                 the reference's mean line voltage over the Monte Carlo reads;
+  model_err_pct  max over levels and references of |model - ngspice| / ngspice.
+
+Agreement rule (agree()): a count (pattern, mc_errors) must be equal; any other figure agrees when
+    |flow - xcheck| <= tol * max(|flow|, |xcheck|, floor)
+with tol = conditions.TOLERANCES["crosscheck"].  floor is 0 for figures that stay well away from
+zero (access, energy, gap, model error: a pure relative rule, so a factor of 2, a min for a max
+or a wrong edge shows however small the figure is against its limit) and the row's limit for
+the margin, which crosses zero (20 mV: agreement within 2 mV near zero).
+
+Every ngspice run is bounded by count (Newton caps in the deck, `stop after N` with N = 100 x
+tstop / step), one thread each, at most len(os.sched_getaffinity(0)) at once; supply, corners,
+seeds, timing and tolerances come from agquar/spec/conditions.py and agquar/design/sizes.py.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from ...array.image import GRAY_OF_LEVEL, SPINE, read_image
+from ...design import sizes as sizes_mod
+from ...spec import check, conditions
+from .. import column_model, rc
+from ..cmp_offset import C_OUT as CMP_C_OUT
+from ..cmp_offset import cell_subckt
+
+HERE = Path(__file__).resolve().parent
+REPO = HERE.parents[2]
+IMAGE = REPO / "tests" / "cases" / "spine.hex"
+LONG_REPORT = REPO / "reports" / "long.md"
+
+REFS = ("r01", "r12", "r23")                # reference lines, falling voltage: level k between
+CMP_OF_REF = {"r01": "cmp_n", "r12": "cmp_n", "r23": "cmp_p"}     # REFS[k-1] and REFS[k]
+LOAD_PORTS = "vdd vss wl0 wl1 wl2 wl3 csel0 csel1 pre_b rwl sae".split()
+# nodes the read decks drive or watch: the slice's ports must be exactly these
+SLICE_NODES = set("vdd vss vdd_wl vdd_csel vdd_pre vdd_rwl vdd_sae wl0_in wl1_in wl2_in wl3_in "
+                  "csel0_in csel1_in pre_b_in rwl_in sae_in wl0 wl1 wl2 wl3 csel0 csel1 pre_b "
+                  "rwl sae q1 q0 dl ref_r01 ref_r12 ref_r23".split())
+# comparator offset ramp (bench values of cmp_offset_xcheck.cir): the input difference moves
+# dstep_mv per decision over +-dmax_mv; sae clocks as in the read (a decision every timing
+# `period`, high for `sae_width`), so each decision starts from the state the read leaves the
+# comparator in (its internal nodes recharged for one period), not from a DC operating point
+OFFSET_RAMP = dict(dmax_mv=80.0, dstep_mv=1.5, step_ns=0.01)
+READS = SPINE.words                          # 8 addresses, then the reference-only period
+POINTS_PER_STEP = 100                        # transient point cap: 100 x tstop / step
+LOG_BAD = ("Timestep too small", "singular matrix", "aborted", "interrupted",
+           "could not find a valid modelname", "unknown subckt", "Unknown model",
+           "no such vector", "Error on line", "Fatal", "fatal", "Undefined parameter",
+           "Expression err", "Formula() error", "Cannot compute")
+# measures allowed to fail: an output that does not cross after a word line rises
+MAY_FAIL = re.compile(r"^q[01][rf]_\d+$")
+
+# figure -> (spec row, the flow's figures file, count?)
+FIGURES = {
+    "pattern": ("pattern_errors", "bench", True),
+    "access_ns": ("access_time", "bench", False),
+    "energy_pj": ("energy_per_word", "bench", False),
+    "gap_min_v": (None, "bench", False),
+    "mc_errors": ("mc_read_errors", "mc", True),
+    "margin_mv": ("margin", "mc", False),
+    "model_err_pct": ("model_level_error", "model", False),
+}
+# figures that cross zero: their agreement has the row's limit as a floor (module doc)
+FLOORED = ("margin_mv",)
+READ_FIGURES = ("pattern", "access_ns", "energy_pj", "gap_min_v")
+MC_FIGURES = ("mc_errors", "margin_mv")
+
+
+class XcheckError(RuntimeError):
+    pass
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+# ------------------------------------------------------------------------------ agreement
+def agree(flow, xcheck, floor=None, tol=None, count=False):
+    """True when the flow's figure and the cross-check's agree (module docstring): counts equal;
+    otherwise |flow - xcheck| <= tol * max(|flow|, |xcheck|, |floor|) (floor None: none)."""
+    if flow is None or xcheck is None:
+        return False
+    tol = conditions.TOLERANCES["crosscheck"] if tol is None else tol
+    if count:
+        return int(flow) == int(xcheck) and float(flow) == float(xcheck)
+    if not (np.isfinite(flow) and np.isfinite(xcheck)):
+        return False
+    scale = max(abs(flow), abs(xcheck), abs(floor) if floor is not None else 0.0)
+    return abs(flow - xcheck) <= tol * scale
+
+
+def floor_of(name, spec=None):
+    """The agreement floor of figure `name`: its row's limit if it crosses zero, else None."""
+    row = FIGURES[name][0]
+    if name not in FLOORED or not row:
+        return None
+    return (spec or check.load_spec())["rows"][row]["limit"]
+
+
+def agree_figure(name, flow, xcheck, spec=None, tol=None):
+    """agree() with the floor and the count flag of figure `name` (FIGURES)."""
+    return agree(flow, xcheck, floor_of(name, spec), tol, FIGURES[name][2])
+
+
+# ------------------------------------------------------------------------------ decks
+def fill(name, values):
+    """The deck `name` beside this file with every {KEY} of `values` replaced; none may be left."""
+    text = (HERE / name).read_text()
+    for k, v in values.items():
+        text = text.replace("{" + k + "}", str(v))
+    left = sorted(set(re.findall(r"\{[^{}\n]*[A-Z][A-Z0-9_]+[^{}\n]*\}", text)))
+    if left:
+        raise XcheckError(f"{name}: placeholders left unfilled: {left}")
+    return text
+
+
+def run_deck(text, rundir, name):
+    """ngspice -b on one deck, one thread; the log, after checking it for every failure sign."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / f"{name}.cir").write_text(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    t = time.monotonic()
+    p = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=rundir, env=env,
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = p.stdout + "\n" + p.stderr
+    (rundir / f"{name}.log").write_text(log)
+    bad = [w for w in LOG_BAD if w in log]
+    for line in log.splitlines():
+        w = line.split()
+        if len(w) >= 3 and w[0] == "Error:" and w[1] == "measure":
+            if not MAY_FAIL.match(w[2]):
+                bad.append(line.strip())
+        elif line.lstrip().startswith(("Error", "error")):
+            bad.append(line.strip())
+    if p.returncode != 0 or bad or "@@ done" not in log:
+        raise XcheckError(f"ngspice failed on {rundir / name}.cir (exit {p.returncode}): "
+                          f"{bad[:5] or 'no @@ done'}")
+    return log, time.monotonic() - t
+
+
+_MEAS = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+def parse_meas(log):
+    """[{measure: value}] per run: a run ends where the next `@@ seed` (or `@@ done`) starts."""
+    runs, cur, seed = [], {}, None
+    for line in log.splitlines():
+        s = line.strip()
+        if s.startswith("@@ seed") or s == "@@ done":
+            if cur:
+                runs.append(dict(cur, _seed=seed))
+            cur = {}
+            seed = int(float(s.split()[2])) if s.startswith("@@ seed") else None
+            continue
+        m = _MEAS.match(line)
+        if m:
+            cur[m.group(1)] = float(m.group(2))
+    if cur:
+        runs.append(dict(cur, _seed=seed))
+    return runs
+
+
+def subckt_ports(path, name):
+    """Ports of `.subckt name` in a netlist file, in file order (continuation lines joined)."""
+    lines = Path(path).read_text().splitlines()
+    for i, line in enumerate(lines):
+        w = line.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == name:
+            ports = w[2:]
+            for nxt in lines[i + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                ports += nxt[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise XcheckError(f"{path}: no .subckt {name}")
+
+
+def kit_lib():
+    """The kit's combined model library under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    lib = Path(root or "") / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not root or not lib.is_file():
+        raise XcheckError(f"no kit model library at {lib} (set PDK_ROOT)")
+    return lib
+
+
+def timing():
+    return sizes_mod.load()["timing"]
+
+
+def read_values(netlist, load, section, temp):
+    """Placeholder values of the read and MC decks."""
+    ports = subckt_ports(netlist, "spine")
+    if set(ports) != SLICE_NODES or len(ports) != len(SLICE_NODES):
+        raise XcheckError(f"{netlist}: slice ports {ports} are not the ones the deck drives")
+    if subckt_ports(load, "array_load") != LOAD_PORTS:
+        raise XcheckError(f"{load}: array_load ports differ from {LOAD_PORTS}")
+    t = timing()
+    tstop = t["settle"] + (READS + 1) * t["period"]
+    return dict(LIB=kit_lib(), SECTION=section, TEMP=temp, NETLIST=Path(netlist).resolve(),
+                LOAD=Path(load).resolve(), PORTS=" ".join(ports), VDD=conditions.VDD,
+                SETTLE=t["settle"], PERIOD=t["period"], PRECHARGE=t["precharge"],
+                WL_TO_SAE=t["wl_to_sae"], SAE_WIDTH=t["sae_width"], EDGE=t["edge"],
+                SENSE_AT=t["sense_at"], C_OUT=t["c_out"], STEP=t["step"], TSTOP=tstop,
+                POINTS=int(round(POINTS_PER_STEP * tstop / t["step"])))
+
+
+# ------------------------------------------------------------------------------ image
+def expected(image=IMAGE):
+    """Level and (q1, q0) of each address."""
+    img = read_image(image, SPINE)
+    levels = [img.level(a // SPINE.mux, a % SPINE.mux) for a in range(SPINE.words)]
+    return levels, [((GRAY_OF_LEVEL[v] >> 1) & 1, GRAY_OF_LEVEL[v] & 1) for v in levels]
+
+
+def neighbours(level):
+    """(reference, sign): gap = sign * (v(dl) - v(ref)), positive on the right side."""
+    return [(REFS[k], +1 if k >= level else -1) for k in (level - 1, level) if 0 <= k < len(REFS)]
+
+
+# ------------------------------------------------------------------------------ figures of a run
+def words_read(m):
+    vh = conditions.VDD / 2
+    return [(int(m[f"q1e_{i}"] > vh), int(m[f"q0e_{i}"] > vh)) for i in range(READS)]
+
+
+def pattern_errors(m, bits):
+    return sum(got != want for got, want in zip(words_read(m), bits))
+
+
+def gaps(m, levels):
+    """[(read, ref, gap V)] at the sense instant of each read."""
+    return [(i, r, s * (m[f"dl_{i}"] - m[f"{r}_{i}"]))
+            for i, lv in enumerate(levels) for r, s in neighbours(lv)]
+
+
+def access_ns(m, bits):
+    """Slowest toggling output bit of the slowest read, ns: word line 50 % rising in read i to the
+    bit's first 50 % crossing in its expected direction after that.  A bit that does not toggle
+    inside its read is timed to where it does (a later read: longer than a period), inf when it
+    never does; access_late() lists those bits."""
+    worst = None
+    for i, b, q, want in _toggles(bits):
+        t = m.get(f"{q}{'r' if want else 'f'}_{i}")
+        d = float("inf") if t is None else t - m[f"tw_{i}"]
+        worst = d if worst is None else max(worst, d)
+    return None if worst is None else worst * 1e9
+
+
+def access_late(m, bits):
+    """[(read, bit)] of the toggling bits whose crossing is missing or falls after the read."""
+    t = timing()
+    out = []
+    for i, b, q, want in _toggles(bits):
+        end = (t["settle"] + (i + 1) * t["period"]) * 1e-9
+        x = m.get(f"{q}{'r' if want else 'f'}_{i}")
+        if x is None or x > end:
+            out.append((i, q))
+    return out
+
+
+def _toggles(bits):
+    """(read, bit index, output name, new value) of every output bit the image makes toggle."""
+    return [(i, b, q, bits[i][b]) for i in range(1, READS) for b, q in enumerate(("q1", "q0"))
+            if bits[i][b] != bits[i - 1][b]]
+
+
+def energy_pj(m):
+    """Costliest read, pJ: the slice's one data column stands for each of the word's columns."""
+    s = sizes_mod.load()["array16"]
+    columns = int(s["cols"]) // SPINE.mux
+    ref = m[f"ev_{READS}"]
+    return 1e12 * max(columns * (m[f"ev_{i}"] - ref) + ref + m[f"ed_{i}"] for i in range(READS))
+
+
+def read_figures(m, image=IMAGE):
+    levels, bits = expected(image)
+    return dict(pattern=pattern_errors(m, bits), access_ns=access_ns(m, bits),
+                energy_pj=energy_pj(m), gap_min_v=min(g for _, _, g in gaps(m, levels)),
+                words=words_read(m), expected=bits, access_late=access_late(m, bits))
+
+
+# ------------------------------------------------------------------------------ runs
+def pex_files(run):
+    run = Path(run)
+    files = dict(rc=run / "pex" / "spine_pex.spice", c=run / "pex" / "spine_pex_c.spice",
+                 load=run / "array_load.spice")
+    missing = [str(p) for p in files.values() if not p.is_file()]
+    if missing:
+        raise XcheckError(f"run {run} lacks {missing}: run the flow's build and pex stages")
+    return files
+
+
+def read_job(run, process, temp, rundir):
+    f = pex_files(run)
+    rd = Path(rundir) / f"read_{process}_{temp}"
+    net = rc.corner_netlist(f["rc"], rd, process)
+    log, secs = run_deck(fill("read_xcheck.cir", read_values(net, f["load"], process, temp)),
+                         rd, "read")
+    runs = parse_meas(log)
+    if len(runs) != 1:
+        raise XcheckError(f"{rd}: {len(runs)} result sets, expected 1")
+    return dict(read_figures(runs[0]), meas=runs[0], seconds=secs)
+
+
+def mc_job(run, process, temp, seeds, rundir, scale_c=True):
+    f = pex_files(run)
+    tag = f"mc_{process}_{temp}_s{seeds[0]}-{seeds[-1]}"
+    rd = Path(rundir) / tag
+    net = rc.corner_netlist(f["c"], rd, process) if scale_c else f["c"]
+    vals = read_values(net, f["load"], f"{process}_mm", temp)
+    vals.update(SEED_FIRST=seeds[0], SEED_LAST=seeds[-1])
+    runs, secs = seeded_run("mc_xcheck.cir", vals, seeds, rd, "mc")
+    return dict(runs=runs, seconds=secs)
+
+
+def seeded_run(deck, vals, seeds, rd, name):
+    """Run a deck that loops over consecutive seeds; its .meas results, one dict a seed."""
+    if list(seeds) != list(range(seeds[0], seeds[-1] + 1)):
+        raise XcheckError(f"seeds must be consecutive: {seeds}")
+    log, secs = run_deck(fill(deck, vals), rd, name)
+    runs = parse_meas(log)
+    if [r["_seed"] for r in runs] != list(seeds):
+        raise XcheckError(f"{rd}: results for seeds {[r['_seed'] for r in runs]}, want {seeds}")
+    return runs, secs
+
+
+def offset_job(cell, vcm, process, temp, seeds, rundir, tag, ramp=None):
+    """Input offsets (V; + means t needs v(inp) - v(inn) above it) of one comparator per seed."""
+    t = timing()
+    rp = dict(OFFSET_RAMP, tclk_ns=t["period"], thi_ns=t["sae_width"])
+    rp.update(ramp or {})
+    rd = Path(rundir) / tag
+    legs = 2 * rp["dmax_mv"] / rp["dstep_mv"]
+    tstop = rp["tclk_ns"] * (1 + 2 * legs)
+    vals = dict(LIB=kit_lib(), SECTION=f"{process}_mm", TEMP=temp,
+                SUBCKT=cell_subckt(cell, sizes_mod.load()), CELL=cell, VDD=conditions.VDD,
+                VCM=f"{vcm:.6g}", C_LOAD=CMP_C_OUT, EDGE=t["edge"], TCLK=rp["tclk_ns"],
+                THI=rp["thi_ns"], DMAX=rp["dmax_mv"], DSTEP=rp["dstep_mv"], STEP=rp["step_ns"],
+                TSTOP=tstop, POINTS=int(round(POINTS_PER_STEP * tstop / rp["step_ns"])),
+                SEED_FIRST=seeds[0], SEED_LAST=seeds[-1])
+    runs, secs = seeded_run("cmp_offset_xcheck.cir", vals, seeds, rd, "offset")
+    out = []
+    for r in runs:
+        if "dup" not in r or "ddn" not in r:
+            raise XcheckError(f"{rd}: seed {r['_seed']}: the output never flipped inside the "
+                              f"ramp (offset beyond +-{rp['dmax_mv']} mV?)")
+        out.append(dict(seed=r["_seed"], up=r["dup"], down=r["ddn"],
+                        offset=(r["dup"] + r["ddn"]) / 2))
+    return dict(offsets=out, seconds=secs)
+
+
+def dc_job(process, temp, rundir):
+    s = sizes_mod.load()
+    c, ref = s["cell"], s["ref"]
+    vals = dict(LIB=kit_lib(), SECTION=process, TEMP=temp, VDD=conditions.VDD,
+                ROWS=int(s["array16"]["rows"]), CELL_L=c["l"], CELL_W1=c["w"][1],
+                CELL_W2=c["w"][2], CELL_W3=c["w"][3], LOAD_W=s["load"]["w"],
+                LOAD_L=s["load"]["l"], PRE_W=s["precharge"]["w"], PRE_L=s["precharge"]["l"],
+                MUX_W=s["mux"]["w"], MUX_L=s["mux"]["l"],
+                **{f"{r.upper()}_{k.upper()}": ref[r][k] for r in REFS for k in ("w", "l")})
+    rd = Path(rundir) / f"dc_{process}_{temp}"
+    log, secs = run_deck(fill("column_dc_xcheck.cir", vals), rd, "column")
+    runs = parse_meas(log)
+    if len(runs) != 1:
+        raise XcheckError(f"{rd}: {len(runs)} result sets, expected 1")
+    m = runs[0]
+    spice = dict(levels=[m[f"l{k}"] for k in range(4)], refs={r: m[r] for r in REFS})
+    model = column_model.predict(s, process, temp)
+    err = {f"l{k}": abs(model["levels"][k] - spice["levels"][k]) / spice["levels"][k]
+           for k in range(4)}
+    err |= {r: abs(model["refs"][r] - spice["refs"][r]) / spice["refs"][r] for r in REFS}
+    return dict(spice=spice, model=dict(levels=model["levels"], refs=model["refs"]),
+                rel_err=err, model_err_pct=100 * max(err.values()), seconds=secs)
+
+
+def _chunks(seq, n):
+    n = max(1, min(n, len(seq)))
+    k, r = divmod(len(seq), n)
+    out, i = [], 0
+    for j in range(n):
+        out.append(seq[i:i + k + (j < r)])
+        i += k + (j < r)
+    return out
+
+
+def margin_and_errors(mc_runs, offsets, levels, bits):
+    """mc_errors, margin (mV) and the per-reference sigma from the MC reads and the offsets."""
+    errors = sum(pattern_errors(m, bits) for m in mc_runs)
+    sigma = {r: float(np.std([o["offset"] for o in offsets[r]], ddof=1)) for r in REFS}
+    worst = min(g - 3 * sigma[r] for m in mc_runs for _, r, g in gaps(m, levels))
+    return errors, 1e3 * worst, sigma
+
+
+def ref_means(mc_runs):
+    return {r: float(np.mean([m[f"{r}_{i}"] for m in mc_runs for i in range(READS)]))
+            for r in REFS}
+
+
+def figures(run, wanted, rundir, long=False, jobs=None, image=IMAGE, scale_mc_c=True):
+    """Run the decks each figure needs and return {(process, temp): {figure: value, ...}}.
+
+    `wanted` = {(process, temp): [figure names]} (or a list of corners: every figure there).
+    Read, Monte Carlo (seeds split over workers) and column DC decks start at once; a corner's
+    comparator offset decks start as soon as its Monte Carlo reads are in (they run at the mean
+    reference voltages).  One pool of `jobs` workers (default: the cores this process may use)
+    bounds the ngspice runs at any moment."""
+    if not isinstance(wanted, dict):
+        wanted = {tuple(c): list(FIGURES) for c in wanted}
+    jobs = jobs or cores()
+    seeds = conditions.seeds(long)
+    levels, bits = expected(image)
+    need = {tuple(c): set(v) for c, v in wanted.items()}
+    corners = list(need)
+    unknown = set().union(*need.values()) - set(FIGURES)
+    if unknown:
+        raise XcheckError(f"unknown figures {sorted(unknown)}")
+    mc_corners = [c for c in corners if need[c] & set(MC_FIGURES)]
+    n_chunks = max(1, -(-jobs // max(1, len(mc_corners))))
+    out = {c: dict(seconds={}) for c in corners}
+    mc = {c: [] for c in corners}
+    offsets = {c: {r: [] for r in REFS} for c in corners}
+    t0 = time.monotonic()
+
+    def note(c, what, secs):
+        out[c]["seconds"][what] = out[c]["seconds"].get(what, 0.0) + secs
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        pending = {}
+        for c in corners:                              # longest first: the R+C reads
+            if need[c] & set(READ_FIGURES):
+                pending[ex.submit(read_job, run, *c, rundir)] = ("read", c, None)
+        for c in mc_corners:
+            for ch in _chunks(seeds, n_chunks):
+                pending[ex.submit(mc_job, run, *c, ch, rundir, scale_mc_c)] = ("mc", c, ch)
+        for c in corners:
+            if "model_err_pct" in need[c]:
+                pending[ex.submit(dc_job, *c, rundir)] = ("dc", c, None)
+        mc_left = {c: sum(1 for k, cc, _ in pending.values() if k == "mc" and cc == c)
+                   for c in mc_corners}
+        while pending:
+            fut = next(as_completed(pending))
+            kind, c, extra = pending.pop(fut)
+            res = fut.result()
+            if kind == "read":
+                out[c].update({k: res[k] for k in READ_FIGURES if k in need[c]})
+                out[c]["read"] = dict(words=res["words"], expected=res["expected"],
+                                      access_late=res["access_late"], meas=res["meas"])
+                note(c, "read", res["seconds"])
+            elif kind == "dc":
+                out[c]["model_err_pct"] = res["model_err_pct"]
+                out[c]["model"] = {k: res[k] for k in ("spice", "model", "rel_err")}
+                note(c, "dc", res["seconds"])
+            elif kind == "mc":
+                mc[c] += res["runs"]
+                note(c, "mc", res["seconds"])
+                mc_left[c] -= 1
+                if not mc_left[c]:                    # this corner's offsets can start
+                    mc[c].sort(key=lambda m: m["_seed"])
+                    vcm = out[c]["vcm"] = ref_means(mc[c])
+                    for r in REFS:
+                        for ch in _chunks(seeds, max(1, len(seeds) // 2)):
+                            f = ex.submit(offset_job, CMP_OF_REF[r], vcm[r], *c, ch, rundir,
+                                          f"offset_{c[0]}_{c[1]}_{r}_s{ch[0]}-{ch[-1]}")
+                            pending[f] = ("offset", c, r)
+            else:
+                offsets[c][extra] += res["offsets"]
+                note(c, "offset", res["seconds"])
+    for c in mc_corners:
+        for r in REFS:
+            offsets[c][r].sort(key=lambda o: o["seed"])
+        errs, margin, sigma = margin_and_errors(mc[c], offsets[c], levels, bits)
+        if "mc_errors" in need[c]:
+            out[c]["mc_errors"] = errs
+        if "margin_mv" in need[c]:
+            out[c]["margin_mv"] = margin
+        out[c]["sigma_mv"] = {r: 1e3 * s for r, s in sigma.items()}
+        out[c]["offsets"] = offsets[c]
+        out[c]["mc_words"] = {m["_seed"]: words_read(m) for m in mc[c]}
+        out[c]["mc_gap_min_v"] = {m["_seed"]: min(g for _, _, g in gaps(m, levels))
+                                  for m in mc[c]}
+    wall = time.monotonic() - t0
+    for c in corners:
+        out[c]["seconds"]["wall_all_corners"] = wall
+    return out
+
+
+# ------------------------------------------------------------------------------ the flow's side
+def flow_figures(run):
+    """{figure: {(process, temp): value}} from the flow's figures files and result.json."""
+    run = Path(run)
+    out = {k: {} for k in FIGURES}
+    by_row = {row: k for k, (row, _, _) in FIGURES.items() if row}
+    for stage in sorted({st for _, st, _ in FIGURES.values()}):
+        path = run / "figures" / f"{stage}.json"
+        if not path.is_file():
+            continue
+        for f in json.loads(path.read_text())["figures"]:
+            if f["row"] in by_row and "/" in str(f["corner"]):
+                p, t = f["corner"].split("/")
+                out[by_row[f["row"]]][(p, int(t))] = f["value"]
+    for res in (run / "bench").glob("*/result.json"):
+        p, t = res.parent.name.split("_", 1)
+        g = json.loads(res.read_text()).get("gap_min")
+        if g is not None:
+            out["gap_min_v"][(p, int(t))] = g
+    return out
+
+
+def worst_corners(report=LONG_REPORT):
+    """{figure: (process, temp)}: each row's worst corner in the committed long-form report."""
+    worst = check.parse_worst(Path(report).read_text())
+    out = {}
+    for k, (row, _, _) in FIGURES.items():
+        if row and row in worst and "/" in worst[row]:
+            p, t = worst[row].split("/")
+            out[k] = (p, int(t))
+    return out
+
+
+def plan(report=LONG_REPORT):
+    """{corner: [figures]}: every figure at the typical corner and at its row's worst corner
+    (the gap, which has no row, at every corner where a read deck runs)."""
+    typ = tuple(conditions.TYPICAL)
+    want = {typ: list(FIGURES)}
+    for k, c in worst_corners(report).items():
+        want.setdefault(c, [])
+        if k not in want[c]:
+            want[c].append(k)
+    for c, ks in want.items():
+        if set(ks) & set(READ_FIGURES) and "gap_min_v" not in ks:
+            ks.append("gap_min_v")
+    return want
+
+
+def compare(run, xcheck, spec=None, tol=None):
+    """Rows (figure, corner, flow, xcheck, relative difference, agree) for every cross-checked
+    figure."""
+    spec = spec or check.load_spec()
+    fl = flow_figures(run)
+    rows = []
+    for c, figs in xcheck.items():
+        for k in FIGURES:
+            if k not in figs:
+                continue
+            a, b = fl[k].get(c), figs[k]
+            rel = None
+            if a is not None and b is not None and max(abs(a), abs(b)) > 0:
+                rel = (b - a) / max(abs(a), abs(b))
+            rows.append(dict(figure=k, corner=f"{c[0]}/{c[1]}", flow=a, xcheck=b, rel=rel,
+                             agree=agree_figure(k, a, b, spec, tol)))
+    return rows
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--run", required=True, help="flow run folder (build, pex and its figures)")
+    ap.add_argument("--out", default=None, help="json of the comparison")
+    ap.add_argument("--corner", action="append", default=None,
+                    help="process/temp (every figure there); default: typical + worst corners")
+    ap.add_argument("--long", action="store_true", help="the long form's Monte Carlo seeds")
+    a = ap.parse_args(argv)
+    if a.corner:
+        want = [(c.split("/")[0], int(c.split("/")[1])) for c in a.corner]
+    else:
+        want = plan()
+    rundir = Path(a.run) / "xcheck"
+    got = figures(a.run, want, rundir, long=a.long)
+    rows = compare(a.run, got)
+    for r in rows:
+        rel = "-" if r["rel"] is None else f"{100 * r['rel']:+.1f} %"
+        print(f"{r['figure']:14s} {r['corner']:7s} flow {r['flow']!s:>12.12} xcheck "
+              f"{r['xcheck']!s:>12.12} {rel:>9s} {'ok' if r['agree'] else 'DISAGREE'}")
+    for c, v in got.items():
+        secs = {k: round(s, 1) for k, s in v["seconds"].items()}
+        print(f"{c[0]}/{c[1]}: seconds {json.dumps(secs)}")
+    if a.out:
+        Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.out).write_text(json.dumps(dict(
+            rows=rows, xcheck={f"{c[0]}/{c[1]}": v for c, v in got.items()}), indent=1,
+            default=str))
+    return 0 if all(r["agree"] for r in rows) else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -29,12 +29,14 @@ A 4x2-cell slice of the read path from `tests/cases/spine.hex`:
 | column | `agquar/cells/column.py` | native nfet_03v3_nvt load, pfet precharge, 2:1 nfet mux; three reference branches built like a data column |
 | comparator | `agquar/cells/cmp_n.sch`, `cmp_p.sch`, `comparator.py` | clocked StrongARM + SR latch; NMOS input for ref_r01/ref_r12, PMOS input for ref_r23 |
 | decoder | `agquar/cells/gray_dec.sch`, `gray_dec.py` | thermometer to Gray: levels 0..3 read 00, 01, 11, 10 |
+| drivers | `agquar/cells/driver.py` | one inverter chain per control line (word lines, column selects, pre_b, rwl, sae), each from its own supply pin, sized for its line in the 16x16 array |
 | slice | `agquar/array/slice.py` | assembles one flat device list into the netlist and the layout |
 | layout engine | `agquar/cells/primitives.py`, `agquar/array/channel.py` | our own MOS, contact, tap and well primitives; one device row over a routing channel |
 | process | `agquar/process/sky130.py` | every layer number and rule value |
 | sizes | `agquar/design/sizes.yaml` | every device size and bench timing value |
 | sign-off | `agquar/signoff/` | KLayout deck + Magic drc(full), Magic extraction (R and C), netgen LVS |
-| benches | `agquar/benches/` | read bench (pattern, levels, gaps, access, energy), Monte Carlo, comparator offset, numpy column model |
+| benches | `agquar/benches/` | read bench (pattern, levels, gaps, access, energy: `.meas` in the deck, the flow only collects them), the 16x16 array's load on the control lines (`array_load.py`), Monte Carlo, comparator offset, numpy column model |
+| cross-checks | `agquar/benches/xcheck/` | hand-written decks measuring every reported figure a second way, sharing no template or analysis code with the flow (tests/test_crosscheck.py; tests/test_mutations.py plants each way of mis-measuring and sees the cross-check fail) |
 | spec | `agquar/spec/spec.yaml`, `not_yet_met.yaml`, `check.py` | the table, the one not-yet-met list, the checker |
 
 Hex images: one word per line in address order, `#` or `//` comments; each 2-bit cell holds the
@@ -68,6 +70,16 @@ Post-extraction benches pair each process corner with an interconnect corner (`r
 `rc_scale`: tt-nominal, ss-max, ff-min, factors from the kit's OpenRCX tables). The read bench and
 its nominal figures use Magic's R+C extraction; the Monte Carlo runs use the C-only extraction
 (ten times faster; wire R shifts data and reference lines alike and is covered by the R+C runs).
+Magic's R+C netlist counts coupling C twice (extresist moves it to substrate and ext2spice keeps
+it too); `extract.count_c_once` puts each C back once, and extraction stops if any net's total C
+differs from the C-only netlist's by more than `tolerances.extraction_c` (5 %).
+
+How each figure is measured: the read bench drives only the logic inputs of the drawn drivers;
+every supply (the array's vdd, each driver group's vdd_wl, vdd_csel, vdd_pre, vdd_rwl, vdd_sae,
+and the logic inputs) is integrated by `.meas` over each read. Access is the word line pin's 50 %
+to each toggling output bit's 50 %, slowest bit of the slowest read; levels and references are
+read when sae crosses `sense_at` x vdd. Every figure agrees with its independent deck within
+`tolerances.crosscheck` (10 %; the margin, which crosses zero, within 10 % of its 20 mV limit).
 
 ## Tool notes
 - Packages named in the brief are all served here; none was replaced.

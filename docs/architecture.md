@@ -7,7 +7,8 @@
 | spec | agquar/spec/spec.yaml, check.py, conditions.py, not_yet_met.yaml | the brief's table, corners, supply, seeds and the brief's inventory as data; the checker; the one not-yet-met list |
 | cells | agquar/cells/ | primitives.py (MOS, contact, tap, well); one module per block with its schematic beside it |
 | array | agquar/array/ | hex image reader, slice assembly (netlist + layout), row/channel layout engine |
-| benches | agquar/benches/ | ngspice bench templates and runners, numpy column model |
+| benches | agquar/benches/ | ngspice bench templates and runners (figures by .meas in the decks), the 16x16 array's load on the control lines, numpy column model |
+| cross-checks | agquar/benches/xcheck/ | hand-written decks that measure each reported figure a second way (no shared template or analysis code) |
 | sign-off | agquar/signoff/ | KLayout + Magic DRC, Magic extraction, netgen LVS |
 | views | agquar/views/ | LEF, Liberty, behavioural Verilog (later issues) |
 | reports | reports/long.md | the last long-form run: each row at each corner, worst corner named |

@@ -162,6 +162,25 @@ csel, rwl and sae together about 0.2 pJ; logic a few tenths of a pJ. Together �
 - The static part scales with how long the word line is on: dE/dt ≈ 1.2 V x 3.05 mA ≈ 3.7 pJ per ns at ff -40.
 - At `wl_to_sae` = 1.5 ns the worst word was 9.2–9.3 pJ, which is why the bench value is 1.0 ns.
 
+### Control-line drivers (measuring issue)
+
+Every control line is now driven by a drawn inverter chain (agquar/cells/driver.py) from its own
+supply pin, sized for its line in the 16x16 array; the bench hangs the rest of the array's gates
+and wire on the slice's pins (agquar/benches/array_load.py). Loads at Cox 8.2 fF/um2 plus overlap:
+
+| line | gates in the 16x16 array | wire (57 um met1) | chain [wp, wn] um, input first |
+|---|---|---|---|
+| word line | 16 level-3 cells, ~80 fF | 10 fF | [2.0, 0.84], [8, 3] |
+| csel | 8 mux passgates, ~45 fF | 10 fF | [1.5, 0.6], [5, 2] |
+| pre_b | 11 precharge pfets, ~75 fF | 10 fF | [1.5, 0.6], [5, 2] |
+| rwl | 3 reference cells, ~8 fF | 10 fF | [1, 0.42], [3, 1] |
+| sae | 24 comparators, ~340 fF | 10 fF | [1, 0.42], [3, 1.2], [8, 3], [24, 8] |
+
+Measured (tt 27, extracted slice): the sae chain takes 0.8 ns from sae_in to sae (four stages of
+about 0.2 ns: pfet_01v8_lvt at L 0.35 is slow at 1.2 V), the word line 0.36 ns; the drivers take
+1.6-1.7 pJ of a word, 0.8 pJ of it sae's. The estimate above (at most 1 pJ) was low by the sae
+chain's own stages and the slice's drawn control tracks (sae 126 fF in the slice alone).
+
 ## Numpy model against ngspice
 
 `column_model.py` solves, for each branch, the bitline voltage at which load, mux and cell carry
