@@ -13,6 +13,8 @@ Agreement (agquar.benches.xcheck.run.agree): counts (pattern errors, Monte Carlo
 equal; any other figure within TOL * max(|flow|, |xcheck|), TOL the spec's crosscheck tolerance;
 the margin, which crosses zero, within TOL * max(|flow|, |xcheck|, its row's limit).
 """
+import re
+
 import pytest
 
 from agquar.benches.xcheck import run as xcheck
@@ -36,8 +38,15 @@ def limit(fig):
 
 
 def test_plan_is_the_typical_corner_and_each_rows_worst():
+    """Each figure at the typical corner and at its row's worst corner in reports/long.md; a row
+    that ties at every corner there (worst '-') at every corner a read deck runs."""
     worst = xcheck.worst_corners()
-    assert set(worst) == {k for k, v in xcheck.FIGURES.items() if v[0]}, worst
+    tied = {k for k, v in xcheck.FIGURES.items() if v[0]} - set(worst)
+    text = xcheck.LONG_REPORT.read_text()
+    for k in tied:
+        assert re.search(rf"^\| {xcheck.FIGURES[k][0]} \|.*\| - \|$", text, re.M), k
+        assert k in xcheck.READ_FIGURES, k
+        assert all(k in figs for figs in PLAN.values() if set(figs) & set(xcheck.READ_FIGURES))
     assert set(PLAN[tuple(conditions.TYPICAL)]) == set(xcheck.FIGURES)
     for fig, c in worst.items():
         assert fig in PLAN[c] and c in conditions.corners(), (fig, c)

@@ -5,10 +5,10 @@
 # now (take it off), and when an item's files do not exist and it is not here.
 
 # ---- rows measured short of their limit (figures: reports/long.md, the long form) ----
-- {row: pattern_errors, why: "counts only on the 16x16 array, not built yet; the 4x2 slice reads 1 of 8 words wrong at ss/125 with no mismatch (gap 13.9 mV at the fixed 1.0 ns sense instant; replica issue)"}
-- {row: mc_read_errors, why: "slice, 40 seeds: wrong reads at 7 of 9 corners, 87 of 2,880 (ss/125 50, tt/125 17, ss/27 7); comparator and replica issues"}
-- {row: margin, why: "slice, 40 seeds: -19.2 mV at ss/125, 5.5 at tt/125, 15.2 at ss/27 (comparator-alone sigma; in-situ offset is the comparator issue)"}
-- {row: energy_per_word, why: "slice: 10.35 pJ at ff/-40 (9.75 at ff/27); the word line stays on a fixed 2 ns (replica issue); supplies other than vdd not counted yet (measuring issue)"}
+- {row: pattern_errors, why: "counts only on the 16x16 array, not built yet; the 4x2 slice reads every word right at all nine corners (no mismatch, R+C, drawn drivers)"}
+- {row: mc_read_errors, why: "slice, 40 seeds: 12 wrong reads of 320 at ss/125, none at the other 8 corners; comparator issue (reads that must reverse the previous decision)"}
+- {row: margin, why: "slice, 40 seeds, clocked comparator offset: -35.0 mV at ss/125, -6.4 at tt/125, 13.7 at ff/125, 19.6 at ss/27 (seed 22's ref_r01 comparator trips at -64 mV at ss/125); in-situ offset is the comparator issue"}
+- {row: energy_per_word, why: "slice, every supply counted (array vdd, drawn drivers 1.6-1.7 pJ, inputs): 11.08 pJ at ff/-40, 10.60 ff/27, 10.46 ff/125, 10.02 tt/-40; the word line stays on a fixed time (replica issue)"}
 # ---- rows with no measurement yet (their blocks are not built) ----
 - {row: wake_time, why: "wake sequencer and power switch not built yet"}
 - {row: gated_leakage, why: "power switch not built yet"}
@@ -20,7 +20,7 @@
 - {row: read_at_1v0, why: "stretch: 1.0 V read bench not built yet"}
 # ---- blocks, benches, deliverables and images of the brief not built yet ----
 - {item: array_16x16, why: "only the 4x2 slice is drawn"}
-- {item: row_decoder, why: "the slice's word lines are bench sources"}
+- {item: row_decoder, why: "the slice's word lines are driven by drawn inverter chains from bench logic inputs; no address decoder yet"}
 - {item: wake_sequencer, why: "no Verilog control yet"}
 - {item: power_switch, why: "not drawn yet"}
 - {item: replica_sae, why: "sense enable is a fixed bench delay"}

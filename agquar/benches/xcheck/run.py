@@ -569,17 +569,19 @@ def worst_corners(report=LONG_REPORT):
 
 
 def plan(report=LONG_REPORT):
-    """{corner: [figures]}: every figure at the typical corner and at its row's worst corner
-    (the gap, which has no row, at every corner where a read deck runs)."""
+    """{corner: [figures]}: every figure at the typical corner and at its row's worst corner.
+    Where a read deck runs, it measures every read figure: the gap (no row) and any read figure
+    whose row ties at every corner of the report (no worst corner: each corner is as bad)."""
     typ = tuple(conditions.TYPICAL)
     want = {typ: list(FIGURES)}
-    for k, c in worst_corners(report).items():
+    worst = worst_corners(report)
+    for k, c in worst.items():
         want.setdefault(c, [])
         if k not in want[c]:
             want[c].append(k)
     for c, ks in want.items():
-        if set(ks) & set(READ_FIGURES) and "gap_min_v" not in ks:
-            ks.append("gap_min_v")
+        if set(ks) & set(READ_FIGURES):
+            ks += [k for k in READ_FIGURES if k not in ks and k not in worst]
     return want
 
 
