@@ -24,4 +24,6 @@ def crosscheck(flow):
     from agquar.benches.xcheck import run as xcheck
     f, _ = flow
     got = xcheck.figures(f.run, xcheck.plan(), f.path("xcheck"), long=f.long)
+    rows = xcheck.compare(f.run, got)      # kept beside the run for the designer who reads it
+    f.path("xcheck", "compare.md").write_text(xcheck.compare_md(rows))
     return xcheck.flow_figures(f.run), got

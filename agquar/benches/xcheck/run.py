@@ -604,6 +604,17 @@ def compare(run, xcheck, spec=None, tol=None):
     return rows
 
 
+def compare_md(rows):
+    """The comparison as a short Markdown table."""
+    out = ["| figure | corner | flow | cross-check | difference | agree |", "|---|---|---|---|---|---|"]
+    for r in rows:
+        rel = "-" if r["rel"] is None else f"{100 * r['rel']:+.2f} %"
+        a, b = ("-" if v is None else f"{v:.6g}" for v in (r["flow"], r["xcheck"]))
+        out.append(f"| {r['figure']} | {r['corner']} | {a} | {b} | {rel} | "
+                   f"{'yes' if r['agree'] else 'NO'} |")
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(description=__doc__,
