@@ -55,6 +55,7 @@ class Flow:
         self.spec = check.load_spec()
         self.sizes = sizes or sizes_mod.load()
         self.jobs = int(os.environ.get("AGQUAR_JOBS", cores()))
+        self._levels = None
 
     # ---------------------------------------------------------------- helpers
     @property
@@ -108,9 +109,12 @@ class Flow:
         return read_image(self.image_path, slice_mod.SPINE)
 
     def expected_levels(self):
-        img = self.image()
-        g = img.geometry
-        return [img.level(a // g.mux, a % g.mux) for a in range(g.words)]
+        """Level of each address; read once (every run's figures are formed against it)."""
+        if self._levels is None:
+            img = self.image()
+            g = img.geometry
+            self._levels = [img.level(a // g.mux, a % g.mux) for a in range(g.words)]
+        return list(self._levels)
 
     # ---------------------------------------------------------------- stages
     def build(self, rundir=None, fault=None):

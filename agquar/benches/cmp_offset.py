@@ -93,19 +93,13 @@ T_EDGE = 50e-12         # sae edge
 OFF = dict(t_sae=0.2e-9, t_step=5e-12, vmax=0.15, niter=11, pre=1)
 
 
-def off_clock(timing=None, pre=None):
+def off_clock(timing, pre):
     """sae period, width and the stop time (s) of one offset search step with `pre` decisions
-    before the measured one."""
-    t = timing or _timing()
-    pre = OFF["pre"] if pre is None else pre
-    period, width = 1e-9 * t["period"], 1e-9 * t["sae_width"]
+    before the measured one; `timing` is sizes.yaml's (ns)."""
+    period, width = 1e-9 * timing["period"], 1e-9 * timing["sae_width"]
     return dict(t_period=period, t_width=width, t_stop=OFF["t_sae"] + (pre + 1) * period,
                 t_switch=OFF["t_sae"] + (pre - 0.5) * period)
 
-
-def _timing():
-    from ..design import sizes as sizes_mod
-    return sizes_mod.load()["timing"]
 TRAN = dict(t0=1e-9, t_high=4e-9, period=8e-9, t_step=2e-12)
 PATTERN = (+1, -1, +1, +1, -1, -1)   # sign of v(inn) - v(inp) per cycle: -1 -> t = 1
 
@@ -201,7 +195,7 @@ def offset_deck(cell: str, vcm: float, corner: str, temp: float, seeds, sizes: d
         cell=cell, subckt=subckt, lib=lib, section=f"{corner}_mm" if mismatch else corner,
         temp=temp, vdd=conditions.VDD, vcm=vcm, seeds=[int(s) for s in seeds], c_out=C_OUT,
         t_edge=T_EDGE, src=src, t_init=int(t_init), prev_t=prev_t, **off,
-        **off_clock(pre=off["pre"]))
+        **off_clock((sizes or load_sizes())["timing"], off["pre"]))
 
 
 def offset_mc(cell: str, vcm: float, corner: str, temp: float, seeds, rundir,
