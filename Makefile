@@ -10,9 +10,14 @@ export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 FLOW = $(PYTHON) -m agquar.flow --run $(RUN) --image $(IMAGE)
 
-.PHONY: setup main long build drc lvs pex bench mc model faults check test clean
+SCHEMATICS = agquar/cells/cmp_lvt.sch agquar/cells/cmp_nvt.sch
+
+.PHONY: setup docs main long build drc lvs pex bench cmp mc model faults check test clean
 setup:
 	bash .ci/setup
+# the schematics' drawings in docs/ (xschem, headless); tests/test_comparators.py holds them current
+docs:
+	$(PYTHON) -m agquar.cells.schematic --svg docs $(SCHEMATICS)
 main: setup
 	$(FLOW) main
 long: setup
@@ -27,6 +32,8 @@ lvs:
 	$(FLOW) lvs
 pex:
 	$(FLOW) pex
+cmp:
+	$(FLOW) cmp
 bench:
 	$(FLOW) bench
 mc:

@@ -3,7 +3,7 @@ extracted slice -> planted faults -> the spec table.
 
     python3 -m agquar.flow --run build/spine [--long] [--image F] STAGE
 
-Stages: build drc lvs pex bench mc model faults check, or main (all of them in order).  Every
+Stages: build drc lvs pex bench cmp mc model faults check, or main (all of them in order).  Every
 stage writes its figures to RUN/figures/<stage>.json, stamped with the run's id, the image's
 sha256 and the form (RUN/manifest.json); `check` holds them against the spec and refuses figures
 of another run or image.  Every figure names what it was measured on (`on`: the slice today).
@@ -237,68 +237,119 @@ class Flow:
         n = max(1, min(n, len(items)))
         return [items[i::n] for i in range(n)]
 
-    def stage_mc(self):
-        """Fixed-seed mismatch runs of the extracted slice and of each comparator: read errors
-        over all seeds, and the margin (smallest level-to-reference gap minus 3 sigma of that
-        reference's comparator offset)."""
+    def insitu_bench(self, netlist, rundir, corner):
+        """The in-situ comparator bench (benches/insitu.py) on `netlist` at the interconnect
+        corner paired with `corner`."""
+        from .benches import insitu
+        load = Path(netlist).parents[1] / "array_load.spice"
+        if not load.is_file():
+            raise FlowError(f"no array load {load}: run the build stage first")
+        rundir = Path(rundir)
+        rundir.mkdir(parents=True, exist_ok=True)
+        net = rc.corner_netlist(netlist, rundir, self.spec, corner)
+        return insitu.Bench(net, load, TOP, array_load.SUBCKT, self.sizes,
+                            self.expected_levels(), slice_mod.SPINE.mux, slice_mod.SPINE.rows,
+                            self.spec["supply_v"], self.sizes["timing"]["c_out"],
+                            slice_mod.CONTROL, rundir)
+
+    def stage_cmp(self):
+        """The comparators in the read path of the extracted slice (C only: the column's load,
+        mux and line C), nominal devices, at mc_corners: every comparator's trip point with each
+        neighbouring level, its decision time at the trip point -+ the overdrive, and the
+        kickback on the lines (benches/insitu.py)."""
         net = self.pex_netlist(kind="c")
-        # about four runs a worker, so the last round is short (40 seeds x 9 corners in the long
-        # form; one run a corner in CI's short form on 2 cores)
-        per_corner = min(len(self.seeds), max(1, -(-4 * self.jobs // len(self.corners))))
-        jobs = [(c, k, seeds) for c in self.corners
-                for k, seeds in enumerate(self.chunks(self.seeds, per_corner))]
+        od = self.spec["comparator"]["overdrive_mv"] / 1e3
+
+        def one(c):
+            p, t = c
+            b = self.insitu_bench(net, self.path("cmp", f"{p}_{t}"), p)
+            pairs = b.trips("trips", p, t, kick=True)[0][1]
+            dts = b.decision_times("timing", p, t, {n: d["trip"] for n, d in pairs.items()}, od)
+            res = dict(pairs=pairs, decision_time=dts)
+            self.path("cmp", f"{p}_{t}", "result.json").write_text(
+                json.dumps(res, indent=1, default=float))
+            return c, res
+        from .benches import insitu
+        rows = []
+        for (p, t), res in self.parallel(one, self.mc_corners):
+            corner = f"{p}/{t}"
+            dt, kick = insitu.decision_figure(res), insitu.kick_figure(res)
+            print(f"comparators {corner}: decision {dt and 1e9 * dt:.3g} ns, kickback "
+                  f"{1e3 * kick:.1f} mV, offsets " + ", ".join(
+                      f"{n} {1e3 * d['offset']:+.1f}" for n, d in sorted(res["pairs"].items())))
+            rows += [dict(row="cmp_decision_time", corner=corner,
+                          value=None if dt is None else 1e9 * dt, source="cmp"),
+                     dict(row="cmp_kickback", corner=corner, value=1e3 * kick, source="cmp")]
+        self.figures("cmp", rows)
+        return all(check.passes(self.spec["rows"][r["row"]], r["value"]) for r in rows)
+
+    @property
+    def mc_corners(self):
+        """Where the Monte Carlo and the in-situ comparator benches run: every corner in the
+        long form; in the short form the spec's mc_short_corners (typical and the worst corner
+        of each row they measure, from the last long run)."""
+        return self.corners if self.long else [tuple(c) for c in self.spec["mc_short_corners"]]
+
+    def nominal_offsets(self, p, t):
+        """Each pair's nominal in-situ offset (V) from the cmp stage, to centre the Monte Carlo
+        bisection on; {} when that stage has not run here."""
+        f = self.path("cmp", f"{p}_{t}", "result.json")
+        if not f.is_file():
+            return {}
+        return {n: d["offset"] for n, d in json.loads(f.read_text())["pairs"].items()}
+
+    def stage_mc(self):
+        """Fixed-seed mismatch runs of the extracted slice (C only): read errors of the image's
+        pattern over all seeds, and the margin from each comparator's in-situ offsets
+        (benches/insitu.py: the smallest gap over the seeds plus the mean offset in its
+        direction minus 3 sigma, per comparator and neighbouring level)."""
+        from .benches import insitu
+        net = self.pex_netlist(kind="c")
+        corners = self.mc_corners
+        # about four runs a worker of each kind, so the last round is short
+        per_corner = min(len(self.seeds), max(1, -(-4 * self.jobs // len(corners))))
+        chunks = list(enumerate(self.chunks(self.seeds, per_corner)))
+        jobs = [("read", c, k, seeds) for c in corners for k, seeds in chunks] + \
+               [("insitu", c, k, seeds) for c in corners for k, seeds in chunks]
 
         def one(job):
-            (p, t), k, seeds = job
-            return (p, t), self.read_bench(net, self.path("mc", f"{p}_{t}", f"chunk{k}"), p, t,
-                                           seeds)
-        runs = {}
-        for c, res in self.parallel(one, jobs):
-            runs.setdefault(c, []).extend(res)
-        sigma = self.cmp_sigma(runs)
+            kind, (p, t), k, seeds = job
+            rd = self.path("mc", f"{p}_{t}", f"{kind}{k}")
+            if kind == "read":
+                return job, self.read_bench(net, rd, p, t, seeds)
+            b = self.insitu_bench(net, rd, p)
+            return job, [pairs for _, pairs in b.trips(
+                "offset", p, t, seeds=seeds, centre=self.nominal_offsets(p, t),
+                bracket=insitu.MC_BRACKET, steps=insitu.MC_STEPS)]
+        reads, offsets = {}, {}
+        for (kind, c, _k, _s), res in self.parallel(one, jobs):
+            (reads if kind == "read" else offsets).setdefault(c, []).extend(res)
         rows, summary = [], {}
-        for (p, t), results in runs.items():
+        for (p, t) in corners:
             corner = f"{p}/{t}"
-            margin = read.margin(results, sigma[corner])
+            results, pairs = reads[(p, t)], offsets[(p, t)]
+            margin, worst, stats = insitu.margin(pairs)
             errors = read.errors_over_seeds(results)
             self.path("mc", f"{p}_{t}", "results.json").write_text(
                 json.dumps(results, indent=1, default=float))
+            self.path("mc", f"{p}_{t}", "insitu.json").write_text(
+                json.dumps(dict(seeds=pairs, stats=stats, margin=margin, worst=worst),
+                           indent=1, default=float))
             summary[corner] = dict(seeds=len(results), errors=errors, margin_mv=1e3 * margin,
-                                   gap_min_mv=1e3 * min(res["gap_min"] for res in results),
-                                   sigma_cmp_mv={r: 1e3 * v for r, v in sigma[corner].items()})
+                                   worst_pair=worst,
+                                   insitu_errors=sum(not d["right"] for s in pairs
+                                                     for d in s.values()),
+                                   clipped=sum(d["clipped"] for s in pairs for d in s.values()),
+                                   pairs={n: {k: 1e3 * v for k, v in st.items()}
+                                          for n, st in stats.items()})
             print(f"mc {corner}: {len(results)} seeds, {errors} read errors, margin "
-                  f"{1e3 * margin:.1f} mV")
+                  f"{1e3 * margin:.1f} mV ({worst}: sigma {1e3 * stats[worst]['sigma']:.1f}, "
+                  f"mean {1e3 * stats[worst]['mean']:+.1f} mV)")
             rows += [dict(row="mc_read_errors", corner=corner, value=errors, source="mc"),
                      dict(row="margin", corner=corner, value=1e3 * margin, source="mc")]
         self.path("mc", "summary.json").write_text(json.dumps(summary, indent=1))
         self.figures("mc", rows)
         return all(check.passes(self.spec["rows"][r["row"]], r["value"]) for r in rows)
-
-    def cmp_sigma(self, runs=None, corners=None):
-        """Comparator input offset sigma (V) per corner and reference, from the comparators' own
-        fixed-seed Monte Carlo at each reference's mean level.  Cached in RUN/mc/cmp_sigma.json."""
-        from .benches import cmp_offset
-        cache = self.path("mc", "cmp_sigma.json")
-        known = json.loads(cache.read_text()) if cache.is_file() else {}
-        corners = corners or self.corners
-        todo = [(p, t, r) for p, t in corners for r in REFS if r not in known.get(f"{p}/{t}", {})]
-
-        def vcm(p, t, r):
-            if runs and (p, t) in runs:
-                vals = [rd["refs"][r] for res in runs[(p, t)] for rd in res["reads"]]
-                return sum(vals) / len(vals)
-            return cmp_offset.REFS[r][1]
-
-        def one(job):
-            p, t, r = job
-            st = cmp_offset.offset_mc(cmp_offset.REF_CELL[r], vcm(p, t, r), p, t, self.seeds,
-                                      self.path("mc", "cmp", f"{r}_{p}_{t}"))
-            return job, st["sigma_mV"] / 1e3
-        for (p, t, r), sig in self.parallel(one, todo) if todo else []:
-            known.setdefault(f"{p}/{t}", {})[r] = sig
-        cache.parent.mkdir(parents=True, exist_ok=True)
-        cache.write_text(json.dumps(known, indent=1))
-        return known
 
     def stage_model(self):
         """The numpy column model against an ngspice DC run of the column, each corner."""
@@ -340,12 +391,19 @@ class Flow:
         return res["errors"] > 0, f"{res['errors']} words read wrong"
 
     def fault_mid_ref_double_w(self):
-        """Margin row with ref_r12 drawn at twice its W."""
+        """Margin row with ref_r12 drawn at twice its W: the fault's gaps in the read path
+        (nominal devices) with the design's in-situ offset statistics at the fault's corner
+        (the fault moves a reference, not a comparator; from the mc stage)."""
+        from .benches import insitu
         rd = self.fault_run("mid_ref_double_w")
         p, t = self.fault_corner("mid_ref_double_w")
-        res = self.read_bench(self.fault_netlist(rd), rd / "bench", p, t)[0]
-        sigma = self.cmp_sigma(corners=[(p, t)])[f"{p}/{t}"]
-        margin = read.margin([res], sigma)
+        stats_file = self.path("mc", f"{p}_{t}", "insitu.json")
+        if not stats_file.is_file():
+            raise FlowError(f"no in-situ offsets {stats_file}: run the mc stage at {p}/{t} first")
+        stats = json.loads(stats_file.read_text())["stats"]
+        b = self.insitu_bench(self.fault_netlist(rd), rd / "insitu", p)
+        gaps = b.trips("gaps", p, t, steps=0)[0][1]
+        margin = insitu.margin_with(gaps, stats)
         lim = self.spec["rows"]["margin"]
         return not check.passes(lim, 1e3 * margin), f"margin {1e3 * margin:.1f} mV"
 
@@ -376,7 +434,7 @@ class Flow:
         return all(r["value"] for r in rows)
 
     def do(self, stage):
-        order = ["build", "drc", "lvs", "pex", "bench", "mc", "model", "faults"]
+        order = ["build", "drc", "lvs", "pex", "bench", "cmp", "mc", "model", "faults"]
         if stage == "check":
             return self.check()
         if stage != "main":
@@ -407,6 +465,34 @@ class Flow:
                           ["--manifest", str(self.path("manifest.json")),
                            "--out", str(self.path("report.md"))])
 
+    def comparator_table(self):
+        """Markdown: the comparators in situ at each corner (cmp and mc stages)."""
+        summary = self.path("mc", "summary.json")
+        mc = json.loads(summary.read_text()) if summary.is_file() else {}
+        out = ["## Comparators in situ (nominal: offset, kickback, decision time; "
+               f"{len(self.seeds)}-seed Monte Carlo: sigma, margin)", "",
+               "| corner | nominal offsets (mV) | kick (mV) | decision (ns) | sigma max (mV) | "
+               "margin (mV), pair | seeds wrong in situ | trip at a bracket end |",
+               "|---|---|---|---|---|---|---|---|"]
+        for p, t in self.corners:
+            f = self.path("cmp", f"{p}_{t}", "result.json")
+            if not f.is_file():
+                continue
+            res = json.loads(f.read_text())
+            offs = " ".join(f"{n} {1e3 * d['offset']:+.1f}" for n, d in sorted(res["pairs"].items()))
+            kick = 1e3 * max(d["kick"] for d in res["pairs"].values())
+            dts = res["decision_time"].values()
+            m = mc.get(f"{p}/{t}")
+            if m:
+                sig = max(v["sigma"] for v in m["pairs"].values())
+                tail = (f"{sig:.1f} | {m['margin_mv']:.1f}, {m['worst_pair']} | "
+                        f"{m['insitu_errors']} | {m['clipped']} |")
+            else:
+                tail = "- | - | - | - |"
+            out.append(f"| {p}/{t} | {offs} | {kick:.1f} | "
+                       f"{max(dts) * 1e9 if dts else float('nan'):.2f} | {tail}")
+        return "\n".join(out)
+
     def write_long_report(self, times):
         """RUN/long.md: each pvt row at each corner with its worst corner, then the whole spec
         table and the list; the run time and the cores it had."""
@@ -418,8 +504,9 @@ class Flow:
                 f"{m['image_sha256'][:12]}), measured on the {self.OBJECT}. Run time "
                 f"{times['total'] / 60:.1f} min on {m['cores']} cores with {m['jobs']} workers "
                 f"(minutes: {steps}).\n\n"
-                f"## Binding and stretch rows at every corner (worst corner named; '-' where every "
-                f"corner gives the same figure)\n\n{check.corner_matrix(self.spec, figs)}\n\n"
+                f"## Binding, design and stretch rows at every corner (worst corner named; '-' "
+                f"where every corner gives the same figure)\n\n"
+                f"{check.corner_matrix(self.spec, figs)}\n\n{self.comparator_table()}\n\n"
                 f"## Spec table and the not-yet-met list\n\n{self.path('report.md').read_text()}")
         self.path("long.md").write_text(text)
 
@@ -427,8 +514,8 @@ class Flow:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("stage", choices=["build", "drc", "lvs", "pex", "bench", "mc", "model",
-                                      "faults", "check", "main"])
+    ap.add_argument("stage", choices=["build", "drc", "lvs", "pex", "bench", "cmp", "mc",
+                                      "model", "faults", "check", "main"])
     ap.add_argument("--run", default="build/spine")
     ap.add_argument("--image", default=str(DEFAULT_IMAGE))
     ap.add_argument("--long", action="store_true")

@@ -43,6 +43,22 @@ def test_short_form_is_typical_the_extremes_and_each_rows_worst_corner():
     assert {tuple(c) for c in SPEC["short_corners"]} == want, (worst, SPEC["short_corners"])
 
 
+def test_short_monte_carlo_runs_at_typical_and_each_monte_carlo_rows_worst_corner():
+    """The short form's Monte Carlo and in-situ comparator benches (rows marked short: mc) run
+    at the typical corner and the corner where each such row was worst in the committed
+    long-form report, no more."""
+    worst = check.parse_worst(LONG_REPORT.read_text())
+    mc_rows = [r for r, v in SPEC["rows"].items() if v.get("short") == "mc"]
+    assert set(mc_rows) == {"margin", "mc_read_errors", "cmp_decision_time", "cmp_kickback"}
+    want = {tuple(SPEC["typical_corner"])}
+    for rid in mc_rows:
+        if rid in worst:
+            p, t = worst[rid].split("/")
+            want.add((p, int(t)))
+    assert {tuple(c) for c in SPEC["mc_short_corners"]} == want, (worst, SPEC["mc_short_corners"])
+    assert want <= {tuple(c) for c in SPEC["short_corners"]}
+
+
 def test_the_extremes_are_slow_cold_and_fast_hot():
     assert SPEC["typical_corner"] == ["tt", 27]
     cold, hot = min(SPEC["temperatures_c"]), max(SPEC["temperatures_c"])

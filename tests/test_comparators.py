@@ -1,27 +1,17 @@
-"""Comparators (cmp_n, cmp_p) and the Gray decoder at transistor level, short form.
+"""Comparators (cmp_lvt, cmp_nvt) and the Gray decoder at transistor level, short form: each cell
+alone, netlisted from its xschem schematic with agquar/design/sizes.yaml.
 
-Runs ngspice (at most three at a time, one thread each) on the netlists that
-agquar.cells.schematic makes from the xschem schematics with agquar/design/sizes.yaml.
-
-Corners, seeds and supply are the spec's (agquar/spec/conditions.py): the short corners, the
-short form's seeds, the typical corner for the Monte Carlo.
-
-Offset limit (8 fixed seeds, tt 27 C, nominal reference):
-  The read margin row needs (level-to-reference gap) - 3 sigma(comparator) >= 20 mV; the worst
-  Monte Carlo gap of the extracted slice at tt 27 C is about 80 mV (8 seeds, drivers drawn), so
-  3 sigma must stay under ~60 mV.  Measured clocked as in the read (cmp_offset.OFF: a decision
-  before the measured one; from the DC operating point the offsets were ~1.4x smaller), the
-  8-seed values at tt 27 C are about 3.9 mV (cmp_n at ref_r12), 13.3 mV (cmp_n at ref_r01) and
-  10.7 mV (cmp_p at ref_r23).  Limit 16 mV for both: 3 sigma stays at or under 48 mV, a
-  factor-of-2 regression of ref_r01's or ref_r23's comparator (21 mV or more) fails, and the
-  8-seed estimate (relative standard error about 27 %) of the design as drawn passes.  The 8-seed mean must be
-  consistent with zero (under 3 sigma / sqrt(8)); the systematic offset is checked separately
-  without mismatch (under 1 mV for either previous decision: the circuit is symmetric, so more
-  means a wiring, sense or loading error).
+Runs ngspice (at most three at a time, one thread each).  Corners and supply are the spec's
+(agquar/spec/conditions.py): the short corners.  The comparators' offsets, decision time and
+kickback are measured where they work, in the read path of the extracted slice
+(agquar/benches/insitu.py, the flow's cmp and mc stages, tests/test_insitu.py); here each cell
+must decide +-20 mV at the extreme common modes of its reference, hold t while sae is low, and
+keep its ports and sizes.
 """
 from __future__ import annotations
 
 import copy
+import re
 import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -40,16 +30,12 @@ def _kit():
         pytest.fail("nokit: PDK_ROOT, ngspice or xschem missing")
 
 CELLS = Path(schematic.REPO) / "agquar" / "cells"
-PORTS = {"cmp_n": ["vdd", "vss", "sae", "inp", "inn", "t", "tb"],
-         "cmp_p": ["vdd", "vss", "sae", "inp", "inn", "t", "tb"],
+PORTS = {"cmp_lvt": ["vdd", "vss", "en", "sae", "inp", "inn", "t", "tb"],
+         "cmp_nvt": ["vdd", "vss", "en", "sae", "inp", "inn", "t", "tb"],
          "gray_dec": ["vdd", "vss", "t1", "t2b", "t3b", "q1", "q0"]}
 CORNERS = conditions.corners(long=False)
 TYPICAL = tuple(conditions.TYPICAL)
-SIGMA_LIMIT_MV = {"cmp_n": 16.0, "cmp_p": 16.0}
-MEAN_LIMIT_MV = 1.0     # systematic offset (no mismatch), either previous decision
-MC_POINTS = [("cmp_n", "r12"), ("cmp_n", "r01"), ("cmp_p", "r23")]
 JOBS = max(1, min(3, int(os.environ.get("AGQUAR_JOBS", 3))))   # ngspice runs at a time
-SEEDS = conditions.seeds(long=False)
 
 
 @pytest.fixture(scope="module")
@@ -74,15 +60,6 @@ def tran(rundir, sizes):
         return dict(ex.map(work, jobs))
 
 
-@pytest.fixture(scope="module")
-def mc(rundir, sizes):
-    def work(p):
-        cell, ref = p
-        return p, cb.offset_mc(cell, cb.REFS[ref][1], *TYPICAL, SEEDS, rundir / "mc", sizes=sizes)
-    with ThreadPoolExecutor(JOBS) as ex:
-        return dict(ex.map(work, MC_POINTS))
-
-
 # ---------------------------------------------------------------- netlister
 
 @pytest.mark.parametrize("cell", sorted(PORTS))
@@ -95,7 +72,7 @@ def test_netlist_numeric_and_ports(cell, sizes, monkeypatch, tmp_path):
     for line in devs:
         w = line.split()
         assert len(w) == 10, line                                  # X d g s b model L W nf m
-        # lvt devices, and the native input pair of cmp_p (ref_r23 sits below an lvt Vt)
+        # lvt devices, and the native input pair of cmp_nvt (ref_r12, ref_r23: low common mode)
         assert w[5] in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
                         "sky130_fd_pr__nfet_03v3_nvt"), line
         kv = dict(x.split("=") for x in w[6:])
@@ -108,16 +85,16 @@ def test_netlist_numeric_and_ports(cell, sizes, monkeypatch, tmp_path):
 
 def test_netlist_sizes_come_from_yaml(sizes):
     s = copy.deepcopy(sizes)
-    s["cmp_n"]["w_in"] = 7.77
-    text = schematic.netlist(CELLS / "cmp_n.sch", s)
+    s["cmp_lvt"]["w_in"] = 7.77
+    text = schematic.netlist(CELLS / "cmp_lvt.sch", s)
     assert sum("W=7.77 " in l for l in text.splitlines()) == 2     # the input pair only
 
 
 def test_netlister_rejects_unresolved_size(sizes):
     s = copy.deepcopy(sizes)
-    del s["cmp_p"]["w_in"]
-    with pytest.raises(schematic.NetlistError, match="cmp_p.w_in"):
-        schematic.netlist(CELLS / "cmp_p.sch", s)
+    del s["cmp_nvt"]["w_in"]
+    with pytest.raises(schematic.NetlistError, match="cmp_nvt.w_in"):
+        schematic.netlist(CELLS / "cmp_nvt.sch", s)
 
 
 def test_netlister_rejects_unknown_section_and_missing_symbol(sizes, tmp_path):
@@ -134,9 +111,9 @@ def test_netlister_rejects_unknown_section_and_missing_symbol(sizes, tmp_path):
 
 def test_netlister_rejects_below_minimum(sizes):
     s = copy.deepcopy(sizes)
-    s["cmp_p"]["l_in"] = 0.15          # pfet_01v8_lvt needs L >= 0.35
+    s["cmp_nvt"]["l_rl"] = 0.15        # pfet_01v8_lvt needs L >= 0.35
     with pytest.raises(schematic.NetlistError, match="below the minimum"):
-        schematic.netlist(CELLS / "cmp_p.sch", s)
+        schematic.netlist(CELLS / "cmp_nvt.sch", s)
 
 
 # ---------------------------------------------------------------- comparators
@@ -157,49 +134,10 @@ def test_decides_and_holds(tran, cell, corner, temp):
 
 def test_sense_of_t(tran):
     """t = 1 exactly in the cycles where the data line (inn) is below the reference (inp)."""
-    r = tran[("cmp_n", *TYPICAL)][0]
+    r = tran[("cmp_lvt", *TYPICAL)][0]
     for cyc, sign in zip(r["cycles"], cb.PATTERN):
         assert (cyc["t"] > conditions.VDD / 2) == (sign < 0)
         assert (cyc["tb"] > conditions.VDD / 2) == (sign > 0)
-
-
-@pytest.mark.parametrize("point", MC_POINTS, ids=lambda p: f"{p[0]}-{p[1]}")
-def test_mc_offset_sigma(mc, point):
-    r = mc[point]
-    cell = point[0]
-    assert r["n"] == len(SEEDS)
-    print(f"{point}: mean {r['mean_mV']:+.2f} mV sigma {r['sigma_mV']:.2f} mV")
-    assert r["sigma_mV"] < SIGMA_LIMIT_MV[cell], r
-    # the mean of 8 seeds is consistent with zero (systematic offset is tested without mismatch)
-    assert abs(r["mean_mV"]) < 3 * r["sigma_mV"] / len(SEEDS) ** 0.5, r
-    assert r["sigma_mV"] > 0.5, "no mismatch: is the _mm section in use?"
-
-
-@pytest.mark.parametrize("cell", sorted(cb.CELL_REFS))
-def test_systematic_offset_and_hysteresis(rundir, sizes, cell):
-    """Without mismatch the offset is below 1 mV at the extreme common modes, whichever
-    decision the SR latch held just before (pre=0: the latch state set, then one decision; the
-    buffers keep lp/ln loads state-independent).  This is the circuit's symmetry; the memory of
-    decisions further back (cmp_p at 0.6 V: +-1.2 mV after one more decision) is the in-situ
-    offset's, which the margin takes from the clocked search."""
-    jobs = [(v, ti) for v in cb.cms_for(cell, "ext") for ti in (0, 1)]
-
-    def work(j):
-        v, ti = j
-        r = cb.offset_mc(cell, v, *TYPICAL, SEEDS[:1], rundir / "sys", sizes=sizes, mismatch=False,
-                         t_init=ti, name=f"sys_{cell}_{v:g}_{ti}", pre=0, prev=None)
-        return j, r["offsets_mV"][0]
-    with ThreadPoolExecutor(JOBS) as ex:
-        got = dict(ex.map(work, jobs))
-    assert all(abs(o) < MEAN_LIMIT_MV for o in got.values()), got
-
-
-def test_mc_seeds_repeat(rundir, sizes, mc):
-    """Fixed seeds give the same offsets when run again, alone and in another order."""
-    again = cb.offset_mc("cmp_n", cb.REFS["r12"][1], *TYPICAL, [SEEDS[2], SEEDS[0]], rundir / "mc2",
-                         sizes=sizes)
-    first = mc[("cmp_n", "r12")]["offsets_mV"]
-    assert again["offsets_mV"] == [first[2], first[0]]
 
 
 # ---------------------------------------------------------------- decoder
@@ -211,3 +149,36 @@ def test_gray_decoder(rundir, sizes, corner, temp):
     assert [got[L]["want"] for L in range(4)] == ["00", "01", "11", "10"]
     assert r["ok"], [row for row in r["rows"] if not row["ok"]]
     assert r["delay_ps"] is not None and r["delay_ps"] < 1000
+
+
+# ---------------------------------------------------------------- drawings
+
+@pytest.mark.parametrize("cell", sorted(cb.CELL_REFS))
+def test_docs_drawing_is_the_schematic_as_it_stands(cell, tmp_path, monkeypatch):
+    """docs/<cell>.svg is xschem's headless export of the schematic as committed (make docs)."""
+    monkeypatch.setenv("HOME", str(tmp_path / "empty_home"))
+    fresh = schematic.svg(CELLS / f"{cell}.sch", tmp_path / f"{cell}.svg")
+    committed = Path(schematic.REPO) / "docs" / f"{cell}.svg"
+    assert committed.is_file(), f"{committed} missing: run make docs"
+    assert fresh.read_bytes() == committed.read_bytes(), f"{committed} is stale: run make docs"
+
+
+@pytest.mark.parametrize("cell", sorted(cb.CELL_REFS))
+def test_schematic_is_drawn_with_wires_and_has_a_symbol(cell):
+    """Devices joined by wires (every terminal of every transistor ends on a wire), and a
+    symbol with the schematic's pins."""
+    text = (CELLS / f"{cell}.sch").read_text()
+    wires = [l for l in text.splitlines() if l.startswith("N ")]
+    devices = [l for l in text.splitlines() if l.startswith("C {sky130_fd_pr/")]
+    assert devices and len(wires) >= 2 * len(devices), (len(wires), len(devices))
+    ends = set()
+    for w in wires:
+        x1, y1, x2, y2 = (float(v) for v in w.split()[1:5])
+        ends |= {(x1, y1), (x2, y2)}
+    for d in devices:
+        x, y = (float(v) for v in d.split("}")[1].split()[:2])
+        pins = [(x + 20, y - 30), (x - 20, y), (x + 20, y + 30)]     # d/s, g, s/d (unflipped)
+        assert all(p in ends for p in pins), f"{cell}: a terminal of {d[:80]} is on no wire"
+    sym = (CELLS / f"{cell}.sym").read_text()
+    pins = re.findall(r"^B 5 .*\{name=(\w+) dir=", sym, re.M)
+    assert sorted(pins) == sorted(PORTS[cell]), pins

@@ -282,7 +282,7 @@ def _supply_line(deck, node="vdd"):
 
 
 def _cmp_decks(corner, temp):
-    cell = "cmp_n"
+    cell = "cmp_lvt"
     sub = SUB.format(cell=cell)
     vcm = cmp_offset.REFS["r12"][1]
     return {

@@ -1,11 +1,13 @@
 """Every figure the flow reports against its independent, hand-written deck
-(agquar/benches/xcheck/: read_xcheck.cir, mc_xcheck.cir, cmp_offset_xcheck.cir,
-column_dc_xcheck.cir and run.py), at the typical corner and at each row's worst corner of the
-committed long-form report; and that the agreement rule bites.
+(agquar/benches/xcheck/: read_xcheck.cir, mc_xcheck.cir, insitu_xcheck.cir,
+insitu_timing_xcheck.cir, column_dc_xcheck.cir and run.py), at the typical corner and at each
+row's worst corner of the committed long-form report; and that the agreement rule bites.
 
 The decks share no template and no analysis code with the flow: their own stimulus, their own
-.meas, their own comparator offset method (a slow triangular ramp under continuous clocking, not
-a bisection).  They run on the netlists of the flow run the other end-to-end tests use (the
+.meas, their own cut of the comparator gates and their own trip-point method (a ladder of shifts
+in one transient, not a bisection).  The margin is formed again by the cross-check's own code
+from the per-seed in-situ data the flow measured; those trip points are held against the
+ladder's at nominal (trip_dev_mv).  They run on the netlists of the flow run the other end-to-end tests use (the
 session fixtures `flow` and `crosscheck` of tests/conftest.py: build/ci), in one pool of at most
 as many ngspice runs as this process has cores.
 
@@ -24,7 +26,7 @@ SPEC = check.load_spec()
 TOL = conditions.TOLERANCES["crosscheck"]
 PLAN = xcheck.plan()                               # {corner: [figures]}
 CASES = [(fig, c) for c, figs in PLAN.items() for fig in figs]
-SCALED = ("access_ns", "energy_pj", "gap_min_v", "margin_mv")
+SCALED = ("access_ns", "energy_pj", "gap_min_v", "margin_mv", "decision_ns", "kick_mv")
 COUNTS = ("pattern", "mc_errors")
 
 
@@ -44,7 +46,13 @@ def test_plan_is_the_typical_corner_and_each_rows_worst():
     tied = {k for k, v in xcheck.FIGURES.items() if v[0]} - set(worst)
     text = xcheck.LONG_REPORT.read_text()
     for k in tied:
-        assert re.search(rf"^\| {xcheck.FIGURES[k][0]} \|.*\| - \|$", text, re.M), k
+        row = xcheck.FIGURES[k][0]
+        if not re.search(rf"^\| {row} \|", text, re.M):
+            # a row the last long run did not measure: typical only, and on the list until
+            # the long form has measured it
+            assert row in check.load_not_yet_met(), (k, row)
+            continue
+        assert re.search(rf"^\| {row} \|.*\| - \|$", text, re.M), k
         assert k in xcheck.READ_FIGURES, k
         assert all(k in figs for figs in PLAN.values() if set(figs) & set(xcheck.READ_FIGURES))
     assert set(PLAN[tuple(conditions.TYPICAL)]) == set(xcheck.FIGURES)
@@ -58,10 +66,21 @@ def test_figure_agrees_with_its_independent_deck(crosscheck, fig, corner):
     a, b = fl[fig].get(corner), got[corner].get(fig)
     assert a is not None, f"the flow reports no {fig} at {corner}"
     assert b is not None, f"the cross-check measured no {fig} at {corner}"
-    detail = {k: got[corner][k] for k in ("read", "sigma_mv", "vcm") if k in got[corner]}
+    detail = {k: got[corner][k] for k in ("read", "insitu") if k in got[corner]}
     detail.get("read", {}).pop("meas", None)
     assert xcheck.agree(a, b, limit(fig), TOL, count=xcheck.FIGURES[fig][2]), \
         (fig, corner, "flow", a, "xcheck", b, detail)
+
+
+@pytest.mark.parametrize("corner", sorted({c for c, figs in PLAN.items()
+                                           if set(figs) & {"decision_ns", "kick_mv"}}
+                                          | {tuple(conditions.TYPICAL)}), ids=cid)
+def test_in_situ_trip_points_agree_with_the_ladder(crosscheck, corner):
+    """The flow's nominal in-situ trip point of every comparator and level (bisection) lies
+    within TRIP_TOL_MV of the cross-check's ladder."""
+    _, got = crosscheck
+    dev = got[corner].get("trip_dev_mv")
+    assert dev is not None and dev <= xcheck.TRIP_TOL_MV, (corner, dev, got[corner].get("insitu"))
 
 
 # ------------------------------------------------------------------ the rule bites

@@ -37,7 +37,7 @@ def test_every_control_line_has_a_non_inverting_chain_on_its_own_supply():
 
 def test_an_odd_stage_count_is_refused():
     bad = sizes_mod.load()
-    bad["drivers"]["sae"] = bad["drivers"]["sae"][:3]
+    bad["drivers"]["sae"] = bad["drivers"]["sae"][:1]
     with pytest.raises(sizes_mod.SizesError, match="even number"):
         sizes_mod.validate(bad)
 
@@ -51,8 +51,10 @@ def test_array_load_brings_each_line_to_the_16x16_arrays_gates():
         if line.startswith("wl"):          # 16 cells on a word line, the missing ones level 3
             assert len(here) + len(extra) == a["cols"]
             assert {d.w for d in extra} <= {SIZES["cell"]["w"][3]}
-        elif line == "rwl":                # the three reference cells are all in the slice
-            assert extra == []
+        elif line == "rwl":                # the reference cells are all in the slice; the
+            tails = [d for d in here if d.name.startswith("cmp_")]      # preamp tails are not
+            assert tails and len(extra) == len(tails) * (a["cols"] // SPINE.mux - 1)
+            assert all(d.name.startswith("ld_rwl_cmp_") for d in extra)
         else:                              # 8 data columns' worth of the slice's one; the
             data = [d for d in here if not d.name.startswith("ref_")]   # references are shared
             assert len(extra) == len(data) * (a["cols"] // SPINE.mux - 1)
@@ -76,7 +78,7 @@ def test_every_source_of_the_read_deck_is_counted_in_every_periods_energy():
     deck, sch = _deck()
     sources = [l.split()[0][1:] for l in deck.splitlines()
                if re.match(r"^V\S+ \S+ 0 ", l) and l.split()[1] != "vss"]
-    assert set(sources) == set(["vdd"] + slice_mod.DRIVER_SUPPLIES + slice_mod.INPUTS)
+    assert set(sources) == set(["vdd", "vdd_cmp"] + slice_mod.DRIVER_SUPPLIES + slice_mod.INPUTS)
     for k in range(len(sch.addresses) + 1):
         meas = [l for l in deck.splitlines() if l.startswith(f".meas tran e_{k}_")]
         counted = {s for s in sources for l in meas if f"i(v{s})" in l}
@@ -94,10 +96,12 @@ def test_every_figure_comes_from_a_meas_in_the_deck():
 
 
 def test_word_energy_counts_eight_data_columns_once_each_and_the_drivers_once():
-    m = {"e_0_vdd": 2.0, "e_1_vdd": 0.5, "e_0_in": 0.01}
+    """The column's vdd and its three comparators' vdd_cmp count once per data column (8), the
+    references and the drivers once."""
+    m = {"e_0_vdd": 2.0, "e_1_vdd": 0.5, "e_0_in": 0.01, "e_0_vdd_cmp": 0.3}
     m.update({f"e_0_{s}": 0.1 for s in slice_mod.DRIVER_SUPPLIES})
     e = read.word_energy(m, 0, 1, slice_mod.CONTROL, 8)
-    assert e == pytest.approx(8 * (2.0 - 0.5) + 0.5 + 5 * 0.1 + 0.01)
+    assert e == pytest.approx(8 * (2.0 - 0.5 + 0.3) + 0.5 + 5 * 0.1 + 0.01)
 
 
 LOG = """\

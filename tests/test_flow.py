@@ -60,7 +60,7 @@ def test_lvs_unique_match_with_pins_and_sizes(flow):
 def met_or_listed(f, stage, row):
     """A binding figure passes at every corner, or stands on the one not-yet-met list."""
     got = values(f, stage, row)
-    assert set(got) >= {f"{p}/{t}" for p, t in f.corners}, got
+    assert set(got) >= set(check.required_corners(f.spec, f.spec["rows"][row], f.form)), got
     ok = all(check.passes(f.spec["rows"][row], v) for v in got.values())
     assert ok or row in check.load_not_yet_met(), (row, got)
     return ok
@@ -72,6 +72,7 @@ def test_every_word_reads_back_after_extraction_at_short_corners(flow):
 
 
 @pytest.mark.parametrize("stage, row", [("bench", "access_time"), ("bench", "energy_per_word"),
+                                        ("cmp", "cmp_decision_time"), ("cmp", "cmp_kickback"),
                                         ("mc", "margin"), ("mc", "mc_read_errors"),
                                         ("model", "model_level_error")])
 def test_figure_rows_are_measured_at_short_corners(flow, stage, row):

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from agquar.benches import column_model, read
+from agquar.benches import column_model, insitu, read
 from agquar.benches.xcheck import run as xcheck
 from agquar.spec import conditions
 
@@ -44,8 +44,8 @@ def mc_figure(f, c, fig):
     results = [f.figures_of(r["meas"]) for r in stored]
     if fig == "mc_errors":
         return read.errors_over_seeds(results)
-    sigma = json.loads(f.path("mc", "cmp_sigma.json").read_text())[f"{c[0]}/{c[1]}"]
-    return 1e3 * read.margin(results, sigma)
+    seeds = json.loads(f.path("mc", key(c), "insitu.json").read_text())["seeds"]
+    return 1e3 * insitu.margin(seeds)[0]
 
 
 def model_figure(f, c, fig):
@@ -54,15 +54,21 @@ def model_figure(f, c, fig):
     return 100 * column_model.worst_error(row["rel_err"])
 
 
-FIGURE_OF = {"access_ns": bench_figure, "energy_pj": bench_figure, "gap_min_v": bench_figure,
+def cmp_figure(f, c, fig):
+    res = json.loads(f.path("cmp", key(c), "result.json").read_text())
+    if fig == "decision_ns":
+        return 1e9 * insitu.decision_figure(res)
+    return 1e3 * insitu.kick_figure(res)
+
+
+FIGURE_OF = {"decision_ns": cmp_figure, "kick_mv": cmp_figure, "access_ns": bench_figure, "energy_pj": bench_figure, "gap_min_v": bench_figure,
              "pattern": bench_figure, "mc_errors": mc_figure, "margin_mv": mc_figure,
              "model_err_pct": model_figure}
 
 
 # ---------------------------------------------------------------- the mutants
-def plus_3_sigma(results, sigma):
-    return read.smallest(g + 3 * sigma[r] for res in results for rd in res["reads"]
-                         for r, g in rd["gaps"].items())
+def plus_3_sigma(gap_min, side, mean, sigma):
+    return gap_min + side * mean + 3 * sigma
 
 
 # name -> (figure, patches {(module, attribute): value}, factor on the figure)
@@ -72,8 +78,10 @@ MUTANTS = {
     "energy_halved": ("energy_pj", {}, 0.5),
     "energy_from_lowest_read": ("energy_pj", {(read, "highest"): min}, 1.0),
     "gap_doubled": ("gap_min_v", {}, 2.0),
-    "margin_plus_3_sigma": ("margin_mv", {(read, "margin"): plus_3_sigma}, 1.0),
-    "margin_max_not_min": ("margin_mv", {(read, "smallest"): max}, 1.0),
+    "margin_plus_3_sigma": ("margin_mv", {(insitu, "pair_margin"): plus_3_sigma}, 1.0),
+    "margin_max_not_min": ("margin_mv", {(insitu, "smallest"): max}, 1.0),
+    "decision_min_not_max": ("decision_ns", {(read, "slowest"): min}, 1.0),
+    "kick_min_not_max": ("kick_mv", {(read, "highest"): min}, 1.0),
     "model_min_not_max": ("model_err_pct",
                           {(column_model, "worst_error"): lambda e: min(e.values())}, 1.0),
 }
@@ -108,7 +116,9 @@ DECK_MUTANTS = {"access_from_sae": dict(line="sae", edge="rise"),       # sense 
 @pytest.fixture(scope="module")
 def deck_mutants(flow, tmp_path_factory):
     """The read bench at the typical corner with each mutated trigger: decks rendered one at a
-    time (the trigger is a module setting), run side by side."""
+    time (the trigger is a module setting), run side by side, on the C-only netlist (a fifth of
+    the R+C run; a mutated trigger moves the access time by the word-line pulse or the
+    word-line-to-sae wait, 2-3 ns of about 4, far more than the wire R does)."""
     f, _ = flow
     jobs = {}
     for name, trigger in DECK_MUTANTS.items():
@@ -116,7 +126,7 @@ def deck_mutants(flow, tmp_path_factory):
         saved = read.ACCESS_TRIGGER
         read.ACCESS_TRIGGER = trigger
         try:
-            jobs[name] = (f.read_deck(f.pex_netlist(), rd, *TYPICAL), rd)
+            jobs[name] = (f.read_deck(f.pex_netlist(kind="c"), rd, *TYPICAL), rd)
         finally:
             read.ACCESS_TRIGGER = saved
     with ThreadPoolExecutor(len(jobs)) as ex:

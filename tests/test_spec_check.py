@@ -10,7 +10,8 @@ from agquar.spec import check
 
 SPEC = check.load_spec()
 SHORT = [check.corner_key(c) for c in SPEC["short_corners"]]
-BINDING = [r for r, v in SPEC["rows"].items() if v["kind"] == "binding"]
+BINDING = [r for r, v in SPEC["rows"].items() if v["kind"] in ("binding", "design")]   # gates
+DESIGN = [r for r, v in SPEC["rows"].items() if v["kind"] == "design"]
 
 
 def figs(row, value, corners=None, on="array16", form="short"):
@@ -124,7 +125,8 @@ def moved(row, how):
     return lim * 2 if looser else lim / 2
 
 
-@pytest.mark.parametrize("rid", [r for r, v in SPEC["rows"].items() if v["limit"] is not None])
+@pytest.mark.parametrize("rid", [r for r, v in SPEC["rows"].items()
+                                 if v["limit"] is not None and v["kind"] != "design"])
 @pytest.mark.parametrize("how", ["eased", "tightened"])
 def test_a_limit_that_differs_from_the_brief_is_refused_whatever_the_reason(rid, how):
     row = dict(SPEC["rows"][rid], revised_because="hand analysis, first milestone")
@@ -135,7 +137,29 @@ def test_a_limit_that_differs_from_the_brief_is_refused_whatever_the_reason(rid,
 
 def test_every_limit_equals_the_brief():
     for rid, row in SPEC["rows"].items():
-        assert row["limit"] == row["brief"], rid
+        if row["kind"] != "design":
+            assert row["limit"] == row["brief"], rid
+
+
+def test_design_rows_take_their_limit_from_their_derivation():
+    """cmp_decision_time: the sense window (sizes timing.sae_width) / 1.5; cmp_kickback: the
+    decision-time bench's overdrive.  A design row has no brief figure, and its limit follows
+    the number it is derived from."""
+    from agquar.design import sizes as sizes_mod
+    s = sizes_mod.load()
+    assert set(DESIGN) == {"cmp_decision_time", "cmp_kickback"}
+    assert SPEC["rows"]["cmp_decision_time"]["limit"] == pytest.approx(
+        s["timing"]["sae_width"] / 1.5)
+    assert SPEC["rows"]["cmp_kickback"]["limit"] == SPEC["comparator"]["overdrive_mv"] == 5
+    wider = copy.deepcopy(s)
+    wider["timing"]["sae_width"] = 3.0
+    assert check.load_spec(sizes=wider)["rows"]["cmp_decision_time"]["limit"] == pytest.approx(2.0)
+    for rid in DESIGN:
+        assert SPEC["rows"][rid]["brief"] is None
+        with pytest.raises(check.SpecError, match="brief"):
+            check.check_row(SPEC, rid, dict(SPEC["rows"][rid], brief=1.0))
+        with pytest.raises(check.SpecError, match="derive"):
+            check.design_limit(SPEC, rid, dict(SPEC["rows"][rid], derive={}))
 
 
 # ------------------------------------------------------------------ the list

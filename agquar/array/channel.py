@@ -168,10 +168,49 @@ def _rows(spans):
     return [[n for _, _, n in row] for row in rows]
 
 
-def _route(cv, terms, ports, power_w, y_top, tracks):
-    """Met1 tracks below y_top (one per net, packed into shared rows), met2 stubs from every
-    terminal down to its net's track; each net's track box and stub xs go into `tracks` (the
-    fault planter needs them)."""
+def _pair_rows(pairs, spans):
+    """Rows for shielded nets: each group (one block's differential pairs, or a set of analog
+    lines) gets [shield, a1, b1, shield, a2, b2, shield, ...]: the nets of one tuple in
+    neighbouring rows between vss shields.  The two nets of a pair then see the same
+    neighbours (the same track-to-track C and, their stubs ending one row apart, the same
+    stub-to-stub C beside their devices); a lone net sees only the shields.  Groups whose spans
+    do not overlap share rows.  Returns [[net or ("shield", group), ...], ...]."""
+    rows = []                                    # each: list of (x0, x1, item)
+    for gi, group in enumerate(pairs):
+        live = [tup for tup in group if all(n in spans for n in tup)]
+        if not live:
+            continue
+        gx0 = min(spans[n][0] for pr_ in live for n in pr_)
+        gx1 = max(spans[n][1] for pr_ in live for n in pr_)
+        items = [("shield", gi)]
+        for tup in live:
+            items += list(tup) + [("shield", gi)]
+        for k in range(len(rows) + 1):           # the first rows this group fits beside
+            if all(k + j >= len(rows) or all(gx1 + TRACK_SP <= x0 or x1 + TRACK_SP <= gx0
+                                              for x0, x1, _ in rows[k + j])
+                   for j in range(len(items))):
+                break
+        while len(rows) < k + len(items):
+            rows.append([])
+        for j, it in enumerate(items):
+            x0, x1 = (gx0, gx1) if isinstance(it, tuple) else spans[it]
+            rows[k + j].append((x0, x1, it))
+    return [[it for _, _, it in row] for row in rows]
+
+
+def _shield_drop(xs, x_left):
+    """An x (nm) for a shield's drop to vss at or left of x_left, STUB_PITCH from every
+    terminal stub."""
+    x = x_left
+    while any(abs(x - t) < pr.STUB_PITCH for t in xs):
+        x -= 10
+    return x
+
+
+def _route(cv, terms, ports, power_w, y_top, tracks, pairs=()):
+    """Met1 tracks below y_top (one per net, packed into shared rows; differential pairs first,
+    in shielded neighbouring rows), met2 stubs from every terminal down to its net's track;
+    each net's track box and stub xs go into `tracks` (the fault planter needs them)."""
     xs = sorted(t.x for _, t in terms)
     if any(b - a < pr.STUB_PITCH for a, b in zip(xs, xs[1:])):
         raise AssertionError("two terminals closer than the stub pitch")      # engine bug
@@ -179,13 +218,34 @@ def _route(cv, terms, ports, power_w, y_top, tracks):
     for net, t in terms:
         by_net.setdefault(net, []).append(t)
     signals = {n: _span(m) for n, m in by_net.items() if n not in SUPPLIES}
-    rows = _rows(signals) + [[s] for s in SUPPLIES if s in by_net]
-    y = y_top
+    paired = {n for group in pairs for pr_ in group for n in pr_ if n in signals}
+    shield_rows = _pair_rows(pairs, signals)
+    rows = shield_rows + _rows({n: sp for n, sp in signals.items() if n not in paired})
+    y, shields = y_top, []
     for row in rows:
-        w = power_w if row[0] in SUPPLIES else SIG_W
-        for net in row:
-            _track(cv, net, by_net[net], y - w, y, net in ports, tracks)
-        y -= w + TRACK_SP
+        for item in row:
+            if isinstance(item, tuple):          # a vss shield: its track now, its drop later
+                group = [n for pr_ in pairs[item[1]] for n in pr_ if n in signals]
+                x0 = min(signals[n][0] for n in group)
+                x1 = max(signals[n][1] for n in group)
+                shields.append((x0, x1, y - SIG_W, y))
+        for net in (i for i in row if not isinstance(i, tuple)):
+            _track(cv, net, by_net[net], y - SIG_W, y, net in ports, tracks)
+        if row:
+            y -= SIG_W + TRACK_SP
+    # each shield drops to vss at its left end: a vss terminal whose stub rises to the shield
+    h = pr.VIA // 2
+    taken = list(xs)
+    for x0, x1, yb, yt in shields:
+        xd = _shield_drop(taken, x0 + pr.PAD_HW + TRACK_END)
+        taken.append(xd)
+        vias = pr.centred(yb, yt, pr.VIA, pr.VIA_PITCH, pr.nm(P.MET1_ENC_VIA1_1D))
+        cv.box("met1", min(x0, xd - pr.PAD_HW - TRACK_END), yb, x1, yt)
+        by_net.setdefault("vss", []).append(pr.Terminal(xd, tuple(v + h for v in vias)))
+    for s in SUPPLIES:
+        if s in by_net:
+            _track(cv, s, by_net[s], y - power_w, y, s in ports, tracks)
+            y -= power_w + TRACK_SP
 
 
 def _track(cv, net, mine, yb, yt, is_port, tracks):
@@ -208,10 +268,11 @@ def _track(cv, net, mine, yb, yt, is_port, tracks):
 
 
 def draw(devices: list[Device], order: list[str], ports: list[str], top: str,
-         power_width: float = 1.2, tracks: dict | None = None) -> db.Layout:
+         power_width: float = 1.2, tracks: dict | None = None, pairs=()) -> db.Layout:
     """Lay out `devices` in one row in `order` with a routing channel below; `ports` become
     met1 pins. Returns a Layout holding one flat cell `top` (dbu 1 nm). A dict passed as
-    `tracks` receives each net's track box and stub xs (nm)."""
+    `tracks` receives each net's track box and stub xs (nm).  `pairs`: groups of differential
+    net pairs [[(a, b), ...], ...] routed in shielded neighbouring rows (_pair_rows)."""
     _check(devices, order, ports)
     pw = pr.nm(power_width)
     if not (SIG_W <= pw < pr.nm(P.MET1_WIDE)):
@@ -225,7 +286,7 @@ def draw(devices: list[Device], order: list[str], ports: list[str], top: str,
     for i, (model, devs) in enumerate(_segments(devices, order)):
         x = _place_segment(cv, model, devs, x + (SEG_GAP if i else 0), terms)
     _route(cv, terms, set(ports), pw, cell.bbox().bottom - CH_TOP_SP,
-           tracks if tracks is not None else {})
+           tracks if tracks is not None else {}, [list(g) for g in pairs])
     return layout
 
 

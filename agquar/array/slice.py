@@ -22,8 +22,16 @@ INPUTS = [driver.input_pin(c) for c in CONTROL]
 DRIVER_SUPPLIES = driver.supplies(CONTROL)
 # The control lines stay pins: the bench hangs the rest of the 16x16 array's load on them and
 # times the read from them.  dl and the reference lines are analog test pins (level voltages).
-PORTS = ["vdd", "vss"] + DRIVER_SUPPLIES + INPUTS + CONTROL + ["q1", "q0", "dl"] + \
+# The comparators' supply is a pin of its own (comparator.SUPPLY): their energy counts once for
+# each data column of the array.
+PORTS = ["vdd", "vss", comparator.SUPPLY] + DRIVER_SUPPLIES + INPUTS + CONTROL + ["q1", "q0", "dl"] + \
         [f"ref_{r}" for r in column.REFS]
+
+# Nets routed between vss shields (array/channel.py): each comparator's differential pairs, and
+# the data and reference lines, which a switching track beside them kicked by tens of mV
+# (extracted: t1 to ref_r23 9.5 fF, wl0 to dl 13 fF, dl to ref_r23 15 fF on 40-70 fF lines).
+SHIELDED = [comparator.pairs(r) for r in column.REFS] + \
+    [[("dl",)] + [(f"ref_{r}",) for r in column.REFS]]
 
 # Layout faults (schematic unchanged); netlist faults change both views.
 LAYOUT_FAULTS = ("level2_as_level1", "bitlines_shorted", "net_open", "poly_spacing")
@@ -67,7 +75,8 @@ def layout(image, sizes, fault=None):
     """klayout.db Layout of the slice (devices in one row, nets in the channel below)."""
     tracks = {}
     devs = devices(image, sizes, fault)
-    lay = channel.draw(devs, placement_order(devs), PORTS, TOP, tracks=tracks)
+    lay = channel.draw(devs, placement_order(devs), PORTS, TOP, tracks=tracks,
+                       pairs=SHIELDED)
     cell = lay.cell(TOP)
     if fault == "bitlines_shorted":
         faults.short_nets(lay, cell, tracks, "bl0", "bl1")

@@ -8,7 +8,8 @@ line's wire:
   word line  : cells up to array16.cols, at the level-3 W (every cell level 3: the worst line);
   csel, pre_b, sae: the slice's data-column devices on the line, once more for each data column
                the array has beyond the slice's (8 data columns against 1);
-  rwl        : the reference cells are all in the slice already;
+  rwl        : the comparators' preamp tails (en), once more for each data column; the reference
+               cells are all in the slice already;
   every line : met1 wire across (cols + ref_cols) x pitch, as grounded C (sky130.met1_c_per_um).
 A dummy gate's drain and source sit on its body rail (nfet: vss, pfet: vdd), so it draws no DC.
 """

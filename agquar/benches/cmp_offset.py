@@ -1,8 +1,10 @@
 """Comparator and decoder benches: fixed-seed Monte Carlo offset, delay, energy, hold, shortest
 sense-enable pulse, and the Gray decoder's truth table.
 
-cmp_n (NMOS StrongARM, lvt input pair) serves ref_r01 and ref_r12, cmp_p (the same StrongARM with a
-native nfet_03v3_nvt input pair) serves ref_r23.  Both are netlisted from their xschem schematics
+cmp_lvt (preamp with an lvt input pair, NMOS StrongARM latch, NAND SR latch) serves ref_r01, cmp_nvt
+(the same with a native nfet_03v3_nvt input pair) ref_r12 and ref_r23; the preamp's enable (en)
+is tied to vdd in these cell benches.  The margin row no longer uses them: it takes the offsets
+in the read path itself (insitu.py).  Both are netlisted from their xschem schematics
 with sizes from agquar/design/sizes.yaml, and carry the extracted slice's wire C (WIRE_FF) and a
 20 fF load on t and tb, so the cell benches predict the extracted delays.
 Every stimulus drives inp (the reference) and inn (the data line); t must be 1 iff inn < inp.
@@ -59,7 +61,7 @@ TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 # design ranges of the three references (V): min, nominal, max over all corners
 REFS = {"r01": (0.95, 1.05, 1.15), "r12": (0.65, 0.75, 0.85), "r23": (0.35, 0.45, 0.60)}
-CELL_REFS = {"cmp_n": ("r01", "r12"), "cmp_p": ("r23",)}
+CELL_REFS = {"cmp_lvt": ("r01",), "cmp_nvt": ("r12", "r23")}
 REF_CELL = {r: c for c, rs in CELL_REFS.items() for r in rs}
 
 # stimulus (bench values, not design sizes)
@@ -69,10 +71,10 @@ C_OUT = 20e-15          # load on t and tb (decoder gates and wire: 5-33 fF in t
 # so that the cell predicts the extracted delay.  Every device sits in one row over a routing
 # channel, so even a local net carries its track and the stubs across the channel.
 WIRE_FF = {
-    "cmp_n": {"lp": 16, "ln": 16, "dp": 11, "dn": 11, "tail": 11, "x": 17, "xb": 17,
-              "x_m": 2.5, "xb_m": 2.5},
-    "cmp_p": {"lp": 20, "ln": 20, "dp": 12, "dn": 12, "tail": 11, "x": 14, "xb": 14,
-              "x_m": 2, "xb_m": 2},
+    "cmp_lvt": {"an": 15, "ap": 15, "lp": 22, "ln": 22, "dp": 12, "dn": 12, "ptail": 14,
+                "ltail": 7, "x": 22, "xb": 22, "xm": 2, "xbm": 2},
+    "cmp_nvt": {"an": 15, "ap": 15, "lp": 22, "ln": 22, "dp": 12, "dn": 12, "ptail": 14,
+                "ltail": 7, "x": 22, "xb": 22, "xm": 2, "xbm": 2},
 }
 T_EDGE = 50e-12         # sae edge
 # Offset search: each step clocks the comparator as the read does (sae_width high every period,
@@ -509,7 +511,7 @@ def run_all(rundir, seeds, mc_corners=None, pvt=None, mc_cm="nom", jobs=3,
                            "worst_delay_ps": max((d["delay_ps"] for d in dec), default=None)}
     summary["errors"] = len(errors)
     return {"vdd": conditions.VDD, "seeds": list(seeds), "errors": errors,
-            "sizes": {k: sizes.get(k) for k in ("cmp_n", "cmp_p", "decoder")},
+            "sizes": {k: sizes.get(k) for k in ("cmp_lvt", "cmp_nvt", "decoder")},
             "summary": summary, "offset": mc, "transient": tran, "sae_min": sae, "decoder": dec}
 
 

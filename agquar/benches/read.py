@@ -20,8 +20,9 @@ re-derived from waveforms):
   q_<i>_<bit>   : the output bits one edge before the end of read i;
   e_<k>_<sup>   : integral of -v*i of each supply over period k (reads, then the rwl-only one);
   e_<k>_in      : the same summed over the logic-input sources.
-Energy of a 16-bit word (8 data columns sharing the 3 references; the drivers are sized for the
-16x16 array and count once): 8 x (E_vdd(read) - E_vdd(ref)) + E_vdd(ref) + E_drivers + E_inputs.
+Energy of a 16-bit word (8 data columns sharing the 3 references, each with its 3 comparators; the
+drivers are sized for the 16x16 array and count once):
+  8 x (E_vdd(read) - E_vdd(ref) + E_vdd_cmp(read)) + E_vdd(ref) + E_drivers + E_inputs.
 """
 import math
 import re
@@ -32,13 +33,15 @@ import jinja2
 
 from . import ngspice
 from ..array.image import GRAY_OF_LEVEL
-from ..cells import driver
+from ..cells import comparator, driver
 from ..cells.column import REFS
 
 BITS = ("q1", "q0")
 LINES = ["dl"] + [f"ref_{r}" for r in REFS]
-DECK = jinja2.Template("""\
-* agquar read bench: {{ corner }} {{ temp }} C{{ ' mismatch' if seeds else '' }}
+# The slice on its bench, shared by every deck that reads it (this one, benches/insitu.py): the
+# kit's section, the extracted netlist and the 16x16 array's load, each supply, the drivers'
+# logic inputs, a bench's own sources (`extra`), the slice instance and the output loads.
+SLICE_BENCH = """\
 .lib "{{ lib }}" {{ section }}
 .include "{{ netlist }}"
 .include "{{ load_netlist }}"
@@ -52,11 +55,18 @@ Vvss vss 0 0
 {% for pin, pwl in drives.items() -%}
 V{{ pin }} {{ pin }} 0 PWL({{ pwl }})
 {% endfor -%}
-Xdut {{ ports|join(' ') }} {{ top }}
+{% for line in extra -%}
+{{ line }}
+{% endfor -%}
+Xdut {{ nodes|join(' ') }} {{ top }}
 Xload vdd vss {{ controls|join(' ') }} {{ load_top }}
 {% for q in bits -%}
 Cl_{{ q }} {{ q }} 0 {{ c_load }}
 {% endfor -%}
+"""
+DECK = jinja2.Template("""\
+* agquar read bench: {{ corner }} {{ temp }} C{{ ' mismatch' if seeds else '' }}
+""" + SLICE_BENCH + """\
 {% for m in measures -%}
 {{ m }}
 {% endfor -%}
@@ -155,8 +165,9 @@ def subckt_ports(netlist, top):
 
 
 def supplies(controls):
-    """The array's vdd and each driver group's supply: every source whose energy is counted."""
-    return ["vdd"] + driver.supplies(controls)
+    """The array's vdd, the comparators' and each driver group's supply: every source whose
+    energy is counted."""
+    return ["vdd", comparator.SUPPLY] + driver.supplies(controls)
 
 
 def expected_bits(level):
@@ -212,7 +223,7 @@ def deck(netlist, load_netlist, top, load_top, sch, levels, corner, temp, vdd, c
     return DECK.render(corner=corner, temp=temp, lib=ngspice.model_lib(), section=section,
                        netlist=Path(netlist).resolve(), load_netlist=Path(load_netlist).resolve(),
                        vdd=vdd, supplies=supplies(controls), drives=drives(sch, vdd),
-                       ports=subckt_ports(netlist, top), top=top, load_top=load_top,
+                       nodes=subckt_ports(netlist, top), extra=[], top=top, load_top=load_top,
                        controls=controls, bits=BITS, c_load=c_load, seeds=seeds,
                        measures=measures(sch, levels, vdd, controls), step=sch.t["step"],
                        tstop=sch.tstop, option_limits=ngspice.count_limits(),
@@ -275,8 +286,9 @@ def errors_over_seeds(results):
 def word_energy(m, k, ref, controls, data_columns):
     """Energy (J) of one 16-bit word read in period k (module doc)."""
     vdd_read, vdd_ref = m[f"e_{k}_vdd"], m[f"e_{ref}_vdd"]
+    comparators = m[f"e_{k}_{comparator.SUPPLY}"]
     drivers = sum(m[f"e_{k}_{s}"] for s in driver.supplies(controls)) + m[f"e_{k}_in"]
-    return data_columns * (vdd_read - vdd_ref) + vdd_ref + drivers
+    return data_columns * (vdd_read - vdd_ref + comparators) + vdd_ref + drivers
 
 
 def analyse(m, sch, levels, vdd, controls, data_columns):

@@ -40,7 +40,9 @@ def load_sizes(path: str | os.PathLike | None = None) -> dict:
         return yaml.safe_load(f) or {}
 
 
-def _xschem(sch: Path, outdir: Path) -> str:
+def _xschem_cmd(outdir: Path) -> tuple[list, dict]:
+    """xschem headless with the kit's symbols, and an environment whose HOME is a fresh folder
+    (xschem writes ~/.xschem; HOME may be empty in CI)."""
     try:
         rc = sky130.kit_file("xschemrc")      # the kit's symbols; "nokit" when missing
     except FileNotFoundError as e:
@@ -49,9 +51,14 @@ def _xschem(sch: Path, outdir: Path) -> str:
     if not exe:
         raise NetlistError("xschem not found on PATH")
     home = tempfile.mkdtemp(prefix="xschem_home_", dir=outdir)
-    env = dict(os.environ, HOME=home)   # xschem writes ~/.xschem; HOME may be empty in CI
-    cmd = [exe, "--rcfile", str(rc), "--tcl", "set bespice_listen_port {}",
-           "--tcl", "set lvs_netlist 1", "-n", "-s", "-q", "-x", "-o", str(outdir), str(sch)]
+    return [exe, "--rcfile", str(rc), "--tcl", "set bespice_listen_port {}"], \
+        dict(os.environ, HOME=home)
+
+
+def _xschem(sch: Path, outdir: Path) -> str:
+    base, env = _xschem_cmd(outdir)
+    cmd = base + ["--tcl", "set lvs_netlist 1", "-n", "-s", "-q", "-x", "-o", str(outdir),
+                  str(sch)]
     # no time limit: one schematic netlisted once, then -q quits (see agquar/signoff/kit.py)
     r = subprocess.run(cmd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = outdir / (sch.stem + ".spice")
@@ -124,6 +131,24 @@ def netlist(sch_path: str | os.PathLike, sizes: dict | str | os.PathLike | None 
     return "\n".join(out) + "\n"
 
 
+def svg(sch_path: str | os.PathLike, out: str | os.PathLike) -> Path:
+    """Export a schematic drawing to SVG, headless, light colours (the docs' figures)."""
+    sch, out = Path(sch_path).resolve(), Path(out).resolve()
+    if not sch.exists():
+        raise NetlistError(f"no schematic {sch}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix="agq_svg_") as tmp:
+        base, env = _xschem_cmd(Path(tmp))
+        cmd = base + ["--tcl", "set dark_colorscheme 0", "-x", "-q", "--svg", "--plotfile",
+                      str(out), str(sch)]
+        r = subprocess.run(cmd, env=env, capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL, cwd=tmp)
+    if r.returncode != 0 or not out.is_file():
+        raise NetlistError(f"xschem could not export {sch} to SVG (rc {r.returncode}):\n"
+                           f"{r.stdout}\n{r.stderr}")
+    return out
+
+
 def ports(subckt: str) -> list[str]:
     """Port names of a netlist returned by ``netlist``."""
     for line in subckt.splitlines():
@@ -134,5 +159,9 @@ def ports(subckt: str) -> list[str]:
 
 if __name__ == "__main__":
     import sys
-    for p in sys.argv[1:]:
-        sys.stdout.write(netlist(p))
+    if sys.argv[1:2] == ["--svg"]:               # --svg OUTDIR SCH...: the docs' drawings
+        for p in sys.argv[3:]:
+            print(svg(p, Path(sys.argv[2]) / (Path(p).stem + ".svg")))
+    else:
+        for p in sys.argv[1:]:
+            sys.stdout.write(netlist(p))

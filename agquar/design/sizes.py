@@ -96,7 +96,7 @@ def validate(s: dict) -> dict:
     for k in TIMING_KEYS:
         _num(t, k, "timing")
     # generic floor for the sections owned elsewhere (their models are per key, not known here)
-    for sec in ("cmp_n", "cmp_p", "decoder"):
+    for sec in ("cmp_lvt", "cmp_nvt", "decoder"):
         for k, v in (s.get(sec) or {}).items():
             if k.startswith("w_") and _num(s[sec], k, sec) < 0.42 - 1e-9:
                 raise SizesError(f"{sec}.{k} = {v} below the 0.42 um minimum W")

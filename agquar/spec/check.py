@@ -30,7 +30,7 @@ REPO = HERE.parents[1]
 SPEC = HERE / "spec.yaml"
 NOT_YET_MET = HERE / "not_yet_met.yaml"
 SENSES = ("max", "min")
-KINDS = ("binding", "stretch")
+KINDS = ("binding", "stretch", "design")
 
 
 class SpecError(Exception):
@@ -38,16 +38,43 @@ class SpecError(Exception):
 
 
 # ------------------------------------------------------------------ spec and list
-def load_spec(path=SPEC):
+def load_spec(path=SPEC, sizes=None):
     spec = yaml.safe_load(Path(path).read_text())
     for rid, row in spec["rows"].items():
+        if row.get("kind") == "design":
+            row["limit"] = design_limit(spec, rid, row, sizes)
         check_row(spec, rid, row)
     return spec
 
 
+def design_limit(spec, rid, row, sizes=None):
+    """A design row's limit, derived where its `derive` says: {sizes: [section, key], divide: n}
+    (a design size over n) or {spec: [section, key]} (a bench value of the spec).  It is not the
+    brief's: such a row holds a block to the figure its design rests on (brief: null)."""
+    d = row.get("derive") or {}
+    try:
+        if "sizes" in d:
+            if sizes is None:
+                from ..design import sizes as sizes_mod
+                sizes = sizes_mod.load()
+            sec, key = d["sizes"]
+            return float(sizes[sec][key]) / float(d.get("divide", 1))
+        if "spec" in d:
+            sec, key = d["spec"]
+            return float(spec[sec][key])
+    except (KeyError, TypeError, ValueError):
+        pass
+    raise SpecError(f"{rid}: a design row needs derive: {{sizes: [section, key], divide: n}} "
+                    f"or {{spec: [section, key]}} naming a number, has {d!r}")
+
+
 def check_row(spec, rid, row):
-    """A limit never changes: it equals the brief's figure.  Sense, kind and objects are known."""
-    if row.get("limit") != row.get("brief"):
+    """A limit never changes: it equals the brief's figure (a design row has no brief figure: its
+    limit is derived, design_limit).  Sense, kind and objects are known."""
+    if row.get("kind") == "design":
+        if row.get("brief") is not None:
+            raise SpecError(f"{rid}: a design row has no brief figure (brief: null)")
+    elif row.get("limit") != row.get("brief"):
         raise SpecError(f"{rid}: limit {row.get('limit')} differs from the brief's figure "
                         f"{row.get('brief')}: every limit equals the brief's figure")
     if row.get("sense") not in SENSES or row.get("kind") not in KINDS:
@@ -104,9 +131,13 @@ def pvt_keys(spec):
 
 def required_corners(spec, row, form="short"):
     """Corners a row must be measured at: every corner in the long form, the short corners in
-    the short form, for 'pvt' rows; the listed corners otherwise."""
+    the short form (the Monte Carlo rows: the spec's mc_short_corners), for 'pvt' rows; the
+    listed corners otherwise."""
     if row["corners"] == "pvt":
-        return pvt_keys(spec) if form == "long" else [corner_key(c) for c in spec["short_corners"]]
+        if form == "long":
+            return pvt_keys(spec)
+        short = spec["mc_short_corners"] if row.get("short") == "mc" else spec["short_corners"]
+        return [corner_key(c) for c in short]
     return [corner_key(c) for c in row["corners"]]
 
 

@@ -19,6 +19,10 @@ extreme_corners: [[ss, -40], [ff, 125]]
 # CI's short form of every bench: typical, the two extremes, and the corner where each binding row
 # was worst in the last long run (reports/long.md; tests/test_bench_config.py holds the two equal).
 short_corners: [[tt, 27], [ss, -40], [ff, 125], [ss, 125], [ff, -40]]
+# The short form's fixed-seed Monte Carlo and in-situ comparator benches (rows marked short: mc):
+# typical and the corner where each such row was worst in the last long run
+# (tests/test_bench_config.py).
+mc_short_corners: [[tt, 27], [ss, 125]]
 # Interconnect corner paired with each device corner for post-extraction benches: slow devices see
 # the largest wire R and C, fast devices the smallest.  The factors scale Magic's (nominal)
 # extraction; they come from the kit's OpenRCX tables (libs.tech/openlane/rules.openrcx.sky130A.
@@ -30,6 +34,10 @@ rc_scale:
   max: {c: 1.1, r: 1.33}
   min: {c: 0.9, r: 0.75}
 monte_carlo: {seeds_long: 40, seeds_short: 8, first_seed: 1}
+# Bench values of the comparator rows: the input overdrive of the decision-time bench (the
+# issue's 5 mV), which is also the kickback row's limit (docs/comparators.md: a kick on the lines
+# larger than the overdrive the comparators must resolve could reverse such a decision).
+comparator: {overdrive_mv: 5}
 # How closely a measurement must agree with its check (the measuring issue):
 #   extraction_c: each net's total C in the R+C netlist against the C-only netlist (relative)
 #   crosscheck  : each reported figure against its independent hand-written deck (relative to
@@ -69,7 +77,7 @@ rows:
     corners: pvt
     kind: binding
   energy_per_word:
-    what: "energy per 16-bit word read, every supply counted (.meas integrals of -v*i over the read): the array's vdd for 8 data columns sharing the 3 references (8 x (read - reference-only period) + reference-only), plus each drawn control-line driver's own supply (word line, column select, precharge, rwl, sae; sized for the 16x16 array and loaded with its gates and wire) and the drivers' logic inputs; the costliest read"
+    what: "energy per 16-bit word read, every supply counted (.meas integrals of -v*i over the read): the array's vdd for 8 data columns sharing the 3 references (8 x (read - reference-only period) + reference-only), the comparators' own supply for 8 data columns (8 x its read energy: 3 comparators a column), plus each drawn control-line driver's own supply (word line, column select, precharge, rwl, sae; sized for the 16x16 array and loaded with its gates and wire) and the drivers' logic inputs; the costliest read"
     brief: 10
     limit: 10
     unit: pJ
@@ -85,12 +93,13 @@ rows:
     corners: [[tt, 27]]
     kind: binding
   margin:
-    what: smallest level-to-reference gap minus 3 sigma of comparator offset (40-seed MC)
+    what: "smallest level-to-reference gap minus 3 sigma of comparator offset (40-seed MC), in situ (agquar/benches/insitu.py): for each comparator and neighbouring level, the smallest gap at the sense instant over the seeds, plus the mean in-situ offset in its direction, minus 3 sample sigma of the offsets; each offset is the trip point, found by bisection on a bench-only source in series with the comparator's reference input during a read of the extracted slice, less the gap; the smallest over comparators and levels"
     brief: 20
     limit: 20
     unit: mV
     sense: min
     corners: pvt
+    short: mc
     kind: binding
   mc_read_errors:
     what: read errors across the fixed-seed Monte Carlo runs
@@ -99,7 +108,28 @@ rows:
     unit: errors
     sense: max
     corners: pvt
+    short: mc
     kind: binding
+  cmp_decision_time:
+    what: "comparator decision time in the read path (design row): the sae pin's 50 % (rise) to the comparator's latched output 50 %, with its reference shifted to the in-situ trip point -+ the overdrive (nominal devices, C-only extraction of the slice), the slowest comparator and read; a latch that turns late or wrongly counts as infinite.  Limit: the sense window (timing.sae_width) / 1.5"
+    brief: null
+    limit: null
+    derive: {sizes: [timing, sae_width], divide: 1.5}
+    unit: ns
+    sense: max
+    corners: pvt
+    short: mc
+    kind: design
+  cmp_kickback:
+    what: "comparator kickback on the lines (design row): the largest change of v(dl) - v(ref) during the sense window between a read with sae and the same read without it (nominal devices, C-only extraction), every comparator and read.  Limit: the decision-time bench's overdrive (docs/comparators.md)"
+    brief: null
+    limit: null
+    derive: {spec: [comparator, overdrive_mv]}
+    unit: mV
+    sense: max
+    corners: pvt
+    short: mc
+    kind: design
   # ---- Use case 3: hand-over ----
   liberty_access_error:
     what: Liberty access entry against an independent ngspice run

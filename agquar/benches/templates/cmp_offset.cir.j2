@@ -25,7 +25,7 @@ Vpre inn_s inn_v PULSE({{ vmax if prev_t == 0 else -vmax }} 0 {{ t_switch }} {{ 
 Rinn inn_s inn {{ src.r_inn if src else 10 }}
 Cinp inp 0 {{ src.c_inp if src else 1e-15 }}
 Cinn inn 0 {{ src.c_inn if src else 1e-15 }}
-Xdut vdd vss sae inp inn t tb {{ cell }}
+Xdut vdd vss vdd sae inp inn t tb {{ cell }}
 Ct t 0 {{ c_out }}
 Ctb tb 0 {{ c_out }}
 * previous decision held in the SR latch (t_init)

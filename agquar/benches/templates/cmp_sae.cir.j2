@@ -15,7 +15,7 @@ Vcmn inn_cm 0 {{ vcm }}
 Vdn inn_s inn_cm PWL(0 0 1n 0)
 Rinn inn_s inn 10
 Cinn inn 0 1f
-Xdut vdd vss sae inp inn t tb {{ cell }}
+Xdut vdd vss vdd sae inp inn t tb {{ cell }}
 Ct t 0 {{ c_out }}
 Ctb tb 0 {{ c_out }}
 .nodeset v(t)=0 v(tb)={{ vdd }}

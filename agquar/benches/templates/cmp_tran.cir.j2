@@ -16,7 +16,7 @@ Vdn inn_s inn_cm PWL({{ pwl }})
 Rinn inn_s inn {{ src.r_inn if src else 10 }}
 Cinp inp 0 {{ src.c_inp if src else 1e-15 }}
 Cinn inn 0 {{ src.c_inn if src else 1e-15 }}
-Xdut vdd vss sae inp inn t tb {{ cell }}
+Xdut vdd vss vdd sae inp inn t tb {{ cell }}
 Ct t 0 {{ c_out }}
 Ctb tb 0 {{ c_out }}
 .nodeset v(t)=0 v(tb)={{ vdd }}

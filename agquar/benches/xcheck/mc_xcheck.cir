@@ -29,8 +29,10 @@
 .param sense_at={SENSE_AT} cout={C_OUT}
 .param vh={vdd/2} vsen={sense_at*vdd}
 
-* supplies: the column, references, comparators and decoder on vdd; each driver group on its own
+* supplies: the column, references and decoder on vdd; the comparators on vdd_cmp; each driver
+* group on its own
 Vvdd      vdd      0 {vdd}
+Vvdd_cmp  vdd_cmp  0 {vdd}
 Vvdd_wl   vdd_wl   0 {vdd}
 Vvdd_csel vdd_csel 0 {vdd}
 Vvdd_pre  vdd_pre  0 {vdd}

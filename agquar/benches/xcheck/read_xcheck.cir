@@ -27,8 +27,10 @@
 .param sense_at={SENSE_AT} cout={C_OUT}
 .param vh={vdd/2} vsen={sense_at*vdd}
 
-* supplies: the column, references, comparators and decoder on vdd; each driver group on its own
+* supplies: the column, references and decoder on vdd; the comparators on vdd_cmp; each driver
+* group on its own
 Vvdd      vdd      0 {vdd}
+Vvdd_cmp  vdd_cmp  0 {vdd}
 Vvdd_wl   vdd_wl   0 {vdd}
 Vvdd_csel vdd_csel 0 {vdd}
 Vvdd_pre  vdd_pre  0 {vdd}
@@ -54,8 +56,9 @@ Xload vdd vss wl0 wl1 wl2 wl3 csel0 csel1 pre_b rwl sae array_load
 Cq1 q1 0 {cout}
 Cq0 q0 0 {cout}
 
-* power drawn: pv = the vdd supply; pd = the five driver supplies and the nine logic inputs
+* power drawn: pv = the vdd supply; pc = the comparators' supply; pd = the five driver supplies and the nine logic inputs
 Bpv pv 0 V=-v(vdd)*i(Vvdd)
+Bpc pc 0 V=-v(vdd_cmp)*i(Vvdd_cmp)
 Bpd pd 0 V=-( v(vdd_wl)*i(Vvdd_wl) + v(vdd_csel)*i(Vvdd_csel) + v(vdd_pre)*i(Vvdd_pre)
 + + v(vdd_rwl)*i(Vvdd_rwl) + v(vdd_sae)*i(Vvdd_sae)
 + + v(wl0_in)*i(Vwl0_in) + v(wl1_in)*i(Vwl1_in) + v(wl2_in)*i(Vwl2_in) + v(wl3_in)*i(Vwl3_in)
@@ -172,22 +175,31 @@ Bpd pd 0 V=-( v(vdd_wl)*i(Vvdd_wl) + v(vdd_csel)*i(Vvdd_csel) + v(vdd_pre)*i(Vvd
 
 * ---- energy per period (J): k = 0..7 the reads, 8 the reference-only period
 .meas tran ev_0 integ v(pv) from={t0+0*per} to={t0+1*per}
+.meas tran ec_0 integ v(pc) from={t0+0*per} to={t0+1*per}
 .meas tran ed_0 integ v(pd) from={t0+0*per} to={t0+1*per}
 .meas tran ev_1 integ v(pv) from={t0+1*per} to={t0+2*per}
+.meas tran ec_1 integ v(pc) from={t0+1*per} to={t0+2*per}
 .meas tran ed_1 integ v(pd) from={t0+1*per} to={t0+2*per}
 .meas tran ev_2 integ v(pv) from={t0+2*per} to={t0+3*per}
+.meas tran ec_2 integ v(pc) from={t0+2*per} to={t0+3*per}
 .meas tran ed_2 integ v(pd) from={t0+2*per} to={t0+3*per}
 .meas tran ev_3 integ v(pv) from={t0+3*per} to={t0+4*per}
+.meas tran ec_3 integ v(pc) from={t0+3*per} to={t0+4*per}
 .meas tran ed_3 integ v(pd) from={t0+3*per} to={t0+4*per}
 .meas tran ev_4 integ v(pv) from={t0+4*per} to={t0+5*per}
+.meas tran ec_4 integ v(pc) from={t0+4*per} to={t0+5*per}
 .meas tran ed_4 integ v(pd) from={t0+4*per} to={t0+5*per}
 .meas tran ev_5 integ v(pv) from={t0+5*per} to={t0+6*per}
+.meas tran ec_5 integ v(pc) from={t0+5*per} to={t0+6*per}
 .meas tran ed_5 integ v(pd) from={t0+5*per} to={t0+6*per}
 .meas tran ev_6 integ v(pv) from={t0+6*per} to={t0+7*per}
+.meas tran ec_6 integ v(pc) from={t0+6*per} to={t0+7*per}
 .meas tran ed_6 integ v(pd) from={t0+6*per} to={t0+7*per}
 .meas tran ev_7 integ v(pv) from={t0+7*per} to={t0+8*per}
+.meas tran ec_7 integ v(pc) from={t0+7*per} to={t0+8*per}
 .meas tran ed_7 integ v(pd) from={t0+7*per} to={t0+8*per}
 .meas tran ev_8 integ v(pv) from={t0+8*per} to={t0+9*per}
+.meas tran ec_8 integ v(pc) from={t0+8*per} to={t0+9*per}
 .meas tran ed_8 integ v(pd) from={t0+8*per} to={t0+9*per}
 
 .control

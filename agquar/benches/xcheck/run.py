@@ -13,14 +13,13 @@ Decks (nothing shared with the flow's templates or its analysis code):
                          supply and input.
   mc_xcheck.cir          the same read on the C-only netlist, kit `<corner>_mm` section, per seed
                          `setseed s` / `mc_source` / `tran` (slice first, array load second).
-  cmp_offset_xcheck.cir  one comparator alone (the project's netlist of cmp_n / cmp_p with the
-                         bench's junction and wire C), per seed: a slow triangular ramp of the
-                         differential input while sae clocks as in the read (one decision per
-                         period, sae_width high); the offset is the mean of the input difference
-                         where the output flips on the way up and on the way down (quantisation,
-                         decision delay and any hysteresis cancel).  Each decision starts from the
-                         state the previous one left (internal nodes recharged for one period), as
-                         in the read; not from a DC operating point.
+  insitu_xcheck.cir      the comparators in the read path of the C-only slice (their input gates
+                         cut from the reference lines here, not by the flow's code), nominal
+                         devices: the gaps, then a LADDER of shifts on each reference input in one
+                         transient (the flow bisects, one transient a step), and a read without
+                         sense enable for the kickback;
+  insitu_timing_xcheck.cir  the decision time at the ladder's trip points -+ the overdrive, timed
+                         from .meas crossings of each read whose output turned.
   column_dc_xcheck.cir   operating point of the schematic read column (one branch per level, the
                          three references), against the numpy column model's prediction.
 
@@ -32,15 +31,22 @@ Figures (per process / temperature corner):
                  image makes toggle from read i-1 to read i (i >= 1); a bit that misses its read
                  counts with the delay to where it does toggle (inf if never): access_late()
                  lists them;
-  energy_pj      costliest read: N_data_columns * (E_vdd(read) - E_vdd(ref-only)) + E_vdd(ref-only)
-                 + energy of the five driver supplies and the nine logic inputs in that read;
+  energy_pj      costliest read: N_data_columns * (E_vdd(read) - E_vdd(ref-only) + E_vdd_cmp(read))
+                 + E_vdd(ref-only) + energy of the five driver supplies and the nine logic inputs
+                 in that read (the comparators' supply counts once per data column);
   gap_min_v      smallest signed distance, at the sense instant (sae through sense_at * VDD), from
                  the data line to each reference next to the read level (positive on the right
                  side);
   mc_errors      pattern errors summed over the Monte Carlo seeds (C-only netlist);
-  margin_mv      min over seeds, reads and neighbouring references of gap - 3 sigma(ref), sigma
-                 the sample standard deviation of the comparator offset over the same seeds, at
-                 the reference's mean line voltage over the Monte Carlo reads;
+  margin_mv      the margin formed again, by this module's own code, from the per-seed gaps and
+                 trip points the flow measured in situ (RUN/mc/<corner>/insitu.json): per pair
+                 the smallest gap + the mean offset in its direction - 3 sample sigma, the
+                 smallest pair; the trip points themselves are held against this module's
+                 ladder at nominal (trip_dev_mv, within TRIP_TOL_MV);
+  decision_ns    the slowest turn of a comparator's output from the sae pin's 50 %, at the
+                 ladder's trip points -+ the overdrive (insitu_timing_xcheck.cir);
+  kick_mv        the largest change of v(dl) - v(ref) over each sense window, with sense enable
+                 against without it;
   model_err_pct  max over levels and references of |model - ngspice| / ngspice.
 
 Agreement rule (agree()): a count (pattern, mc_errors) must be equal; any other figure agrees when
@@ -70,8 +76,6 @@ from ...array.image import GRAY_OF_LEVEL, SPINE, read_image
 from ...design import sizes as sizes_mod
 from ...spec import check, conditions
 from .. import column_model, rc
-from ..cmp_offset import C_OUT as CMP_C_OUT
-from ..cmp_offset import cell_subckt
 
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parents[2]
@@ -79,17 +83,11 @@ IMAGE = REPO / "tests" / "cases" / "spine.hex"
 LONG_REPORT = REPO / "reports" / "long.md"
 
 REFS = ("r01", "r12", "r23")                # reference lines, falling voltage: level k between
-CMP_OF_REF = {"r01": "cmp_n", "r12": "cmp_n", "r23": "cmp_p"}     # REFS[k-1] and REFS[k]
 LOAD_PORTS = "vdd vss wl0 wl1 wl2 wl3 csel0 csel1 pre_b rwl sae".split()
 # nodes the read decks drive or watch: the slice's ports must be exactly these
-SLICE_NODES = set("vdd vss vdd_wl vdd_csel vdd_pre vdd_rwl vdd_sae wl0_in wl1_in wl2_in wl3_in "
+SLICE_NODES = set("vdd vss vdd_cmp vdd_wl vdd_csel vdd_pre vdd_rwl vdd_sae wl0_in wl1_in wl2_in wl3_in "
                   "csel0_in csel1_in pre_b_in rwl_in sae_in wl0 wl1 wl2 wl3 csel0 csel1 pre_b "
                   "rwl sae q1 q0 dl ref_r01 ref_r12 ref_r23".split())
-# comparator offset ramp (bench values of cmp_offset_xcheck.cir): the input difference moves
-# dstep_mv per decision over +-dmax_mv; sae clocks as in the read (a decision every timing
-# `period`, high for `sae_width`), so each decision starts from the state the read leaves the
-# comparator in (its internal nodes recharged for one period), not from a DC operating point
-OFFSET_RAMP = dict(dmax_mv=80.0, dstep_mv=1.5, step_ns=0.01)
 READS = SPINE.words                          # 8 addresses, then the reference-only period
 POINTS_PER_STEP = 100                        # transient point cap: 100 x tstop / step
 LOG_BAD = ("Timestep too small", "singular matrix", "aborted", "interrupted",
@@ -97,7 +95,7 @@ LOG_BAD = ("Timestep too small", "singular matrix", "aborted", "interrupted",
            "no such vector", "Error on line", "Fatal", "fatal", "Undefined parameter",
            "Expression err", "Formula() error", "Cannot compute")
 # measures allowed to fail: an output that does not cross after a word line rises
-MAY_FAIL = re.compile(r"^q[01][rf]_\d+$")
+MAY_FAIL = re.compile(r"^(q[01][rf]_\d+|tc_\w+)$")
 
 # figure -> (spec row, the flow's figures file, count?)
 FIGURES = {
@@ -108,11 +106,17 @@ FIGURES = {
     "mc_errors": ("mc_read_errors", "mc", True),
     "margin_mv": ("margin", "mc", False),
     "model_err_pct": ("model_level_error", "model", False),
+    "decision_ns": ("cmp_decision_time", "cmp", False),
+    "kick_mv": ("cmp_kickback", "cmp", False),
 }
+# the flow's nominal in-situ trip points against this module's ladder: the ladder's half step
+# (1.5) plus half the flow's bisection resolution (1.0), mV
+TRIP_TOL_MV = 2.5
 # figures that cross zero: their agreement has the row's limit as a floor (module doc)
 FLOORED = ("margin_mv",)
 READ_FIGURES = ("pattern", "access_ns", "energy_pj", "gap_min_v")
-MC_FIGURES = ("mc_errors", "margin_mv")
+MC_FIGURES = ("mc_errors",)
+CMP_FIGURES = ("decision_ns", "kick_mv")
 
 
 class XcheckError(RuntimeError):
@@ -132,6 +136,8 @@ def agree(flow, xcheck, floor=None, tol=None, count=False):
     tol = conditions.TOLERANCES["crosscheck"] if tol is None else tol
     if count:
         return int(flow) == int(xcheck) and float(flow) == float(xcheck)
+    if flow == xcheck:                         # equal, infinities included (a latch that never turned)
+        return True
     if not (np.isfinite(flow) and np.isfinite(xcheck)):
         return False
     scale = max(abs(flow), abs(xcheck), abs(floor) if floor is not None else 0.0)
@@ -320,7 +326,8 @@ def energy_pj(m):
     s = sizes_mod.load()["array16"]
     columns = int(s["cols"]) // SPINE.mux
     ref = m[f"ev_{READS}"]
-    return 1e12 * max(columns * (m[f"ev_{i}"] - ref) + ref + m[f"ed_{i}"] for i in range(READS))
+    return 1e12 * max(columns * (m[f"ev_{i}"] - ref + m[f"ec_{i}"]) + ref + m[f"ed_{i}"]
+                      for i in range(READS))
 
 
 def read_figures(m, image=IMAGE):
@@ -375,31 +382,6 @@ def seeded_run(deck, vals, seeds, rd, name):
     return runs, secs
 
 
-def offset_job(cell, vcm, process, temp, seeds, rundir, tag, ramp=None):
-    """Input offsets (V; + means t needs v(inp) - v(inn) above it) of one comparator per seed."""
-    t = timing()
-    rp = dict(OFFSET_RAMP, tclk_ns=t["period"], thi_ns=t["sae_width"])
-    rp.update(ramp or {})
-    rd = Path(rundir) / tag
-    legs = 2 * rp["dmax_mv"] / rp["dstep_mv"]
-    tstop = rp["tclk_ns"] * (1 + 2 * legs)
-    vals = dict(LIB=kit_lib(), SECTION=f"{process}_mm", TEMP=temp,
-                SUBCKT=cell_subckt(cell, sizes_mod.load()), CELL=cell, VDD=conditions.VDD,
-                VCM=f"{vcm:.6g}", C_LOAD=CMP_C_OUT, EDGE=t["edge"], TCLK=rp["tclk_ns"],
-                THI=rp["thi_ns"], DMAX=rp["dmax_mv"], DSTEP=rp["dstep_mv"], STEP=rp["step_ns"],
-                TSTOP=tstop, POINTS=int(round(POINTS_PER_STEP * tstop / rp["step_ns"])),
-                SEED_FIRST=seeds[0], SEED_LAST=seeds[-1])
-    runs, secs = seeded_run("cmp_offset_xcheck.cir", vals, seeds, rd, "offset")
-    out = []
-    for r in runs:
-        if "dup" not in r or "ddn" not in r:
-            raise XcheckError(f"{rd}: seed {r['_seed']}: the output never flipped inside the "
-                              f"ramp (offset beyond +-{rp['dmax_mv']} mV?)")
-        out.append(dict(seed=r["_seed"], up=r["dup"], down=r["ddn"],
-                        offset=(r["dup"] + r["ddn"]) / 2))
-    return dict(offsets=out, seconds=secs)
-
-
 def dc_job(process, temp, rundir):
     s = sizes_mod.load()
     c, ref = s["cell"], s["ref"]
@@ -434,17 +416,16 @@ def _chunks(seq, n):
     return out
 
 
-def margin_and_errors(mc_runs, offsets, levels, bits):
-    """mc_errors, margin (mV) and the per-reference sigma from the MC reads and the offsets."""
-    errors = sum(pattern_errors(m, bits) for m in mc_runs)
-    sigma = {r: float(np.std([o["offset"] for o in offsets[r]], ddof=1)) for r in REFS}
-    worst = min(g - 3 * sigma[r] for m in mc_runs for _, r, g in gaps(m, levels))
-    return errors, 1e3 * worst, sigma
-
-
-def ref_means(mc_runs):
-    return {r: float(np.mean([m[f"{r}_{i}"] for m in mc_runs for i in range(READS)]))
-            for r in REFS}
+def insitu_margin(seeds):
+    """Margin (mV) from the flow's in-situ seed data [{pair: {gap, offset, side, ...}}]: per pair
+    the smallest gap over the seeds + side x mean offset - 3 sample sigma; the smallest pair."""
+    worst = None
+    for p in seeds[0]:
+        offs = np.array([s[p]["offset"] for s in seeds])
+        side = seeds[0][p]["side"]
+        m = min(s[p]["gap"] for s in seeds) + side * offs.mean() - 3 * offs.std(ddof=1)
+        worst = m if worst is None else min(worst, m)
+    return 1e3 * worst
 
 
 def figures(run, wanted, rundir, long=False, jobs=None, image=IMAGE, scale_mc_c=True):
@@ -469,7 +450,7 @@ def figures(run, wanted, rundir, long=False, jobs=None, image=IMAGE, scale_mc_c=
     n_chunks = max(1, -(-jobs // max(1, len(mc_corners))))
     out = {c: dict(seconds={}) for c in corners}
     mc = {c: [] for c in corners}
-    offsets = {c: {r: [] for r in REFS} for c in corners}
+    od = check.load_spec()["comparator"]["overdrive_mv"] / 1e3
     t0 = time.monotonic()
 
     def note(c, what, secs):
@@ -480,17 +461,18 @@ def figures(run, wanted, rundir, long=False, jobs=None, image=IMAGE, scale_mc_c=
         for c in corners:                              # longest first: the R+C reads
             if need[c] & set(READ_FIGURES):
                 pending[ex.submit(read_job, run, *c, rundir)] = ("read", c, None)
+        for c in corners:          # the trip points are held against the ladder at typical
+            if need[c] & set(CMP_FIGURES) or (c == tuple(conditions.TYPICAL)
+                                              and "margin_mv" in need[c]):
+                pending[ex.submit(insitu_job, run, *c, rundir, od)] = ("insitu", c, None)
         for c in mc_corners:
             for ch in _chunks(seeds, n_chunks):
                 pending[ex.submit(mc_job, run, *c, ch, rundir, scale_mc_c)] = ("mc", c, ch)
         for c in corners:
             if "model_err_pct" in need[c]:
                 pending[ex.submit(dc_job, *c, rundir)] = ("dc", c, None)
-        mc_left = {c: sum(1 for k, cc, _ in pending.values() if k == "mc" and cc == c)
-                   for c in mc_corners}
-        while pending:
-            fut = next(as_completed(pending))
-            kind, c, extra = pending.pop(fut)
+        for fut in as_completed(list(pending)):
+            kind, c, extra = pending[fut]
             res = fut.result()
             if kind == "read":
                 out[c].update({k: res[k] for k in READ_FIGURES if k in need[c]})
@@ -501,31 +483,24 @@ def figures(run, wanted, rundir, long=False, jobs=None, image=IMAGE, scale_mc_c=
                 out[c]["model_err_pct"] = res["model_err_pct"]
                 out[c]["model"] = {k: res[k] for k in ("spice", "model", "rel_err")}
                 note(c, "dc", res["seconds"])
-            elif kind == "mc":
+            elif kind == "insitu":
+                out[c].update({k: res[k] for k in CMP_FIGURES if k in need[c]})
+                out[c]["insitu"] = {k: res[k] for k in ("gaps", "trips", "offsets", "turns")}
+                out[c]["trip_dev_mv"] = trip_deviation(run, c, res["trips"])
+                note(c, "insitu", res["seconds"])
+            else:
                 mc[c] += res["runs"]
                 note(c, "mc", res["seconds"])
-                mc_left[c] -= 1
-                if not mc_left[c]:                    # this corner's offsets can start
-                    mc[c].sort(key=lambda m: m["_seed"])
-                    vcm = out[c]["vcm"] = ref_means(mc[c])
-                    for r in REFS:
-                        for ch in _chunks(seeds, max(1, len(seeds) // 2)):
-                            f = ex.submit(offset_job, CMP_OF_REF[r], vcm[r], *c, ch, rundir,
-                                          f"offset_{c[0]}_{c[1]}_{r}_s{ch[0]}-{ch[-1]}")
-                            pending[f] = ("offset", c, r)
-            else:
-                offsets[c][extra] += res["offsets"]
-                note(c, "offset", res["seconds"])
-    for c in mc_corners:
-        for r in REFS:
-            offsets[c][r].sort(key=lambda o: o["seed"])
-        errs, margin, sigma = margin_and_errors(mc[c], offsets[c], levels, bits)
-        if "mc_errors" in need[c]:
-            out[c]["mc_errors"] = errs
+    for c in corners:
         if "margin_mv" in need[c]:
-            out[c]["margin_mv"] = margin
-        out[c]["sigma_mv"] = {r: 1e3 * s for r, s in sigma.items()}
-        out[c]["offsets"] = offsets[c]
+            f = Path(run) / "mc" / f"{c[0]}_{c[1]}" / "insitu.json"
+            if not f.is_file():
+                raise XcheckError(f"no in-situ Monte Carlo data {f}: run the flow's mc stage")
+            out[c]["margin_mv"] = insitu_margin(json.loads(f.read_text())["seeds"])
+    for c in mc_corners:
+        mc[c].sort(key=lambda m: m["_seed"])
+        if "mc_errors" in need[c]:
+            out[c]["mc_errors"] = sum(pattern_errors(m, bits) for m in mc[c])
         out[c]["mc_words"] = {m["_seed"]: words_read(m) for m in mc[c]}
         out[c]["mc_gap_min_v"] = {m["_seed"]: min(g for _, _, g in gaps(m, levels))
                                   for m in mc[c]}
@@ -533,6 +508,18 @@ def figures(run, wanted, rundir, long=False, jobs=None, image=IMAGE, scale_mc_c=
     for c in corners:
         out[c]["seconds"]["wall_all_corners"] = wall
     return out
+
+
+def trip_deviation(run, corner, trips):
+    """Largest |flow - ladder| (mV) over the pairs' nominal trip points at `corner` (the flow's
+    from its cmp stage, RUN/cmp/<corner>/result.json)."""
+    f = Path(run) / "cmp" / f"{corner[0]}_{corner[1]}" / "result.json"
+    if not f.is_file():
+        raise XcheckError(f"no in-situ comparator results {f}: run the flow's cmp stage")
+    flow = json.loads(f.read_text())["pairs"]
+    if set(flow) != set(trips):
+        raise XcheckError(f"{f}: pairs {sorted(flow)} differ from the ladder's {sorted(trips)}")
+    return 1e3 * max(abs(flow[p]["trip"] - trips[p]) for p in trips)
 
 
 # ------------------------------------------------------------------------------ the flow's side
@@ -649,3 +636,251 @@ def main(argv=None):
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+# ------------------------------------------------------------------------------ comparators in situ
+# ladder of insitu_xcheck.cir: shifts gap + centre + (g - 1 - KHALF) x DSTEP, g = 1..2 KHALF + 1;
+# centre: the flow's nominal offset of the pair (RUN/cmp), so that a short ladder spans its trip
+# point; a flow trip point off by more than the ladder's half span leaves no turn on it (an error)
+INSITU_LADDER = dict(khalf=3, dstep_mv=3.0, kstep_ns=0.05)
+LEVEL_ORDER = (3, 0, 1, 2, 3)     # a level-3 read first: every measured read has one before it
+
+
+def cut_gates(src, dst):
+    """The C-only slice with every transistor gate on a reference line moved to a new port
+    xg_<ref> (the shift source joins it to the line at the top).  Returns the new ports."""
+    lines, found = [], []
+    for line in Path(src).read_text().splitlines():
+        w = line.split()
+        if w and w[0][0] in "Xx" and len(w) > 5 and w[2] in {f"ref_{r}" for r in REFS}:
+            r = w[2][4:]
+            w[2] = f"xg_{r}"
+            found.append(r)
+            line = " ".join(w)
+        lines.append(line)
+    refs = sorted(set(found))
+    if refs != sorted(REFS):
+        raise XcheckError(f"{src}: comparator gates found on {refs}, want {sorted(REFS)}")
+    out = []
+    for line in lines:
+        w = line.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == "spine":
+            line += " " + " ".join(f"xg_{r}" for r in REFS)
+        out.append(line)
+    Path(dst).write_text("\n".join(out) + "\n")
+    return [f"xg_{r}" for r in REFS]
+
+
+def insitu_pairs(levels):
+    """(name, ref, read index, thermometer index, sign) of each comparator next to each level of
+    the group after its first read; sign +1 where the line should sit above the reference."""
+    out = []
+    for i, lv in enumerate(LEVEL_ORDER):
+        if i:
+            for r, s in neighbours(lv):
+                out.append((f"{r}_l{lv}", r, i, REFS.index(r) + 1, s))
+    return out
+
+
+def group_drives(addresses, groups, t, vdd, sae=True):
+    """PWL text of each logic input for `groups` groups of reads of `addresses`."""
+    e = t["edge"]
+    on = {f"wl{k}_in": [] for k in range(4)} | {f"csel{k}_in": [] for k in range(2)}
+    on |= {"pre_b_in": [], "rwl_in": [], "sae_in": []}
+    for g in range(groups):
+        for i, a in enumerate(addresses):
+            s = t["settle"] + (g * len(addresses) + i) * t["period"]
+            w0 = s + t["precharge"]
+            s0 = w0 + t["wl_to_sae"]
+            w1 = s0 + t["sae_width"]
+            on[f"csel{a % SPINE.mux}_in"].append((s, s + t["period"] - e))
+            on["pre_b_in"].append((s, w0 - e))
+            on[f"wl{a // SPINE.mux}_in"].append((w0, w1))
+            on["rwl_in"].append((w0, w1))
+            if sae:
+                on["sae_in"].append((s0, w1))
+    out = {}
+    for pin, pulses in on.items():
+        hi, lo = (0.0, vdd) if pin == "pre_b_in" else (vdd, 0.0)
+        pts = [f"0 {lo}"]
+        for a, b in pulses:
+            pts += [f"{a:.4f}n {lo}", f"{a + e:.4f}n {hi}", f"{b:.4f}n {hi}", f"{b + e:.4f}n {lo}"]
+        out[pin] = " ".join(pts)
+    return out
+
+
+def _shift_pwl(r, values, t, n_reads):
+    """alter vector of ref r's shift source: values[j] (control expressions) over read j."""
+    pts = [f"0 {values[0]}"]
+    for j in range(1, n_reads):
+        s = t["settle"] + j * t["period"]
+        pts += [f"{s:.4f}n {values[j - 1]}", f"{s + t['edge']:.4f}n {values[j]}"]
+    return f"alter @vx_{r}[pwl] = [ {' '.join(pts)} ]"
+
+
+def insitu_values(run, process, temp, rundir):
+    """Placeholders common to both in-situ decks, the pairs and the read addresses."""
+    f = pex_files(run)
+    rd = Path(rundir)
+    net = rc.corner_netlist(f["c"], rd, process)
+    cut = rd / "slice_cut.spice"
+    new_ports = cut_gates(net, cut)
+    levels, _ = expected()
+    addresses = [levels.index(lv) for lv in LEVEL_ORDER]
+    ports = subckt_ports(cut, "spine")
+    t = timing()
+    return dict(LIB=kit_lib(), SECTION=process, TEMP=temp, NETLIST=cut.resolve(),
+                LOAD=Path(f["load"]).resolve(), PORTS=" ".join(ports), VDD=conditions.VDD,
+                C_OUT=t["c_out"], STEP=t["step"],
+                GROUP_NS=t["settle"] + len(addresses) * t["period"],
+                SOURCES="\n".join(f"Vx_{r} xg_{r} ref_{r} PWL(0 0 1n 0)" for r in REFS)), \
+        insitu_pairs(levels), addresses, t, new_ports
+
+
+def phase_of(pairs):
+    """pair -> 1 for the first pair of each comparator in read order, 2 for the second: a pair
+    is measured while the read before it on the same comparator is unshifted."""
+    seen, out = {}, {}
+    for p, r, *_ in pairs:
+        seen[r] = seen.get(r, 0) + 1
+        out[p] = seen[r]
+    return out
+
+
+def insitu_job(run, process, temp, rundir, overdrive):
+    """Trip points, kickback (mV) and decision time (ns) of every pair at one corner."""
+    rd = Path(rundir) / f"insitu_{process}_{temp}"
+    rd.mkdir(parents=True, exist_ok=True)
+    vals, pairs, addresses, t, _ = insitu_values(run, process, temp, rd)
+    phase = phase_of(pairs)
+    f = Path(run) / "cmp" / f"{process}_{temp}" / "result.json"
+    centre = {p: d["offset"] for p, d in json.loads(f.read_text())["pairs"].items()} \
+        if f.is_file() else {}
+    gap, trips, kick_mv, secs = {}, {}, None, 0.0
+    for ph in (1, 2):
+        mine = [q for q in pairs if phase[q[0]] == ph]
+        res = ladder_job(vals, mine, addresses, t, rd, f"ladder{ph}", centre)
+        gap.update(res["gaps"])
+        trips.update(res["trips"])
+        kick_mv = res["kick_mv"] if kick_mv is None else max(kick_mv, res["kick_mv"])
+        secs += res["seconds"]
+    dec = decision_job(vals, pairs, addresses, t, trips, overdrive, rd, phase)
+    return dict(gaps=gap, trips=trips, offsets={p: trips[p] - gap[p] for p in trips},
+                kick_mv=kick_mv, decision_ns=dec["decision_ns"], turns=dec["turns"],
+                seconds=secs + dec["seconds"])
+
+
+def ladder_job(vals, pairs, addresses, t, rd, name, centre):
+    """The ladder deck for `pairs` (the others unshifted): their gaps, trips and the kick."""
+    vdd, n = conditions.VDD, len(addresses)
+    lad = INSITU_LADDER
+    ng = 2 * lad["khalf"] + 1
+    groups = ng + 1
+    drives = group_drives(addresses, groups, t, vdd)
+    sense = t["sense_at"] * vdd
+    ksteps = int(round(t["sae_width"] / lad["kstep_ns"])) + 1
+
+    def sae_at(i):
+        return t["settle"] + i * t["period"] + t["precharge"] + t["wl_to_sae"]
+
+    gaps = [f"meas tran xl_{p} find v(dl) when v(sae)={sense:g} rise=1 td={t['settle'] + i * t['period']:.4f}n\n"
+            f"meas tran xr_{p} find v(ref_{r}) when v(sae)={sense:g} rise=1 td={t['settle'] + i * t['period']:.4f}n\n"
+            f"echo \"@@gap {p} $&xl_{p} $&xr_{p}\""
+            for p, r, i, _, _ in pairs]
+
+    def kick(tag):
+        out = []
+        for p, r, i, _, _ in pairs:
+            for k in range(ksteps):
+                at = sae_at(i) + k * lad["kstep_ns"]
+                out.append(f"meas tran {tag}l_{p}_{k} find v(dl) at={at:.4f}n\n"
+                           f"meas tran {tag}r_{p}_{k} find v(ref_{r}) at={at:.4f}n\n"
+                           f"echo \"@@{tag} {p} {k} $&{tag}l_{p}_{k} $&{tag}r_{p}_{k}\"")
+        return out
+    ladder = []
+    for p, r, i, _, _ in pairs:
+        ladder.append(f"let xb_{p} = xl_{p} - xr_{p} + ({centre.get(p, 0.0):.6g})")
+        for g in range(1, ng + 1):
+            ladder.append(f"let tmp = xb_{p} + {(g - 1 - lad['khalf']) * lad['dstep_mv'] / 1e3:g}\n"
+                          f"set s_{p}_{g} = \"$&tmp\"")
+    by_read = {(q[1], q[2]): q[0] for q in pairs}          # (ref, read) -> pair
+    for r in REFS:
+        values = [f"$s_{by_read[(r, i)]}_{g}" if g and (r, i) in by_read else "0"
+                  for g in range(groups) for i in range(n)]
+        ladder.append(_shift_pwl(r, values, t, groups * n))
+    meas_ladder = [f"meas tran xt_{p}_{g} find v(xdut.t{idx}) "
+                   f"at={t['settle'] + (g * n + i + 1) * t['period'] - t['edge']:.4f}n\n"
+                   f"echo \"@@step {p} {g} $s_{p}_{g} $&xt_{p}_{g}\""
+                   for g in range(1, ng + 1) for p, r, i, idx, _ in pairs]
+    nosae = [f"alter @vsae_in[pwl] = [ 0 0 {vals['GROUP_NS']}n 0 ]"] + \
+        [f"alter @vx_{r}[pwl] = [ 0 0 1n 0 ]" for r in REFS]
+    tladder = t["settle"] + groups * n * t["period"]
+    v1 = dict(vals, DRIVES="\n".join(f"V{pin} {pin} 0 PWL({pwl})" for pin, pwl in drives.items()),
+              LADDER_NS=tladder, POINTS=int(round(POINTS_PER_STEP * tladder / t["step"])),
+              MEAS_GAPS="\n".join(gaps), MEAS_KICK="\n".join(kick("kw")),
+              LADDER="\n".join(ladder), MEAS_LADDER="\n".join(meas_ladder),
+              NOSAE="\n".join(nosae), MEAS_KICK_NOSAE="\n".join(kick("kn")))
+    log, secs = run_deck(fill("insitu_xcheck.cir", v1), rd, name)
+    gap, steps, kw, kn = {}, {}, {}, {}
+    for line in log.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "@@gap":
+            gap[w[1]] = float(w[2]) - float(w[3])
+        elif w[0] == "@@step":
+            steps.setdefault(w[1], []).append((float(w[3]), float(w[4]) > vdd / 2))
+        elif w[0] in ("@@kw", "@@kn"):
+            (kw if w[0] == "@@kw" else kn)[(w[1], int(w[2]))] = float(w[3]) - float(w[4])
+    trips = {}
+    for p, *_ in pairs:
+        zeros = [s_ for s_, t1 in steps[p] if not t1]
+        ones = [s_ for s_, t1 in steps[p] if t1]
+        if not zeros or not ones or max(zeros) > min(ones):
+            raise XcheckError(f"{rd}/{name}: pair {p}: no single turn on the ladder "
+                              f"{sorted(steps[p])}")
+        trips[p] = (max(zeros) + min(ones)) / 2
+    return dict(gaps=gap, trips=trips, kick_mv=1e3 * max(abs(kw[k] - kn[k]) for k in kw),
+                seconds=secs)
+
+
+def decision_job(vals, pairs, addresses, t, trips, overdrive, rd, phase):
+    """Decision time (ns): the slowest read whose t turned, sae 50 % rising to t's 50 %; four
+    groups, each phase's pairs at their trip points + and - the overdrive, the rest unshifted."""
+    vdd, n = conditions.VDD, len(addresses)
+    drives = group_drives(addresses, 1, t, vdd)
+
+    by_read = {(q[1], q[2]): q[0] for q in pairs}          # (ref, read) -> pair
+
+    def shifts(ph, sign):
+        out = []
+        for r in REFS:
+            values = [f"{trips[by_read[(r, i)]] + sign * overdrive:.6g}"
+                      if phase.get(by_read.get((r, i))) == ph else "0" for i in range(n)]
+            out.append(_shift_pwl(r, values, t, n))
+        return "\n".join(out)
+    meas = []
+    for p, r, i, idx, _ in pairs:
+        s = t["settle"] + i * t["period"]
+        meas += [f".meas tran ts_{p} when v(sae)={vdd / 2:g} rise=1 td={s:.4f}n",
+                 f".meas tran te_{p} find v(xdut.t{idx}) at={s + t['period'] - t['edge']:.4f}n",
+                 f".meas tran tp_{p} find v(xdut.t{idx}) at={max(s - t['edge'], 0.01):.4f}n",
+                 f".meas tran tc_{p} when v(xdut.t{idx})={vdd / 2:g} cross=1 "
+                 f"td={s + t['precharge']:.4f}n"]
+    v2 = dict(vals, DRIVES="\n".join(f"V{pin} {pin} 0 PWL({pwl})" for pin, pwl in drives.items()),
+              POINTS=int(round(POINTS_PER_STEP * vals["GROUP_NS"] / t["step"])),
+              SHIFT_1=shifts(1, 1), SHIFT_2=shifts(1, -1), SHIFT_3=shifts(2, 1),
+              SHIFT_4=shifts(2, -1), MEAS="\n".join(meas))
+    log, secs = run_deck(fill("insitu_timing_xcheck.cir", v2), rd, "timing")
+    worst, turns = 0.0, []
+    for m in parse_meas(log):
+        ph = 1 if m["_seed"] <= 2 else 2
+        for p, *_ in (q for q in pairs if phase[q[0]] == ph):
+            if (m[f"te_{p}"] > vdd / 2) == (m[f"tp_{p}"] > vdd / 2):
+                continue                          # no turn in this read: nothing to time
+            tc = m.get(f"tc_{p}")
+            late = tc is None or tc - m[f"ts_{p}"] > t["period"] * 1e-9
+            d = float("inf") if late else tc - m[f"ts_{p}"]
+            turns.append((m["_seed"], p, d))
+            worst = max(worst, d)
+    return dict(decision_ns=1e9 * worst if turns else None, turns=turns, seconds=secs)

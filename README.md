@@ -17,7 +17,7 @@ checks that ngspice, Magic, netgen, KLayout, xschem, Icarus and Verilator and th
 everything to `build/spine/` (run folder; `RUN=...` picks another) and prints the spec table with
 the not-yet-met list; the same table is in `build/spine/report.md`. `make long` is the long form
 (all nine process x temperature corners, 40 Monte Carlo seeds). Single stages: `make build drc lvs
-pex bench mc model faults check`.
+pex bench cmp mc model faults check`.
 
 ## What is built (the spine, issue 2)
 
@@ -27,15 +27,15 @@ A 4x2-cell slice of the read path from `tests/cases/spine.hex`:
 |---|---|---|
 | cell | `agquar/cells/bitcell.py` | level 0 = no transistor, levels 1..3 = nfet_01v8_lvt at three widths |
 | column | `agquar/cells/column.py` | native nfet_03v3_nvt load, pfet precharge, 2:1 nfet mux; three reference branches built like a data column |
-| comparator | `agquar/cells/cmp_n.sch`, `cmp_p.sch`, `comparator.py` | clocked StrongARM + SR latch; NMOS input for ref_r01/ref_r12, PMOS input for ref_r23 |
+| comparator | `agquar/cells/cmp_lvt.sch`, `cmp_nvt.sch` (+ `.sym`), `comparator.py` | static preamp (biased while rwl is on) + NMOS StrongARM + NAND SR latch; lvt input pair for ref_r01, native for ref_r12/ref_r23; its own supply pin vdd_cmp (docs/comparators.md, drawings `make docs`) |
 | decoder | `agquar/cells/gray_dec.sch`, `gray_dec.py` | thermometer to Gray: levels 0..3 read 00, 01, 11, 10 |
 | drivers | `agquar/cells/driver.py` | one inverter chain per control line (word lines, column selects, pre_b, rwl, sae), each from its own supply pin, sized for its line in the 16x16 array |
 | slice | `agquar/array/slice.py` | assembles one flat device list into the netlist and the layout |
-| layout engine | `agquar/cells/primitives.py`, `agquar/array/channel.py` | our own MOS, contact, tap and well primitives; one device row over a routing channel |
+| layout engine | `agquar/cells/primitives.py`, `agquar/array/channel.py` | our own MOS, contact, tap and well primitives; one device row over a routing channel; each comparator's differential pairs and the data and reference lines in tracks between vss shields |
 | process | `agquar/process/sky130.py` | every layer number and rule value |
 | sizes | `agquar/design/sizes.yaml` | every device size and bench timing value |
 | sign-off | `agquar/signoff/` | KLayout deck + Magic drc(full), Magic extraction (R and C), netgen LVS |
-| benches | `agquar/benches/` | read bench (pattern, levels, gaps, access, energy: `.meas` in the deck, the flow only collects them), the 16x16 array's load on the control lines (`array_load.py`), Monte Carlo, comparator offset, numpy column model |
+| benches | `agquar/benches/` | read bench (pattern, levels, gaps, access, energy: `.meas` in the deck, the flow only collects them), the 16x16 array's load on the control lines (`array_load.py`), the comparators in situ (`insitu.py`: trip points by bisection on a bench-only source in series with each reference input, decision time, kickback, the margin from the Monte Carlo offsets), Monte Carlo, cell-level comparator benches, numpy column model |
 | cross-checks | `agquar/benches/xcheck/` | hand-written decks measuring every reported figure a second way, sharing no template or analysis code with the flow (tests/test_crosscheck.py; tests/test_mutations.py plants each way of mis-measuring and sees the cross-check fail) |
 | spec | `agquar/spec/spec.yaml`, `not_yet_met.yaml`, `check.py` | the table, the one not-yet-met list, the checker |
 
