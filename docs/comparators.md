@@ -66,7 +66,8 @@ in situ, while the same schematic alone showed ±1-5 mV. The extracted couplings
 The channel router (`agquar/array/channel.py`) now routes each differential pair of a
 comparator in neighbouring tracks between vss shields, and the data and reference lines each
 between shields (`slice.SHIELDED`). Measured in situ at tt 27 (nominal devices), the systematic
-offsets dropped to -4.5..+8.5 mV. The lines' coupling to switching nets dropped below 0.5 fF.
+offsets dropped to -9..+5 mV. The lines' coupling to switching nets dropped below 0.5 fF
+(sae to ref_r23, 0.44 fF, is the largest).
 
 ## Benches (all in the read path of the extracted slice)
 
@@ -106,6 +107,25 @@ offsets dropped to -4.5..+8.5 mV. The lines' coupling to switching nets dropped 
   - Limit: the 5 mV overdrive. The comparators are specified to resolve 5 mV in their window,
     and a kick on the lines larger than that during the window could reverse such a decision.
 
-## Figures
+## Figures (CI short form: the slice, 8 seeds)
 
-See `reports/long.md` for every corner, and the closing note of the comparator issue.
+The long form on these comparators has not been run yet. The decision-time and kickback rows
+miss their limits, and the margin misses at ss/125. All of them are on the not-yet-met list.
+
+| | tt/27 | ss/125 | limit |
+|---|---|---|---|
+| nominal in-situ offsets (mV), r01_l0 r01_l1 r12_l1 r12_l2 r23_l2 r23_l3 | -9 +1 -1 +1 +5 -5 | -17 -13 -13 -9 -13 -11 | |
+| in-situ offset sigma, 8 seeds (mV) | 6.3-11.5 | 7.7-14.3 | |
+| margin (mV), worst pair | 39.0, r01_l0 | -9.1, r01_l0 (gap 51, mean -22.5, sigma 12.5) | >= 20 |
+| Monte Carlo read errors | 0 | 1 | 0 |
+| decision time (ns), worst pair | 1.48, r01_l1 | 2.19, r01_l1 | <= 1.0 |
+| kickback (mV), worst pair | 12.8, r01_l0 | 11.3, r01_l0 | <= 5 |
+
+What these figures show:
+
+- **Offsets at ss/125.** The nominal offsets there are all 10-17 mV negative. The lines are
+  still moving at the sense instant, and the gap is taken at that instant.
+- **Decision time.** It is set by slow regeneration: lp/ln sit near 0.7 V for 0.5-0.8 ns. The
+  SR latch and the output inverter add 0.4-0.8 ns more.
+- **Kickback.** The 11-13 mV on ref_r01 at level 0 is the one pair above 8 mV. No bench yet
+  shows where it enters.
