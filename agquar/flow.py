@@ -257,6 +257,7 @@ class Flow:
         mux and line C), nominal devices, at mc_corners: every comparator's trip point with each
         neighbouring level, its decision time at the trip point -+ the overdrive, and the
         kickback on the lines (benches/insitu.py)."""
+        from .benches import insitu
         net = self.pex_netlist(kind="c")
         od = self.spec["comparator"]["overdrive_mv"] / 1e3
 
@@ -269,12 +270,11 @@ class Flow:
             self.path("cmp", f"{p}_{t}", "result.json").write_text(
                 json.dumps(res, indent=1, default=float))
             return c, res
-        from .benches import insitu
         rows = []
         for (p, t), res in self.parallel(one, self.mc_corners):
             corner = f"{p}/{t}"
             dt, kick = insitu.decision_figure(res), insitu.kick_figure(res)
-            print(f"comparators {corner}: decision {dt and 1e9 * dt:.3g} ns, kickback "
+            print(f"comparators {corner}: decision {'-' if dt is None else f'{1e9 * dt:.3g}'} ns, kickback "
                   f"{1e3 * kick:.1f} mV, offsets " + ", ".join(
                       f"{n} {1e3 * d['offset']:+.1f}" for n, d in sorted(res["pairs"].items())))
             rows += [dict(row="cmp_decision_time", corner=corner,

@@ -311,8 +311,8 @@ class Bench:
             return pwl
         return {r: maker(r) for r in REFS}
 
-    def _common(self, corner, temp, section, phase=None):
-        info = [d for d in self.pair_info() if phase is None or d["phase"] == phase]
+    def _common(self, corner, temp, section):
+        info = self.pair_info()
         drives = read.drives(self.sch, self.vdd)
         return dict(
             corner=corner, temp=temp, lib=ngspice.model_lib(), section=section,
