@@ -26,7 +26,7 @@ from pathlib import Path
 
 from .array import slice as slice_mod
 from .array.image import ImageError, read_image
-from .benches import array_load, ngspice, rc, read
+from .benches import array_load, ngspice, profile, rc, read
 from .cells.column import REFS
 from .spec import check, conditions
 
@@ -141,10 +141,17 @@ class Flow:
         return res
 
     def pex(self, rundir=None):
+        """Magic's extraction, then the reduced R+C netlist the read benches simulate."""
         from .signoff.extract import run_extract
+        from .signoff.reduce import reduce_netlist
         rundir = Path(rundir or self.run)
         res = run_extract(rundir / f"{TOP}.gds", TOP, rundir / "pex", ports=slice_mod.PORTS)
         print(f"extracted {res.pex_kind}: {res.n_caps} C, {res.n_res} R -> {res.pex_spice}")
+        red = reduce_netlist(res.pex_spice, Path(res.pex_spice).with_name(self.PEX_FILES["rc"]),
+                             TOP)
+        print(f"reduced: {red.r_after} R, {red.c_after} C, {red.nodes_after} wire nodes "
+              f"(from {red.r_before} R, {red.c_before} C, {red.nodes_before}; tau "
+              f"{red.tau:g} s)")
         return Path(res.pex_spice)
 
     def schedule(self):
@@ -203,11 +210,15 @@ class Flow:
         self.pex()
         return True
 
+    # the extracted netlists: R and C reduced (the read benches: every wire node faster than
+    # reduce.TAU_S folded into its neighbours), R and C in full (the cross-check), C only (the
+    # Monte Carlo and in-situ benches: the wire R shifts data and reference lines alike and is
+    # covered by the R+C benches)
+    PEX_FILES = {"rc": f"{TOP}_pex_red.spice", "full": f"{TOP}_pex.spice", "c": f"{TOP}_pex_c.spice"}
+
     def pex_netlist(self, rundir=None, kind="rc"):
-        """The extracted netlist: R and C (benches), or C only (Monte Carlo: ten times faster;
-        the wire R shifts data and reference lines alike and is covered by the RC benches)."""
-        name = f"{TOP}_pex.spice" if kind == "rc" else f"{TOP}_pex_c.spice"
-        p = Path(rundir or self.run) / "pex" / name
+        """The extracted netlist of `kind` (PEX_FILES)."""
+        p = Path(rundir or self.run) / "pex" / self.PEX_FILES[kind]
         if not p.is_file():
             raise FlowError(f"no extracted netlist {p}: run the pex stage first")
         return p
@@ -309,8 +320,10 @@ class Flow:
         # about four runs a worker of each kind, so the last round is short
         per_corner = min(len(self.seeds), max(1, -(-4 * self.jobs // len(corners))))
         chunks = list(enumerate(self.chunks(self.seeds, per_corner)))
-        jobs = [("read", c, k, seeds) for c in corners for k, seeds in chunks] + \
-               [("insitu", c, k, seeds) for c in corners for k, seeds in chunks]
+        # the in-situ chunks first: each takes about four times a read chunk, so the last
+        # round of the pool is short
+        jobs = [("insitu", c, k, seeds) for c in corners for k, seeds in chunks] + \
+               [("read", c, k, seeds) for c in corners for k, seeds in chunks]
 
         def one(job):
             kind, (p, t), k, seeds = job
@@ -318,22 +331,29 @@ class Flow:
             if kind == "read":
                 return job, self.read_bench(net, rd, p, t, seeds)
             b = self.insitu_bench(net, rd, p)
-            return job, [pairs for _, pairs in b.trips(
-                "offset", p, t, seeds=seeds, centre=self.nominal_offsets(p, t),
-                bracket=insitu.MC_BRACKET, steps=insitu.MC_STEPS)]
+            runs = b.trips("offset", p, t, seeds=seeds, centre=self.nominal_offsets(p, t),
+                           bracket=insitu.MC_BRACKET, steps=insitu.MC_STEPS)
+            if [lbl for lbl, _ in runs] != [str(s) for s in seeds]:
+                raise FlowError(f"{rd}/offset.log: runs {[lbl for lbl, _ in runs]}, "
+                                f"seeds {seeds} expected")
+            return job, [pairs for _, pairs in runs]
         reads, offsets = {}, {}
-        for (kind, c, _k, _s), res in self.parallel(one, jobs):
-            (reads if kind == "read" else offsets).setdefault(c, []).extend(res)
+        for (kind, c, _k, seeds), res in self.parallel(one, jobs):
+            (reads if kind == "read" else offsets).setdefault(c, []).extend(zip(seeds, res))
         rows, summary = [], {}
         for (p, t) in corners:
             corner = f"{p}/{t}"
-            results, pairs = reads[(p, t)], offsets[(p, t)]
+            # in seed order (the chunks interleave the seeds)
+            results = [dict(r, seed=s) for s, r in sorted(reads[(p, t)], key=lambda x: x[0])]
+            seed_ids, pairs = zip(*sorted(offsets[(p, t)], key=lambda x: x[0]))
+            pairs = list(pairs)
             margin, worst, stats = insitu.margin(pairs)
             errors = read.errors_over_seeds(results)
             self.path("mc", f"{p}_{t}", "results.json").write_text(
                 json.dumps(results, indent=1, default=float))
             self.path("mc", f"{p}_{t}", "insitu.json").write_text(
-                json.dumps(dict(seeds=pairs, stats=stats, margin=margin, worst=worst),
+                json.dumps(dict(seed_ids=list(seed_ids), seeds=pairs, stats=stats,
+                                margin=margin, worst=worst),
                            indent=1, default=float))
             summary[corner] = dict(seeds=len(results), errors=errors, margin_mv=1e3 * margin,
                                    worst_pair=worst,
@@ -354,8 +374,14 @@ class Flow:
     def stage_model(self):
         """The numpy column model against an ngspice DC run of the column, each corner."""
         from .benches import column_dc, column_model
-        spice = [r for p, t in self.corners for r in
-                 column_dc.run_dc(self.sizes, p, (t,), self.path("model"))]
+        # one ngspice run a process (its temperatures in one deck: one model load), in parallel
+        temps = {}
+        for p, t in self.corners:
+            temps.setdefault(p, []).append(t)
+        runs = self.parallel(lambda p: column_dc.run_dc(self.sizes, p, tuple(temps[p]),
+                                                        self.path("model")), list(temps))
+        got = {(r["corner"], r["temp"]): r for rs in runs for r in rs}
+        spice = [got[(p, t)] for p, t in self.corners]
         cmp_ = column_model.compare(spice, self.sizes)
         self.path("model", "compare.json").write_text(json.dumps(cmp_, indent=1, default=float))
         rows = [dict(row="model_level_error", corner=f"{r['corner']}/{r['temp']}",
@@ -440,6 +466,8 @@ class Flow:
         if stage != "main":
             return 0 if getattr(self, f"stage_{stage}")() else 1
         shutil.rmtree(self.path("figures"), ignore_errors=True)    # no stale figure may count
+        for old in self.run.rglob("*.profile.json"):                # nor an older run's profile
+            old.unlink()
         for old in ("report.md", "long.md"):
             self.path(old).unlink(missing_ok=True)
         self.manifest(new=True)
@@ -451,9 +479,12 @@ class Flow:
             times[st] = time.monotonic() - t1
         times["total"] = time.monotonic() - t0
         self.path("stage_times.json").write_text(json.dumps(times, indent=1))
+        profile.write(self.run, times)
         status = self.check()
         if self.long:
             self.write_long_report(times)
+        print(f"{self.form} form: {times['total'] / 60:.1f} min on {cores()} cores with "
+              f"{self.jobs} workers (profile: {self.path('profile.md')})")
         return status
 
     def figure_files(self):
@@ -507,6 +538,8 @@ class Flow:
                 f"## Binding, design and stretch rows at every corner (worst corner named; '-' "
                 f"where every corner gives the same figure)\n\n"
                 f"{check.corner_matrix(self.spec, figs)}\n\n{self.comparator_table()}\n\n"
+                f"## Where the time goes (ngspice runs by stage and corner)\n\n"
+                f"{self.path('profile.md').read_text()}\n\n"
                 f"## Spec table and the not-yet-met list\n\n{self.path('report.md').read_text()}")
         self.path("long.md").write_text(text)
 

@@ -84,7 +84,7 @@ def test_monte_carlo_seeds_are_the_specs():
 
 
 def _deck(corner, temp, seeds=None):
-    sch = read.Schedule(dict(edge=0.05, step=0.01, settle=2, period=8, precharge=2,
+    sch = read.Schedule(dict(edge=0.05, step=0.01, tmax=0.1, settle=2, period=8, precharge=2,
                              wl_to_sae=1, sae_width=0.5, sense_at=0.1), list(range(8)), 2, 4)
     net = Path(__file__).parent / "cases" / "ports_only.spice"
     return read.deck(net, net, "spine", "array_load", sch, [0, 1, 2, 3, 3, 2, 1, 0], corner,

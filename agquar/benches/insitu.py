@@ -145,7 +145,7 @@ alter @vos_{{ loop.index0 }}[pwl] = [ {{ pwl_of[r](values) }} ]
 {% endfor -%}
 {%- endmacro %}
 {% macro tran(stop=None) -%}
-tran {{ step }}n {{ stop or tstop }}n 0 {{ step }}n
+tran {{ step }}n {{ stop or tstop }}n 0 {{ tmax }}n
 {%- endmacro %}
 """
 
@@ -325,7 +325,7 @@ class Bench:
             load_top=self.load_top, controls=self.controls, bits=read.BITS, c_load=self.c_load,
             stop_limit=ngspice.tran_cap(self.tstop, self.t["step"]),
             pairs=[type("Pair", (), d) for d in info], pwl_of=self.pwl_makers(),
-            step=self.t["step"], tstop=self.tstop)
+            step=self.t["step"], tmax=self.t["tmax"], tstop=self.tstop)
 
     def trip_deck(self, corner, temp, seeds=None, kick=False, centre=None, bracket=BRACKET,
                   steps=BISECT_STEPS):

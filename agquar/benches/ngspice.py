@@ -21,9 +21,11 @@ Measured on ngspice-45 (`option` prints the values in force, `rusage` the counts
 import os
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from ..process import sky130
+from . import profile
 
 BAD_LOG_WORDS = ("aborted", "Error", "error:", "failed", "could not find a valid modelname",
                  "singular matrix", "Timestep too small",
@@ -83,21 +85,34 @@ def _meas_failure(line, may_fail):
     return len(w) == 3 and w[1] == "=" and w[2] == "failed" and w[0].lower().startswith(may_fail)
 
 
+def _stamp(path):
+    """The file's modification time in ns, or None when it does not exist."""
+    return path.stat().st_mtime_ns if path.exists() else None
+
+
 def run(deck, rundir, name, may_fail=()):
     """Write `deck` to rundir/name.cir, run it, return the log text; raise on any failure.
     A .meas whose name starts with one of `may_fail` may fail (say, an output bit that did not
-    toggle, which the caller then counts); any other failed measurement stops the run."""
+    toggle, which the caller then counts); any other failed measurement stops the run.
+    Every run, failed or not, leaves its profile in rundir/name.profile.json (profile.py)."""
     if not shutil.which("ngspice"):
         raise BenchError(f"ngspice: tool not found on PATH (run folder {rundir})")
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     cir, log = rundir / f"{name}.cir", rundir / f"{name}.log"
-    cir.write_text(deck)
+    # the profile counts time points and analysis time: an echo naming each analysis of the
+    # .control before it and `rusage` after it (neither prints a BAD_LOG_WORDS word)
+    cir.write_text(profile.instrument(deck))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     # no time limit: the deck's count limits bound the run; no stdin, so nothing waits for input
+    old, t0 = _stamp(log), time.monotonic()
     proc = subprocess.run(["ngspice", "-b", cir.name, "-o", log.name], cwd=rundir, env=env,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    wall = time.monotonic() - t0
     text = log.read_text(errors="replace") if log.exists() else ""
+    # a log this run did not write (ngspice died before opening it) is no profile of this run
+    profile.write_record(rundir / f"{name}.profile.json",
+                         profile.record(text if _stamp(log) != old else "", deck, wall, cir.name))
     may_fail = tuple(may_fail)
     checked = "\n".join(l for l in text.splitlines()
                         if not (may_fail and _meas_failure(l, may_fail)))

@@ -79,11 +79,11 @@ option noinit
 setseed {{ s }}
 mc_source
 echo "AGQUAR_RUN {{ s }}"
-tran {{ step }}n {{ tstop }}n 0 {{ step }}n
+tran {{ step }}n {{ tstop }}n 0 {{ tmax }}n
 {% endfor -%}
 {%- else -%}
 echo "AGQUAR_RUN nominal"
-tran {{ step }}n {{ tstop }}n 0 {{ step }}n
+tran {{ step }}n {{ tstop }}n 0 {{ tmax }}n
 {%- endif %}
 quit 0
 .endc
@@ -226,6 +226,7 @@ def deck(netlist, load_netlist, top, load_top, sch, levels, corner, temp, vdd, c
                        nodes=subckt_ports(netlist, top), extra=[], top=top, load_top=load_top,
                        controls=controls, bits=BITS, c_load=c_load, seeds=seeds,
                        measures=measures(sch, levels, vdd, controls), step=sch.t["step"],
+                       tmax=sch.t["tmax"],
                        tstop=sch.tstop, option_limits=ngspice.count_limits(),
                        stop_limit=ngspice.tran_cap(sch.tstop, sch.t["step"]))
 

@@ -38,7 +38,7 @@ W_MAX = 1010.0
 REFS = ("r01", "r12", "r23")
 # section -> model of its one device (read column)
 COLUMN_MODELS = {"load": "nfet_03v3_nvt", "precharge": "pfet_01v8_lvt", "mux": "nfet_01v8_lvt"}
-TIMING_KEYS = ("edge", "step", "settle", "period", "precharge", "wl_to_sae", "sae_width",
+TIMING_KEYS = ("edge", "step", "tmax", "settle", "period", "precharge", "wl_to_sae", "sae_width",
                "sense_at", "c_dl_ff", "c_bl_ff", "c_out")
 
 
