@@ -47,7 +47,7 @@ check:
 # The flow tests run the short form in build/ci; its spec table and not-yet-met list are printed
 # whatever the outcome.
 test: setup
-	@$(PYTHON) -m pytest -q -p no:cacheprovider tests; status=$$?; \
+	@$(PYTHON) -m pytest -q -p no:cacheprovider --durations=15 tests; status=$$?; \
 	  echo; echo "== spec table (build/ci/report.md)"; cat build/ci/report.md 2>/dev/null || echo "(no report: the flow did not reach its check)"; \
 	  exit $$status
 clean:

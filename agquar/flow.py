@@ -265,7 +265,7 @@ class Flow:
 
     def stage_cmp(self):
         """The comparators in the read path of the extracted slice (C only: the column's load,
-        mux and line C), nominal devices, at mc_corners: every comparator's trip point with each
+        mux and line C), nominal devices, at cmp_corners: every comparator's trip point with each
         neighbouring level, its decision time at the trip point -+ the overdrive, and the
         kickback on the lines (benches/insitu.py)."""
         from .benches import insitu
@@ -282,7 +282,7 @@ class Flow:
                 json.dumps(res, indent=1, default=float))
             return c, res
         rows = []
-        for (p, t), res in self.parallel(one, self.mc_corners):
+        for (p, t), res in self.parallel(one, self.cmp_corners):
             corner = f"{p}/{t}"
             dt, kick = insitu.decision_figure(res), insitu.kick_figure(res)
             print(f"comparators {corner}: decision {'-' if dt is None else f'{1e9 * dt:.3g}'} ns, kickback "
@@ -296,17 +296,25 @@ class Flow:
 
     @property
     def mc_corners(self):
-        """Where the Monte Carlo and the in-situ comparator benches run: every corner in the
-        long form; in the short form the spec's mc_short_corners (typical and the worst corner
-        of each row they measure, from the last long run)."""
+        """Where the Monte Carlo runs: every corner in the long form; in the short form the
+        spec's mc_short_corners (typical and the worst corner of each row it measures, from the
+        last long run)."""
         return self.corners if self.long else [tuple(c) for c in self.spec["mc_short_corners"]]
+
+    @property
+    def cmp_corners(self):
+        """Where the nominal in-situ comparator benches run: every corner in the long form; in
+        the short form the spec's cmp_short_corners (typical, the worst corner of each row
+        they measure, and every Monte Carlo corner, which centres on their trip points)."""
+        return self.corners if self.long else [tuple(c) for c in self.spec["cmp_short_corners"]]
 
     def nominal_offsets(self, p, t):
         """Each pair's nominal in-situ offset (V) from the cmp stage, to centre the Monte Carlo
-        bisection on; {} when that stage has not run here."""
+        bisection on; a run error when that stage has not run at this corner (a bisection
+        centred elsewhere would measure something else)."""
         f = self.path("cmp", f"{p}_{t}", "result.json")
         if not f.is_file():
-            return {}
+            raise FlowError(f"no nominal trip points {f}: run the cmp stage at {p}/{t} first")
         return {n: d["offset"] for n, d in json.loads(f.read_text())["pairs"].items()}
 
     def stage_mc(self):

@@ -43,20 +43,35 @@ def test_short_form_is_typical_the_extremes_and_each_rows_worst_corner():
     assert {tuple(c) for c in SPEC["short_corners"]} == want, (worst, SPEC["short_corners"])
 
 
-def test_short_monte_carlo_runs_at_typical_and_each_monte_carlo_rows_worst_corner():
-    """The short form's Monte Carlo and in-situ comparator benches (rows marked short: mc) run
-    at the typical corner and the corner where each such row was worst in the committed
-    long-form report, no more."""
+@pytest.mark.parametrize("stage", ["mc", "cmp"])
+def test_short_monte_carlo_and_comparator_benches_run_at_typical_and_each_rows_worst_corner(stage):
+    """The short form's Monte Carlo (rows marked short: mc) and nominal in-situ comparator
+    benches (short: cmp) run at the typical corner and the corner where each of their rows was
+    worst in the committed long-form report, no more; the comparator benches also at every
+    Monte Carlo corner (the Monte Carlo centres its bisection on their trip points)."""
     worst = check.parse_worst(LONG_REPORT.read_text())
-    mc_rows = [r for r, v in SPEC["rows"].items() if v.get("short") == "mc"]
-    assert set(mc_rows) == {"margin", "mc_read_errors", "cmp_decision_time", "cmp_kickback"}
+    rows = {"mc": {"margin", "mc_read_errors"}, "cmp": {"cmp_decision_time", "cmp_kickback"}}
+    assert {r for r, v in SPEC["rows"].items() if v.get("short") == stage} == rows[stage]
     want = {tuple(SPEC["typical_corner"])}
-    for rid in mc_rows:
+    for rid in rows[stage]:
         if rid in worst:
             p, t = worst[rid].split("/")
             want.add((p, int(t)))
-    assert {tuple(c) for c in SPEC["mc_short_corners"]} == want, (worst, SPEC["mc_short_corners"])
+    if stage == "cmp":
+        want |= {tuple(c) for c in SPEC["mc_short_corners"]}
+    got = {tuple(c) for c in SPEC[f"{stage}_short_corners"]}
+    assert got == want, (worst, got)
     assert want <= {tuple(c) for c in SPEC["short_corners"]}
+
+
+def test_every_short_mark_names_a_corner_list():
+    """A row marked short: X takes the spec's X_short_corners; a mark with no list is refused."""
+    for rid, row in SPEC["rows"].items():
+        if row.get("short"):
+            assert check.required_corners(SPEC, row) == [check.corner_key(c) for c in
+                                                          SPEC[f"{row['short']}_short_corners"]]
+    with pytest.raises(check.SpecError, match="bogus_short_corners"):
+        check.required_corners(SPEC, dict(SPEC["rows"]["margin"], short="bogus"))
 
 
 def test_the_extremes_are_slow_cold_and_fast_hot():

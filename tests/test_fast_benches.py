@@ -80,7 +80,8 @@ def test_the_cross_check_decks_cap_the_step_at_the_print_step(deck):
         return
     assert trans, deck
     for w in trans:
-        assert len(w) == 5 and w[4] == w[1] and w[3] == "0", (deck, w)
+        # `tran step stop` leaves tmax to ngspice: min(step, stop / 50), the step here
+        assert (len(w) == 3) or (len(w) == 5 and w[4] == w[1] and w[3] == "0"), (deck, w)
 
 
 def test_the_cross_check_reads_the_unreduced_rc_netlist(tmp_path):

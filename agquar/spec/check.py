@@ -131,12 +131,16 @@ def pvt_keys(spec):
 
 def required_corners(spec, row, form="short"):
     """Corners a row must be measured at: every corner in the long form, the short corners in
-    the short form (the Monte Carlo rows: the spec's mc_short_corners), for 'pvt' rows; the
-    listed corners otherwise."""
+    the short form (the Monte Carlo rows: the spec's mc_short_corners; the nominal in-situ
+    comparator rows: cmp_short_corners), for 'pvt' rows; the listed corners otherwise."""
     if row["corners"] == "pvt":
         if form == "long":
             return pvt_keys(spec)
-        short = spec["mc_short_corners"] if row.get("short") == "mc" else spec["short_corners"]
+        short = spec.get(f"{row['short']}_short_corners") if row.get("short") else \
+            spec["short_corners"]
+        if short is None:
+            raise SpecError(f"row marked short: {row['short']} but the spec has no "
+                            f"{row['short']}_short_corners")
         return [corner_key(c) for c in short]
     return [corner_key(c) for c in row["corners"]]
 

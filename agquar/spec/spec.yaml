@@ -19,10 +19,12 @@ extreme_corners: [[ss, -40], [ff, 125]]
 # CI's short form of every bench: typical, the two extremes, and the corner where each binding row
 # was worst in the last long run (reports/long.md; tests/test_bench_config.py holds the two equal).
 short_corners: [[tt, 27], [ss, -40], [ff, 125], [ss, 125], [ff, -40]]
-# The short form's fixed-seed Monte Carlo and in-situ comparator benches (rows marked short: mc):
-# typical and the corner where each such row was worst in the last long run
-# (tests/test_bench_config.py).
+# The short form's fixed-seed Monte Carlo (rows marked short: mc) and nominal in-situ comparator
+# benches (rows marked short: cmp): typical and the corner where each such row was worst in the
+# last long run (tests/test_bench_config.py).  The Monte Carlo centres its bisection on the
+# nominal trip points, so the comparator benches run at every Monte Carlo corner too.
 mc_short_corners: [[tt, 27], [ss, 125]]
+cmp_short_corners: [[tt, 27], [ss, 125], [ff, -40]]
 # Interconnect corner paired with each device corner for post-extraction benches: slow devices see
 # the largest wire R and C, fast devices the smallest.  The factors scale Magic's (nominal)
 # extraction; they come from the kit's OpenRCX tables (libs.tech/openlane/rules.openrcx.sky130A.
@@ -118,7 +120,7 @@ rows:
     unit: ns
     sense: max
     corners: pvt
-    short: mc
+    short: cmp
     kind: design
   cmp_kickback:
     what: "comparator kickback on the lines (design row): the largest change of v(dl) - v(ref) during the sense window between a read with sae and the same read without it (nominal devices, C-only extraction), every comparator and read.  Limit: the decision-time bench's overdrive (docs/comparators.md)"
@@ -128,7 +130,7 @@ rows:
     unit: mV
     sense: max
     corners: pvt
-    short: mc
+    short: cmp
     kind: design
   # ---- Use case 3: hand-over ----
   liberty_access_error:

@@ -34,8 +34,8 @@ A 4x2-cell slice of the read path from `tests/cases/spine.hex`:
 | layout engine | `agquar/cells/primitives.py`, `agquar/array/channel.py` | our own MOS, contact, tap and well primitives; one device row over a routing channel; each comparator's differential pairs and the data and reference lines in tracks between vss shields |
 | process | `agquar/process/sky130.py` | every layer number and rule value |
 | sizes | `agquar/design/sizes.yaml` | every device size and bench timing value |
-| sign-off | `agquar/signoff/` | KLayout deck + Magic drc(full), Magic extraction (R and C), netgen LVS |
-| benches | `agquar/benches/` | read bench (pattern, levels, gaps, access, energy: `.meas` in the deck, the flow only collects them), the 16x16 array's load on the control lines (`array_load.py`), the comparators in situ (`insitu.py`: trip points by bisection on a bench-only source in series with each reference input, decision time, kickback, the margin from the Monte Carlo offsets), Monte Carlo, cell-level comparator benches, numpy column model |
+| sign-off | `agquar/signoff/` | KLayout deck + Magic drc(full), Magic extraction (R and C) and its reduction for the benches (`reduce.py`), netgen LVS |
+| benches | `agquar/benches/` | read bench (pattern, levels, gaps, access, energy: `.meas` in the deck, the flow only collects them), the 16x16 array's load on the control lines (`array_load.py`), the comparators in situ (`insitu.py`: trip points by bisection on a bench-only source in series with each reference input, decision time, kickback, the margin from the Monte Carlo offsets), Monte Carlo, cell-level comparator benches, numpy column model, the profile of every ngspice run (`profile.py`) |
 | cross-checks | `agquar/benches/xcheck/` | hand-written decks measuring every reported figure a second way, sharing no template or analysis code with the flow (tests/test_crosscheck.py; tests/test_mutations.py plants each way of mis-measuring and sees the cross-check fail) |
 | spec | `agquar/spec/spec.yaml`, `not_yet_met.yaml`, `check.py` | the table, the one not-yet-met list, the checker |
 
@@ -63,13 +63,24 @@ Every figures file carries the run's id, the image's sha256 and the form (`RUN/m
 Short and long form: `make long` runs every process x temperature corner with 40 seeds and writes
 `reports/long.md` (committed): each row at each corner, its worst corner, run time and cores. CI's
 short form (`short_corners` in spec.yaml, 8 seeds) is the typical corner, the brief's two extremes
-(ss -40 C, ff 125 C) and the corner where each binding row was worst in that report; a test holds
-the two equal, so run `make long` and update `short_corners` together.
+(ss -40 C, ff 125 C) and the corner where each binding row was worst in that report; the Monte
+Carlo runs at typical and at the worst corners of its rows (`mc_short_corners`), the nominal
+in-situ comparator benches at typical, at the worst corners of theirs and at every Monte Carlo
+corner (`cmp_short_corners`: the Monte Carlo centres its bisection on their trip points). Tests
+hold these lists equal to the report, so run `make long` and update them together. Every ngspice run leaves a
+profile beside its deck (`<name>.profile.json`: wall time, time outside the analyses, that is
+reading the deck and the kit's models, analysis time, transients, time points);
+`RUN/profile.md` sums them by stage and corner (`python3 -m agquar.benches.profile RUN`), and
+`reports/long.md` carries the long form's. What made the benches fast, each lever measured and
+tied to the previous method, is `docs/fast_benches.md` (tests/test_fast_benches.py).
 
 Post-extraction benches pair each process corner with an interconnect corner (`rc_corners`,
 `rc_scale`: tt-nominal, ss-max, ff-min, factors from the kit's OpenRCX tables). The read bench and
-its nominal figures use Magic's R+C extraction; the Monte Carlo runs use the C-only extraction
-(ten times faster; wire R shifts data and reference lines alike and is covered by the R+C runs).
+its nominal figures use Magic's R+C extraction, reduced (`agquar/signoff/reduce.py`: every wire
+node whose time constant is under 0.1 ps folded into its neighbours, TICER's quick nodes; each
+net's total C kept; 24,000 R become 1,800 on the slice, the bench runs 6x faster); the
+cross-check reads the unreduced netlist. The Monte Carlo and in-situ comparator runs use the
+C-only extraction (wire R shifts data and reference lines alike and is covered by the R+C runs).
 Magic's R+C netlist counts coupling C twice (extresist moves it to substrate and ext2spice keeps
 it too); `extract.count_c_once` puts each C back once, and extraction stops if any net's total C
 differs from the C-only netlist's by more than `tolerances.extraction_c` (5 %).
