@@ -72,6 +72,26 @@ Per seed: at tt 27 C all 48 Monte Carlo offsets (8 seeds x 6 pairs) are the same
 40 are the same and the 8 of r23 reading level 2 moved by 2 mV, because that pair's nominal
 offset, on which the bisection is centred, moved by one nominal step (-13 to -15 mV).
 
+## The long form and CI
+
+| what | previous | fast |
+|---|---|---|
+| `make long` (9 corners, 40 seeds) | about 4 h on 8 cores (estimate from the short form's Monte Carlo: 22.5 times its work) | 21.8 min on 8 cores with 8 workers (run b9f8c5a95733; Monte Carlo 19.1 min of it); 34.5 min on 6 cores (run 772c76730080) |
+| CI on a clean clone, `taskset -c 0,1` (2 cores) | 58.4 min (flow 38.8) | 25.8 min, 516 tests (flow 7.9 min: bench 47 s, cmp 91 s, mc 262 s, model 16 s, faults 39 s; the cross-check's decks 9.8 min; the Monte Carlo tie above 2.9 min) |
+
+The long form's profile (which stage, corner and deck took the time) is the last table of
+reports/long.md. The Monte Carlo is nine tenths of it: 40 seeds x 9 corners of one image read
+and one in-situ bisection (9 transients) each.
+
+Two long runs of the same code on the same layout (runs 772c76730080 and b9f8c5a95733) do not
+give the same figures to the last digit: energy and access moved by up to 0.1 %, two nominal
+trip points by one bisection step (2 mV: r23 reading level 2 at tt/125 and ss/27), the
+margin by 0.02 mV; every row's worst corner and every pass or miss stayed. Magic writes the
+extracted netlists of one layout in a different element order from one extraction to the next
+(the C-only netlists of run 1b5a4abb28df and of run b9f8c5a95733: every element the same once
+sorted, the order and the element names not). No bench has yet shown that this order is what
+moves the figures; the flow does not sort the netlists yet.
+
 ## How the tie is held in CI
 
 - tests/test_fast_benches.py bisects the first two Monte Carlo seeds at the typical corner and at
