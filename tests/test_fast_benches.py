@@ -1,6 +1,5 @@
-"""The fast benches against the previous method (the issue "Benches fast enough to run every
-corner every time").  The flow's benches run faster in three ways, none of which changes what is
-measured:
+"""The fast benches against the previous method (docs/fast_benches.md).  The flow's benches run
+faster in three ways, none of which changes what is measured:
   1. the 16x16 array's dummy gates on each control line are one instance with m = their count
      (agquar/benches/array_load.py): the same gates, fewer device evaluations;
   2. the read and in-situ transients let the solver's truncation-error control set the step

@@ -8,7 +8,7 @@
 - {row: pattern_errors, why: "counts only on the 16x16 array, not built yet; the 4x2 slice reads every word right at all nine corners (no mismatch, R+C, drawn drivers)"}
 - {row: mc_read_errors, why: "slice, long form (run b9f8c5a95733: 9 corners, 40 seeds, new comparators): 2 wrong reads of 320 at ss/125, none at the other 8 corners"}
 - {row: margin, why: "slice, in situ, long form (run b9f8c5a95733, 40 seeds): -2.1 mV at ss/125 and 17.6 mV at tt/125, 28-59 mV elsewhere; worst pair ref_r01 reading level 0 at every corner but tt/-40 (ss/125: smallest gap 47.6 mV, mean offset -18.0, sigma 10.6 mV); 8 of 240 ss/125 trip points sit at an end of the +-32 mV bisection bracket"}
-- {row: energy_per_word, why: "slice, every supply counted, long form (run b9f8c5a95733): 15.9 pJ (ss/125) to 21.7 pJ (ff/-40), a miss at all nine corners; the comparators' preamps (biased while rwl is on), the two-stage sae chain and the 1.8 ns wait from word line to sae added about 6-10 pJ to issue 6's 11.1; the word line stays on a fixed time (replica issue)"}
+- {row: energy_per_word, why: "slice, every supply counted, long form (run b9f8c5a95733): 15.9 pJ (ss/125) to 21.7 pJ (ff/-40), a miss at all nine corners; the comparators' preamps (biased while rwl is on), the two-stage sae chain and the 1.8 ns wait from word line to sae added about 6-10 pJ to the 11.1 pJ the previous comparators took at ff/-40 (run e20e614bfde8); the word line stays on a fixed time (replica-timed sense enable not built yet)"}
 - {row: cmp_decision_time, why: "in situ, nominal, 5 mV past the trip point, each comparator's turn after its natural previous decision, long form (run b9f8c5a95733): 1.03 ns (ff/-40) to 2.18 ns (ss/125) against 1.0 ns (sae_width 1.5 / 1.5), a miss at all nine corners; the StrongARM regenerates slowly with lp/ln near 0.7 V, and the SR latch and output inverter add 0.4-0.8 ns"}
 - {row: cmp_kickback, why: "in situ, nominal, long form (run b9f8c5a95733): 11.2 mV (ss/27) to 13.8 mV (ff/-40) against 5 mV, on ref_r01 reading level 0"}
 # ---- rows with no measurement yet (their blocks are not built) ----

@@ -1,8 +1,9 @@
 # Fast benches: what the flow's time went into, and what cut it
 
-Issue "Benches fast enough to run every corner every time". The benches measure what they measured
-before; three changes make them cheaper, each measured, each tied to the previous method by a
-test (tests/test_fast_benches.py, and the cross-check, whose decks keep the previous numerics).
+The benches measure what they measured before; three changes make them cheaper, each measured,
+each tied to the previous method by a test (tests/test_fast_benches.py, and the cross-check,
+whose decks keep the previous numerics). The long form runs every corner and seed in 22 minutes
+on 8 cores, CI's short form in 26 minutes on 2.
 
 ## Where the time went (previous method, commit 238b026)
 

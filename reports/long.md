@@ -182,12 +182,12 @@ Run b9f8c5a95733 (long form), image tests/cases/spine.hex (sha256 7b2286b7dd38)
 Not yet met (the one list; no release while it holds an entry):
 - pattern_errors (missing, worst 0 words at tt/-40 on slice): counts only on the 16x16 array, not built yet; the 4x2 slice reads every word right at all nine corners (no mismatch, R+C, drawn drivers)
 - wake_time (missing): wake sequencer and power switch not built yet
-- energy_per_word (miss, worst 21.67 pJ at ff/-40 on slice): slice, every supply counted, long form (run 772c76730080): 15.9 pJ (ss/125) to 21.7 pJ (ff/-40), a miss at all nine corners; the comparators' preamps (biased while rwl is on), the two-stage sae chain and the 1.8 ns wait from word line to sae added about 6-10 pJ to issue 6's 11.1; the word line stays on a fixed time (replica issue)
+- energy_per_word (miss, worst 21.67 pJ at ff/-40 on slice): slice, every supply counted, long form (run b9f8c5a95733): 15.9 pJ (ss/125) to 21.7 pJ (ff/-40), a miss at all nine corners; the comparators' preamps (biased while rwl is on), the two-stage sae chain and the 1.8 ns wait from word line to sae added about 6-10 pJ to the 11.1 pJ the previous comparators took at ff/-40 (run e20e614bfde8); the word line stays on a fixed time (replica-timed sense enable not built yet)
 - gated_leakage (missing): power switch not built yet
-- margin (miss, worst -2.083 mV at ss/125 on slice): slice, in situ, long form (run 772c76730080, 40 seeds): -2.1 mV at ss/125 and 17.6 mV at tt/125, 28-59 mV elsewhere; worst pair ref_r01 reading level 0 at every corner but tt/-40 (ss/125: smallest gap 47.6 mV, mean offset -18.0, sigma 10.6 mV); 8 of 240 ss/125 trip points sit at an end of the +-32 mV bisection bracket
-- mc_read_errors (miss, worst 2 errors at ss/125 on slice): slice, long form (run 772c76730080: 9 corners, 40 seeds, new comparators): 2 wrong reads of 320 at ss/125, none at the other 8 corners
-- cmp_decision_time (miss, worst 2.178 ns at ss/125 on slice): in situ, nominal, 5 mV past the trip point, each comparator's turn after its natural previous decision, long form (run 772c76730080): 1.03 ns (ff/-40) to 2.18 ns (ss/125) against 1.0 ns (sae_width 1.5 / 1.5), a miss at all nine corners; the StrongARM regenerates slowly with lp/ln near 0.7 V, and the SR latch and output inverter add 0.4-0.8 ns
-- cmp_kickback (miss, worst 13.83 mV at ff/-40 on slice): in situ, nominal, long form (run 772c76730080): 11.2 mV (ss/27) to 13.8 mV (ff/-40) against 5 mV, on ref_r01 reading level 0
+- margin (miss, worst -2.083 mV at ss/125 on slice): slice, in situ, long form (run b9f8c5a95733, 40 seeds): -2.1 mV at ss/125 and 17.6 mV at tt/125, 28-59 mV elsewhere; worst pair ref_r01 reading level 0 at every corner but tt/-40 (ss/125: smallest gap 47.6 mV, mean offset -18.0, sigma 10.6 mV); 8 of 240 ss/125 trip points sit at an end of the +-32 mV bisection bracket
+- mc_read_errors (miss, worst 2 errors at ss/125 on slice): slice, long form (run b9f8c5a95733: 9 corners, 40 seeds, new comparators): 2 wrong reads of 320 at ss/125, none at the other 8 corners
+- cmp_decision_time (miss, worst 2.178 ns at ss/125 on slice): in situ, nominal, 5 mV past the trip point, each comparator's turn after its natural previous decision, long form (run b9f8c5a95733): 1.03 ns (ff/-40) to 2.18 ns (ss/125) against 1.0 ns (sae_width 1.5 / 1.5), a miss at all nine corners; the StrongARM regenerates slowly with lp/ln near 0.7 V, and the SR latch and output inverter add 0.4-0.8 ns
+- cmp_kickback (miss, worst 13.83 mV at ff/-40 on slice): in situ, nominal, long form (run b9f8c5a95733): 11.2 mV (ss/27) to 13.8 mV (ff/-40) against 5 mV, on ref_r01 reading level 0
 - liberty_access_error (missing): Liberty views not built yet
 - liberty_setup_error (missing): Liberty views not built yet
 - fault_replica_half (missing): replica-timed sense enable not built yet
