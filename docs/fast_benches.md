@@ -3,7 +3,7 @@
 The benches measure what they measured before; three changes make them cheaper, each measured,
 each tied to the previous method by a test (tests/test_fast_benches.py, and the cross-check,
 whose decks keep the previous numerics). The long form runs every corner and seed in 22 minutes
-on 8 cores, CI's short form in 26 minutes on 2.
+on 8 cores, CI's short form in 23 minutes on 2.
 
 ## Where the time went (previous method, commit 238b026)
 
@@ -78,7 +78,7 @@ offset, on which the bisection is centred, moved by one nominal step (-13 to -15
 | what | previous | fast |
 |---|---|---|
 | `make long` (9 corners, 40 seeds) | about 4 h on 8 cores (estimate from the short form's Monte Carlo: 22.5 times its work) | 21.8 min on 8 cores with 8 workers (run b9f8c5a95733; Monte Carlo 19.1 min of it); 34.5 min on 6 cores (run 772c76730080) |
-| CI on a clean clone, `taskset -c 0,1` (2 cores) | 58.4 min (flow 38.8) | 25.8 min, 516 tests (flow 7.9 min: bench 47 s, cmp 91 s, mc 262 s, model 16 s, faults 39 s; the cross-check's decks 9.8 min; the Monte Carlo tie above 2.9 min) |
+| CI on a clean clone, `taskset -c 0,1` (2 cores) | 58.4 min (flow 38.8) | 22.9 min, 516 tests, commit 5e9cfdc (flow 6.7 min: bench 44 s, cmp 85 s, mc 216 s, model 13 s, faults 29 s; the cross-check's decks 8.9 min; the Monte Carlo tie above 2.9 min); 25.8 min at commit 87418f7 |
 
 The long form's profile (which stage, corner and deck took the time) is the last table of
 reports/long.md. The Monte Carlo is nine tenths of it: 40 seeds x 9 corners of one image read
