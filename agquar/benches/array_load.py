@@ -18,8 +18,6 @@ at tt 27 C agreed within 0.001 %), at a fraction of the device evaluations (205 
 10; the C-only Monte Carlo read ran 1.7x faster, and with mismatch on, the slice's own devices
 draw the same values: seed 1's line voltages moved at most 16 uV).
 """
-from collections import Counter
-
 from ..array.image import SPINE
 from ..cells import bitcell
 from ..cells.device import Device
@@ -59,14 +57,10 @@ def extra_gates(line, slice_devices, sizes):
 def merged(devices):
     """SPICE lines of `devices` with identical ones (same model, size and nets) as one instance
     with m = their count, in first-seen order."""
-    count = Counter((d.model, d.w, d.l, d.d, d.g, d.s, d.b) for d in devices)
-    out, seen = [], set()
+    groups = {}
     for d in devices:
-        key = (d.model, d.w, d.l, d.d, d.g, d.s, d.b)
-        if key not in seen:
-            seen.add(key)
-            out.append(d.spice().replace(" m=1", f" m={count[key]}"))
-    return out
+        groups.setdefault((d.model, d.w, d.l, d.d, d.g, d.s, d.b), []).append(d)
+    return [same[0].spice(m=len(same)) for same in groups.values()]
 
 
 def subckt(lines, slice_devices, sizes):

@@ -15,6 +15,7 @@ class Device:
     s: str       # source net
     b: str       # body net (vss for n-type, vdd for p-type)
 
-    def spice(self) -> str:
+    def spice(self, m: int = 1) -> str:
+        """The instance line; m > 1 stands for m identical devices in parallel."""
         return (f"X{self.name} {self.d} {self.g} {self.s} {self.b} "
-                f"sky130_fd_pr__{self.model} W={self.w:g} L={self.l:g} nf=1 m=1")
+                f"sky130_fd_pr__{self.model} W={self.w:g} L={self.l:g} nf=1 m={m}")
