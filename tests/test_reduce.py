@@ -269,6 +269,22 @@ def test_check_reduced_names_the_net_whose_c_moved(tmp_path):
         red.check_reduced(full, across, "t", 1e-6)
 
 
+@pytest.mark.parametrize("c2, passes", [("3.002f", True), ("2.998f", True),
+                                        ("3.006f", False), ("2.994f", False)])
+def test_check_reduced_just_inside_and_just_past_its_tolerance(tmp_path, c2, passes):
+    """Net b holds 4 fF (3 fF to ground, 1 fF to a); at a tolerance of 1e-3, 2 aF more or less
+    is inside (5e-4), 6 aF more or less is past (1.5e-3), on either side."""
+    full = netlist(tmp_path, ["C0 a.n1 b.n1 1f", "C1 a vss 2f", "C2 b vss 3f"], ports="a b vss",
+                   name="full.spice")
+    moved = netlist(tmp_path, ["C0 a.n1 b.n1 1f", "C1 a vss 2f", f"C2 b vss {c2}"],
+                    ports="a b vss", name="moved.spice")
+    if passes:
+        assert red.check_reduced(full, moved, "t", 1e-3) < 1e-3
+    else:
+        with pytest.raises(red.ReduceError, match=r"net (b|vss) total C"):
+            red.check_reduced(full, moved, "t", 1e-3)
+
+
 # ---------------------------------------------------------------- errors
 
 def _lines_with(tmp_path, old: str, new: str) -> Path:
