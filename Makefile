@@ -12,7 +12,9 @@ FLOW = $(PYTHON) -m agquar.flow --run $(RUN) --image $(IMAGE)
 
 SCHEMATICS = agquar/cells/cmp_lvt.sch agquar/cells/cmp_nvt.sch
 
-.PHONY: setup docs main long build drc lvs pex bench cmp mc model faults check test clean
+WHATIFS = as_drawn cmp_out_stage_2x cmp_regen_2x cmp_all_2x cmp_no_wire late_sense
+
+.PHONY: setup docs main long whatif build drc lvs pex bench cmp mc model faults check test clean
 setup:
 	bash .ci/setup
 # the schematics' drawings in docs/ (xschem, headless); tests/test_comparators.py holds them current
@@ -24,6 +26,10 @@ long: setup
 	@$(PYTHON) -m agquar.flow --run build/long --image $(IMAGE) --long main; status=$$?; \
 	  if [ -f build/long/long.md ]; then mkdir -p reports && cp build/long/long.md reports/long.md \
 	  && echo "wrote reports/long.md"; fi; exit $$status
+# the flow again on copies of the tree, each with one named change (agquar/benches/whatif.py):
+# design attempts and cause tests; build/whatif/whatif.md gets their tables
+whatif: setup
+	$(PYTHON) -m agquar.benches.whatif $(WHATIFS)
 build:
 	$(FLOW) build
 drc:

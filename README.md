@@ -17,7 +17,9 @@ checks that ngspice, Magic, netgen, KLayout, xschem, Icarus and Verilator and th
 everything to `build/spine/` (run folder; `RUN=...` picks another) and prints the spec table with
 the not-yet-met list; the same table is in `build/spine/report.md`. `make long` is the long form
 (all nine process x temperature corners, 40 Monte Carlo seeds). Single stages: `make build drc lvs
-pex bench cmp mc model faults check`.
+pex bench cmp mc model faults check`. `make whatif` runs the flow again on copies of the tree, each
+with one named change (`agquar/benches/whatif.py`: design attempts, and benches that test a cause
+before it is named); `build/whatif/whatif.md` gets their tables.
 
 ## What is built (the spine, issue 2)
 

@@ -107,25 +107,65 @@ offsets dropped to -9..+5 mV. The lines' coupling to switching nets dropped belo
   - Limit: the 5 mV overdrive. The comparators are specified to resolve 5 mV in their window,
     and a kick on the lines larger than that during the window could reverse such a decision.
 
-## Figures (CI short form: the slice, 8 seeds)
+## Figures (long form, run b9f8c5a95733: nine corners, 40 seeds; `reports/long.md`)
 
-The long form on these comparators has not been run yet. The decision-time and kickback rows
-miss their limits, and the margin misses at ss/125. All of them are on the not-yet-met list.
+| row | best corner | worst corner | limit | status |
+|---|---|---|---|---|
+| cmp_decision_time (ns) | 1.03 (ff/-40) | 2.18 (ss/125, r01_l1) | <= 1.0 | miss at all nine corners |
+| cmp_kickback (mV) | 11.2 (ss/27) | 13.8 (ff/-40, r01_l0) | <= 5 | miss at all nine corners |
+| margin (mV), in situ | 58.9 (ff/-40) | -2.1 (ss/125), 17.6 (tt/125) | >= 20 | miss at ss/125 and tt/125 |
+| mc_read_errors (of 320 reads) | 0 at eight corners | 2 (ss/125) | 0 | miss at ss/125 |
 
-| | tt/27 | ss/125 | limit |
+All four are on the not-yet-met list. The two benches below show where each miss comes from, and
+three attempts on the decision time are recorded beside the design in force.
+
+## Attempts and causes (what-if runs, `make whatif`)
+
+`agquar/benches/whatif.py` runs the flow again on a copy of the tree with one named change, so
+no attempt and no cause test is a switch in the product. Each line is one run (its id), nominal
+devices, at the comparator benches' short corners:
+
+| what-if | run | decision (ns) tt/27, ss/125, ff/-40 | kickback (mV) tt/27, ss/125, ff/-40 |
 |---|---|---|---|
-| nominal in-situ offsets (mV), r01_l0 r01_l1 r12_l1 r12_l2 r23_l2 r23_l3 | -9 +1 -1 +1 +5 -5 | -17 -13 -13 -9 -13 -11 | |
-| in-situ offset sigma, 8 seeds (mV) | 6.3-11.5 | 7.7-14.3 | |
-| margin (mV), worst pair | 39.0, r01_l0 | -9.1, r01_l0 (gap 51, mean -22.5, sigma 12.5) | >= 20 |
-| Monte Carlo read errors | 0 | 1 | 0 |
-| decision time (ns), worst pair | 1.48, r01_l1 | 2.19, r01_l1 | <= 1.0 |
-| kickback (mV), worst pair | 12.8, r01_l0 | 11.3, r01_l0 | <= 5 |
+| as_drawn (the design in force) | 9f73f91185c2 | 1.48, 2.18, 1.03 | 12.7, 11.3, 13.8 |
+| attempt 1, cmp_out_stage_2x: SR latch and output inverters 2x wide | 1f91311fd5cf | 1.35, 1.98, 0.93 | 12.7, 11.0, 14.3 |
+| attempt 2, cmp_regen_2x: also the cross-coupled pair and reset pfets 2x | 0e7779920db6 | 1.31, 1.87, 0.90 | 12.5, 10.5, 15.0 |
+| attempt 3, cmp_all_2x: also the latch's input pair and tail 2x | 90cb617e6571 | 1.14, 1.70, 0.77 | 21.5, 19.0, 23.3 |
+| cause test, cmp_no_wire: the comparators' wire C taken out | bb62bb37d6d5 | 0.59, 0.86, 0.44 | 3.6, 2.9, 5.0 |
 
-What these figures show:
+What these runs show:
 
-- **Offsets at ss/125.** The nominal offsets there are all 10-17 mV negative. The lines are
-  still moving at the sense instant, and the gap is taken at that instant.
-- **Decision time.** It is set by slow regeneration: lp/ln sit near 0.7 V for 0.5-0.8 ns. The
-  SR latch and the output inverter add 0.4-0.8 ns more.
-- **Kickback.** The 11-13 mV on ref_r01 at level 0 is the one pair above 8 mV. No bench yet
-  shows where it enters.
+- **The wire on the comparators' own nets sets both misses.** cmp_no_wire removes every
+  extracted capacitor on a comparator's internal nets and on its outputs t, tb (479 of them),
+  and keeps the devices, their junctions and the lines' own C. The decision time then meets
+  its 1.0 ns at all three corners, and the kickback falls to 2.9-5.0 mV. The wire it removes,
+  summed from the as_drawn run's C-only extraction at ss/125 (cmp_r01): lp and ln 27 fF each,
+  7.7 fF of it between them; x and xb 29-30 fF each; t1 57 fF, 14 fF of it to wl0.
+- **Sizing does not get there on this layout.** Widening the output stage and the regeneration
+  loop gains 9-14 % (attempts 1 and 2), as the wire C stays. Widening the latch's input pair as
+  well (attempt 3) gains 22 % but nearly doubles the kickback, as its larger gate C kicks the
+  preamp outputs harder. The best decision time is attempt 3's 1.70 ns at ss/125, with a kickback
+  of 19-23 mV. The design in force keeps the smaller devices. Its kickback is the lower one, and
+  no attempt meets the decision row.
+- The fix that the cause test points to is a compact comparator cell. Its internal nodes would
+  then be short local wires, not channel tracks with shields. That is the layout work of the
+  compact sense channel (a block of its own, not built yet).
+
+## Margin and Monte Carlo misreads at ss/125 and tt/125: the lines have not settled
+
+The what-if `late_sense` (run 958d1eef3a3f) fires sense enable 3.5 ns after the word line
+instead of 1.8, and lengthens the read period from 8 to 10 ns so that the outputs are sampled
+after they settle. It runs the 40-seed Monte Carlo at the two corners where the margin misses:
+
+| corner | margin (mV), sae at 1.8 ns (run b9f8c5a95733) | margin (mV), sae at 3.5 ns | Monte Carlo read errors, 1.8 / 3.5 ns | pattern errors at 3.5 ns |
+|---|---|---|---|---|
+| ss/125 | -2.1 | 36.4 | 2 / 0 | 0 |
+| tt/125 | 17.6 | 48.4 | 0 / 0 | 0 |
+
+With the lines sensed later, both corners meet the margin and read every seed right. The
+comparators are the same in both runs. So the misses at these corners are a matter of timing:
+at 1.8 ns the smallest gap at ss/125 is 47.6 mV, against about 127 mV at DC (toolchain notes).
+A fixed 3.5 ns is no answer either. It costs the word line 1.7 ns more at every corner, and so
+energy, and the read period grows by 2 ns. A sense enable timed by a replica of the slowest
+branch, firing when the lines have settled at each corner, is the replica block (not built
+yet).
