@@ -46,6 +46,9 @@ mc:
 	$(FLOW) mc
 model:
 	$(FLOW) model
+# the planted faults (tests/faults/: deliberate test bugs, each a damage to a copy of RUN's built
+# views, with a twin just inside its check): the fixed list on the current design.  RUN needs the
+# build and mc stages first (`make main` runs them all, this one last).
 faults:
 	$(FLOW) faults
 check:

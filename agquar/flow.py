@@ -1,5 +1,6 @@
 """The spine flow: hex image -> slice netlist and layout -> DRC, LVS, extraction -> benches on the
-extracted slice -> planted faults -> the spec table.
+extracted slice -> planted faults (deliberate test bugs kept in tests/faults/, applied to copies of
+the run's built views) -> the spec table.
 
     python3 -m agquar.flow --run build/spine [--long] [--image F] STAGE
 
@@ -12,9 +13,11 @@ process x temperature and seeds_long seeds, and a corner matrix (RUN/long.md, co
 reports/long.md by `make long`).  ngspice runs are single-threaded and spread over AGQUAR_JOBS
 workers (default: the machine's cores), each in its own folder.
 Exit status: 0 the spec holds, 1 a check failed, 2 a run error (bad image, missing kit or tool).
+`main` exits 1 when DRC is not clean or LVS fails, whatever the spec table says (SIGNOFF).
 """
 import argparse
 import hashlib
+import importlib.util
 import json
 import os
 import shutil
@@ -41,6 +44,48 @@ class FlowError(RuntimeError):
 def cores():
     """Cores this process may run on (a CI machine may have 2; taskset may give fewer)."""
     return len(os.sched_getaffinity(0))
+
+
+# Stages whose verdict is their own: a sign-off tool's pass or fail.  Their rows are also in
+# the spec table, but the flow does not leave the verdict to the checker alone: DRC not clean
+# or LVS failing fails the run (exit 1) whatever the table says.  (Extraction's own checks,
+# the C check among them, raise ExtractError: a run error, exit 2.)  The rows of the bench
+# stages are judged by the checker with the not-yet-met list.
+SIGNOFF = ("build", "drc", "lvs", "pex")
+
+
+def signoff_status(status, verdicts):
+    """The exit status of `main`: the checker's `status`, made 1 when a sign-off stage failed
+    (a run error, 2, stays 2)."""
+    failed = [st for st in SIGNOFF if verdicts.get(st) is not True]
+    if failed:
+        print(f"sign-off failed: {', '.join(failed)}", file=sys.stderr)
+        return max(status, 1)
+    return status
+
+
+PLANTED = Path(__file__).resolve().parents[1] / "tests" / "faults"
+
+
+def load_planted():
+    """The planted-fault package in tests/faults/ (loaded from the source tree: the faults are
+    test bugs, not part of the package), once per process."""
+    name = "agquar_planted"
+    if name in sys.modules:
+        return sys.modules[name]
+    init = PLANTED / "__init__.py"
+    if not init.is_file():
+        raise FlowError(f"no {init}: the planted faults live in the source tree's tests/")
+    spec = importlib.util.spec_from_file_location(name, init,
+                                                  submodule_search_locations=[str(PLANTED)])
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
+    try:
+        spec.loader.exec_module(mod)
+    except BaseException:
+        del sys.modules[name]
+        raise
+    return mod
 
 
 class Flow:
@@ -117,10 +162,10 @@ class Flow:
         return list(self._levels)
 
     # ---------------------------------------------------------------- stages
-    def build(self, rundir=None, fault=None):
+    def build(self, rundir=None):
         """The slice (netlist, layout) and, beside it, the 16x16 array's load on its control
         lines that the benches hang on the slice's pins."""
-        sch, gds = slice_mod.build(self.image_path, rundir or self.run, fault, self.sizes)
+        sch, gds = slice_mod.build(self.image_path, rundir or self.run, self.sizes)
         devs = slice_mod.devices(self.image(), self.sizes)
         load = Path(rundir or self.run) / "array_load.spice"
         load.write_text(array_load.subckt(slice_mod.CONTROL, devs, self.sizes))
@@ -136,7 +181,8 @@ class Flow:
     def lvs(self, rundir=None):
         from .signoff.lvs import run_lvs
         rundir = Path(rundir or self.run)
-        res = run_lvs(rundir / f"{TOP}.gds", TOP, rundir / f"{TOP}.spice", rundir / "lvs")
+        res = run_lvs(rundir / f"{TOP}.gds", TOP, rundir / f"{TOP}.spice", rundir / "lvs",
+                      ports=slice_mod.PORTS)
         print(res.summary())
         return res
 
@@ -400,70 +446,17 @@ class Flow:
         return cmp_["passed"]
 
     # ---------------------------------------------------------------- planted faults
-    def fault_run(self, fault):
-        rd = self.path("faults", fault)
-        self.build(rd, fault)
-        return rd
-
-    def fault_corner(self, name):
-        """(process, temperature) where the spec checks a fault row."""
-        p, t = self.spec["rows"][f"fault_{name}"]["corners"][0]
-        return p, t
-
-    def fault_netlist(self, rd):
-        """A fault's extracted netlist for its bench: C only, as the Monte Carlo reads (a fifth of
-        the R+C run time; the fault shows as a level or a gap, which the wire R moves little)."""
-        self.pex(rd)
-        return self.pex_netlist(rd, kind="c")
-
-    def fault_level2_as_level1(self):
-        """Pattern test on the extracted slice with one level-2 cell drawn at level-1 W."""
-        rd = self.fault_run("level2_as_level1")
-        res = self.read_bench(self.fault_netlist(rd), rd / "bench",
-                              *self.fault_corner("level2_as_level1"))[0]
-        (rd / "bench" / "result.json").write_text(json.dumps(res, indent=1, default=float))
-        return res["errors"] > 0, f"{res['errors']} words read wrong"
-
-    def fault_mid_ref_double_w(self):
-        """Margin row with ref_r12 drawn at twice its W: the fault's gaps in the read path
-        (nominal devices) with the design's in-situ offset statistics at the fault's corner
-        (the fault moves a reference, not a comparator; from the mc stage)."""
-        from .benches import insitu
-        rd = self.fault_run("mid_ref_double_w")
-        p, t = self.fault_corner("mid_ref_double_w")
-        stats_file = self.path("mc", f"{p}_{t}", "insitu.json")
-        if not stats_file.is_file():
-            raise FlowError(f"no in-situ offsets {stats_file}: run the mc stage at {p}/{t} first")
-        stats = json.loads(stats_file.read_text())["stats"]
-        b = self.insitu_bench(self.fault_netlist(rd), rd / "insitu", p)
-        gaps = b.trips("gaps", p, t, steps=0)[0][1]
-        margin = insitu.margin_with(gaps, stats)
-        lim = self.spec["rows"]["margin"]
-        return not check.passes(lim, 1e3 * margin), f"margin {1e3 * margin:.1f} mV"
-
-    def fault_bitlines_shorted(self):
-        res = self.lvs(self.fault_run("bitlines_shorted"))
-        return not res.passed, res.final_result
-
-    def fault_net_open(self):
-        res = self.lvs(self.fault_run("net_open"))
-        return not res.passed, res.final_result
-
-    def fault_poly_spacing(self):
-        res = self.drc(self.fault_run("poly_spacing"))
-        poly = {k: v for k, v in {**res.klayout, **res.magic}.items() if "poly" in k.lower()}
-        return bool(poly) and not res.clean, f"poly rules hit: {poly}"
-
     def stage_faults(self):
-        names = ["level2_as_level1", "mid_ref_double_w", "bitlines_shorted", "net_open",
-                 "poly_spacing"]
-        results = self.parallel(lambda n: (n, *getattr(self, f"fault_{n}")()), names)
-        rows = []
-        for name, caught, how in results:
-            print(f"fault {name}: {'caught' if caught else 'NOT CAUGHT'} ({how})")
-            spec_row = f"fault_{name}"
-            corner = check.corner_key(self.spec["rows"][spec_row]["corners"][0])
-            rows.append(dict(row=spec_row, corner=corner, value=int(caught), source=how))
+        """The planted faults, each caught by its named check, each with a twin just inside
+        that passes.  This stage names no fault: a fault is a deliberate test bug, never part
+        of the product, so the fixed list and each damage (a script that acts on a copy of
+        this run's built views) live in tests/faults/ with the tests; the stage loads them,
+        runs them on the current design and writes the rows they return."""
+        planted = load_planted()
+        try:
+            rows = planted.run(self)
+        except planted.DamageError as e:
+            raise FlowError(str(e)) from None
         self.figures("faults", rows)
         return all(r["value"] for r in rows)
 
@@ -479,16 +472,17 @@ class Flow:
         for old in ("report.md", "long.md"):
             self.path(old).unlink(missing_ok=True)
         self.manifest(new=True)
-        t0, times = time.monotonic(), {}
+        t0, times, verdicts = time.monotonic(), {}, {}
         for st in order:
             print(f"== {st}", flush=True)
             t1 = time.monotonic()
-            getattr(self, f"stage_{st}")()
+            verdicts[st] = getattr(self, f"stage_{st}")()
             times[st] = time.monotonic() - t1
         times["total"] = time.monotonic() - t0
         self.path("stage_times.json").write_text(json.dumps(times, indent=1))
         profile.write(self.run, times)
         status = self.check()
+        status = signoff_status(status, verdicts)
         if self.long:
             self.write_long_report(times)
         print(f"{self.form} form: {times['total'] / 60:.1f} min on {cores()} cores with "

@@ -141,9 +141,9 @@ def test_spec_brief_figures_are_the_briefs_own_numbers():
     for rid, pattern in want.items():
         m = re.search(pattern, text)
         assert m, f"brief no longer states {rid}"
-        assert SPEC["rows"][rid]["brief"] == int(m.group(1)), rid
+        assert SPEC["rows"][rid]["spec"] == int(m.group(1)), rid
     assert "Zero read errors across those 40 runs" in text
-    assert SPEC["rows"]["mc_read_errors"]["brief"] == 0
+    assert SPEC["rows"]["mc_read_errors"]["spec"] == 0
 
 
 # The brief's sentence for each binding row of Use case 2 and its sense: "at most" is a max row,

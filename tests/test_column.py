@@ -1,5 +1,8 @@
 """Read column: level/reference order, numpy model against ngspice, and the planted mid-reference
-fault, at the spec's short corners with its short-form mismatch seeds (agquar/spec/conditions.py)."""
+fault (a damage of a copy of the sizes, tests/faults/column_mid_ref_double_w.py) with its twin
+just inside, at the spec's short corners with its short-form mismatch seeds
+(agquar/spec/conditions.py)."""
+import importlib.util
 import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -34,12 +37,22 @@ def sizes():
     return sizes_mod.load()
 
 
-def _run_short(sizes, rundir, ref_scale=None, seeds=None, corners=SHORT):
+def _run_short(sizes, rundir, seeds=None, corners=SHORT):
     _kit()
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
-        runs = ex.map(lambda ct: column_dc.run_dc(sizes, ct[0], [ct[1]], rundir, ref_scale=ref_scale,
-                                                  seeds=seeds, name=f"{ct[0]}_{ct[1]}"), corners)
+        runs = ex.map(lambda ct: column_dc.run_dc(sizes, ct[0], [ct[1]], rundir, seeds=seeds,
+                                                  name=f"{ct[0]}_{ct[1]}"), corners)
         return [r for rr in runs for r in rr]
+
+
+def _fault(name):
+    """A damage module of tests/faults/ (loaded by path: tests/ is no package)."""
+    path = Path(__file__).parent / "faults" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"fault_{name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    assert mod.__doc__.startswith("Deliberate test bug"), path
+    return mod
 
 
 @pytest.fixture(scope="module")
@@ -85,12 +98,34 @@ def test_numpy_model_within_15_percent(sizes, nominal):
     assert m1["levels"][3] < m0["levels"][3] - 0.02
 
 
-def test_planted_fault_mid_reference_double_w_breaks_margin(sizes, tmp_path_factory):
-    res = _run_short(sizes, tmp_path_factory.mktemp("column_fault"),
-                     ref_scale=column_dc.FAULTS["r12x2"])
+@pytest.mark.parametrize("twin", [False, True], ids=["fault", "twin_just_inside"])
+def test_planted_fault_mid_reference_double_w_breaks_margin(sizes, tmp_path_factory, twin):
+    """The damaged copy's ref_r12 cell at twice its W takes the column's smallest gap under the
+    margin limit next to ref_r12; its twin (one grid step wider) stays above it at every
+    corner.  The bench itself has no fault setting."""
+    fault = _fault("column_mid_ref_double_w")
+    damaged = fault.sizes_copy(sizes, twin=twin)
+    assert damaged["ref"]["r12"]["w"] != sizes["ref"]["r12"]["w"]
+    assert sizes["ref"]["r12"]["w"] == sizes_mod.load()["ref"]["r12"]["w"]   # a copy only
+    deck = column_dc.dc_deck(damaged, "tt", [27], lib="kit.lib")
+    assert f"W={damaged['ref']['r12']['w']:g} " in next(
+        l for l in deck.splitlines() if l.startswith("Xref_r12_cell"))
+    res = _run_short(damaged, tmp_path_factory.mktemp("column_fault"))
     worst = min(r["gap_min"] for r in res)
-    assert worst < MARGIN, f"doubled ref_r12 still leaves {1e3 * worst:.1f} mV"
-    assert all(r["gap_min_at"] in ("l1-r12", "r12-l2") for r in res)
+    if twin:
+        assert worst > MARGIN, f"the twin leaves {1e3 * worst:.1f} mV"
+    else:
+        assert worst < MARGIN, f"doubled ref_r12 still leaves {1e3 * worst:.1f} mV"
+        assert all(r["gap_min_at"] in ("l1-r12", "r12-l2") for r in res)
+
+
+def test_the_column_bench_has_no_fault_setting():
+    import inspect
+    assert not hasattr(column_dc, "FAULTS")
+    for fn in (column_dc.branches, column_dc.dc_deck, column_dc.run_dc, column_dc.dc_corners):
+        assert not {"ref_scale", "fault"} & set(inspect.signature(fn).parameters), fn
+    with pytest.raises(SystemExit):
+        column_dc.main(["dc", "--fault", "r12x2"])
 
 
 def test_sizes_validation_rejects_out_of_bin(sizes, tmp_path):

@@ -29,10 +29,10 @@ PKG = REPO / "agquar"
 BENCHES = sorted((PKG / "benches").glob("*.py"))
 SCANNED = BENCHES + [PKG / "flow.py"] + sorted((PKG / "array").glob("*.py"))
 
-SUPPLY = 1.2                     # the brief's figure the checker hunts for (never a bench's value)
+SUPPLY = 1.2                     # the spec's figure the checker hunts for (never a bench's value)
 PROCESS_NAMES = {"tt", "ss", "ff"}
-COLD, HOT = -40, 125             # the brief's temperature extremes
-SEED_RANGES = {(1, 9), (1, 41)}  # range(1, 9) / range(1, 41): the brief's 8 and 40 seeds
+COLD, HOT = -40, 125             # the specification's temperature extremes
+SEED_RANGES = {(1, 9), (1, 41)}  # range(1, 9) / range(1, 41): the spec's 8 and 40 seeds
 # a name that says the number is a length, not a voltage (e.g. channel.draw(power_width=1.2))
 GEOMETRY = re.compile(r"(^|_)(w|l|width|length|pitch|space|spacing|um|nm)(_|$)", re.I)
 SEEDISH = re.compile(r"seed", re.I)

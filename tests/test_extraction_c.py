@@ -113,14 +113,17 @@ def with_cap(text: str, name: str, factor: float) -> str:
                   flags=re.M)
 
 
-@pytest.mark.parametrize("frac, fails", [(0.98, False), (1.02, True)])
-def test_check_at_the_tolerance(c_text, frac, fails):
-    """b's total raised by 98 % / 102 % of the tolerance (4.9 % / 5.1 % at 0.05), through its
-    ground cap (vss, three times larger, moves less than the tolerance)."""
+@pytest.mark.parametrize("side", [+1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("frac, fails", [(0.98, False), (1.02, True)],
+                         ids=["just_inside", "just_past"])
+def test_check_at_the_tolerance(c_text, side, frac, fails):
+    """b's total in the R+C netlist raised (high) or lowered (low) by 98 % / 102 % of the
+    tolerance (4.9 % / 5.1 % at 0.05), through its ground cap (vss, three times larger, moves
+    less than the tolerance)."""
     b_gnd = caps(c_text)["C4"][2] / FF
-    rc = with_cap(c_text, "C4", 1 + frac * TOL * C_TOTALS["b"] / b_gnd)
+    rc = with_cap(c_text, "C4", 1 + side * frac * TOL * C_TOTALS["b"] / b_gnd)
     rise = sext.net_totals(rc)["b"] / sext.net_totals(c_text)["b"] - 1
-    assert rise == pytest.approx(frac * TOL)
+    assert rise == pytest.approx(side * frac * TOL)
     bad = sext.check_c_once(c_text, rc, TOL)
     assert [n for n, _, _ in bad] == (["b"] if fails else [])
     if fails:
@@ -135,6 +138,42 @@ def test_one_c_doubled_fails_both_ways(c_text):
         assert {n for n, _, _ in bad} == {"a", "c"}
     assert [n for n, _, _ in too_high] == ["c", "a"]           # worst first: 40 % vs 13 %
     assert all(r > c for _, c, r in too_high) and all(r < c for _, c, r in too_low)
+
+
+GARBLED = {                         # C4 (b to vss, 3 fF) as it would read garbled
+    "value not a number": "C4 b vss nanf",
+    "value lost": "C4 b vss",
+    "line truncated": "C4 b",
+}
+
+
+def garble(text: str, name: str) -> str:
+    out, n = re.subn(r"^C4 b vss \S+$", GARBLED[name], text, flags=re.M)
+    assert n == 1
+    return out
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+@pytest.mark.parametrize("which", ["c_only", "rc"])
+def test_a_garbled_cap_line_is_an_extract_error(c_text, rc_text, name, which):
+    """A C line that does not parse stops the check (never drops out of the sums), in either
+    netlist; and the rewrite and fix_pex refuse it too."""
+    bad = garble(c_text, name)
+    with pytest.raises(sext.ExtractError, match="does not parse"):
+        sext.check_c_once(*((bad, c_text) if which == "c_only" else (c_text, bad)), TOL)
+    with pytest.raises(sext.ExtractError, match="does not parse"):
+        sext.count_c_once(garble(rc_text, name))
+    with pytest.raises(sext.ExtractError, match="does not parse"):
+        sext.fix_pex(garble((CASES / "rc_once_c.spice").read_text(), name), "rc_once",
+                     "rc_once", "C")
+
+
+@pytest.mark.parametrize("which", ["c_only", "rc"])
+def test_a_netlist_without_caps_is_an_extract_error(c_text, which):
+    empty = "\n".join(l for l in c_text.splitlines() if not l.startswith("C")) + "\n"
+    assert sext.count_caps(empty) == 0
+    with pytest.raises(sext.ExtractError, match="no capacitor"):
+        sext.check_c_once(*((empty, c_text) if which == "c_only" else (c_text, empty)), TOL)
 
 
 def test_tiny_nets_are_not_compared_but_missing_ones_are(c_text):

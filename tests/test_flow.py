@@ -5,8 +5,11 @@ import json
 
 import pytest
 
+from agquar import flow as flow_mod
 from agquar.array import slice as slice_mod
 from agquar.spec import check
+
+PLANTED = flow_mod.load_planted()
 
 
 def figures(f, stage):
@@ -53,8 +56,9 @@ def test_lvs_unique_match_with_pins_and_sizes(flow):
     f, _ = flow
     assert values(f, "lvs", "lvs_mismatches") == {"layout": 0}
     res = json.loads(f.path("lvs", "lvs_result.json").read_text())
-    assert res["devices_layout"] == res["devices_schematic"]
+    assert res["devices_layout"] == res["devices_schematic"] > 0
     assert set(res["ports_layout"]) == set(slice_mod.PORTS)
+    assert res["ports_schematic"] == res["ports"] == slice_mod.PORTS and res["port_order_ok"]
 
 
 def met_or_listed(f, stage, row):
@@ -81,11 +85,23 @@ def test_figure_rows_are_measured_at_short_corners(flow, stage, row):
 
 
 def test_each_planted_fault_is_caught_by_its_named_check(flow):
+    """The fixed list, every one caught by its named check and its twin just inside passed
+    (tests/faults/); the three that LVS alone must catch with DRC clean on the same copy."""
     f, _ = flow
     rows = {r["row"]: r for r in figures(f, "faults")}
-    for name in ("level2_as_level1", "mid_ref_double_w", "bitlines_shorted", "net_open",
-                 "poly_spacing"):
+    assert sorted(rows) == sorted(f"fault_{n}" for n in PLANTED.FAULTS)
+    summary = json.loads(f.path("faults", "summary.json").read_text())
+    for name in PLANTED.FAULTS:
+        got = summary[name]
         assert rows[f"fault_{name}"]["value"] == 1, rows[f"fault_{name}"]
+        assert got["caught"] and got["twin_passed"], (name, got)
+    for name in ("w_past_tolerance", "l_past_tolerance", "ports_swapped"):
+        assert summary[name]["how"].startswith("LVS fail"), summary[name]
+        assert summary[name]["how"].endswith("; DRC clean"), summary[name]
+        assert summary[name]["twin_how"].startswith("LVS pass"), summary[name]
+    assert "property errors yes" in summary["w_past_tolerance"]["how"]
+    assert "property errors yes" in summary["l_past_tolerance"]["how"]
+    assert "port order not as the interface" in summary["ports_swapped"]["how"]
 
 
 def test_one_wrong_bit_fails_the_pattern_row(flow):
@@ -95,13 +111,16 @@ def test_one_wrong_bit_fails_the_pattern_row(flow):
     res = json.loads(f.path("faults", "level2_as_level1", "bench", "result.json").read_text())
     clean = json.loads(f.path("bench", "tt_27", "result.json").read_text())
     img = f.image()
-    r, c = slice_mod.first_cell_of_level(img.levels(), 2)
+    r, c = PLANTED.module("level2_as_level1").first_cell_of_level(img.levels(), 2)
     addr = r * img.geometry.mux + c
     bad = next(rd for rd in res["reads"] if rd["address"] == addr)
     assert bad["want"] == 0b11 and bad["got"] == 0b01          # level 2 read as level 1
     new_errors = {rd["address"] for rd in res["reads"] if rd["got"] != rd["want"]} - \
         {rd["address"] for rd in clean["reads"] if rd["got"] != rd["want"]}
     assert new_errors == {addr}
+    twin = json.loads(f.path("faults", "level2_as_level1_twin", "bench", "result.json")
+                      .read_text())                             # one grid step narrower
+    assert twin["errors"] == 0, twin["errors"]
     row = f.spec["rows"]["pattern_errors"]
     assert not check.passes(row, 1) and check.passes(row, 0)
 
@@ -125,12 +144,40 @@ def test_one_drc_error_fails_drc(flow):
     assert (res["klayout_total"], res["magic_total"]) == (1, 1), res
     clean = json.loads(f.path("drc", "drc_result.json").read_text())     # just inside: passes
     assert clean["status"] == "clean"
+    at_rule = json.loads(f.path("faults", "poly_spacing_twin", "drc", "drc_result.json")
+                         .read_text())                          # the same bar at poly.2
+    assert at_rule["status"] == "clean", at_rule
 
 
 def test_report_prints_table_and_list(flow):
     f, _ = flow
     text = f.path("report.md").read_text()
-    assert "| row | corner | on | measured | limit | brief |" in text
+    assert "| row | corner | on | measured | limit | spec |" in text
     assert "Not yet met" in text
     for name in check.load_not_yet_met():
         assert f"- {name} (" in text, name
+
+
+# ---------------------------------------------------------------- the flow's own verdict
+@pytest.mark.parametrize("failed", ["drc", "lvs"])
+@pytest.mark.parametrize("table", [0, 1])
+def test_a_failed_signoff_stage_fails_main_whatever_the_checker_says(tmp_path, monkeypatch,
+                                                                      failed, table):
+    """DRC not clean or LVS failing: `main` exits 1 even when the spec table passes (0), and
+    stays 1 when the table fails too; with every sign-off stage passing, the table decides."""
+    f = flow_mod.Flow(tmp_path / "run")
+    for st in ("build", "drc", "lvs", "pex", "bench", "cmp", "mc", "model", "faults"):
+        monkeypatch.setattr(f, f"stage_{st}", lambda st=st: st != failed)
+    monkeypatch.setattr(f, "check", lambda: table)
+    monkeypatch.setattr(flow_mod.profile, "write", lambda *a, **k: None)
+    assert f.do("main") == 1
+    monkeypatch.setattr(f, "stage_" + failed, lambda: True)
+    assert f.do("main") == table
+
+
+def test_signoff_status_keeps_a_run_error():
+    ok = dict.fromkeys(flow_mod.SIGNOFF, True)
+    assert flow_mod.signoff_status(0, ok) == 0 and flow_mod.signoff_status(1, ok) == 1
+    assert flow_mod.signoff_status(2, dict(ok, lvs=False)) == 2
+    assert flow_mod.signoff_status(0, dict(ok, drc=False)) == 1
+    assert flow_mod.signoff_status(0, {k: v for k, v in ok.items() if k != "pex"}) == 1

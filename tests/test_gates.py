@@ -1,41 +1,38 @@
-"""The slice's planted DRC fault sits just past its gate: poly.2 minus one grid step is exactly
-one error in each deck, and the same bar at exactly poly.2 leaves the slice clean, so the one
-error is the cut alone (the flow only holds that the fault is caught at all)."""
+"""The slice's planted DRC fault sits just past its gate: its damage (tests/faults/poly_spacing.py,
+a poly bar one grid step short of poly.2, on a copy of the built GDS) is exactly one error in
+each deck, and its twin (the same bar at exactly poly.2) leaves the copy clean, so the one error
+is the cut alone (the flow's faults stage only holds that the fault is caught at all)."""
 import os
-from pathlib import Path
 
 import pytest
 
-from agquar.array import channel, faults
-from agquar.array import slice as slice_mod
-from agquar.array.image import SPINE, read_image
-from agquar.cells import primitives as pr
-from agquar.design import sizes as sizes_mod
-from agquar.process import sky130 as P
+from agquar import flow as flow_mod
 from agquar.signoff import drc as sdrc
-
-IMAGE = Path(__file__).parent / "cases" / "spine.hex"
 
 
 @pytest.fixture(scope="module")
-def kit():
+def built(tmp_path_factory):
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("nokit: PDK_ROOT is not set; the SKY130 kit is needed")
+    f = flow_mod.Flow(tmp_path_factory.mktemp("gates") / "run")
+    f.build()
+    return f
 
 
-def test_slice_poly_cut_one_grid_step_is_one_error_in_each_deck(kit, tmp_path):
-    _, gds = slice_mod.build(IMAGE, tmp_path, "poly_spacing")     # the flow's own fault
-    res = sdrc.run_drc(gds, slice_mod.TOP, tmp_path / "drc")
-    assert not res.clean
-    # flat slice: Magic's total and its `listall why` boxes agree
-    assert res.klayout == {"poly.2": 1} and res.magic == {"poly.2": 1}, res.summary()
-    assert res.klayout_total == 1 and res.magic_total == 1, res.summary()
-
-
-def test_slice_poly_bar_at_the_rule_is_clean(kit, tmp_path):
-    lay = slice_mod.layout(read_image(IMAGE, SPINE), sizes_mod.load())
-    faults.poly_spacing(lay, lay.cell(slice_mod.TOP), gap_nm=pr.nm(P.POLY_SP))
-    gds = channel.write_gds(lay, tmp_path / "spine.gds")
-    res = sdrc.run_drc(gds, slice_mod.TOP, tmp_path / "drc")
-    assert res.clean, res.summary()
-    assert res.klayout_total == 0 and res.magic_total == 0 and not res.magic
+@pytest.mark.parametrize("twin", [False, True], ids=["one_step_short", "at_the_rule"])
+def test_slice_poly_bar_is_one_error_in_each_deck_and_clean_at_the_rule(built, twin):
+    planted = flow_mod.load_planted()
+    out, what = planted.apply(built, "poly_spacing", twin)
+    assert planted.module("poly_spacing").__doc__.startswith("Deliberate test bug")
+    res = sdrc.run_drc(out / "spine.gds", flow_mod.TOP, out / "drc")
+    if twin:
+        assert res.clean, (what, res.summary())
+        assert res.klayout_total == 0 and res.magic_total == 0 and not res.magic
+    else:
+        assert not res.clean, what
+        # flat slice: Magic's total and its `listall why` boxes agree
+        assert res.klayout == {"poly.2": 1} and res.magic == {"poly.2": 1}, res.summary()
+        assert res.klayout_total == 1 and res.magic_total == 1, res.summary()
+        # the run's own GDS is as built: the damage acted on the copy
+        clean = sdrc.run_drc(built.path("spine.gds"), flow_mod.TOP, out / "drc_built")
+        assert clean.clean, clean.summary()

@@ -58,7 +58,7 @@ def _lvs(gds: Path, top: str, schematic: str, rundir: Path):
     rundir.mkdir(parents=True, exist_ok=True)
     sch = rundir.parent / f"{rundir.name}_schematic.spice"
     sch.write_text(schematic)
-    return run_lvs(gds, top, sch, rundir)
+    return run_lvs(gds, top, sch, rundir, ports=PORTS)
 
 
 @pytest.fixture(scope="module")

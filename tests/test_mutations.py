@@ -1,25 +1,34 @@
 """Each way the flow could mis-measure a figure, planted on purpose, fails the independent
 cross-check (agquar/benches/xcheck/, tests/test_crosscheck.py).
 
-A mutant changes one step of the flow's own measurement - a reduction (min for max), a sign, a
-scale, the seeds counted, or the deck's trigger edge - and its figure is formed again the flow's
-way: from the .meas results the flow stored (RUN/bench/*/result.json, RUN/mc/*/results.json,
-RUN/model/compare.json), or, for a deck mutant, from a fresh run of the mutated read deck.  The
-unmutated recomputation must give the flow's reported figure (so the mutants act on the path the
-flow uses), and every mutant must disagree with the cross-check at the typical corner and at the
-row's worst corner.
+A mutant is a patch (tests/mutants/<name>.patch) that changes one step of the flow's own
+measurement - a reduction (min for max), a sign, a scale, the seeds counted, or the deck's trigger
+edge.  It is applied to a copy of the source tree, never to the product, and the copy's own code
+forms the figure again the flow's way (tests/mutants/figure.py): from the .meas results the flow
+stored (RUN/bench/*/result.json, RUN/mc/*/results.json, RUN/model/compare.json, RUN/cmp), or, for
+a deck mutant, from a fresh run of the copy's read deck.  The unpatched copy must give the flow's
+reported figure (so the mutants act on the path the flow uses), and every mutant must disagree
+with the cross-check at the typical corner and at the row's worst corner.
 """
 import json
+import os
+import shutil
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
-from agquar.benches import column_model, insitu, read
 from agquar.benches.xcheck import run as xcheck
 from agquar.spec import conditions
 
+REPO = Path(__file__).resolve().parents[1]
+MUTANTS_DIR = REPO / "tests" / "mutants"
 TYPICAL = tuple(conditions.TYPICAL)
 WORST = xcheck.worst_corners()
+FIGURES = ("access_ns", "energy_pj", "gap_min_v", "pattern", "mc_errors", "margin_mv",
+           "model_err_pct", "decision_ns", "kick_mv")
 
 
 def corners(fig):
@@ -31,116 +40,171 @@ def key(c):
     return f"{c[0]}_{c[1]}"
 
 
-# ---------------------------------------------------------------- the flow's figures, again
-def bench_figure(f, c, fig):
-    res = json.loads(f.path("bench", key(c), "result.json").read_text())
-    got = f.figures_of(res["meas"])
-    return {"access_ns": got["access"], "energy_pj": 1e12 * got["e_word"],
-            "gap_min_v": got["gap_min"], "pattern": got["errors"]}[fig]
+# ---------------------------------------------------------------- a copy of the tree, patched
+def apply_patch(tree, patch):
+    """Apply a unified diff to the files under `tree`: each hunk's old lines (context and
+    removed) must occur exactly once in its file, and become the hunk's new lines.  No fuzz,
+    no offset guessing: a patch that does not fit the current source fails here."""
+    text = patch.read_text()
+    files = text.split("\n--- ")[1:]
+    assert files, f"{patch.name}: no file in the patch"
+    for block in files:
+        lines = block.splitlines()
+        assert lines[1].startswith("+++ b/"), (patch.name, lines[:2])
+        target = tree / lines[1][len("+++ b/"):].strip()
+        src = target.read_text()
+        hunks, cur = [], None
+        for line in lines[2:]:
+            if line.startswith("@@"):
+                cur = ([], [])
+                hunks.append(cur)
+            elif cur is not None and line[:1] in (" ", "-", "+", ""):
+                body = line[1:]
+                if line[:1] in (" ", "-", ""):
+                    cur[0].append(body)
+                if line[:1] in (" ", "+", ""):
+                    cur[1].append(body)
+        assert hunks, f"{patch.name}: no hunk for {target}"
+        for old, new in hunks:
+            old_t, new_t = "\n".join(old) + "\n", "\n".join(new) + "\n"
+            assert src.count(old_t) == 1, (patch.name, target, src.count(old_t), old_t)
+            src = src.replace(old_t, new_t)
+        target.write_text(src)
 
 
-def mc_figure(f, c, fig):
-    stored = json.loads(f.path("mc", key(c), "results.json").read_text())
-    results = [f.figures_of(r["meas"]) for r in stored]
-    if fig == "mc_errors":
-        return read.errors_over_seeds(results)
-    seeds = json.loads(f.path("mc", key(c), "insitu.json").read_text())["seeds"]
-    return 1e3 * insitu.margin(seeds)[0]
+def tree_copy(dst, patch=None):
+    """The source tree (agquar/ and the test cases the flow reads) copied to dst, with `patch`
+    applied there (apply_patch)."""
+    ignore = shutil.ignore_patterns("__pycache__", "*.pyc")
+    shutil.copytree(REPO / "agquar", dst / "agquar", ignore=ignore)
+    shutil.copytree(REPO / "tests" / "cases", dst / "tests" / "cases", ignore=ignore)
+    if patch is not None:
+        apply_patch(dst, patch)
+    return dst
 
 
-def model_figure(f, c, fig):
-    rows = json.loads(f.path("model", "compare.json").read_text())["rows"]
-    row = next(r for r in rows if (r["corner"], r["temp"]) == c)
-    return 100 * column_model.worst_error(row["rel_err"])
-
-
-def cmp_figure(f, c, fig):
-    res = json.loads(f.path("cmp", key(c), "result.json").read_text())
-    if fig == "decision_ns":
-        return 1e9 * insitu.decision_figure(res)
-    return 1e3 * insitu.kick_figure(res)
-
-
-FIGURE_OF = {"decision_ns": cmp_figure, "kick_mv": cmp_figure, "access_ns": bench_figure, "energy_pj": bench_figure, "gap_min_v": bench_figure,
-             "pattern": bench_figure, "mc_errors": mc_figure, "margin_mv": mc_figure,
-             "model_err_pct": model_figure}
+def figures_in(tree, run, jobs, decks=None):
+    """{(figure, corner): value} formed by the copy's code (tests/mutants/figure.py)."""
+    jf = tree / "jobs.json"
+    jf.write_text(json.dumps([[fig, c[0], c[1]] for fig, c in jobs]))
+    env = dict(os.environ, PYTHONPATH=str(tree), OMP_NUM_THREADS="1")
+    p = subprocess.run([sys.executable, str(MUTANTS_DIR / "figure.py"), str(run), str(jf),
+                        *([str(decks)] if decks else [])], cwd=tree, env=env,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert p.returncode == 0, p.stderr[-3000:]
+    out = json.loads(p.stdout.splitlines()[-1])
+    assert Path(out["package"]) == tree / "agquar", out["package"]    # the copy ran, not the tree
+    return {(fig, (pr, t)): v for fig, pr, t, v in out["figures"]}
 
 
 # ---------------------------------------------------------------- the mutants
-def plus_3_sigma(gap_min, side, mean, sigma):
-    return gap_min + side * mean + 3 * sigma
-
-
-# name -> (figure, patches {(module, attribute): value}, factor on the figure)
+# name -> the figure it must move out of the cross-check's agreement
 MUTANTS = {
-    "access_min_over_reads": ("access_ns", {(read, "slowest"): min}, 1.0),
-    "access_halved": ("access_ns", {}, 0.5),
-    "energy_halved": ("energy_pj", {}, 0.5),
-    "energy_from_lowest_read": ("energy_pj", {(read, "highest"): min}, 1.0),
-    "gap_doubled": ("gap_min_v", {}, 2.0),
-    "margin_plus_3_sigma": ("margin_mv", {(insitu, "pair_margin"): plus_3_sigma}, 1.0),
-    "margin_max_not_min": ("margin_mv", {(insitu, "smallest"): max}, 1.0),
-    "decision_min_not_max": ("decision_ns", {(read, "slowest"): min}, 1.0),
-    "kick_min_not_max": ("kick_mv", {(read, "highest"): min}, 1.0),
-    "model_min_not_max": ("model_err_pct",
-                          {(column_model, "worst_error"): lambda e: min(e.values())}, 1.0),
+    "access_min_over_reads": "access_ns",
+    "access_halved": "access_ns",
+    "energy_halved": "energy_pj",
+    "energy_from_lowest_read": "energy_pj",
+    "gap_doubled": "gap_min_v",
+    "margin_plus_3_sigma": "margin_mv",
+    "margin_max_not_min": "margin_mv",
+    "margin_gap_max_over_seeds": "margin_mv",
+    "decision_min_not_max": "decision_ns",
+    "kick_min_not_max": "kick_mv",
+    "model_min_not_max": "model_err_pct",
 }
-CASES = [(m, c) for m, (fig, _, _) in MUTANTS.items() for c in corners(fig)]
+DECK_MUTANTS = {"access_from_sae": ("sae", "rise"),        # sense enable, not the word line
+                "access_from_wl_fall": ("wl", "fall")}     # the swapped edge
 
 
-@pytest.mark.parametrize("fig", sorted(FIGURE_OF))
-def test_the_recomputation_is_the_flows_own_figure(flow, crosscheck, fig):
-    f, _ = flow
-    fl, _ = crosscheck
-    for c in corners(fig):
-        assert FIGURE_OF[fig](f, c, fig) == pytest.approx(fl[fig][c], rel=1e-9, abs=1e-12), c
+def test_every_patch_in_the_folder_is_a_named_mutant_and_says_it_is_a_test_bug():
+    names = {p.stem for p in MUTANTS_DIR.glob("*.patch")}
+    assert names == set(MUTANTS) | set(DECK_MUTANTS) | {"mc_errors_first_seed_only"}, names
+    for p in MUTANTS_DIR.glob("*.patch"):
+        assert p.read_text().startswith("Deliberate test bug"), p.name
 
 
-@pytest.mark.parametrize("mutant, corner", CASES, ids=[f"{m}-{key(c)}" for m, c in CASES])
-def test_each_mutant_fails_the_cross_check(flow, crosscheck, monkeypatch, mutant, corner):
-    f, _ = flow
-    _, got = crosscheck
-    fig, patches, factor = MUTANTS[mutant]
-    for (module, attr), value in patches.items():
-        monkeypatch.setattr(module, attr, value)
-    mutated = factor * FIGURE_OF[fig](f, corner, fig)
-    assert not xcheck.agree_figure(fig, mutated, got[corner][fig]), \
-        (mutant, corner, "mutated flow", mutated, "xcheck", got[corner][fig])
+@pytest.mark.parametrize("patch", sorted(MUTANTS_DIR.glob("*.patch")), ids=lambda p: p.stem)
+def test_each_patch_fits_the_current_source_and_changes_one_line_of_a_copy(patch, tmp_path):
+    tree = tree_copy(tmp_path / "tree", patch)
+    changed = []
+    for f in sorted((tree / "agquar").rglob("*.py")):
+        before = (REPO / f.relative_to(tree)).read_text().splitlines()
+        after = f.read_text().splitlines()
+        if before != after:
+            assert len(before) == len(after), f
+            changed += [(f.name, a) for a, b in zip(after, before) if a != b]
+    assert len(changed) == 1, changed
+    assert "test bug" in changed[0][1] or "trig v(" in changed[0][1], changed
 
 
-# ---------------------------------------------------------------- deck mutants: the trigger edge
-DECK_MUTANTS = {"access_from_sae": dict(line="sae", edge="rise"),       # sense enable, not wl
-                "access_from_wl_fall": dict(line="wl", edge="fall")}     # the swapped edge
+def test_the_product_keeps_no_hook_for_the_mutants():
+    """The mutants act through patches: no module setting or helper that only they used."""
+    from agquar.benches import insitu, read
+    for module, name in ((read, "ACCESS_TRIGGER"), (read, "slowest"), (read, "highest"),
+                         (read, "smallest"), (insitu, "smallest")):
+        assert not hasattr(module, name), (module.__name__, name)
 
 
 @pytest.fixture(scope="module")
-def deck_mutants(flow, tmp_path_factory):
-    """The read bench at the typical corner with each mutated trigger: decks rendered one at a
-    time (the trigger is a module setting), run side by side, on the C-only netlist (a fifth of
-    the R+C run; a mutated trigger moves the access time by the word-line pulse or the
-    word-line-to-sae wait, 2-3 ns of about 4, far more than the wire R does)."""
+def mutated(flow, tmp_path_factory):
+    """{mutant or None (the unpatched copy): {(figure, corner): value}}, each from its copy."""
     f, _ = flow
-    jobs = {}
-    for name, trigger in DECK_MUTANTS.items():
-        rd = tmp_path_factory.mktemp(name)
-        saved = read.ACCESS_TRIGGER
-        read.ACCESS_TRIGGER = trigger
-        try:
-            jobs[name] = (f.read_deck(f.pex_netlist(kind="c"), rd, *TYPICAL), rd)
-        finally:
-            read.ACCESS_TRIGGER = saved
-    with ThreadPoolExecutor(len(jobs)) as ex:
-        done = ex.map(lambda j: f.run_read(*j)[0], jobs.values())
-        return {name: (res, jobs[name][0]) for name, res in zip(jobs, done)}
+    root = tmp_path_factory.mktemp("mutants")
+
+    def one(name):
+        tree = tree_copy(root / (name or "unpatched"),
+                         None if name is None else MUTANTS_DIR / f"{name}.patch")
+        figs = FIGURES if name is None else [MUTANTS[name]]
+        return name, figures_in(tree, f.run, [(fig, c) for fig in figs for c in corners(fig)])
+    with ThreadPoolExecutor(4) as ex:
+        return dict(ex.map(one, [None] + list(MUTANTS)))
+
+
+@pytest.mark.parametrize("fig", FIGURES)
+def test_the_recomputation_is_the_flows_own_figure(mutated, crosscheck, fig):
+    fl, _ = crosscheck
+    for c in corners(fig):
+        assert mutated[None][(fig, c)] == pytest.approx(fl[fig][c], rel=1e-9, abs=1e-12), c
+
+
+CASES = [(m, c) for m, fig in MUTANTS.items() for c in corners(fig)]
+
+
+@pytest.mark.parametrize("mutant, corner", CASES, ids=[f"{m}-{key(c)}" for m, c in CASES])
+def test_each_mutant_fails_the_cross_check(mutated, crosscheck, mutant, corner):
+    _, got = crosscheck
+    fig = MUTANTS[mutant]
+    value = mutated[mutant][(fig, corner)]
+    assert value != mutated[None][(fig, corner)], (mutant, "the patch moved nothing")
+    assert not xcheck.agree_figure(fig, value, got[corner][fig]), \
+        (mutant, corner, "mutated flow", value, "xcheck", got[corner][fig])
+
+
+# ---------------------------------------------------------------- deck mutants: the trigger edge
+@pytest.fixture(scope="module")
+def deck_mutants(flow, tmp_path_factory):
+    """The read bench at the typical corner from each patched copy, run side by side on the
+    C-only netlist (a fifth of the R+C run; a mutated trigger moves the access time by the
+    word-line pulse or the word-line-to-sae wait, 2-3 ns of about 4, far more than the wire R
+    does)."""
+    f, _ = flow
+    root = tmp_path_factory.mktemp("deck_mutants")
+
+    def one(name):
+        tree = tree_copy(root / name, MUTANTS_DIR / f"{name}.patch")
+        got = figures_in(tree, f.run, [("access_deck", TYPICAL)], root / name / "decks")
+        return name, got[("access_deck", TYPICAL)]
+    with ThreadPoolExecutor(len(DECK_MUTANTS)) as ex:
+        return dict(ex.map(one, DECK_MUTANTS))
 
 
 @pytest.mark.parametrize("mutant", sorted(DECK_MUTANTS))
 def test_a_mutated_trigger_fails_the_cross_check(deck_mutants, crosscheck, mutant):
     _, got = crosscheck
-    res, deck = deck_mutants[mutant]
-    trig = f"trig v({DECK_MUTANTS[mutant]['line']}"
-    acc = [l for l in deck.splitlines() if l.startswith(".meas tran acc_")]
-    assert acc and all(trig in l and f" {DECK_MUTANTS[mutant]['edge']}=1 " in l.split("targ")[0]
+    res = deck_mutants[mutant]
+    line, edge = DECK_MUTANTS[mutant]
+    acc = res["acc_lines"]
+    assert acc and all(f"trig v({line}" in l and f" {edge}=1 " in l.split("targ")[0]
                        for l in acc), "the mutant did not reach the deck"
     assert not xcheck.agree_figure("access_ns", res["access"], got[TYPICAL]["access_ns"]), \
         (mutant, res["access"], got[TYPICAL]["access_ns"])
@@ -165,13 +229,23 @@ def faulty_mc(flow, tmp_path_factory):
         return sum(xcheck.pattern_errors(m, bits) for m in runs)
     with ThreadPoolExecutor(2) as ex:
         a, b = ex.submit(flow_side), ex.submit(xcheck_side)
-        return a.result(), b.result()
+        return a.result(), b.result(), rd
 
 
-def test_errors_counted_over_every_seed_agree_and_first_seed_only_does_not(faulty_mc,
-                                                                          monkeypatch):
-    results, xc = faulty_mc
+def test_errors_counted_over_every_seed_agree_and_first_seed_only_does_not(faulty_mc):
+    """The flow's count over the seeds agrees with the cross-check's; the patch that counts the
+    first seed only (tests/mutants/mc_errors_first_seed_only.patch) does not."""
+    from agquar.benches import read
+    results, xc, rd = faulty_mc
     assert len(results) >= 3 and all(r["errors"] >= 1 for r in results), results
     assert xcheck.agree_figure("mc_errors", read.errors_over_seeds(results), xc)
-    monkeypatch.setattr(read, "errors_over_seeds", lambda rs: rs[0]["errors"])
-    assert not xcheck.agree_figure("mc_errors", read.errors_over_seeds(results), xc)
+    stored = rd / "results.json"
+    stored.write_text(json.dumps([dict(errors=r["errors"]) for r in results]))
+    got = {}
+    for name in (None, "mc_errors_first_seed_only"):
+        tree = tree_copy(rd / (name or "unpatched"),
+                         None if name is None else MUTANTS_DIR / f"{name}.patch")
+        got[name] = figures_in(tree, rd, [("mc_errors_of", (str(stored), 0))])[
+            ("mc_errors_of", (str(stored), 0))]
+    assert got[None] == read.errors_over_seeds(results)
+    assert not xcheck.agree_figure("mc_errors", got["mc_errors_first_seed_only"], xc)

@@ -285,6 +285,22 @@ def test_check_reduced_just_inside_and_just_past_its_tolerance(tmp_path, c2, pas
             red.check_reduced(full, moved, "t", 1e-3)
 
 
+@pytest.mark.parametrize("order", ["a_first", "b_first"])
+def test_check_reduced_names_the_worst_net_in_either_order(tmp_path, order):
+    """Two nets moved by unequal amounts (a by 1/3, b by 1/4 of their C), their lines given in
+    both orders: the returned deviation and the net named are the larger one's."""
+    full_lines = ["C1 a vss 3f", "C2 b vss 4f"]
+    moved_lines = ["C1 a vss 2f", "C2 b vss 3f"]
+    if order == "b_first":
+        full_lines, moved_lines = full_lines[::-1], moved_lines[::-1]
+    full = netlist(tmp_path, full_lines, ports="a b vss", name="full.spice")
+    moved = netlist(tmp_path, moved_lines, ports="a b vss", name="moved.spice")
+    # vss holds 7 fF against 5 fF: 2/7 lies between a's 1/3 and b's 1/4, so a is the worst
+    assert red.check_reduced(full, moved, "t", 1.0) == pytest.approx(1 / 3)
+    with pytest.raises(red.ReduceError, match=r"net a total C 2 fF against 3 fF"):
+        red.check_reduced(full, moved, "t", 0.01)
+
+
 # ---------------------------------------------------------------- errors
 
 def _lines_with(tmp_path, old: str, new: str) -> Path:
@@ -314,6 +330,9 @@ def test_missing_subckt_fails_and_writes_nothing(tmp_path):
 @pytest.mark.parametrize("old, new, why", [
     ("C11 b vss 0.2f", "C11 b vss", "expected `name node node value`"),
     ("C11 b vss 0.2f", "C11 b vss -0.2f", "capacitor value out of range"),
+    ("C11 b vss 0.2f", "C11 b vss 1e999f", "capacitor value out of range"),
+    ("C11 b vss 0.2f", "C11 b vss nan", "capacitor value is not a number"),
+    ("C11 b vss 0.2f", "C11 b vss 0.2f 3", "expected `name node node value`"),
     ("R5 b b.n1 20", "R5 b b.n1 0", "resistor value out of range"),
     ("C11 b vss 0.2f", "L1 b vss 1n", "R, C and X only"),
     ("vss.t0 vss.t0 sky130", "vss.t0 vss.t0 vss.t0 sky130", "MOS device with 5 nodes"),

@@ -6,7 +6,7 @@ primitives of agquar.cells.primitives; layers from agquar.process.sky130). The e
 cell is placed as a subcell of the top, with the pins moved up to the top, so the runners
 also see a hierarchical layout (the pex path flattens it in Magic). Planted faults, each
 gate with a case just past its limit (must fail) and one just inside (must pass):
-  polycut  - the slice's planted poly.2 fault (agquar.array.faults.poly_spacing): a bar one
+  polycut  - the slice's planted poly.2 fault (tests/faults/poly_spacing.py): a bar one
              grid step closer than poly.2 to A's gate endcap: exactly 1 error in each deck;
   polyrule - the same bar at exactly poly.2: clean in both decks;
   short    - bl0's met1 track extended and joined to bl1's: LVS must fail;
@@ -15,6 +15,17 @@ gate with a case just past its limit (must fail) and one just inside (must pass)
              fails on pins alone, with no property error;
   W        - the schematic's B at W 0.63, and just past / just inside netgen's W tolerance
              (read from the kit's setup file) on both sides of 0.84.
+DRC with one deck failing alone: two small layouts each break a rule only one deck has (a poly
+contact's enclosure for Magic, an implant spacing for KLayout), with twins at the rule; and
+the real layouts with the other deck's output replaced by a stand-in program.  Each gate's
+input removed or garbled (an empty, truncated or unparsed Magic log, a missing, empty or
+truncated KLayout report, a failed extresist) is a run error that leaves no result.
+
+No run here is limited by seconds: Magic and KLayout run one fixed script on one small
+layout and end in their quit command; netgen compares two fixed netlists (its refinement
+stops when a pass splits no class, so it is bounded by the devices and nets); ngspice has
+the count limits of agquar.benches.ngspice (Newton iterations per solve, a point cap on the
+transient, a fixed tstop and step).  A run that hangs is a fault CI shows, not a verdict.
 """
 from __future__ import annotations
 
@@ -22,19 +33,23 @@ import json
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from agquar.array import channel, faults
+from agquar.array import channel
+from agquar.benches import ngspice
 from agquar.cells import primitives as pr
 from agquar.cells.device import Device
+from agquar.flow import load_planted
 from agquar.process import sky130 as P
 from agquar.signoff import drc as sdrc
 from agquar.signoff import extract as sext
 from agquar.signoff import lvs as slvs
-from agquar.signoff.kit import NoKitError, ToolError
+from agquar.signoff.kit import NoKitError, SignoffError, ToolError
+from agquar.spec.conditions import VDD
 
 TOP = "tpair"
 DEVICES = [Device("a", "nfet_01v8_lvt", 0.42, 0.15, "bl0", "wl", "vss", "vss"),
@@ -61,14 +76,23 @@ def _track(ly, cell, net) -> db.Box:
     return next(p.bbox() for p in m1.each() if p.bbox().contains(pin.center()))
 
 
+def poly_fault():
+    """The slice's planted poly.2 fault (tests/faults/poly_spacing.py, a deliberate test bug)."""
+    import importlib
+    load_planted()
+    mod = importlib.import_module("agquar_planted.poly_spacing")
+    assert mod.__doc__.startswith("Deliberate test bug")
+    return mod
+
+
 def make_layout(path: Path, variant: str = "clean") -> Path:
     tracks = {}
     ly = channel.draw(DEVICES, [d.name for d in DEVICES], PORTS, TOP + "_core", tracks=tracks)
     core = ly.cell(TOP + "_core")
-    if variant == "polycut":                           # the slice's fault, same code
-        faults.poly_spacing(ly, core)
+    if variant == "polycut":                           # the slice's planted fault, same code
+        poly_fault().poly_bar(ly, core)
     elif variant == "polyrule":
-        faults.poly_spacing(ly, core, gap_nm=pr.nm(P.POLY_SP))
+        poly_fault().poly_bar(ly, core, gap_nm=pr.nm(P.POLY_SP))
     elif variant == "short":
         b0, b1 = (db.Box(*tracks[n]["box"]) for n in ("bl0", "bl1"))
         m1 = _layer(ly, "met1")
@@ -180,9 +204,167 @@ def test_drc_poly_spacing_at_rule_is_clean(kit, gds, tmp_path):
     assert res.klayout_total == 0 and res.magic_total == 0 and not res.magic
 
 
+# One deck failing alone, and a deck's output garbled.  The deck under test is replaced by a
+# stand-in program on PATH that prints (Magic) or writes (KLayout) a fixed output; the other
+# deck is the real one.  Each is a deliberate test input, not a switch of the runner.
+MAGIC_DONE = "AGQUAR_MAGIC_DONE"
+MAGIC_POLY2 = ("AGQUAR_DRC_RULE\t1\tPoly spacing < 0.21um (poly.2)\n"
+               f"AGQUAR_DRC_TOTAL\t1\n{MAGIC_DONE}")
+MAGIC_CLEAN = f"AGQUAR_DRC_TOTAL\t0\n{MAGIC_DONE}"
+
+
+def stand_in(bindir: Path, name: str, output: str) -> None:
+    """A program `name` in bindir that prints `output` and exits 0, whatever its arguments."""
+    bindir.mkdir(exist_ok=True)
+    (bindir / f"{name}.out").write_text(output + "\n")
+    exe = bindir / name
+    exe.write_text(f"#!/bin/sh\ncat '{bindir / (name + '.out')}'\n")
+    exe.chmod(0o755)
+
+
+@pytest.mark.parametrize("layout, magic_says, figures", [
+    ("clean", MAGIC_POLY2, (0, 1)),        # KLayout clean, Magic one error
+    ("polycut", MAGIC_CLEAN, (1, 0)),      # KLayout one error, Magic clean
+], ids=["magic_alone", "klayout_alone"])
+def test_drc_one_deck_failing_alone_fails(kit, gds, tmp_path, monkeypatch, layout, magic_says,
+                                         figures):
+    stand_in(tmp_path / "bin", "magic", magic_says)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+    res = sdrc.run_drc(gds[layout], TOP, tmp_path / "drc")
+    assert not res.clean, res.summary()
+    assert (res.klayout_total, res.magic_total) == figures, res.summary()
+    assert _result(tmp_path / "drc", sdrc.RESULT)["status"] == "fail"
+    assert sdrc.main([str(gds[layout]), TOP, str(tmp_path / "cli")]) == 1
+
+
+# Layouts that only one deck checks: a poly contact whose poly enclosure is one grid step short
+# of licon.8 (Magic has the rule, the KLayout deck has none), and two nsdm shapes one grid step
+# closer than the deck's nsdm.1 spacing (0.38; Magic reads no lone implant).  Each has a twin
+# at the rule, clean in both decks.
+NSDM_SP = 0.38
+
+
+def one_deck_layout(path: Path, kind: str, past: bool) -> Path:
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("onedeck")
+    step = pr.nm(P.GRID) if past else 0
+    if kind == "licon":
+        enc = pr.nm(P.LICON_ENC_POLY) - step
+        w, y0 = pr.nm(P.LICON_W), 215
+        top.shapes(_layer(ly, "poly")).insert(db.Box(0, 0, 600, 600))
+        top.shapes(_layer(ly, "licon")).insert(db.Box(enc, y0, enc + w, y0 + w))
+        top.shapes(_layer(ly, "li1")).insert(db.Box(enc - 80, y0 - 80, enc + w + 80,
+                                                    y0 + w + 80))
+    else:
+        sp = pr.nm(NSDM_SP) - step
+        top.shapes(_layer(ly, "nsdm")).insert(db.Box(0, 0, 600, 600))
+        top.shapes(_layer(ly, "nsdm")).insert(db.Box(600 + sp, 0, 1200 + sp, 600))
+    ly.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("kind, deck, rule", [("licon", "magic", "licon.8"),
+                                              ("nsdm", "klayout", "nsdm.1")])
+def test_drc_a_rule_only_one_deck_has_fails_just_past_and_passes_at_it(kit, tmp_path, kind,
+                                                                       deck, rule):
+    past = sdrc.run_drc(one_deck_layout(tmp_path / "past.gds", kind, True), "onedeck",
+                        tmp_path / "past")
+    assert not past.clean, past.summary()
+    assert getattr(past, deck) == {rule: 1}, past.summary()
+    other = "klayout" if deck == "magic" else "magic"
+    assert getattr(past, other) == {} and getattr(past, f"{other}_total") == 0, past.summary()
+    at = sdrc.run_drc(one_deck_layout(tmp_path / "at.gds", kind, False), "onedeck",
+                      tmp_path / "at")
+    assert at.clean, at.summary()
+
+
+@pytest.mark.parametrize("klayout, magic, total, clean", [
+    ({}, {}, 0, True),
+    ({"poly.2": 1}, {}, 0, False),
+    ({}, {"poly.2": 1}, 1, False),
+    ({}, {}, 1, False),                    # a total with no box: still an error
+    ({"poly.2": 0}, {}, 0, True),
+])
+def test_drc_clean_needs_every_deck_clean(klayout, magic, total, clean):
+    assert sdrc.is_clean(klayout, magic, total) is clean
+
+
+GARBLED_MAGIC = {
+    "total empty": f"AGQUAR_DRC_TOTAL\t\n{MAGIC_DONE}",
+    "total missing": MAGIC_DONE,
+    "total not a count": f"AGQUAR_DRC_TOTAL\tnan\n{MAGIC_DONE}",
+    "total twice": f"AGQUAR_DRC_TOTAL\t0\nAGQUAR_DRC_TOTAL\t0\n{MAGIC_DONE}",
+    "rule count garbled": f"AGQUAR_DRC_RULE\tx\tpoly.2\nAGQUAR_DRC_TOTAL\t1\n{MAGIC_DONE}",
+    "rule line truncated": f"AGQUAR_DRC_RULE\t1\nAGQUAR_DRC_TOTAL\t1\n{MAGIC_DONE}",
+    "rule tabs lost": f"AGQUAR_DRC_RULE 1 poly.2\nAGQUAR_DRC_TOTAL\t1\n{MAGIC_DONE}",
+    "empty log": "",
+    "total without boxes": f"AGQUAR_DRC_TOTAL\t2\n{MAGIC_DONE}",
+    "boxes under a zero total": f"AGQUAR_DRC_RULE\t1\tpoly.2\nAGQUAR_DRC_TOTAL\t0\n{MAGIC_DONE}",
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED_MAGIC))
+def test_garbled_magic_drc_log_is_a_run_error(name):
+    with pytest.raises(ToolError, match=r"magic: .*magic_drc\.log"):
+        sdrc.parse_magic_log(GARBLED_MAGIC[name], Path("run/magic_drc.log"))
+
+
+def test_parse_magic_log_counts_boxes_per_rule():
+    log = ("AGQUAR_DRC_RULE\t2\tPoly spacing < 0.21um (poly.2)\n"
+           "AGQUAR_DRC_RULE\t1\tN-well spacing (nwell.2a)\nAGQUAR_DRC_TOTAL\t4\n")
+    assert sdrc.parse_magic_log(log, "x") == ({"poly.2": 2, "nwell.2a": 1}, 4)
+
+
+@pytest.mark.parametrize("name", ["total empty", "rule line truncated"])
+def test_drc_with_a_garbled_magic_log_leaves_no_result(kit, gds, tmp_path, monkeypatch, name):
+    stand_in(tmp_path / "bin", "magic", GARBLED_MAGIC[name])
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+    rundir = tmp_path / "drc"
+    rundir.mkdir()
+    (rundir / sdrc.RESULT).write_text('{"status": "clean"}')        # stale pass: must go
+    with pytest.raises(ToolError, match="magic"):
+        sdrc.run_drc(gds["clean"], TOP, rundir)
+    assert not (rundir / sdrc.RESULT).exists()
+    assert sdrc.main([str(gds["clean"]), TOP, str(rundir)]) == 2
+
+
+KLAYOUT_WRITES = {
+    # the report cut off in its item list
+    "truncated": '<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <categories>\n'
+                 '  <category>\n   <name>poly.2</name>\n  </category>\n </categories>\n'
+                 ' <items>\n  <item>\n   <category>',
+    # a well-formed report of no rule at all: the deck checked nothing
+    "no rules": '<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
+                ' <categories/>\n <cells/>\n <items/>\n</report-database>\n',
+    "empty": "",
+    "none": None,                           # no report written
+}
+
+
+@pytest.mark.parametrize("name", sorted(KLAYOUT_WRITES))
+def test_garbled_klayout_report_is_a_run_error(kit, gds, tmp_path, monkeypatch, name):
+    """A stand-in klayout that writes the named report (or none) and exits 0."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    text = KLAYOUT_WRITES[name]
+    body = "import sys\nargs = sys.argv[1:]\n"
+    if text is not None:
+        body += ("rep = next(a.split('=', 1)[1] for a in args if a.startswith('report='))\n"
+                 f"open(rep, 'w').write({text!r})\n")
+    exe = bindir / "klayout"
+    exe.write_text(f"#!{sys.executable}\n{body}")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+    rundir = tmp_path / "drc"
+    with pytest.raises(ToolError, match="klayout"):
+        sdrc.run_drc(gds["clean"], TOP, rundir)
+    assert not (rundir / sdrc.RESULT).exists()
+
+
 # ------------------------------------------------------------------ LVS
 def test_lvs_matching_pair_passes(kit, gds, sch, tmp_path):
-    res = slvs.run_lvs(gds["clean"], TOP, sch / "good.spice", tmp_path / "lvs")
+    res = slvs.run_lvs(gds["clean"], TOP, sch / "good.spice", tmp_path / "lvs", ports=PORTS)
     assert res.passed, res.summary()
     assert res.devices == (2, 2) and res.nets == (4, 4)
     assert res.pins_matched and not res.property_errors and not res.black_boxes
@@ -190,7 +372,7 @@ def test_lvs_matching_pair_passes(kit, gds, sch, tmp_path):
 
 
 def test_lvs_width_mismatch_is_property_error(kit, gds, sch, tmp_path):
-    res = slvs.run_lvs(gds["clean"], TOP, sch / "w063.spice", tmp_path / "lvs")
+    res = slvs.run_lvs(gds["clean"], TOP, sch / "w063.spice", tmp_path / "lvs", ports=PORTS)
     assert not res.passed, res.summary()
     # a property error on a circuit that otherwise matches: pins or topology may not stand in
     assert res.property_errors and res.pins_matched and res.circuits_match, res.summary()
@@ -209,7 +391,7 @@ def test_lvs_w_at_netgen_tolerance(kit, gds, tmp_path, side, where, fails):
     w = w_at(0.84, side * where * tol)
     spice = tmp_path / "sch.spice"
     spice.write_text(schematic(w_b=w))
-    res = slvs.run_lvs(gds["clean"], TOP, spice, tmp_path / "lvs")
+    res = slvs.run_lvs(gds["clean"], TOP, spice, tmp_path / "lvs", ports=PORTS)
     assert res.circuits_match and res.pins_matched, res.summary()
     assert res.passed is not fails and res.property_errors is fails, (w, res.summary())
     if fails:
@@ -221,22 +403,22 @@ def test_lvs_w_at_netgen_tolerance(kit, gds, tmp_path, side, where, fails):
 def test_lvs_pin_name_only_is_not_a_property_error(kit, gds, sch, tmp_path, layout, netlist):
     """Only bl1's pin name differs, in the layout or in the schematic (same devices, sizes,
     nets): a pin failure, and it must not read as a property error."""
-    res = slvs.run_lvs(gds[layout], TOP, sch / f"{netlist}.spice", tmp_path / "lvs")
+    res = slvs.run_lvs(gds[layout], TOP, sch / f"{netlist}.spice", tmp_path / "lvs", ports=PORTS)
     assert not res.passed and not res.pins_matched, res.summary()
     assert not res.property_errors and res.devices == (2, 2) and res.nets == (4, 4)
     assert _result(tmp_path / "lvs", slvs.RESULT)["status"] == "fail"
 
 
 def test_lvs_bitline_short_fails(kit, gds, sch, tmp_path):
-    res = slvs.run_lvs(gds["short"], TOP, sch / "good.spice", tmp_path / "lvs")
+    res = slvs.run_lvs(gds["short"], TOP, sch / "good.spice", tmp_path / "lvs", ports=PORTS)
     assert not res.passed and not res.pins_matched, res.summary()
     assert res.nets[0] == res.nets[1] - 1                # bl0 and bl1 merged
     assert slvs.main([str(gds["short"]), TOP, str(sch / "good.spice"),
-                      str(tmp_path / "lvs_cli")]) == 1
+                      str(tmp_path / "lvs_cli"), "--ports", ",".join(PORTS)]) == 1
 
 
 def test_lvs_bitline_open_fails(kit, gds, sch, tmp_path):
-    res = slvs.run_lvs(gds["open"], TOP, sch / "good.spice", tmp_path / "lvs")
+    res = slvs.run_lvs(gds["open"], TOP, sch / "good.spice", tmp_path / "lvs", ports=PORTS)
     assert not res.passed and not res.pins_matched, res.summary()
 
 
@@ -263,12 +445,15 @@ def test_pex_netlist_simulates_like_schematic(kit, gds, tmp_path):
 
     c_text, rc_text = renamed(ext.pex_c_spice, "pexc"), renamed(ext.pex_spice, "pexrc")
     lib = kit / P.KIT_FILES["spice_lib"]
-    lines = [f"* pex check", f".lib {lib} tt", sch_text, c_text, rc_text]
+    # bounded by count, not by seconds: Newton iterations per solve (count_limits), a fixed
+    # tstop and step, and a cap on the transient's time points (tran_cap) that fails the run
+    lines = [f"* pex check", ngspice.count_limits(), f".lib {lib} tt", sch_text, c_text,
+             rc_text]
     for k in ("sch", "pexc", "pexrc"):
-        lines += [f"X{k} g_{k} d0_{k} d1_{k} 0 {k}", f"Vg_{k} g_{k} 0 1.2",
-                  f"Vd0_{k} d0_{k} 0 PWL(0 0.6 1n 0.6 2n 1.2)",
-                  f"Vd1_{k} d1_{k} 0 PWL(0 0.6 1n 0.6 2n 1.2)"]
-    ctl = [".control", "set num_threads=1", "op"]
+        lines += [f"X{k} g_{k} d0_{k} d1_{k} 0 {k}", f"Vg_{k} g_{k} 0 {VDD}",
+                  f"Vd0_{k} d0_{k} 0 PWL(0 {VDD / 2} 1n {VDD / 2} 2n {VDD})",
+                  f"Vd1_{k} d1_{k} 0 PWL(0 {VDD / 2} 1n {VDD / 2} 2n {VDD})"]
+    ctl = [".control", "set num_threads=1", ngspice.tran_cap(2e-9, 2e-12), "op"]
     for k in ("sch", "pexc", "pexrc"):
         for n in ("0", "1"):
             ctl += [f"let id{n}_{k} = i(Vd{n}_{k})", f"echo RES id{n}_{k} $&id{n}_{k}"]
@@ -283,15 +468,16 @@ def test_pex_netlist_simulates_like_schematic(kit, gds, tmp_path):
     deck = tmp_path / "pex_check.sp"
     deck.write_text("\n".join(lines + ctl) + "\n")
     out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                         timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                         stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
     log = out.stdout + out.stderr
     assert out.returncode == 0 and "error" not in log.lower(), log[-3000:]
+    assert "interrupted" not in log, log[-3000:]                # the point cap did not bite
     res = {}
     for line in log.splitlines():
         if line.startswith("RES "):
             w = line.split()
             vals = [float(x) for x in w[2:]]
-            res[w[1]] = -vals[0] if len(vals) == 1 else (vals[0] - vals[1]) / 0.6e9
+            res[w[1]] = -vals[0] if len(vals) == 1 else (vals[0] - vals[1]) / (VDD / 2 * 1e9)
     for n in ("0", "1"):
         i_sch, i_c, i_rc = (res[f"id{n}_{k}"] for k in ("sch", "pexc", "pexrc"))
         assert i_sch > 50e-6                                   # 75 uA for W 0.42 at tt
@@ -314,7 +500,7 @@ def test_nokit_raises_and_leaves_no_pass(gds, sch, tmp_path, monkeypatch):
         rundir.mkdir()
         (rundir / result).write_text('{"status": "pass"}')
         with pytest.raises(NoKitError, match="nokit"):
-            fn(*args, rundir)
+            fn(*args, rundir, **({"ports": PORTS} if fn is slvs.run_lvs else {}))
         assert not (rundir / result).exists()
     assert sdrc.main([str(gds["clean"]), TOP, str(tmp_path / "cli")]) == 2
     monkeypatch.delenv("PDK_ROOT")
@@ -337,6 +523,46 @@ def test_missing_or_crashing_tool_is_named(kit, gds, tmp_path, monkeypatch):
     fake.write_text("#!/bin/sh\necho 'Sourcing design .magicrc'\nexit 0\n")   # no end marker
     with pytest.raises(ToolError, match="magic: stopped"):
         sext.run_extract(gds["clean"], TOP, tmp_path / "early")
+
+
+def test_failed_extresist_is_an_extract_error(kit, gds, tmp_path, monkeypatch):
+    """Magic's extresist raising (a Tcl error planted before it in the script) stops the
+    extraction: the C-only netlist never stands in for the R+C one, and no pex netlist or
+    result is left."""
+    real = sext.magic_script
+
+    def planted(*a, **k):
+        s = real(*a, **k)
+        return s.replace("    extresist all\n", "    error {planted: extresist fails}\n")
+    monkeypatch.setattr(sext, "magic_script", planted)
+    rundir = tmp_path / "ext"
+    with pytest.raises(sext.ExtractError, match=r"extresist.*planted.*magic_extract\.log"):
+        sext.run_extract(gds["clean"], TOP, rundir)
+    assert not (rundir / sext.RESULT).exists()
+    assert not (rundir / f"{TOP}_pex.spice").exists()
+    assert not (rundir / f"{TOP}_pex_rc.spice").exists()
+    assert sext.main([str(gds["clean"]), TOP, str(tmp_path / "cli")]) == 2
+    assert "extresist all" in real(gds["clean"], TOP, True, True)     # the plant took
+    # asked for C only (--no-r), the same script is no error: kind C
+    ok = sext.run_extract(gds["clean"], TOP, tmp_path / "c_only", rc=False)
+    assert ok.pex_kind == "C"
+
+
+@pytest.mark.parametrize("garble", ["missing", "empty", "truncated"])
+def test_a_missing_or_garbled_gds_is_a_run_error(kit, gds, tmp_path, garble):
+    """DRC and extraction of a GDS that is not there, empty or cut short: a run error (exit 2)
+    and no result file, never a clean verdict on nothing."""
+    bad = tmp_path / "bad.gds"
+    if garble != "missing":
+        data = gds["clean"].read_bytes()
+        bad.write_bytes(b"" if garble == "empty" else data[: len(data) // 2])
+    for fn, result, cli in ((sdrc.run_drc, sdrc.RESULT, sdrc.main),
+                            (sext.run_extract, sext.RESULT, sext.main)):
+        rundir = tmp_path / f"{fn.__name__}"
+        with pytest.raises(SignoffError):
+            fn(bad, TOP, rundir)
+        assert not (rundir / result).exists()
+        assert cli([str(bad), TOP, str(tmp_path / f"{fn.__name__}_cli")]) == 2
 
 
 def test_unknown_top_cell_is_a_run_error(kit, gds, tmp_path):

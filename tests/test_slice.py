@@ -1,5 +1,5 @@
-"""The slice generator: image to devices, sizes from sizes.yaml, faults in one view only, and
-nothing written for a bad image."""
+"""The slice generator: image to devices, sizes from sizes.yaml, one device list behind both
+views, and nothing written for a bad image."""
 from pathlib import Path
 
 import pytest
@@ -52,20 +52,14 @@ def test_loads_and_precharge_are_the_briefs_devices(devs):
     assert devs["dcol_pre"].model == "pfet_01v8_lvt" and devs["dcol_pre"].l >= 0.35
 
 
-def test_level2_fault_changes_the_layout_only(image):
-    plain = slice_mod.netlist(image, SIZES)
-    assert slice_mod.netlist(image, SIZES, "level2_as_level1").split("\n", 1)[1] == \
-        plain.split("\n", 1)[1]
-    r, c = slice_mod.first_cell_of_level(image.levels(), 2)
-    drawn = {d.name: d for d in slice_mod.devices(image, SIZES, "level2_as_level1")}
-    assert drawn[f"cell_r{r}_c{c}"].w == bitcell.width(1, SIZES)
-
-
-def test_mid_reference_fault_doubles_ref_r12_in_both_views(image):
-    devs = {d.name: d for d in slice_mod.devices(image, SIZES, "mid_ref_double_w")}
-    assert devs["ref_r12_cell"].w == pytest.approx(2 * SIZES["ref"]["r12"]["w"])
-    assert "W=%g" % (2 * SIZES["ref"]["r12"]["w"]) in slice_mod.netlist(image, SIZES,
-                                                                         "mid_ref_double_w")
+def test_the_netlist_lists_the_devices_the_layout_draws(image, devs):
+    """One device list behind both views: every device is a line of the netlist, at its W."""
+    text = slice_mod.netlist(image, SIZES)
+    assert text.splitlines()[1].split()[2:] == slice_mod.PORTS
+    for name, d in devs.items():
+        line = next(l for l in text.splitlines() if l.split()[:1] == [f"X{name}"])
+        assert f"W={d.w:g}" in line and f"L={d.l:g}" in line, line
+    assert bitcell.width(0, SIZES) is None
 
 
 @pytest.mark.parametrize("bad", ["bad_char.hex", "bad_level.hex", "bad_long.hex", "bad_short.hex"])

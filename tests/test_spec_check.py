@@ -3,6 +3,7 @@ never moves; None never passes; a listed row that passes fails; the list holds e
 item; figures of another run or image are refused."""
 import copy
 import json
+from pathlib import Path
 
 import pytest
 
@@ -128,23 +129,41 @@ def moved(row, how):
 @pytest.mark.parametrize("rid", [r for r, v in SPEC["rows"].items()
                                  if v["limit"] is not None and v["kind"] != "design"])
 @pytest.mark.parametrize("how", ["eased", "tightened"])
-def test_a_limit_that_differs_from_the_brief_is_refused_whatever_the_reason(rid, how):
+def test_a_limit_that_differs_from_the_spec_is_refused_whatever_the_reason(rid, how):
     row = dict(SPEC["rows"][rid], revised_because="hand analysis, first milestone")
     row["limit"] = moved(row, how)
-    with pytest.raises(check.SpecError, match="brief"):
+    with pytest.raises(check.SpecError, match="differs from the specification's figure"):
         check.check_row(SPEC, rid, row)
 
 
-def test_every_limit_equals_the_brief():
+@pytest.mark.parametrize("change", ["old key", "extra key", "no spec"])
+def test_a_row_outside_the_schema_is_refused(change):
+    """The specification's figure is `spec`; the old `brief` key, a key the schema does not
+    know (a reason for a revised limit, say) and a row without `spec` are refused."""
+    row = dict(SPEC["rows"]["access_time"])
+    if change == "old key":
+        row["brief"] = row.pop("spec")
+        row["limit"] = None                     # so that only the key is wrong
+        row["spec"] = None
+    elif change == "extra key":
+        row["revised_because"] = "hand analysis"
+    else:
+        del row["spec"]
+        row["limit"] = None
+    with pytest.raises(check.SpecError, match="a row holds only"):
+        check.check_row(SPEC, "access_time", row)
+
+
+def test_every_limit_equals_the_spec():
     for rid, row in SPEC["rows"].items():
         if row["kind"] != "design":
-            assert row["limit"] == row["brief"], rid
+            assert row["limit"] == row["spec"], rid
 
 
 def test_design_rows_take_their_limit_from_their_derivation():
     """cmp_decision_time: the sense window (sizes timing.sae_width) / 1.5; cmp_kickback: the
-    decision-time bench's overdrive.  A design row has no brief figure, and its limit follows
-    the number it is derived from."""
+    decision-time bench's overdrive.  A design row has no specification figure, and its limit
+    follows the number it is derived from."""
     from agquar.design import sizes as sizes_mod
     s = sizes_mod.load()
     assert set(DESIGN) == {"cmp_decision_time", "cmp_kickback"}
@@ -155,9 +174,9 @@ def test_design_rows_take_their_limit_from_their_derivation():
     wider["timing"]["sae_width"] = 3.0
     assert check.load_spec(sizes=wider)["rows"]["cmp_decision_time"]["limit"] == pytest.approx(2.0)
     for rid in DESIGN:
-        assert SPEC["rows"][rid]["brief"] is None
-        with pytest.raises(check.SpecError, match="brief"):
-            check.check_row(SPEC, rid, dict(SPEC["rows"][rid], brief=1.0))
+        assert SPEC["rows"][rid]["spec"] is None
+        with pytest.raises(check.SpecError, match="specification"):
+            check.check_row(SPEC, rid, dict(SPEC["rows"][rid], spec=1.0))
         with pytest.raises(check.SpecError, match="derive"):
             check.design_limit(SPEC, rid, dict(SPEC["rows"][rid], derive={}))
 
@@ -181,8 +200,9 @@ def test_an_item_stays_on_the_list_while_its_files_do_not_exist(item):
         assert any(item in m and "not built" in m for m in msgs)
 
 
-def test_the_list_names_every_block_and_deliverable_of_the_brief():
-    """By the brief's own words: each must be in the inventory (and so built or listed)."""
+def test_the_list_names_every_block_and_deliverable_of_the_specification():
+    """By the statement of work's own words: each must be in the inventory (and so built or
+    listed)."""
     wanted = {"array_16x16", "row_decoder", "wake_sequencer", "power_switch", "replica_sae",
               "control_icarus", "dcosim_run", "lef", "liberty", "behavioural_verilog",
               "datasheet", "image_all_levels", "image_checkerboard", "next_nand_string",
@@ -242,3 +262,145 @@ def test_worst_corner_follows_the_sense_and_parses_back():
     assert worst["energy_per_word"] == ("ff/-40", 10.35)       # max row: largest
     md = check.corner_matrix(SPEC, figures)
     assert check.parse_worst(md) == {"margin": "ss/125", "energy_per_word": "ff/-40"}
+
+
+def test_worst_corner_is_the_same_whatever_the_order_of_the_figures():
+    """Unequal figures given in both orders: the max row's worst is the largest, the min row's
+    the smallest, in worst_corners, the corner matrix's worst column and the list's worst text.
+    A checker with min and max swapped names the other end."""
+    vals = {"margin": {"tt/27": 30.0, "ss/125": 19.0, "ff/-40": 25.0, "ss/-40": 40.0},
+            "access_time": {"tt/27": 9.0, "ss/125": 26.0, "ff/-40": 4.0, "ss/-40": 12.0}}
+    want = {"margin": ("ss/125", 19.0), "access_time": ("ss/125", 26.0)}
+    figures = [dict(row=r, corner=c, value=v, on="slice", source="test")
+               for r, cv in vals.items() for c, v in cv.items()]
+    for order in (figures, figures[::-1]):
+        worst = check.worst_corners(SPEC, order)
+        assert {r: worst[r] for r in want} == want
+        assert {r: c for r, c in check.parse_worst(check.corner_matrix(SPEC, order)).items()
+                if r in want} == {r: w[0] for r, w in want.items()}
+        res = {r.rid: r for r in check.evaluate(SPEC, order, "long")}
+        for rid, (corner, value) in want.items():
+            text = check.worst_text(SPEC["rows"][rid], res[rid].lines)
+            assert text == f", worst {check._fmt(value)} {SPEC['rows'][rid]['unit']} at " \
+                           f"{corner} on slice", text
+
+
+def test_equal_figures_name_no_worst_corner():
+    figures = [dict(row="access_time", corner=c, value=5.0, on="slice", source="test")
+               for c in ("tt/27", "ss/125")]
+    assert check.worst_corners(SPEC, figures)["access_time"] is None
+    assert "access_time" not in check.parse_worst(check.corner_matrix(SPEC, figures))
+
+
+# ------------------------------------------------------------------ one corner among passing ones
+PVT_GATES = [r for r in BINDING if SPEC["rows"][r]["corners"] == "pvt"]
+LONG = check.pvt_keys(SPEC)
+
+
+def test_the_one_corner_cases_cover_every_row_kind():
+    """Binding max and min rows, and design rows derived from the sizes and from the spec."""
+    kinds = {(SPEC["rows"][r]["kind"], SPEC["rows"][r]["sense"],
+              next(iter(SPEC["rows"][r].get("derive") or {"": 0}))) for r in PVT_GATES}
+    assert {("binding", "max", ""), ("binding", "min", ""), ("design", "max", "sizes"),
+            ("design", "max", "spec")} <= kinds
+    assert len(LONG) == 9
+
+
+@pytest.mark.parametrize("row", PVT_GATES)
+@pytest.mark.parametrize("bad", range(9))
+def test_one_corner_just_past_fails_while_eight_pass(row, bad):
+    """Eight corners just inside the limit and one just past it: the row misses, the list's
+    worst text names that corner; all nine just inside pass."""
+    inside = [dict(row=row, corner=c, value=just_inside(row), on="array16", source="test")
+              for c in LONG]
+    res = {r.rid: r for r in check.evaluate(SPEC, inside, "long")}
+    assert res[row].status == "pass"
+    one = [dict(f, value=just_past(row)) if i == bad else f for i, f in enumerate(inside)]
+    res = {r.rid: r for r in check.evaluate(SPEC, one, "long")}
+    assert res[row].status == "miss"
+    assert f" at {LONG[bad]} on " in check.worst_text(SPEC["rows"][row], res[row].lines)
+    assert check.worst_corners(SPEC, one)[row] == (LONG[bad], just_past(row))
+
+
+@pytest.mark.parametrize("row", PVT_GATES)
+def test_one_short_corner_just_past_fails(row):
+    corners = check.required_corners(SPEC, SPEC["rows"][row], "short")
+    for bad in range(len(corners)):
+        got = [dict(row=row, corner=c, value=just_past(row) if i == bad else just_inside(row),
+                    on="array16", source="test") for i, c in enumerate(corners)]
+        assert {r.rid: r for r in check.evaluate(SPEC, got)}[row].status == "miss", corners[bad]
+
+
+@pytest.mark.parametrize("row", [r for r in BINDING if SPEC["rows"][r]["corners"] != "pvt"])
+def test_a_fixed_corner_row_fails_just_past_on_its_side(row):
+    """Rows checked at fixed corners (leakage, DRC, LVS, the faults): just past fails on the
+    row's own side, just inside and at the limit pass."""
+    corners = check.required_corners(SPEC, SPEC["rows"][row])
+    for value, want in ((just_past(row), "miss"), (just_inside(row), "pass"),
+                        (SPEC["rows"][row]["limit"], "pass")):
+        assert status(row, value, corners=corners) == want, value
+
+
+# ------------------------------------------------------------------ figures it cannot judge
+GOOD = dict(row="access_time", corner="tt/27", value=5.0, on="slice", source="test")
+
+
+@pytest.mark.parametrize("change", [
+    {"on": None}, {"on": "array8"}, {"on": ""}, "no on",
+    {"value": float("nan")}, {"value": "5.0"}, {"value": True}, "no value",
+    {"value": float("-inf")},                   # on the passing side of a max row
+    {"corner": None}, {"corner": ""}, "no corner",
+    {"row": "access"}, "no row",
+], ids=str)
+def test_a_figure_it_cannot_judge_is_a_run_error(change):
+    f = dict(GOOD)
+    if isinstance(change, str):
+        del f[change.split()[1]]
+    else:
+        f.update(change)
+    with pytest.raises(check.SpecError):
+        check.evaluate(SPEC, [f])
+
+
+def test_an_infinite_figure_on_the_failing_side_is_a_miss():
+    """A latch that never turns has an infinite decision time: judged, and it misses; an
+    infinite margin is on a min row's passing side and is refused."""
+    assert status("cmp_decision_time", float("inf")) == "miss"
+    with pytest.raises(check.SpecError, match="passing side"):
+        status("margin", float("inf"))
+
+
+def test_a_lost_on_stamp_stops_the_check_and_prints_no_none(tmp_path, capsys):
+    """The pattern row counts only on array16: a figure whose stamp is lost must not pass, and
+    the report must not say 'on None'."""
+    figures = [dict(row="pattern_errors", corner=c, value=0, on="array16", source="t")
+               for c in check.required_corners(SPEC, SPEC["rows"]["pattern_errors"])]
+    del figures[0]["on"]
+    assert check.main(write_run(tmp_path, figures=figures)) == 2
+    out = capsys.readouterr()
+    assert "pattern_errors" in out.err and "None" not in out.out
+
+
+@pytest.mark.parametrize("garble", ["truncated", "empty", "missing", "figures not a list",
+                                    "no manifest", "manifest without form"])
+def test_a_garbled_figures_file_or_manifest_is_exit_2(tmp_path, garble, capsys):
+    argv = write_run(tmp_path, figures=[GOOD])
+    f, manifest = Path(argv[-1]), Path(argv[1])
+    text = f.read_text()
+    if garble == "truncated":
+        f.write_text(text[: len(text) // 2])
+    elif garble == "empty":
+        f.write_text("")
+    elif garble == "missing":
+        f.unlink()
+    elif garble == "figures not a list":
+        f.write_text(text.replace('"figures": [', '"figures": {"x": [').replace("]}", "]}}"))
+        assert json.loads(f.read_text())["figures"]
+    elif garble == "no manifest":
+        manifest.unlink()
+    else:
+        m = json.loads(manifest.read_text())
+        del m["form"]
+        manifest.write_text(json.dumps(m))
+    assert check.main(argv) == 2
+    assert capsys.readouterr().err.startswith("error: ")

@@ -3,14 +3,14 @@ comparators, the Gray decoder and the drivers of its control lines, from a hex i
 netlist and one layout.
 
 Both views come from one flat device list, so the layout is drawn from the same devices that the
-schematic netlist lists; the planted faults change one view only, as a drawing error would.
+schematic netlist lists.
 """
 import argparse
 import sys
 from pathlib import Path
 
 from ..cells import bitcell, column, comparator, driver, gray_dec, spice
-from . import channel, faults
+from . import channel
 from .image import SPINE, ImageError, read_image
 
 TOP = "spine"
@@ -33,31 +33,12 @@ PORTS = ["vdd", "vss", comparator.SUPPLY] + DRIVER_SUPPLIES + INPUTS + CONTROL +
 SHIELDED = [comparator.pairs(r) for r in column.REFS] + \
     [[("dl",)] + [(f"ref_{r}",) for r in column.REFS]]
 
-# Layout faults (schematic unchanged); netlist faults change both views.
-LAYOUT_FAULTS = ("level2_as_level1", "bitlines_shorted", "net_open", "poly_spacing")
-NETLIST_FAULTS = ("mid_ref_double_w",)
-FAULTS = LAYOUT_FAULTS + NETLIST_FAULTS
-
-
-def first_cell_of_level(levels, level):
-    for r, row in enumerate(levels):
-        for c, lvl in enumerate(row):
-            if lvl == level:
-                return r, c
-    raise ValueError(f"image has no level-{level} cell")
-
-
-def devices(image, sizes, fault=None):
+def devices(image, sizes):
     """Flat device list of the slice, grouped by block in layout order."""
-    levels = image.levels()
-    w_override = {}
-    if fault == "level2_as_level1":
-        w_override[first_cell_of_level(levels, 2)] = bitcell.width(1, sizes)
-    devs = bitcell.array(levels, sizes, w_override)
+    devs = bitcell.array(image.levels(), sizes)
     devs += column.data_column(image.geometry.cols, sizes)
     for ref in column.REFS:
-        devs += column.reference(ref, sizes, 2.0 if (fault == "mid_ref_double_w" and ref == "r12")
-                                 else 1.0)
+        devs += column.reference(ref, sizes)
     for i, ref in enumerate(column.REFS, start=1):
         devs += comparator.devices(ref, i, sizes)
     devs += gray_dec.devices(sizes)
@@ -65,26 +46,15 @@ def devices(image, sizes, fault=None):
     return devs
 
 
-def netlist(image, sizes, fault=None):
-    nl_fault = fault if fault in NETLIST_FAULTS else None
-    head = f"* {TOP}: slice of image {image.path}" + (f", planted fault {fault}" if fault else "")
-    return head + "\n" + spice.subckt(TOP, PORTS, devices(image, sizes, nl_fault))
+def netlist(image, sizes):
+    return f"* {TOP}: slice of image {image.path}\n" + spice.subckt(TOP, PORTS,
+                                                                    devices(image, sizes))
 
 
-def layout(image, sizes, fault=None):
+def layout(image, sizes):
     """klayout.db Layout of the slice (devices in one row, nets in the channel below)."""
-    tracks = {}
-    devs = devices(image, sizes, fault)
-    lay = channel.draw(devs, placement_order(devs), PORTS, TOP, tracks=tracks,
-                       pairs=SHIELDED)
-    cell = lay.cell(TOP)
-    if fault == "bitlines_shorted":
-        faults.short_nets(lay, cell, tracks, "bl0", "bl1")
-    elif fault == "net_open":
-        faults.open_net(lay, cell, tracks, "csel1")
-    elif fault == "poly_spacing":
-        faults.poly_spacing(lay, cell)
-    return lay
+    devs = devices(image, sizes)
+    return channel.draw(devs, placement_order(devs), PORTS, TOP, pairs=SHIELDED)
 
 
 def placement_order(devs):
@@ -134,7 +104,7 @@ def shorten_nets(group, passes=12):
     return sorted(group, key=lambda d: pos[d.name])
 
 
-def build(image_path, rundir, fault=None, sizes=None):
+def build(image_path, rundir, sizes=None):
     """Write rundir/spine.spice (schematic) and rundir/spine.gds; nothing on a bad image."""
     rundir = Path(rundir)
     try:
@@ -146,8 +116,8 @@ def build(image_path, rundir, fault=None, sizes=None):
     if sizes is None:
         from ..design import sizes as sizes_mod
         sizes = sizes_mod.load()
-    schematic_text = netlist(image, sizes, fault)
-    lay = layout(image, sizes, fault)
+    schematic_text = netlist(image, sizes)
+    lay = layout(image, sizes)
     rundir.mkdir(parents=True, exist_ok=True)
     _atomic_write(rundir / f"{TOP}.spice", schematic_text)
     tmp = rundir / f".{TOP}.tmp.gds"
@@ -166,10 +136,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Draw the spine slice from a hex image.")
     ap.add_argument("image")
     ap.add_argument("rundir")
-    ap.add_argument("--fault", choices=FAULTS)
     a = ap.parse_args(argv)
     try:
-        sch, gds = build(a.image, a.rundir, a.fault)
+        sch, gds = build(a.image, a.rundir)
     except ImageError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

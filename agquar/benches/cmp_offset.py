@@ -28,7 +28,11 @@ decoder_tran  gray_dec through every level and one-level step with 10 fF loads (
 The benches add drain/source junction estimates (kit template: AD = W * 0.29 um, PD = 2 (W + 0.29))
 and the wire C to the numeric netlist, since the LVS-form netlist carries neither; in the slice,
 layout extraction replaces both.
-At most ``--jobs`` (3) ngspice runs at a time, one thread each.
+At most ``--jobs`` (3) ngspice runs at a time, one thread each, each in its own folder
+(rundir/<kind>/<run name>/, run_folder).  A bench that cannot run fails: a log without AGQ_DONE
+or with a failure word, a missing or unparsed measure (glitches included), a search at its
+limit, or fewer than two seeds for a sigma raises BenchError; a decision or decoder edge that
+did not happen leaves its delay None, which no check passes.
 Supply, corners, temperatures and seeds come from the spec (agquar/spec/conditions.py): the long
 form runs the transient benches at every process x temperature, the short form at the spec's
 short corners; the Monte Carlo runs at the short corners in both forms.
@@ -45,6 +49,7 @@ import os
 import re
 import statistics
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -82,7 +87,7 @@ T_EDGE = 50e-12         # sae edge
 # decision's sae edge.  A comparator decided once sits in the state a read finds it in (dp/dn
 # near 0.55-0.6 V after the equaliser, not at the 1.0 V of the DC operating point); started
 # from the operating point, the offsets came out ~1.4x smaller than in the clocked state
-# (found by the independent cross-check, agquar/benches/xcheck/, tt 27 ref_r01: sigma 9.2
+# (found by the cross-check, agquar/benches/xcheck/, tt 27 ref_r01: sigma 9.2
 # against 13.3 mV).  The offset still depends on the decisions before it: 1, 2 and 4 of them
 # gave sigma 13.3, 12.3 and 12.0 mV (tt 27 ref_r01, 8 seeds), and at ss 125 the same-input
 # search gave 22.0 mV where the cross-check's up-and-down ramp gave 19.8.  So the search forces
@@ -151,27 +156,57 @@ def cell_subckt(cell: str, sizes: dict | None = None, diffusion: bool = True,
     return add_wire(sub, WIRE_FF[cell]) if wire else sub
 
 
+_IN_USE: set = set()                 # run folders of the runs in progress in this process
+_IN_USE_LOCK = threading.Lock()
+
+
+def run_folder(rundir, name: str) -> Path:
+    """The run's own folder, rundir/name: one folder per ngspice run, so that runs side by side
+    never share a working folder (nor the files ngspice leaves in it)."""
+    return Path(rundir) / name
+
+
 def run_ngspice(deck: str, rundir: Path, name: str) -> str:
-    """Run one deck single-threaded; return stdout+log. Raise on a run that failed quietly.
+    """Run one deck single-threaded in its own folder (run_folder); return stdout+log.  Raise on
+    a run that failed quietly, and on a second run given a folder a run in progress holds.
     (No wall-clock limit: every deck bounds its own work by count, e.g. niter, seeds.)"""
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    cir = rundir / f"{name}.cir"
-    cir.write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, env=env, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
-    text = p.stdout + "\n" + p.stderr
-    (rundir / f"{name}.log").write_text(text)
-    bad = [w for w in BAD_LOG if w in text]
-    if p.returncode != 0 or bad or "AGQ_DONE" not in text:
-        raise BenchError(f"ngspice failed on {cir} (exit {p.returncode}, {bad or 'no AGQ_DONE'})")
+    folder = run_folder(rundir, name).resolve()
+    with _IN_USE_LOCK:
+        if folder in _IN_USE:
+            raise BenchError(f"{folder}: another run in progress uses this folder")
+        _IN_USE.add(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        cir = folder / f"{name}.cir"
+        cir.write_text(deck)
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            p = subprocess.run(["ngspice", "-b", cir.name], cwd=folder, env=env,
+                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise BenchError(f"{cir}: ngspice not found on PATH") from None
+        text = p.stdout + "\n" + p.stderr
+        (folder / f"{name}.log").write_text(text)
+    finally:
+        with _IN_USE_LOCK:
+            _IN_USE.discard(folder)
+    check_log(text, p.returncode, folder / f"{name}.log")
     return text
 
 
+def check_log(text: str, returncode: int, where) -> None:
+    """Raise BenchError unless the run exited 0, printed AGQ_DONE and shows no BAD_LOG word."""
+    bad = [w for w in BAD_LOG if w in text]
+    if returncode != 0 or bad or "AGQ_DONE" not in text:
+        raise BenchError(f"{where}: ngspice run failed (exit {returncode}, "
+                         f"{bad or 'no AGQ_DONE'})")
+
+
 def _stats(xs: list[float]) -> dict:
+    if len(xs) < 2:
+        raise BenchError(f"{len(xs)} offsets: a sample sigma needs two or more seeds")
     mean = statistics.fmean(xs)
-    sigma = statistics.stdev(xs) if len(xs) > 1 else float("nan")
+    sigma = statistics.stdev(xs)
     return {"n": len(xs), "mean_mV": 1e3 * mean, "sigma_mV": 1e3 * sigma,
             "three_sigma_mV": 3e3 * sigma,
             "worst_abs_mean_plus_3sigma_mV": 1e3 * (abs(mean) + 3 * sigma),
@@ -261,11 +296,29 @@ def _pwl(vd: float) -> str:
     return " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
 
 
-def _meas(log: str) -> dict:
+def _meas(log: str, where="log") -> dict:
+    """{measure: value} of a log (or one block of it).  A measure whose value is not a finite
+    number, or one given twice, raises: an unparsed line is never dropped."""
     vals = {}
-    for m in re.finditer(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
-        vals[m.group(1)] = float(m.group(2))
+    for m in re.finditer(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)", log, re.M):
+        name, text = m.group(1), m.group(2)
+        try:
+            x = float(text)
+        except ValueError:
+            x = math.nan
+        if not math.isfinite(x):
+            raise BenchError(f"{where}: measure {name} = {text!r} is not a finite number")
+        if name in vals:
+            raise BenchError(f"{where}: measure {name} twice")
+        vals[name] = x
     return vals
+
+
+def _need(m: dict, names, where) -> None:
+    """Raise BenchError naming the measures of `names` missing from `m`."""
+    missing = [n for n in names if n not in m]
+    if missing:
+        raise BenchError(f"{where}: measures missing {missing[:6]}")
 
 
 def tran_deck(cell: str, cms, corner: str, temp: float, vd: float = 0.02,
@@ -290,54 +343,75 @@ def transient(cell: str, cms, corner: str, temp: float, rundir, vd: float = 0.02
     deck = tran_deck(cell, cms, corner, temp, vd, sizes, src)
     name = name or f"tran_{cell}_{corner}_{temp}"
     log = run_ngspice(deck, Path(rundir), name)
+    return transient_results(log, cell, corner, temp, cms, vd, run_folder(rundir, name))
+
+
+def repeated_cycles() -> list[int]:
+    """Cycles k (1-based) whose decision repeats the one before: glitches are measured there."""
+    return [k for k in range(2, len(PATTERN) + 1) if PATTERN[k - 1] == PATTERN[k - 2]]
+
+
+def transient_results(log: str, cell: str, corner: str, temp: float, cms, vd: float,
+                      where="transient") -> list[dict]:
+    """One dict per common mode from a transient deck's log.  Every level, hold, glitch, charge
+    and current measure of the template must be there (a missing or unparsed one raises); a
+    delay whose crossing did not happen (the output did not turn) stays None, which no check
+    passes."""
+    n = len(PATTERN)
+    vdd = conditions.VDD
     blocks = re.split(r"AGQ_CM \d+ \S+", log)[1:]
     if len(blocks) != len(cms):
-        raise BenchError(f"{name}: {len(blocks)} result blocks for {len(cms)} common modes")
+        raise BenchError(f"{where}: {len(blocks)} result blocks for {len(cms)} common modes")
+    repeats = repeated_cycles()
+    if not repeats:
+        raise BenchError("PATTERN repeats no decision: no glitch is measured")
     results = []
     for cm, blk in zip(cms, blocks):
-        m = _meas(blk)
+        at = f"{where} (common mode {cm:g} V)"
+        m = _meas(blk, at)
+        _need(m, [f"c{k}_{x}" for k in range(1, n + 1) for x in ("t", "tb", "th")]
+              + [f"c{k}_{x}" for k in repeats for x in ("gmax", "gmin", "gbmax", "gbmin")]
+              + ["q_vdd", "q_sae", "q_kick_inn", "q_kick_inp", "i_static"], at)
         r = {"cell": cell, "corner": corner, "temp": temp, "vcm": cm, "vd": vd,
              "decisions_ok": True, "hold_ok": True, "cycles": []}
-        delays = []
+        delays, glitches = [], []
         for k in range(1, n + 1):
             want_t = PATTERN[k - 1] < 0
-            vt, vtb, vth = m.get(f"c{k}_t"), m.get(f"c{k}_tb"), m.get(f"c{k}_th")
-            ok = (vt is not None and vtb is not None and
-                  (vt > 0.9 * vdd and vtb < 0.1 * vdd if want_t else vt < 0.1 * vdd and vtb > 0.9 * vdd))
-            hold = vth is not None and (vth > 0.9 * vdd if want_t else vth < 0.1 * vdd)
+            vt, vtb, vth = m[f"c{k}_t"], m[f"c{k}_tb"], m[f"c{k}_th"]
+            ok = (vt > 0.9 * vdd and vtb < 0.1 * vdd if want_t else vt < 0.1 * vdd and vtb > 0.9 * vdd)
+            hold = vth > 0.9 * vdd if want_t else vth < 0.1 * vdd
             cyc = {"k": k, "t_expected": int(want_t), "t": vt, "tb": vtb, "t_after_sae_fall": vth,
                    "ok": bool(ok), "hold": bool(hold)}
-            if f"c{k}_dt" in m or (k > 1 and PATTERN[k - 1] != PATTERN[k - 2]):
+            if k > 1 and PATTERN[k - 1] != PATTERN[k - 2]:
                 dt, dtb = m.get(f"c{k}_dt"), m.get(f"c{k}_dtb")
                 cyc["delay_t_ps"] = None if dt is None else 1e12 * dt
                 cyc["delay_tb_ps"] = None if dtb is None else 1e12 * dtb
                 delays.append(None if dt is None or dtb is None else max(dt, dtb))
-            if f"c{k}_gmax" in m:   # a repeated decision: t and tb must not glitch
+            if k in repeats:        # a repeated decision: t and tb must not glitch
                 if want_t:
                     g = max(vdd - m[f"c{k}_gmin"], m[f"c{k}_gbmax"])
                 else:
                     g = max(m[f"c{k}_gmax"], vdd - m[f"c{k}_gbmin"])
                 cyc["glitch_mV"] = 1e3 * g
-                r["glitch_mV"] = max(r.get("glitch_mV", 0.0), 1e3 * g)
+                glitches.append(1e3 * g)
             r["decisions_ok"] &= bool(ok)
             r["hold_ok"] &= bool(hold)
             r["cycles"].append(cyc)
         r["delay_ps"] = None if (not delays or None in delays) else 1e12 * max(delays)
-        if "q_vdd" in m:
-            r["energy_vdd_fJ"] = -1e15 * vdd * m["q_vdd"] / (n - 1)
-        if "q_sae" in m:
-            r["energy_sae_fJ"] = -1e15 * vdd * m["q_sae"]
-        if "energy_vdd_fJ" in r and "energy_sae_fJ" in r:
-            r["energy_fJ"] = r["energy_vdd_fJ"] + r["energy_sae_fJ"]
+        r["glitch_mV"] = max(glitches)
+        r["energy_vdd_fJ"] = -1e15 * vdd * m["q_vdd"] / (n - 1)
+        r["energy_sae_fJ"] = -1e15 * vdd * m["q_sae"]
+        r["energy_fJ"] = r["energy_vdd_fJ"] + r["energy_sae_fJ"]
         for side in ("inn", "inp"):   # charge the input takes in the first 0.3 ns of sae high
-            if f"q_kick_{side}" in m:
-                r[f"kick_{side}_fC"] = -1e15 * m[f"q_kick_{side}"]
-        if "i_static" in m:
-            r["i_static_nA"] = -1e9 * m["i_static"]
-            if "energy_fJ" in r:   # per decision without the leakage of this bench's long period
-                r["energy_dyn_fJ"] = r["energy_fJ"] - 1e15 * vdd * (-m["i_static"]) * TRAN["period"]
+            r[f"kick_{side}_fC"] = -1e15 * m[f"q_kick_{side}"]
+        r["i_static_nA"] = -1e9 * m["i_static"]
+        # per decision without the leakage of this bench's long period
+        r["energy_dyn_fJ"] = r["energy_fJ"] - 1e15 * vdd * (-m["i_static"]) * TRAN["period"]
         results.append(r)
     return results
+
+
+SAE_W_MAX = 3e-9      # s, the longest sae pulse the shortest-pulse search tries
 
 
 def sae_deck(cell: str, vcm: float, corner: str, temp: float, vd: float = 0.02,
@@ -346,7 +420,8 @@ def sae_deck(cell: str, vcm: float, corner: str, temp: float, vd: float = 0.02,
     subckt, lib = _subckt_lib(cell, sizes, subckt, lib)
     return _env.get_template("cmp_sae.cir.j2").render(
         cell=cell, subckt=subckt, lib=lib, section=corner, temp=temp, vdd=conditions.VDD, vd=vd,
-        vcm=vcm, c_out=C_OUT, t_edge=T_EDGE, w_max=3e-9, niter=9, t_step=2e-12, t_stop=9.5e-9)
+        vcm=vcm, c_out=C_OUT, t_edge=T_EDGE, w_max=SAE_W_MAX, niter=9, t_step=2e-12,
+        t_stop=9.5e-9)
 
 
 def sae_min_width(cell: str, vcm: float, corner: str, temp: float, rundir, vd: float = 0.02,
@@ -355,12 +430,17 @@ def sae_min_width(cell: str, vcm: float, corner: str, temp: float, rundir, vd: f
     deck = sae_deck(cell, vcm, corner, temp, vd, sizes)
     name = name or f"sae_{cell}_{corner}_{temp}_{vcm:g}"
     log = run_ngspice(deck, Path(rundir), name)
-    got = {int(a): float(b) for a, b in re.findall(r"AGQ_SAEMIN (-?\d+) (\S+)", log)}
-    if sorted(got) != [-1, 1]:
-        raise BenchError(f"{name}: no result")
+    where = run_folder(rundir, name) / f"{name}.log"
+    found = re.findall(r"AGQ_SAEMIN (-?\d+) (\S+)", log)
+    got = {int(a): _meas(f"w = {b}", where)["w"] for a, b in found}
+    if len(found) != 2 or sorted(got) != [-1, 1]:
+        raise BenchError(f"{where}: results {found}, want one for each direction")
     w = max(got.values())
+    if w > SAE_W_MAX:       # the search never held: hi stayed at w_max (undecided)
+        raise BenchError(f"{where}: the shortest sae pulse search reached its "
+                         f"{1e9 * SAE_W_MAX:g} ns limit")
     return {"cell": cell, "corner": corner, "temp": temp, "vcm": vcm, "vd": vd,
-            "sae_min_ps": 1e12 * w, "limited": w > 2.9e-9,
+            "sae_min_ps": 1e12 * w, "limited": False,
             "sae_min_t_rise_ps": 1e12 * got[1], "sae_min_t_fall_ps": 1e12 * got[-1]}
 
 
@@ -404,24 +484,41 @@ def decoder_tran(corner: str, temp: float, rundir, sizes: dict | None = None,
     """Drive gray_dec through DEC_LEVELS; check q1 q0 per level and measure the worst delay."""
     vdd = conditions.VDD
     deck = decoder_deck(corner, temp, sizes, c_load, step, edge)
-    log = run_ngspice(deck, Path(rundir), f"dec_{corner}_{temp}")
-    m = _meas(log)
+    name = f"dec_{corner}_{temp}"
+    log = run_ngspice(deck, Path(rundir), name)
+    return decoder_results(log, corner, temp, c_load, step, edge, run_folder(rundir, name))
+
+
+def decoder_edges() -> list[tuple[int, str]]:
+    """(step k, output) of every output edge DEC_LEVELS makes: each has its delay measure."""
+    return [(k, q) for k in range(1, len(DEC_LEVELS)) for i, q in enumerate(("q1", "q0"))
+            if GRAY[DEC_LEVELS[k - 1]][i] != GRAY[DEC_LEVELS[k]][i]]
+
+
+def decoder_results(log: str, corner: str, temp: float, c_load: float = 10e-15,
+                    step: float = 2e-9, edge: float = 50e-12, where="decoder") -> dict:
+    """The decoder's rows, slowest edge and energy from its deck's log.  Every level and the
+    energy measure must be there (else BenchError); an output edge that did not happen leaves
+    the delay None (listed in `untimed`), which no check passes."""
+    vdd = conditions.VDD
+    m = _meas(log, where)
+    _need(m, [f"s{k}_{q}" for k in range(len(DEC_LEVELS)) for q in ("q1", "q0")] + ["e_vdd"],
+          where)
     rows, ok = [], True
     for k, L in enumerate(DEC_LEVELS):
-        q1, q0 = m.get(f"s{k}_q1"), m.get(f"s{k}_q0")
-        got = (int(q1 > vdd / 2), int(q0 > vdd / 2)) if None not in (q1, q0) else None
+        q1, q0 = m[f"s{k}_q1"], m[f"s{k}_q0"]
+        got = (int(q1 > vdd / 2), int(q0 > vdd / 2))
         good = (got == GRAY[L] and min(abs(q1 - vdd / 2), abs(q0 - vdd / 2)) > 0.4 * vdd)
         ok &= bool(good)
         rows.append({"level": L, "q1": q1, "q0": q0, "want": "".join(map(str, GRAY[L])),
                      "ok": bool(good)})
-    delays = []
-    for k in range(1, len(DEC_LEVELS)):
-        for q in ("q1", "q0"):
-            if f"d{k}_{q}" in m:
-                delays.append(m[f"d{k}_{q}"] - (k * step + edge / 2))
+    edges = decoder_edges()
+    untimed = [f"d{k}_{q}" for k, q in edges if f"d{k}_{q}" not in m]
+    delays = [m[f"d{k}_{q}"] - (k * step + edge / 2) for k, q in edges if f"d{k}_{q}" in m]
     return {"corner": corner, "temp": temp, "c_load_fF": c_load * 1e15, "ok": ok, "rows": rows,
-            "delay_ps": 1e12 * max(delays) if delays else None,
-            "energy_fJ": -1e15 * vdd * m["e_vdd"] / (len(DEC_LEVELS) - 1) if "e_vdd" in m else None}
+            "delay_ps": 1e12 * max(delays) if delays and not untimed else None,
+            "untimed": untimed,
+            "energy_fJ": -1e15 * vdd * m["e_vdd"] / (len(DEC_LEVELS) - 1)}
 
 
 def cms_for(cell: str, which: str = "all") -> list[float]:
@@ -481,6 +578,27 @@ def run_all(rundir, seeds, mc_corners=None, pvt=None, mc_cm="nom", jobs=3,
     tran = [x for k, r in done if k == "tran" for x in r]
     sae = [r for k, r in done if k == "sae"]
     dec = [r for k, r in done if k == "dec"]
+    summary = summarise(mc, tran, sae, dec, typical)
+    summary["errors"] = len(errors)
+    return {"vdd": conditions.VDD, "seeds": list(seeds), "errors": errors,
+            "sizes": {k: sizes.get(k) for k in ("cmp_lvt", "cmp_nvt", "decoder")},
+            "summary": summary, "offset": mc, "transient": tran, "sae_min": sae, "decoder": dec}
+
+
+
+def _greatest(values):
+    """The greatest of `values` (None when there are none); a None or NaN among them raises."""
+    values = list(values)
+    if any(v is None or not math.isfinite(v) for v in values):
+        raise BenchError(f"a value to reduce is missing or not finite: {values}")
+    return max(values) if values else None
+
+
+def summarise(mc, tran, sae, dec, typical) -> dict:
+    """Per comparator cell and for the decoder: every decision and hold right, the slowest
+    decision (None when one is untimed, and where), the greatest glitch, dynamic energy,
+    leakage, shortest sae pulse, offset sigma and |mean| + 3 sigma; the decoder's slowest edge
+    (None when one is untimed)."""
     summary = {}
     for cell in CELL_REFS:
         ts = [t for t in tran if t["cell"] == cell]
@@ -490,29 +608,27 @@ def run_all(rundir, seeds, mc_corners=None, pvt=None, mc_cm="nom", jobs=3,
         timed = [t for t in ts if t["delay_ps"] is not None]
         slowest = max(timed, key=lambda t: t["delay_ps"]) if timed else None
         summary[cell] = {
-            "all_decisions_ok": all(t["decisions_ok"] for t in ts),
-            "all_hold_ok": all(t["hold_ok"] for t in ts),
+            "all_decisions_ok": bool(ts) and all(t["decisions_ok"] for t in ts),
+            "all_hold_ok": bool(ts) and all(t["hold_ok"] for t in ts),
             "worst_delay_ps": None if (None in dl or not dl) else max(dl),
             # where the slowest decision was (from the data, not assumed), and the untimed ones
-            "worst_delay_at": None if slowest is None else _where(slowest),
+            "worst_delay_at": None if slowest is None or None in dl else _where(slowest),
             "untimed_at": sorted({_where(t) for t in ts if t["delay_ps"] is None}),
-            "worst_glitch_mV": max((t.get("glitch_mV", 0.0) for t in ts), default=None),
-            "energy_dyn_fJ_max": max((t.get("energy_dyn_fJ", math.nan) for t in ts), default=None),
+            "worst_glitch_mV": _greatest(t["glitch_mV"] for t in ts),
+            "energy_dyn_fJ_max": _greatest(t["energy_dyn_fJ"] for t in ts),
             "typical": "/".join(map(str, typical)),
-            "energy_dyn_fJ_typical": {f"{t['vcm']:g}": round(t.get("energy_dyn_fJ", math.nan), 1)
+            "energy_dyn_fJ_typical": {f"{t['vcm']:g}": round(t["energy_dyn_fJ"], 1)
                                       for t in ts if (t["corner"], t["temp"]) == typical},
-            "i_static_nA_max": max((t.get("i_static_nA", math.nan) for t in ts), default=None),
-            "worst_sae_min_ps": max((x["sae_min_ps"] for x in ss), default=None),
-            "worst_sigma_mV": max((m["sigma_mV"] for m in ms), default=None),
-            "worst_abs_mean_plus_3sigma_mV": max((m["worst_abs_mean_plus_3sigma_mV"] for m in ms),
-                                                 default=None),
+            "i_static_nA_max": _greatest(t["i_static_nA"] for t in ts),
+            "worst_sae_min_ps": _greatest(x["sae_min_ps"] for x in ss),
+            "worst_sigma_mV": _greatest(m["sigma_mV"] for m in ms),
+            "worst_abs_mean_plus_3sigma_mV": _greatest(m["worst_abs_mean_plus_3sigma_mV"]
+                                                       for m in ms),
         }
-    summary["gray_dec"] = {"all_ok": all(d["ok"] for d in dec),
-                           "worst_delay_ps": max((d["delay_ps"] for d in dec), default=None)}
-    summary["errors"] = len(errors)
-    return {"vdd": conditions.VDD, "seeds": list(seeds), "errors": errors,
-            "sizes": {k: sizes.get(k) for k in ("cmp_lvt", "cmp_nvt", "decoder")},
-            "summary": summary, "offset": mc, "transient": tran, "sae_min": sae, "decoder": dec}
+    dd = [d["delay_ps"] for d in dec]
+    summary["gray_dec"] = {"all_ok": bool(dec) and all(d["ok"] for d in dec),
+                           "worst_delay_ps": None if (None in dd or not dd) else max(dd)}
+    return summary
 
 
 def _corner_text(cs) -> str:
@@ -565,7 +681,7 @@ def main(argv=None):
     for e in res["errors"]:
         print(f"ERROR {e['kind']} {e['args']}: {e['error']}")
     print(f"wrote {out}")
-    return 1 if res["errors"] else 0
+    return 2 if res["errors"] else 0         # a bench that could not run: a run error
 
 
 if __name__ == "__main__":

@@ -22,7 +22,6 @@ missing result) and the log is scanned for error words (agquar/benches/ngspice.p
     python3 -m agquar.benches.column_dc dc --corners tt,ss,ff --temps -40,27,125 --out X.json
     python3 -m agquar.benches.column_dc mismatch --corners tt,ss --temps 27,-40 --seeds 20 --out X.json
     python3 -m agquar.benches.column_dc tran --corners tt,ss --temps 27,-40 --out X.json
-    python3 -m agquar.benches.column_dc dc --fault r12x2 ...      # planted fault: ref_r12 at 2 W
 
 Supply, default corners, temperatures and seeds are the spec's (agquar/spec/conditions.py): every
 process x temperature, and the long form's seeds for mismatch.
@@ -55,7 +54,6 @@ GAP_PAIRS = (("l0", "r01"), ("r01", "l1"), ("l1", "r12"), ("r12", "l2"), ("l2", 
 ROWS = 16                 # bitline rows for the leakage load (4 now, 16 later: the worse one)
 SETTLE_MV = 10.0
 MAX_JOBS = 3              # at most three ngspice runs in parallel
-FAULTS = {"r12x2": {"r12": 2.0}}   # planted fault: the middle reference doubled in W
 
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
                           trim_blocks=True, lstrip_blocks=True)
@@ -68,11 +66,8 @@ class ColumnBenchError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------------ netlist
-def branches(sizes: dict, rows: int = ROWS, ref_scale: dict | None = None) -> list[dict]:
-    """Device lines of the 4 data columns and 3 reference branches.
-
-    ref_scale maps a reference name to a W factor (planted faults)."""
-    ref_scale = ref_scale or {}
+def branches(sizes: dict, rows: int = ROWS) -> list[dict]:
+    """Device lines of the 4 data columns and 3 reference branches."""
     ld, pc, mx, cl = sizes["load"], sizes["precharge"], sizes["mux"], sizes["cell"]
     out = []
 
@@ -98,10 +93,9 @@ def branches(sizes: dict, rows: int = ROWS, ref_scale: dict | None = None) -> li
     for r in REFS:
         name, line, rbl = f"ref_{r}", f"ref_{r}", f"rbl_{r}"
         s = sizes["ref"][r]
-        w = round(s["w"] * ref_scale.get(r, 1.0), 3)
         devs = common(name, line)
         devs += [Device(f"{name}_mux", "nfet_01v8_lvt", mx["w"], mx["l"], line, "vdd", rbl, "vss"),
-                 Device(f"{name}_cell", "nfet_01v8_lvt", w, s["l"], rbl, "rwl", "vss", "vss")]
+                 Device(f"{name}_cell", "nfet_01v8_lvt", s["w"], s["l"], rbl, "rwl", "vss", "vss")]
         out.append(dict(name=name, kind="ref", ref=r, line=line, bitlines=[rbl],
                         devices=[d.spice() for d in devs]))
     return out
@@ -111,8 +105,8 @@ def _vectors(brs):
     return " ".join([f"v({b['line']})" for b in brs] + [f"i(vi_{b['name']})" for b in brs])
 
 
-def dc_deck(sizes, corner, temps, seeds=None, rows=ROWS, ref_scale=None, lib=None):
-    brs = branches(sizes, rows, ref_scale)
+def dc_deck(sizes, corner, temps, seeds=None, rows=ROWS, lib=None):
+    brs = branches(sizes, rows)
     return _env.get_template("column_dc.cir.j2").render(
         mode="mismatch" if seeds else "dc", section=f"{corner}_mm" if seeds else corner,
         temps=list(temps), seeds=list(seeds or []), rows=rows, lib=lib or ngspice.model_lib(),
@@ -126,34 +120,50 @@ def gaps(levels: list[float], refs: dict) -> dict:
     return {f"{a}-{b}": v[a] - v[b] for a, b in GAP_PAIRS}
 
 
-def _result(corner, temp, seed, vals):
+def _result(corner, temp, seed, vals, where="column log"):
+    want = [f"v(dl_l{k})" for k in LEVELS] + [f"v(ref_{r})" for r in REFS] + \
+        [f"i(vi_l{k})" for k in LEVELS] + [f"i(vi_ref_{r})" for r in REFS]
+    missing = [k for k in want if k not in vals]
+    if missing:
+        raise ColumnBenchError(f"{where}: seed {seed} temp {temp}: no value of {missing}")
     levels = [vals[f"v(dl_l{k})"] for k in LEVELS]
     refs = {r: vals[f"v(ref_{r})"] for r in REFS}
     g = gaps(levels, refs)
-    worst = min(g, key=g.get)
+    worst = min(g, key=g.get)                  # the smallest gap
     return dict(corner=corner, temp=temp, seed=seed, levels=levels, refs=refs,
                 i_levels=[vals[f"i(vi_l{k})"] for k in LEVELS],
                 i_refs={r: vals[f"i(vi_ref_{r})"] for r in REFS},
                 gaps=g, gap_min=g[worst], gap_min_at=worst)
 
 
-def parse_log(text: str, corner: str) -> list[dict]:
-    out, cur, key = [], None, None
-    for line in text.splitlines():
+def parse_log(text: str, corner: str, source: str = "column log") -> list[dict]:
+    """One result per `@@ seed s temp t` block, from its printed vectors; a vector line whose
+    value is not a finite number, or a block that lacks a vector, is a run error naming the
+    line (or the block)."""
+    out, cur, key, start = [], None, None, 0
+    for n, line in enumerate(text.splitlines(), 1):
         m = re.match(r"@@ (seed (\d+) temp (-?\d+(?:\.\d+)?)|done|miss.*)", line.strip())
         if m:
             if cur is not None:
-                out.append(_result(corner, key[1], key[0], cur))
+                out.append(_result(corner, key[1], key[0], cur, f"{source}:{start}"))
             cur, key = None, None
             if m.group(2) is not None:
-                cur, key = {}, (int(m.group(2)), float(m.group(3)))
+                cur, key, start = {}, (int(m.group(2)), float(m.group(3))), n
             elif line.strip().startswith("@@ miss"):
-                raise ColumnBenchError(f"ngspice analysis missed: {line.strip()}")
+                raise ColumnBenchError(f"{source}:{n}: ngspice analysis missed: {line.strip()}")
             continue
         if cur is not None:
-            mv = re.match(r"^\s*([vi]\([^)]+\))\s*=\s*([-+0-9.eE]+)", line)
+            mv = re.match(r"^\s*([vi]\([^)]+\))\s*=\s*(\S+)", line)
             if mv:
-                cur[mv.group(1).lower()] = float(mv.group(2))
+                try:
+                    v = float(mv.group(2))
+                except ValueError:
+                    v = float("nan")
+                if not np.isfinite(v):
+                    raise ColumnBenchError(f"{source}:{n}: not a finite value: {line.strip()}")
+                cur[mv.group(1).lower()] = v
+    if cur is not None:
+        raise ColumnBenchError(f"{source}:{start}: the last block has no end (`@@ done`)")
     return out
 
 
@@ -164,21 +174,25 @@ def _rundir(base, *parts):
 
 
 def run_dc(sizes=None, corner=None, temps=None, rundir="build/h3/column", rows=ROWS,
-           ref_scale=None, seeds=None, name=None) -> list[dict]:
+           seeds=None, name=None) -> list[dict]:
     """One ngspice run: every temperature (and every seed) at one process corner (default the
     spec's typical corner and temperature)."""
     sizes = sizes or sizes_mod.load()
     corner = conditions.TYPICAL[0] if corner is None else corner
     temps = (conditions.TYPICAL[1],) if temps is None else temps
-    tag = name or ("mc" if seeds else "dc") + f"_{corner}" + \
-        ("_" + "_".join(f"{k}x{v:g}" for k, v in sorted(ref_scale.items())) if ref_scale else "")
-    deck = dc_deck(sizes, corner, temps, seeds, rows, ref_scale)
-    rd = _rundir(rundir, tag)
+    tag = name or ("mc" if seeds else "dc") + f"_{corner}"
+    deck = dc_deck(sizes, corner, temps, seeds, rows)
+    return run_deck(deck, _rundir(rundir, tag), corner, temps, seeds)
+
+
+def run_deck(deck, rd, corner, temps, seeds=None) -> list[dict]:
+    """Run a rendered column deck (dc_deck) in folder rd and read its results: one per
+    temperature (and seed), in deck order; fewer, or no `@@ done`, is a run error."""
     log = ngspice.run(deck, rd, "column")
-    res = parse_log(log, corner)
+    res = parse_log(log, corner, f"{rd}/column.log")
     want = len(temps) * (len(seeds) if seeds else 1)
     if len(res) != want or "@@ done" not in log:
-        raise ColumnBenchError(f"{rd}: {len(res)} results, expected {want}")
+        raise ColumnBenchError(f"{rd}/column.log: {len(res)} results, expected {want}")
     for r in res:
         r["temp"] = int(r["temp"]) if float(r["temp"]).is_integer() else r["temp"]
     return res
@@ -190,35 +204,38 @@ def _pmap(fn, items, jobs=None):
         return list(ex.map(fn, items))
 
 
-def dc_corners(sizes=None, corners=None, temps=None, rundir="build/h3/column", ref_scale=None,
-               rows=ROWS, seeds=None) -> list[dict]:
+def dc_corners(sizes=None, corners=None, temps=None, rundir="build/h3/column", rows=ROWS,
+               seeds=None) -> list[dict]:
     """dc (or mismatch with seeds) over process corners in parallel; flat list of results.
     Default: the spec's processes and temperatures."""
     sizes = sizes or sizes_mod.load()
     corners = conditions.PROCESSES if corners is None else corners
     temps = conditions.TEMPS if temps is None else temps
-    runs = _pmap(lambda c: run_dc(sizes, c, temps, rundir, rows, ref_scale, seeds), list(corners))
+    runs = _pmap(lambda c: run_dc(sizes, c, temps, rundir, rows, seeds), list(corners))
     return [r for rr in runs for r in rr]
 
 
 def mc_summary(results: list[dict]) -> dict:
-    """Per corner/temp: mean and sample sigma of each level, reference and gap over the seeds."""
+    """Per corner/temp: mean and sample sigma of each level, reference and gap over the seeds
+    (two seeds at least: one has no sample sigma), each gap's smallest, and the smallest gap."""
     out = {}
     keys = sorted({(r["corner"], r["temp"]) for r in results}, key=str)
     for c, t in keys:
         rs = [r for r in results if (r["corner"], r["temp"]) == (c, t)]
+        if len(rs) < 2:
+            raise ColumnBenchError(f"mismatch {c}/{t}: {len(rs)} seed(s); the sample sigma "
+                                   f"needs two at least")
         arr = lambda f: np.array([f(r) for r in rs])
         s = dict(n=len(rs))
         for k in LEVELS:
             a = arr(lambda r: r["levels"][k])
-            s[f"l{k}"] = dict(mean=float(a.mean()), sigma=float(a.std(ddof=1)) if len(a) > 1 else 0.0)
+            s[f"l{k}"] = dict(mean=float(a.mean()), sigma=float(a.std(ddof=1)))
         for ref in REFS:
             a = arr(lambda r: r["refs"][ref])
-            s[ref] = dict(mean=float(a.mean()), sigma=float(a.std(ddof=1)) if len(a) > 1 else 0.0)
+            s[ref] = dict(mean=float(a.mean()), sigma=float(a.std(ddof=1)))
         for g in rs[0]["gaps"]:
             a = arr(lambda r: r["gaps"][g])
-            s[g] = dict(mean=float(a.mean()), sigma=float(a.std(ddof=1)) if len(a) > 1 else 0.0,
-                        min=float(a.min()))
+            s[g] = dict(mean=float(a.mean()), sigma=float(a.std(ddof=1)), min=float(a.min()))
         s["gap_min"] = float(min(r["gap_min"] for r in rs))
         out[f"{c}/{t}"] = s
     return out
@@ -320,7 +337,6 @@ def main(argv=None):
     ap.add_argument("--seeds", type=int, default=conditions.SEEDS_LONG,
                     help=f"mismatch: N seeds from {conditions.FIRST_SEED} (default: the spec's "
                          f"long form)")
-    ap.add_argument("--fault", choices=sorted(FAULTS), default=None)
     ap.add_argument("--rows", type=int, default=ROWS)
     ap.add_argument("--c-scale", type=float, default=1.0, help="tran: scale c_dl_ff and c_bl_ff")
     ap.add_argument("--rundir", default="build/h3/column")
@@ -332,22 +348,22 @@ def main(argv=None):
     sizes = sizes_mod.load(a.sizes)
     try:
         if a.mode == "dc":
-            res = dc_corners(sizes, corners, temps, a.rundir, FAULTS.get(a.fault), a.rows)
+            res = dc_corners(sizes, corners, temps, a.rundir, a.rows)
             for r in res:
                 print(f"{r['corner']} {r['temp']:>4}: levels " +
                       " ".join(f"{v:.3f}" for v in r["levels"]) + "  refs " +
                       " ".join(f"{r['refs'][x]:.3f}" for x in REFS) +
                       f"  gap_min {1e3 * r['gap_min']:.1f} mV ({r['gap_min_at']})")
-            out = dict(mode="dc", fault=a.fault, results=res)
+            out = dict(mode="dc", results=res)
         elif a.mode == "mismatch":
             seeds = list(range(conditions.FIRST_SEED, conditions.FIRST_SEED + a.seeds))
-            res = dc_corners(sizes, corners, temps, a.rundir, FAULTS.get(a.fault), a.rows, seeds)
+            res = dc_corners(sizes, corners, temps, a.rundir, a.rows, seeds)
             summ = mc_summary(res)
             for k, s in summ.items():
                 print(f"{k}: gap_min {1e3 * s['gap_min']:.1f} mV; sigma " +
                       " ".join(f"{n} {1e3 * s[n]['sigma']:.1f}" for n in
                                [f"l{k}" for k in LEVELS] + list(REFS)) + " mV")
-            out = dict(mode="mismatch", fault=a.fault, seeds=seeds, summary=summ, results=res)
+            out = dict(mode="mismatch", seeds=seeds, summary=summ, results=res)
         else:
             items = [(c, t, w) for c in corners for t in temps for w in ("settle", "cycle")]
             res = _pmap(lambda x: run_tran(sizes, x[0], x[1], x[2], a.c_scale, a.rundir, a.rows),

@@ -30,6 +30,7 @@ from __future__ import annotations
 import argparse
 import json
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -93,6 +94,26 @@ def _extract_deck(sizes, corner, temps, lib):
     return "\n".join(lines) + "\n", names
 
 
+def _sweep(path, names):
+    """The columns of one extraction sweep (wrdata with vector names), by lower-case name: every
+    column a device group needs, each finite and of one length; else a run error naming the
+    file."""
+    try:
+        hdr = Path(path).read_text().split("\n", 1)[0].split()
+        with warnings.catch_warnings():          # an empty file: refused below, not warned of
+            warnings.simplefilter("ignore", UserWarning)
+            a = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise ModelError(f"{path}: unreadable sweep: {e}") from None
+    want = ["v(d)", "v(s)"] + [f"i(vam_{n})" for n in names]
+    hdr = [h.lower() for h in hdr]
+    missing = [w for w in want if w not in hdr]
+    if missing or a.shape[1] != len(hdr) or a.shape[0] < 10 or not np.isfinite(a).all():
+        raise ModelError(f"{path}: sweep lacks {missing} or has {a.shape[0]} rows of "
+                         f"{a.shape[1]} columns for {len(hdr)} names, or a value not finite")
+    return {h: a[:, j] for j, h in enumerate(hdr)}
+
+
 def _fit(vg, vd, vs, i_meas, w, temp, p0, fixed=None, imin=5e-7, vs_max=0.9):
     """Least squares in log current over the points that matter to the column (I > imin,
     Vs <= vs_max); parameters in `fixed` are held."""
@@ -141,10 +162,7 @@ def extract(sizes=None, corners=None, temps=None, rundir="build/h3/column_model"
             raise ModelError(f"{rd}: extraction did not finish")
         fits = {}
         for i, t in enumerate(temps):
-            txt = (rd / f"iv_{i}.txt").read_text()
-            hdr = txt.split("\n", 1)[0].split()
-            a = np.loadtxt(rd / f"iv_{i}.txt", skiprows=1)
-            col = {h.lower(): a[:, j] for j, h in enumerate(hdr)}
+            col = _sweep(rd / f"iv_{i}.txt", names)
             vd, vs = col["v(d)"], col["v(s)"]
             vg = np.full_like(vd, vdd)
             # lvt group: all fit widths together (shared dW)
@@ -171,7 +189,11 @@ def extract(sizes=None, corners=None, temps=None, rundir="build/h3/column_model"
                         col["i(vam_load)"][m], ld["w"], t,
                         dict(vt0=-0.2, gam=0.5, n=1.3, k=2e-4, th=0.5),
                         fixed=dict(dw=0.0, nw=0.0, lam=0.0), imin=1e-9, vs_max=vdd)
-            fits[f"{corner}/{t}"] = dict(lvt=lvt, mux=mux, r01=r01, load=load)
+            fit = dict(lvt=lvt, mux=mux, r01=r01, load=load)
+            bad = [g for g, q in fit.items() if not all(np.isfinite(v) for v in q.values())]
+            if bad:
+                raise ModelError(f"{rd}: the fit of {bad} at {t} C is not finite")
+            fits[f"{corner}/{t}"] = fit
         return fits
 
     with ThreadPoolExecutor(max_workers=3) as ex:
@@ -262,26 +284,47 @@ def predict(sizes=None, corner=None, temp=None, data=None) -> dict:
 
 
 def worst_error(rel_err: dict) -> float:
-    """The model's error at one corner: its worst level or reference."""
-    return max(rel_err.values())
+    """The model's error at one corner: its worst (largest) level or reference error."""
+    vals = list(rel_err.values())
+    if not vals or not all(np.isfinite(v) for v in vals):
+        raise ModelError(f"model error: not a finite number at every level and reference: "
+                         f"{rel_err}")
+    return max(vals)
+
+
+def rel_errors(model: dict, spice: dict, where: str) -> dict:
+    """|V_model - V_ngspice| / V_ngspice of each level l0..l3 and reference r01, r12, r23; a
+    missing, zero or non-finite ngspice value is a run error naming the corner."""
+    try:
+        pairs = [(f"l{k}", model["levels"][k], spice["levels"][k]) for k in range(4)]
+        pairs += [(r, model["refs"][r], spice["refs"][r]) for r in ("r01", "r12", "r23")]
+    except (KeyError, IndexError, TypeError) as e:
+        raise ModelError(f"{where}: ngspice result lacks {e}") from None
+    bad = [k for k, _, v in pairs if not (isinstance(v, (int, float)) and np.isfinite(v) and v)]
+    if bad:
+        raise ModelError(f"{where}: ngspice values of {bad} are missing, zero or not finite")
+    return {k: abs(m - v) / v for k, m, v in pairs}
 
 
 def compare(spice_results: list[dict], sizes=None, data=None) -> dict:
-    """Relative error |V_model - V_ngspice| / V_ngspice of every level and reference."""
+    """Relative error |V_model - V_ngspice| / V_ngspice of every level and reference; the
+    worst over every corner is the largest (no corners: a run error, never a pass)."""
+    if not spice_results:
+        raise ModelError("model comparison: no ngspice results")
     sizes = sizes or sizes_mod.load()
     data = data or load_params(sizes)
-    rows, worst = [], (0.0, None)
+    rows = []
     for s in spice_results:
+        where = f"model comparison {s.get('corner')}/{s.get('temp')}"
         m = predict(sizes, s["corner"], s["temp"], data)
-        errs = {f"l{k}": abs(m["levels"][k] - s["levels"][k]) / s["levels"][k] for k in range(4)}
-        errs |= {r: abs(m["refs"][r] - s["refs"][r]) / s["refs"][r] for r in s["refs"]}
-        k = max(errs, key=errs.get)
-        if errs[k] > worst[0]:
-            worst = (errs[k], f"{s['corner']}/{s['temp']} {k}")
+        errs = rel_errors(m, s, where)
+        worst_error(errs)                          # every value finite, or a run error
         rows.append(dict(corner=s["corner"], temp=s["temp"], model=m,
                          spice=dict(levels=s["levels"], refs=s["refs"]), rel_err=errs))
-    return dict(worst_rel_err=worst[0], worst_at=worst[1], tolerance=TOLERANCE,
-                passed=worst[0] <= TOLERANCE, rows=rows)
+    at = [(e, f"{r['corner']}/{r['temp']} {k}") for r in rows for k, e in r["rel_err"].items()]
+    worst, where = max(at, key=lambda x: x[0])
+    return dict(worst_rel_err=worst, worst_at=where, tolerance=TOLERANCE,
+                passed=worst <= TOLERANCE, rows=rows)
 
 
 def main(argv=None):

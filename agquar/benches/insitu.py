@@ -18,7 +18,11 @@ reverses the comparator's previous decision, the case the reads found hardest.  
 a .meas result of the deck; the deck's control loop bisects, by count.
 
   trips (Monte Carlo per seed, or nominal): one group with no shift (gaps, decisions), then per
-      phase `steps` groups bisecting that phase's pairs over gap + centre +- bracket;
+      phase `steps` groups bisecting that phase's pairs over gap + centre +- bracket; a seed
+      with a trip point clipped at a bracket end is bisected again over twice the bracket, up
+      to WIDENINGS times (Bench.trips), and one still clipped is a run error (long-form run
+      7da10c10852e, before any second bisection: 19 of 2160 trip points clipped, in 16 of 360
+      seed runs);
   decision time (nominal): four groups, each phase's pairs at their trip points + and - the
       overdrive: from the sae pin's 50 % (rise) to the output's 50 % wherever the output must
       turn; inf where it turns late (after the read) or the wrong way;
@@ -49,6 +53,10 @@ MC_BRACKET = 0.032    # V, 3-5 sigma of the in-situ offset (6-12 mV) about its n
 MC_STEPS = 4          # 4 mV resolution (two phases: 1 + 2 x 4 runs of the group a seed); at
 #                       +-16 mV a third of the ss 125 C trip points sat at a bracket end
 PHASES = ("a", "b")   # the first and the second pair of each comparator in the group
+# Bisections again of a seed with a clipped trip point, each over twice the bracket before it
+# (Bench.trips).  One is not enough: in short-form run 6e94c737b8ea, seed 1's r01_l1 at ss 125 C
+# sat at the end of +-64 mV too; over +-128 mV its offset is -83 mV, 70 mV from the centre.
+WIDENINGS = 2
 KICK_STEP = 0.05      # ns between kickback samples over the sense window
 SOURCE_PREFIX = "osp_"
 
@@ -334,6 +342,7 @@ class Bench:
         of each comparator while the others are unshifted, then the second pair likewise, so
         the read before a pair on the same comparator decides naturally (module doc)."""
         c = self._common(corner, temp, f"{corner}_mm" if seeds else corner)
+        centre = centre_of(centre, [p.name for p in c["pairs"]])
         phases = [type("Phase", (), dict(
             name=ph, pairs=[p for p in c["pairs"] if p.phase == ph],
             mids={p.name: f"$v_{p.name}" for p in c["pairs"] if p.phase == ph},
@@ -361,14 +370,51 @@ class Bench:
                 for ph in PHASES for sign in (1, -1)]
         return TIMING.render(c, mode="decision time", runs=runs)
 
-    def trips(self, name, corner, temp, seeds=None, kick=False, centre=None, bracket=BRACKET,
-              steps=BISECT_STEPS):
-        """[(run label, {pair: results})] of the bisection deck (steps=0: the gaps alone)."""
+    def _bisect(self, name, corner, temp, seeds, kick, centre, bracket, steps):
         log = ngspice.run(self.trip_deck(corner, temp, seeds, kick, centre, bracket, steps),
                           self.rundir, name)
+        source = f"{self.rundir}/{name}.log"
         if "AGQUAR_DONE" not in log:
-            raise InsituError(f"{self.rundir}/{name}.log: the bench did not finish")
-        return parse_trips(log, self.pair_info(), self.vdd, centre, bracket, steps)
+            raise InsituError(f"{source}: the bench did not finish")
+        runs = parse_trips(log, self.pair_info(), self.vdd, centre, bracket, steps, source)
+        want = [str(x) for x in seeds] if seeds else ["nominal"]
+        if [label for label, _ in runs] != want:
+            raise InsituError(f"{source}: runs {[label for label, _ in runs]}, expected {want}")
+        return runs
+
+    def trips(self, name, corner, temp, seeds=None, kick=False, centre=None, bracket=BRACKET,
+              steps=BISECT_STEPS):
+        """[(run label, {pair: results})] of the bisection deck (steps=0: the gaps alone).
+
+        A clipped trip point (in the last step at an end of its bracket) is no measured offset:
+        each run (seed) with one is bisected again over a bracket twice as wide with one step
+        more (the same resolution, about the same centre), and that run's results replace the
+        first; at most WIDENINGS times, by count.  A trip point still clipped then is a run
+        error naming pair, seed and corner.  Only the seeds with a clipped pair run again (16
+        of 360 in the long form's last count, module doc), each in full with one step more a
+        phase (11 transients against 9, then 13): the long form's in-situ Monte Carlo grows
+        by about 5 %."""
+        runs = self._bisect(name, corner, temp, seeds, kick, centre, bracket, steps)
+        if not steps:
+            return runs
+        labels, got = [label for label, _ in runs], dict(runs)
+        for k in range(1, WIDENINGS + 1):
+            clipped = clipped_runs([(label, got[label]) for label in labels])
+            if not clipped:
+                return [(label, got[label]) for label in labels]
+            again = {label for label, _ in clipped}
+            bracket, steps = 2 * bracket, steps + 1
+            got.update(self._bisect(f"{name}_wide{k}", corner, temp,
+                                    [x for x in seeds if str(x) in again] if seeds else None,
+                                    kick, centre, bracket, steps))
+        still = clipped_runs([(label, got[label]) for label in labels])
+        if still:
+            label, names = still[0]
+            raise InsituError(f"{self.rundir}/{name}_wide{WIDENINGS}.log: {corner}/{temp} "
+                              f"{'seed ' + label if seeds else label}: trip point of "
+                              f"{', '.join(names)} still at an end of a bracket of "
+                              f"+-{1e3 * bracket:g} mV")
+        return [(label, got[label]) for label in labels]
 
     def decision_times(self, name, corner, temp, trips, overdrive):
         """{pair: seconds from the sae pin's 50 % to the latched output's 50 %} for every pair
@@ -377,35 +423,91 @@ class Bench:
                           may_fail=("dt_",))
         if "AGQUAR_DONE" not in log:
             raise InsituError(f"{self.rundir}/{name}.log: the bench did not finish")
-        runs = dict(read.collect(log))
+        runs = dict(read.collect(log, f"{self.rundir}/{name}.log"))
         return expected_turns(self.pair_info(), self.read_levels, runs, self.vdd,
                               self.t["period"] * 1e-9)
 
 
 # ---------------------------------------------------------------- results
-def parse_trips(log, info, vdd, centre=None, bracket=BRACKET, steps=BISECT_STEPS):
+def _number(text, where):
+    """A finite float from the log, or a run error naming the line."""
+    try:
+        v = float(text)
+    except ValueError:
+        raise InsituError(f"{where}: not a number: {text!r}") from None
+    if v != v or v in (float("inf"), float("-inf")):
+        raise InsituError(f"{where}: not a finite number: {text!r}")
+    return v
+
+
+def parse_trips(log, info, vdd, centre=None, bracket=BRACKET, steps=BISECT_STEPS,
+                source="in-situ log"):
     """Per run: {pair: {gap, trip, offset, side, right, edge, clipped, kick}} from the deck's
     echo lines (each value a meas result or the bisection over them); clipped: the trip point
-    sits in the last step at an end of the bracket (it may lie beyond)."""
+    sits in the last step at an end of the bracket (it may lie beyond).  A garbled or short
+    echo line, a run that lacks a pair (or a kick, where the deck measured kicks) or has one
+    twice, and a value that is not a finite number are run errors naming `source` and line."""
     res = 2 * bracket / 2 ** steps if steps else None
     side_of = {p["name"]: p["side"] for p in info}
-    runs = []
-    for line in log.splitlines():
+    centre = centre_of(centre, side_of)
+    runs, kicked = [], False
+    for n, line in enumerate(log.splitlines(), 1):
         w = line.split()
+        where = f"{source}:{n}"
         if not w:
             continue
         if w[0] == "AGQUAR_RUN":
-            runs.append((w[1], {}))
-        elif w[0] == "AGQUAR_PAIR" and runs:
-            name, g, trip, d0 = w[1], float(w[2]), float(w[3]), float(w[4])
-            side = side_of[name]
-            mid = g + (centre or {}).get(name, 0.0)
-            runs[-1][1][name] = dict(gap=side * g, trip=trip, offset=trip - g, side=side,
-                                     right=(d0 > vdd / 2) == (side < 0), edge=side * trip,
-                                     clipped=bool(res) and abs(trip - mid) >= bracket - res)
-        elif w[0] == "AGQUAR_KICK" and runs:
-            runs[-1][1][w[1]]["kick"] = max(abs(float(x)) for x in w[2:])
+            runs.append((w[1] if len(w) > 1 else "", {}))
+        elif w[0] in ("AGQUAR_PAIR", "AGQUAR_KICK"):
+            if not runs:
+                raise InsituError(f"{where}: {w[0]} before any AGQUAR_RUN")
+            if len(w) < 3 or w[1] not in side_of:
+                raise InsituError(f"{where}: unparsed line: {line.strip()}")
+            name, got = w[1], runs[-1][1]
+            if w[0] == "AGQUAR_PAIR":
+                if len(w) != 5 or name in got:
+                    raise InsituError(f"{where}: unparsed or repeated pair: {line.strip()}")
+                g, trip, d0 = (_number(x, where) for x in w[2:5])
+                side = side_of[name]
+                mid = g + centre.get(name, 0.0)
+                got[name] = dict(gap=side * g, trip=trip, offset=trip - g, side=side,
+                                 right=(d0 > vdd / 2) == (side < 0), edge=side * trip,
+                                 clipped=bool(res) and abs(trip - mid) >= bracket - res)
+            else:
+                if name not in got or "kick" in got[name]:
+                    raise InsituError(f"{where}: kick of a pair not measured: {line.strip()}")
+                got[name]["kick"] = max(abs(_number(x, where)) for x in w[2:])
+                kicked = True
+    for label, got in runs:
+        if set(got) != set(side_of):
+            raise InsituError(f"{source}: run {label}: pairs {sorted(got)}, expected "
+                              f"{sorted(side_of)}")
+        if kicked and any("kick" not in d for d in got.values()):
+            raise InsituError(f"{source}: run {label}: a pair has no kick")
+    if not runs:
+        raise InsituError(f"{source}: no run in the log")
     return runs
+
+
+def centre_of(centre, names):
+    """The bisection centre of each pair (V): none at all (a nominal bench, centred on the gap)
+    or one for every pair; a partial set would centre the missing pairs on 0 unseen."""
+    if not centre:
+        return {}
+    if set(centre) != set(names):
+        raise InsituError(f"bisection centres for {sorted(centre)}, the pairs are "
+                          f"{sorted(names)}")
+    return dict(centre)
+
+
+def clipped_runs(runs):
+    """[(run label, [clipped pairs])] of the runs with a pair clipped at its bracket."""
+    out = []
+    for label, pairs in runs:
+        names = sorted(n for n, d in pairs.items() if d["clipped"])
+        if names:
+            out.append((label, names))
+    return out
 
 
 def expected_turns(info, read_levels, runs, vdd, period):
@@ -413,15 +515,25 @@ def expected_turns(info, read_levels, runs, vdd, period):
     the overdrive, the rest unshifted): where a shifted pair's output must turn (its decision
     differs from the comparator's natural decision in the read before), the .meas delay; inf
     when it did not turn within the read or latched the wrong way.  The first read's previous
-    state is the operating point's: a turn there is timed if it comes."""
-    out = {}
+    state is the operating point's: a turn there is timed if it comes.  Each pair's figure is
+    the slowest of its timed turns."""
+    times = {}
+    labels = [f"{ph}{'+' if sign > 0 else '-'}" for ph in PHASES for sign in (1, -1)]
+    missing = [x for x in labels if x not in runs]
+    if missing:
+        raise InsituError(f"decision-time bench: no run {missing} in the log")
     for ph in PHASES:
         for sign in (1, -1):
-            m = runs[f"{ph}{'+' if sign > 0 else '-'}"]
+            label = f"{ph}{'+' if sign > 0 else '-'}"
+            m = runs[label]
             for p in (q for q in info if q["phase"] == ph):
                 r, i = p["ref"], p["read"]
                 want = sign > 0
-                got = m[f"t_{p['name']}"] > vdd / 2
+                t_out = m.get(f"t_{p['name']}")
+                if t_out is None or t_out != t_out:
+                    raise InsituError(f"decision-time bench: run {label}: no output level "
+                                      f"t_{p['name']}")
+                got = t_out > vdd / 2
                 prev = read_levels[i - 1] > REFS.index(r) if i > 0 else None
                 dt = m.get(f"dt_{p['name']}")
                 if got != want:
@@ -433,13 +545,8 @@ def expected_turns(info, read_levels, runs, vdd, period):
                 else:
                     t = dt if dt is not None and dt < period else float("inf")
                 if t is not None:
-                    out[p["name"]] = max(out.get(p["name"], 0.0), t)
-    return out
-
-
-def smallest(values):
-    """The margin over pairs (and a pair's gap over seeds): the smallest."""
-    return min(values)
+                    times.setdefault(p["name"], []).append(t)
+    return {n: max(ts) for n, ts in times.items()}
 
 
 def pair_margin(gap_min, side, mean, sigma):
@@ -450,35 +557,47 @@ def pair_margin(gap_min, side, mean, sigma):
 
 def margin(results):
     """The margin row (V) of one corner from its seeds' pair results (module doc), the pair it
-    comes from and the per-pair statistics."""
+    comes from and the per-pair statistics.  Sample sigma needs two seeds at least; every seed
+    must hold the same pairs."""
+    if len(results) < 2:
+        raise InsituError(f"margin: {len(results)} seed(s); the sample sigma needs two at least")
+    names = set(results[0])
+    if not names or any(set(res) != names for res in results):
+        raise InsituError("margin: the seeds hold different pairs: "
+                          f"{sorted({tuple(sorted(res)) for res in results})}")
     stats = {}
-    for n in sorted(results[0]):
+    for n in sorted(names):
         offs = [res[n]["offset"] for res in results]
         side = results[0][n]["side"]
         mu = statistics.fmean(offs)
-        sd = statistics.stdev(offs) if len(offs) > 1 else 0.0
-        gap_min = smallest(res[n]["gap"] for res in results)
+        sd = statistics.stdev(offs)
+        gap_min = min(res[n]["gap"] for res in results)          # the smallest over the seeds
         stats[n] = dict(mean=mu, sigma=sd, gap_min=gap_min,
                         margin=pair_margin(gap_min, side, mu, sd),
                         edge_min=min(res[n]["edge"] for res in results))
-    worst = min(stats, key=lambda n: stats[n]["margin"])
-    return smallest(st["margin"] for st in stats.values()), worst, stats
+    worst = min(stats, key=lambda n: stats[n]["margin"])           # the smallest pair
+    return stats[worst]["margin"], worst, stats
 
 
 def margin_with(gaps, stats):
     """The margin (V) of one run's gaps (a nominal read) with the offset statistics of a
     Monte Carlo run (margin()'s `stats`): min over pairs of gap + side x mean - 3 sigma."""
-    return smallest(pair_margin(d["gap"], d["side"], stats[n]["mean"], stats[n]["sigma"])
-                    for n, d in gaps.items())
+    if set(gaps) != set(stats):
+        raise InsituError(f"margin: gaps of {sorted(gaps)}, statistics of {sorted(stats)}")
+    return min(pair_margin(d["gap"], d["side"], stats[n]["mean"], stats[n]["sigma"])
+               for n, d in gaps.items())
 
 
 def decision_figure(result):
     """The decision-time figure (s) of a cmp-stage result: the slowest pair; None if no output
     had to turn."""
     times = list(result["decision_time"].values())
-    return read.slowest(times) if times else None
+    return max(times) if times else None
 
 
 def kick_figure(result):
     """The kickback figure (V) of a cmp-stage result: the largest over pairs."""
-    return read.highest(d["kick"] for d in result["pairs"].values())
+    kicks = [d.get("kick") for d in result["pairs"].values()]
+    if not kicks or any(k is None for k in kicks):
+        raise InsituError("kickback: a pair has no kick measured")
+    return max(kicks)

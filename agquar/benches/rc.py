@@ -8,23 +8,43 @@ import re
 from pathlib import Path
 
 from ..spec import conditions
+from .ngspice import BenchError
 
 _VALUE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
 
 
-def _scaled(tok, factor):
+class RCError(BenchError):
+    pass
+
+
+def _scaled(tok, factor, where):
     m = _VALUE.match(tok)
-    if not m:
-        raise ValueError(f"not a plain R or C value: {tok}")
-    return f"{float(m.group(1)) * factor:.6g}{m.group(2)}"
+    try:
+        value = float(m.group(1)) if m else None
+    except ValueError:
+        value = None
+    if value is None:
+        raise RCError(f"{where}: not a plain R or C value: {tok}")
+    return f"{value * factor:.6g}{m.group(2)}"
 
 
-def scale_text(text, c, r):
-    out = []
-    for line in text.splitlines():
+def scale_text(text, c, r, source="netlist"):
+    """Every R and C element of an extracted netlist with its value scaled by r or c.  Each
+    such line must be `name node node value` (what Magic writes); any other form of an R or C
+    line, or one continued on a `+` line, would stay unscaled: a run error naming the line."""
+    out, last = [], ""
+    for n, line in enumerate(text.splitlines(), 1):
         w = line.split()
-        if len(w) == 4 and w[0][0] in "CcRr":
-            w[3] = _scaled(w[3], c if w[0][0] in "Cc" else r)
+        where = f"{source}:{n}"
+        if w and w[0].startswith("+") and last[:1] in ("C", "c", "R", "r"):
+            raise RCError(f"{where}: continuation of an R or C line, not scaled: "
+                          f"{line.strip()}")
+        if w and not w[0].startswith(("+", "*")):
+            last = w[0]
+        if w and w[0][0] in "CcRr":
+            if len(w) != 4:
+                raise RCError(f"{where}: R or C line not of four tokens: {line.strip()}")
+            w[3] = _scaled(w[3], c if w[0][0] in "Cc" else r, where)
             line = " ".join(w)
         out.append(line)
     return "\n".join(out) + "\n"
@@ -48,5 +68,5 @@ def corner_netlist(pex, rundir, spec=None, process=None):
         return Path(pex)
     out = Path(rundir) / f"{Path(pex).stem}_{rc}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(scale_text(Path(pex).read_text(), f["c"], f["r"]))
+    out.write_text(scale_text(Path(pex).read_text(), f["c"], f["r"], str(pex)))
     return out

@@ -175,26 +175,23 @@ def expected_bits(level):
     return {"q1": g >> 1 & 1, "q0": g & 1}
 
 
-# The access measurement's trigger: the word line's 50 % on its rising edge.
-ACCESS_TRIGGER = dict(line="wl", edge="rise")
+def toggles(levels):
+    """(read i, bit, direction) of every output bit the image makes toggle in read i (read 0 has
+    no known previous state): the access measurements the deck makes and analyse() needs."""
+    out = []
+    for i in range(1, len(levels)):
+        now, before = expected_bits(levels[i]), expected_bits(levels[i - 1])
+        out += [(i, b, "rise" if now[b] else "fall") for b in BITS if now[b] != before[b]]
+    return out
 
 
 def access_measures(sch, levels, vdd):
-    """acc_<i>_<bit> for each bit the image makes toggle in read i (read 0 has no known
-    previous state), from the word line of read i to the bit's 50 % in its expected direction."""
-    out, half = [], vdd / 2
-    for i in range(1, len(sch.addresses)):
-        now, before = expected_bits(levels[i]), expected_bits(levels[i - 1])
-        trig_line = f"{ACCESS_TRIGGER['line']}{sch.row(i)}" if ACCESS_TRIGGER["line"] == "wl" \
-            else ACCESS_TRIGGER["line"]
-        for b in BITS:
-            if now[b] == before[b]:
-                continue
-            edge = "rise" if now[b] else "fall"
-            out.append(f".meas tran acc_{i}_{b} trig v({trig_line}) val={half:g} "
-                       f"{ACCESS_TRIGGER['edge']}=1 td={sch.start(i):.4f}n "
-                       f"targ v({b}) val={half:g} {edge}=1 td={sch.start(i):.4f}n")
-    return out
+    """acc_<i>_<bit> for each bit the image makes toggle in read i (toggles()), from the word
+    line of read i (50 %, rising) to the bit's 50 % in its expected direction."""
+    half = vdd / 2
+    return [f".meas tran acc_{i}_{b} trig v(wl{sch.row(i)}) val={half:g} rise=1 "
+            f"td={sch.start(i):.4f}n targ v({b}) val={half:g} {edge}=1 td={sch.start(i):.4f}n"
+            for i, b, edge in toggles(levels)]
 
 
 def measures(sch, levels, vdd, controls):
@@ -217,9 +214,19 @@ def measures(sch, levels, vdd, controls):
     return out
 
 
+def uncounted_supplies(ports, controls):
+    """Supply pins of the slice (vdd, vdd_*) whose energy the deck would not count."""
+    return [p for p in ports if (p == "vdd" or p.startswith("vdd_"))
+            and p not in supplies(controls)]
+
+
 def deck(netlist, load_netlist, top, load_top, sch, levels, corner, temp, vdd, c_load,
          controls, seeds=None):
     section = f"{corner}_mm" if seeds else corner
+    missed = uncounted_supplies(subckt_ports(netlist, top), controls)
+    if missed:
+        raise ngspice.BenchError(f"{netlist}: supply pins {missed} of {top} are not in the "
+                                 f"energy sum (read.supplies)")
     return DECK.render(corner=corner, temp=temp, lib=ngspice.model_lib(), section=section,
                        netlist=Path(netlist).resolve(), load_netlist=Path(load_netlist).resolve(),
                        vdd=vdd, supplies=supplies(controls), drives=drives(sch, vdd),
@@ -235,11 +242,12 @@ def deck(netlist, load_netlist, top, load_top, sch, levels, corner, temp, vdd, c
 _MEAS = re.compile(r"^(\w+)\s+=\s+(\S+)")
 
 
-def collect(log):
+def collect(log, source="ngspice log"):
     """The .meas results of each run in the log, in run order: [(run, {name: value or None})].
-    A measurement ngspice could not make (a bit that never toggled) is None."""
+    A measurement ngspice could not make ("failed": a bit that never toggled) is None; any other
+    value that is not a number is a run error naming the log line."""
     runs = []
-    for line in log.splitlines():
+    for n, line in enumerate(log.splitlines(), 1):
         if line.startswith("AGQUAR_RUN"):
             runs.append((line.split()[1], {}))
             continue
@@ -248,35 +256,35 @@ def collect(log):
             try:
                 runs[-1][1][m.group(1).lower()] = float(m.group(2))
             except ValueError:
-                runs[-1][1][m.group(1).lower()] = None          # "failed"
+                if m.group(2) != "failed":
+                    raise ngspice.BenchError(f"{source}:{n}: unparsed measurement: "
+                                             f"{line.strip()}") from None
+                runs[-1][1][m.group(1).lower()] = None
     return runs
+
+
+def needed(m, sch, levels, controls, source="read bench"):
+    """Check that a run's .meas results `m` hold every measurement analyse() reads, each a
+    finite number (an access measurement may be None: that bit never toggled).  A missing,
+    None or NaN one is a run error: it would drop out of a maximum or a sum."""
+    names = [f"acc_{i}_{b}" for i, b, _ in toggles(levels)]
+    for i in range(len(sch.addresses)):
+        names += [f"v_{i}_{n}" for n in LINES] + [f"q_{i}_{b}" for b in BITS]
+    for k in range(len(sch.addresses) + 1):
+        names += [f"e_{k}_{s}" for s in supplies(controls) + ["in"]]
+    missing = [n for n in names if n not in m]
+    bad = [n for n in names if n in m and not n.startswith("acc_")
+           and (m[n] is None or not math.isfinite(m[n]))]
+    bad += [n for n in names if n.startswith("acc_") and m.get(n) is not None
+            and math.isnan(m[n])]
+    if missing or bad:
+        raise ngspice.BenchError(f"{source}: measurements missing {missing[:6]} "
+                                 f"({len(missing)}), not a number {bad[:6]} ({len(bad)})")
 
 
 def neighbours(level):
     """References on either side of a level: level k lies between ref k-1..k and k..k+1."""
     return [REFS[i] for i in (level - 1, level) if 0 <= i < len(REFS)]
-
-
-def slowest(values):
-    """Access time of a set of bits or reads: the slowest one."""
-    return max(values)
-
-
-def highest(values):
-    """Energy of a set of reads: the costliest one."""
-    return max(values)
-
-
-def smallest(values):
-    """Margin over seeds, reads and references: the smallest one."""
-    return min(values)
-
-
-def margin(results, sigma):
-    """Smallest level-to-reference gap minus 3 sigma of that reference's comparator offset, over
-    every seed's reads (V); sigma maps reference -> V."""
-    return smallest(g - 3 * sigma[r] for res in results for rd in res["reads"]
-                    for r, g in rd["gaps"].items())
 
 
 def errors_over_seeds(results):
@@ -292,8 +300,10 @@ def word_energy(m, k, ref, controls, data_columns):
     return data_columns * (vdd_read - vdd_ref + comparators) + vdd_ref + drivers
 
 
-def analyse(m, sch, levels, vdd, controls, data_columns):
-    """Per-read results and the figures of one run, from its .meas results `m`."""
+def analyse(m, sch, levels, vdd, controls, data_columns, source="read bench"):
+    """Per-read results and the figures of one run, from its .meas results `m` (every one the
+    deck makes must be there: needed(); `source` names the log in a run error)."""
+    needed(m, sch, levels, controls, source)
     reads = []
     for i, a in enumerate(sch.addresses):
         lvl = levels[i]
@@ -305,11 +315,11 @@ def analyse(m, sch, levels, vdd, controls, data_columns):
         # a bit that latched only in a later read counts its whole delay; one that never did
         # (its .meas failed) makes the read's access infinite
         acc = [math.inf if m[f"acc_{i}_{b}"] is None else 1e9 * m[f"acc_{i}_{b}"]
-               for b in BITS if f"acc_{i}_{b}" in m]
+               for j, b, _ in toggles(levels) if j == i]
         reads.append(dict(address=a, level=lvl, want=GRAY_OF_LEVEL[lvl], got=got,
                           v_dl=v["dl"], refs={r: v[f"ref_{r}"] for r in REFS},
                           gap=min(gaps.values()), gaps=gaps,
-                          access=slowest(acc) if acc else None,
+                          access=max(acc) if acc else None,
                           energy=word_energy(m, i, sch.ref_only, controls, data_columns),
                           energy_by_supply={s: m[f"e_{i}_{s}"] for s in
                                             supplies(controls) + ["in"]}))
@@ -319,7 +329,7 @@ def analyse(m, sch, levels, vdd, controls, data_columns):
         reads=reads,
         errors=sum(r["got"] != r["want"] for r in reads),
         gap_min=min(r["gap"] for r in reads),
-        access=slowest(timed) if timed else None,
-        e_word=highest([r["energy"] for r in reads]),
+        access=max(timed) if timed else None,                 # the slowest read
+        e_word=max(r["energy"] for r in reads),                # the costliest read
         e_ref_vdd=m[f"e_{sch.ref_only}_vdd"],
     )

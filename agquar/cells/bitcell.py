@@ -11,21 +11,19 @@ def width(level, sizes):
     return None if level == 0 else sizes["cell"]["w"][level]
 
 
-def device(level, row, col, sizes, w_override=None):
+def device(level, row, col, sizes):
     if level == 0:
         return None
-    w = w_override if w_override is not None else width(level, sizes)
-    return Device(f"cell_r{row}_c{col}", "nfet_01v8_lvt", w, sizes["cell"]["l"],
+    return Device(f"cell_r{row}_c{col}", "nfet_01v8_lvt", width(level, sizes), sizes["cell"]["l"],
                   d=f"bl{col}", g=f"wl{row}", s="vss", b="vss")
 
 
-def array(levels, sizes, w_override=None):
-    """All cells of a level map levels[row][col]; w_override maps (row, col) -> W (fault planting)."""
-    w_override = w_override or {}
+def array(levels, sizes):
+    """All cells of a level map levels[row][col]."""
     out = []
     for col in range(len(levels[0])):
         for row in range(len(levels)):
-            dev = device(levels[row][col], row, col, sizes, w_override.get((row, col)))
+            dev = device(levels[row][col], row, col, sizes)
             if dev:
                 out.append(dev)
     return out

@@ -34,10 +34,10 @@ def data_column(cols, sizes, line="dl"):
     return devs
 
 
-def reference(ref, sizes, w_scale=1.0):
-    """One reference branch: its line is ref_<ref>; w_scale plants the doubled-W fault."""
+def reference(ref, sizes):
+    """One reference branch: its line is ref_<ref>."""
     line, rbl, s = f"ref_{ref}", f"rbl_{ref}", sizes["ref"][ref]
-    cell = Device(f"ref_{ref}_cell", "nfet_01v8_lvt", round(s["w"] * w_scale, 3), s["l"],
+    cell = Device(f"ref_{ref}_cell", "nfet_01v8_lvt", s["w"], s["l"],
                   d=rbl, g="rwl", s="vss", b="vss")
     return [load(f"ref_{ref}", line, sizes), precharge(f"ref_{ref}", line, sizes),
             mux(f"ref_{ref}", line, rbl, "vdd", sizes), cell]

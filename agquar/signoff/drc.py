@@ -70,7 +70,10 @@ def _klayout(gds: Path, top: str, rundir: Path, kit: dict, threads: int):
         raise ToolError(f"klayout: DRC deck did not finish (no report or ERROR in log); "
                            f"log {logp}")
     db = rdb.ReportDatabase("")
-    db.load(str(report))
+    try:
+        db.load(str(report))
+    except Exception as exc:          # klayout raises its own RuntimeError on a bad file
+        raise ToolError(f"klayout: DRC report {report} unreadable ({exc}); log {logp}") from None
     ncat = sum(1 for _ in db.each_category())
     if ncat < MIN_KLAYOUT_CATEGORIES:
         raise ToolError(f"klayout: the deck ran only {ncat} rule categories (switches "
@@ -101,20 +104,44 @@ puts "{MAGIC_DONE}"
 quit -noprompt
 """
     log, dt = run_magic(script, rundir, "magic_drc", kit)
+    rules, total = parse_magic_log(log, rundir / "magic_drc.log")
+    return rules, total, dt
+
+
+def parse_magic_log(log: str, logp) -> tuple[dict, int]:
+    """(rule -> error-box count, Magic's listall total) from the script's AGQUAR_DRC_ lines.
+    A rule line that does not parse, or a total that is missing, empty, not a whole number
+    or given twice, is a run error (ToolError naming the log and line): never a count of 0."""
     rules: dict[str, int] = {}
     total = None
-    for line in log.splitlines():
-        if line.startswith("AGQUAR_DRC_RULE\t"):
-            _, n, why = line.split("\t", 2)
-            m = _RULE.search(why)
-            key = m.group(1) if m else why.strip()
-            rules[key] = rules.get(key, 0) + int(n)
-        elif line.startswith("AGQUAR_DRC_TOTAL\t"):
-            val = line.split("\t", 1)[1].strip()
-            total = int(val) if val else 0
+    for no, line in enumerate(log.splitlines(), 1):
+        if line.startswith("AGQUAR_DRC_RULE"):
+            parts = line.split("\t", 2)
+            if len(parts) != 3 or not parts[1].strip().isdigit() or not parts[2].strip():
+                raise ToolError(f"magic: unparsed DRC rule line {logp}:{no}: {line!r}")
+            m = _RULE.search(parts[2])
+            key = m.group(1) if m else parts[2].strip()
+            rules[key] = rules.get(key, 0) + int(parts[1])
+        elif line.startswith("AGQUAR_DRC_TOTAL"):
+            val = line.split("\t", 1)[1].strip() if "\t" in line else ""
+            if not val.isdigit():
+                raise ToolError(f"magic: DRC total {val!r} is not a count, {logp}:{no}")
+            if total is not None:
+                raise ToolError(f"magic: two DRC totals in the log, {logp}:{no}")
+            total = int(val)
     if total is None:
-        raise ToolError(f"magic: no DRC total in log {rundir / 'magic_drc.log'}")
-    return rules, total, dt
+        raise ToolError(f"magic: no DRC total in log {logp}")
+    if (total > 0) != (sum(rules.values()) > 0):
+        # the figure is the box count: a total with no box listed (or boxes under a total of 0)
+        # means the listing is incomplete, and a 0 figure would pass what Magic found
+        raise ToolError(f"magic: DRC total {total} but {sum(rules.values())} error boxes "
+                        f"listed; log {logp}")
+    return rules, total
+
+
+def is_clean(klayout: dict, magic: dict, magic_total: int) -> bool:
+    """Clean only when each deck on its own says 0: a violation in either fails the block."""
+    return sum(klayout.values()) == 0 and sum(magic.values()) == 0 and magic_total == 0
 
 
 def run_drc(gds, top: str, rundir, threads: int = 1) -> DrcResult:
@@ -129,7 +156,7 @@ def run_drc(gds, top: str, rundir, threads: int = 1) -> DrcResult:
     # boxes (drc listall why) count it once: the figure is the box count, and either count
     # above zero fails.
     mg_boxes = sum(mg.values())
-    res = DrcResult(clean=(kl_total == 0 and mg_total == 0 and mg_boxes == 0),
+    res = DrcResult(clean=is_clean(kl, mg, mg_total),
                     klayout=kl, magic=mg, klayout_total=kl_total, magic_total=mg_boxes,
                     klayout_categories=ncat,
                     runtime_s={"klayout": round(t_kl, 2), "magic": round(t_mg, 2)},

@@ -6,8 +6,10 @@
 Outputs in RUNDIR:
   <top>_lvs.spice     hierarchical, `ext2spice lvs`: devices only, for netgen.
   <top>_pex.spice     flat, for benches: devices + every coupling/ground C (cthresh 0) and,
-                      when Magic's extresist ran, the series R of each labelled net (pex_kind
-                      "RC"; else "C"). Also <top>_pex_c.spice (C only) and, if made,
+                      with extresist (the default), the series R of each labelled net
+                      (pex_kind "RC"); with rc=False (--no-r) C only (pex_kind "C").  An
+                      extresist that fails is an ExtractError: the C-only netlist never
+                      stands in for the R+C one. Also <top>_pex_c.spice (C only) and, if made,
                       <top>_pex_rc.spice (the same file as <top>_pex.spice when kind is RC).
                       Magic's R+C netlist holds every R-extracted net's coupling C twice; it is
                       rewritten to hold it once (count_c_once), and each net's total C must then
@@ -218,7 +220,7 @@ def fix_pex(text: str, flat_name: str, top: str, kind: str) -> tuple[str, int, i
            "* w/l/pd/ps in um, ad/as in um^2: scaled by the kit models' .option scale=1.0u;",
            "* C with explicit unit (f = fF), R in ohm: not scaled. Load sky130.lib.spice."]
     n_c = n_r = 0
-    for line in _logical_lines(text):
+    for i, line in enumerate(_logical_lines(text)):
         if re.match(r"\s*\.option\s+scale", line, re.I):
             raise ExtractError("Magic wrote .option scale (ext2spice scale on?): units would "
                                "clash with the kit models")
@@ -229,11 +231,16 @@ def fix_pex(text: str, flat_name: str, top: str, kind: str) -> tuple[str, int, i
         if "$" in line:
             line = line.split("$", 1)[0].rstrip()
         w = line.split()
-        if w and w[0][0] in "cC" and len(w) >= 4:
-            if spice_value(w[3]) == 0.0:
+        if w and w[0][0] in "cC":
+            if len(w) < 4:
+                _unparsed(i, line)
+            if _value_of(w, i, line) == 0.0:
                 continue
             n_c += 1
-        elif w and w[0][0] in "rR" and len(w) >= 4:
+        elif w and w[0][0] in "rR":
+            if len(w) < 4:
+                _unparsed(i, line)
+            _value_of(w, i, line)
             n_r += 1
         out.append(line)
     return "\n".join(out) + "\n", n_c, n_r
@@ -256,11 +263,26 @@ def _fmt_f(value: float) -> str:
 
 
 def _caps(lines: list[str]):
-    """(line index, name, node a, node b, value in F) of each capacitor line."""
+    """(line index, name, node a, node b, value in F) of each capacitor line.  A capacitor line
+    that does not parse (fewer than four tokens, a value that is no number) is an ExtractError
+    naming the line: a C dropped from the sums would pass the C check by its absence."""
     for i, line in enumerate(lines):
         w = line.split()
-        if len(w) >= 4 and w[0][0] in "cC":
-            yield i, w[0], w[1], w[2], spice_value(w[3])
+        if w and w[0][0] in "cC":
+            if len(w) < 4:
+                _unparsed(i, line)
+            yield i, w[0], w[1], w[2], _value_of(w, i, line)
+
+
+def _value_of(w: list[str], i: int, line: str) -> float:
+    try:
+        return spice_value(w[3])
+    except ValueError:
+        _unparsed(i, line)
+
+
+def _unparsed(i: int, line: str):
+    raise ExtractError(f"netlist line {i + 1} (logical) does not parse as R or C: {line!r}")
 
 
 def count_caps(text: str) -> int:
@@ -276,7 +298,8 @@ def count_c_once(rc_text: str, ground: str | None = None, stats: dict | None = N
     area weights: every resistor node gets a cap to ground (the substrate node, `vss` here), and
     the share of the main node is added to its own grounded cap (the `rnode` caps of N in
     ext_pex/*.res.ext, main node included, sum to N's coupling C). ext2spice then writes those
-    caps *and* keeps the original coupling caps on the main node (open Magic issue #550), so N's
+    caps *and* keeps the original coupling caps on the main node (reported upstream, still
+    open: github.com/RTimothyEdwards/magic/issues/550), so N's
     coupling C is in the netlist twice: once as coupling, once as ground C. Measured on the
     slice: net dl 56.0 fF in the C-only netlist, 89.5 fF in the R+C one.
 
@@ -397,6 +420,9 @@ def check_c_once(c_text: str, rc_text: str, tol: float,
     there); they are listed only if the two totals differ by C_FLOOR or more (e.g. a net the
     C-only netlist lacks). The nets let through on the floor are appended to `skipped`."""
     c_tot, rc_tot = net_totals(c_text), net_totals(rc_text)
+    if not c_tot or not rc_tot:
+        raise ExtractError(f"C check: no capacitor in the "
+                           f"{'C-only' if not c_tot else 'R+C'} netlist: nothing to compare")
     bad = []
     for n in sorted(set(c_tot) | set(rc_tot)):
         c, r = c_tot.get(n, 0.0), rc_tot.get(n, 0.0)
@@ -497,10 +523,14 @@ def run_extract(gds, top: str, rundir, ports: list[str] | None = None, pex: bool
                         f"netlist by more than {TOLERANCES['extraction_c']:.0%}; worst: {worst}")
                 final, kind, n_c = rtext, "RC", n_c_rc
             else:
-                msg = next((l for l in log.splitlines() if "AGQUAR_PEX_RC_FAILED" in l), "")
-                notes.append(f"extresist failed, pex is C only: {msg.strip()}")
+                # the C-only netlist must not stand in for the R+C one: the benches would run
+                # without wire R and report figures as if extracted with it
+                msg = next((l for l in log.splitlines() if "AGQUAR_PEX_RC_FAILED" in l),
+                           "no AGQUAR_PEX_RC_DONE")
                 if pex_rc.exists():
                     pex_rc.unlink()
+                raise ExtractError(f"magic: extresist made no R+C netlist ({msg.strip()}); "
+                                   f"log {logp}")
         pex_p.write_text(final)
     res = ExtractResult(top=top, lvs_spice=str(lvs_p),
                         pex_spice=str(pex_p) if pex else None, pex_kind=kind,

@@ -163,7 +163,7 @@ def _two_terminal(path, line: _Line, kind: str) -> tuple[str, str, float, str]:
     got = _value(w[3])
     if got is None:
         raise _fail(path, line, f"{kind} value is not a number")
-    if got[0] < 0 or (kind == "resistor" and got[0] == 0):
+    if not 0 <= got[0] < float("inf") or (kind == "resistor" and got[0] == 0):
         raise _fail(path, line, f"{kind} value out of range")
     return w[1].lower(), w[2].lower(), got[0], got[1]
 

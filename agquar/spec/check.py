@@ -6,13 +6,14 @@ A figures file is {"run_id", "image_sha256", "form", "figures": [{"row", "corner
 "on", "source"}]}, written by one flow run (agquar/flow.py); the manifest names the run the check
 is for, and a file from another run or another image is refused.
 
-Rules (the brief's and the developers' brief's):
-- every limit equals the brief's figure; a spec that differs is refused, whatever reason it gives;
+Rules (the client's statement of work and the project's):
+- every limit equals the specification's figure (the row's `spec`); a limit that differs is
+  refused, whatever reason it gives;
 - a binding row passes only when every required corner has a figure, measured on an object the row
   accepts, inside its limit; a figure of None is "not measured" and never passes;
 - a binding row that does not pass must stand on the not-yet-met list, and one that passes must
   not (take it off); a stretch row stands there until it is measured;
-- every block, bench, deliverable and image of the brief (spec `inventory`) whose files do not
+- every block, bench, deliverable and image of the specification (`inventory`) whose files do not
   exist stands on the list.
 Exit status: 0 when all of that holds, 1 when it does not, 2 when the input is unusable (a bad
 spec, list or figures file, or figures from another run or image).
@@ -31,6 +32,10 @@ SPEC = HERE / "spec.yaml"
 NOT_YET_MET = HERE / "not_yet_met.yaml"
 SENSES = ("max", "min")
 KINDS = ("binding", "stretch", "design")
+# The keys a row may carry (spec.yaml's header says what each means); `spec` is the
+# specification's figure, which every limit equals.
+ROW_KEYS = {"what", "spec", "limit", "derive", "unit", "sense", "corners", "short", "kind",
+            "measured_on"}
 
 
 class SpecError(Exception):
@@ -50,7 +55,7 @@ def load_spec(path=SPEC, sizes=None):
 def design_limit(spec, rid, row, sizes=None):
     """A design row's limit, derived where its `derive` says: {sizes: [section, key], divide: n}
     (a design size over n) or {spec: [section, key]} (a bench value of the spec).  It is not the
-    brief's: such a row holds a block to the figure its design rests on (brief: null)."""
+    specification's: such a row holds a block to the figure its design rests on (spec: null)."""
     d = row.get("derive") or {}
     try:
         if "sizes" in d:
@@ -69,14 +74,21 @@ def design_limit(spec, rid, row, sizes=None):
 
 
 def check_row(spec, rid, row):
-    """A limit never changes: it equals the brief's figure (a design row has no brief figure: its
-    limit is derived, design_limit).  Sense, kind and objects are known."""
+    """A limit never changes: it equals the specification's figure (a design row has none: its
+    limit is derived, design_limit).  Sense, kind and objects are known, and every key is one
+    of ROW_KEYS, `spec` among them."""
     if row.get("kind") == "design":
-        if row.get("brief") is not None:
-            raise SpecError(f"{rid}: a design row has no brief figure (brief: null)")
-    elif row.get("limit") != row.get("brief"):
-        raise SpecError(f"{rid}: limit {row.get('limit')} differs from the brief's figure "
-                        f"{row.get('brief')}: every limit equals the brief's figure")
+        if row.get("spec") is not None:
+            raise SpecError(f"{rid}: a design row has no specification figure (spec: null)")
+    elif row.get("limit") != row.get("spec"):
+        raise SpecError(f"{rid}: limit {row.get('limit')} differs from the specification's "
+                        f"figure {row.get('spec')} (spec): every limit equals the "
+                        f"specification's figure")
+    unknown = sorted(set(row) - ROW_KEYS)
+    if unknown or "spec" not in row:
+        what = f"unknown keys {unknown}" if unknown else "no `spec` key"
+        raise SpecError(f"{rid}: {what}; a row holds only {sorted(ROW_KEYS)}, the "
+                        f"specification's figure under `spec`")
     if row.get("sense") not in SENSES or row.get("kind") not in KINDS:
         raise SpecError(f"{rid}: sense {row.get('sense')!r} / kind {row.get('kind')!r} unknown")
     unknown = set(accepted_objects(spec, row)) - set(spec["objects"])
@@ -175,6 +187,8 @@ def load_figures(paths, manifest):
             if data.get(key) != manifest.get(key):
                 raise SpecError(f"{p}: {key} {data.get(key)!r} is not this run's "
                                 f"({manifest.get(key)!r}): figures from another run or image")
+        if not isinstance(data["figures"], list):
+            raise SpecError(f"{p}: figures is not a list")
         figs += data["figures"]
     return figs
 
@@ -186,11 +200,39 @@ class RowResult:
     lines: list = field(default_factory=list)   # (corner, value, on, counted)
 
 
+def check_figure(spec, f):
+    """A figure the checker can judge: a known row, a corner, an `on` stamp naming one of the
+    spec's objects, and a value that is a number or None (not measured).  Anything else is a run
+    error (SpecError): a figure whose object is lost would count or not count by accident (the
+    pattern row counts only on array16), and NaN compares false both ways."""
+    if not isinstance(f, dict):
+        raise SpecError(f"figure {f!r} is not a record")
+    src = f.get("source")
+    if f.get("row") not in spec["rows"]:
+        raise SpecError(f"figure for unknown row {f.get('row')!r} from {src}")
+    if not isinstance(f.get("corner"), str) or not f["corner"]:
+        raise SpecError(f"{f['row']}: figure from {src} names no corner ({f.get('corner')!r})")
+    if f.get("on") not in spec["objects"]:
+        raise SpecError(f"{f['row']} at {f['corner']}: figure from {src} is measured on "
+                        f"{f.get('on')!r}, not one of the spec's objects {sorted(spec['objects'])}")
+    v = f.get("value", "absent")
+    if v is None:
+        return
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or v != v:
+        raise SpecError(f"{f['row']} at {f['corner']}: figure from {src} has value {v!r}, "
+                        f"not a number or null (not measured)")
+    row = spec["rows"][f["row"]]
+    # an infinite figure is allowed only on the failing side (a latch that never turns has an
+    # infinite decision time); one on the passing side says a measurement went wrong
+    if v in (float("inf"), float("-inf")) and (v > 0) == (row["sense"] == "min"):
+        raise SpecError(f"{f['row']} at {f['corner']}: figure from {src} is {v} on the "
+                        f"passing side of a {row['sense']} row: no measurement gives that")
+
+
 def evaluate(spec, figures, form="short"):
     by_row = {}
     for f in figures:
-        if f["row"] not in spec["rows"]:
-            raise SpecError(f"figure for unknown row {f['row']!r} from {f.get('source')}")
+        check_figure(spec, f)
         by_row.setdefault(f["row"], []).append(f)
     return [row_result(spec, rid, row, by_row.get(rid, []), form)
             for rid, row in spec["rows"].items()]
@@ -269,7 +311,7 @@ def _fmt(x):
 
 
 def report(spec, results):
-    out = ["| row | corner | on | measured | limit | brief | unit | margin | status |",
+    out = ["| row | corner | on | measured | limit | spec | unit | margin | status |",
            "|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         row = spec["rows"][r.rid]
@@ -282,7 +324,7 @@ def report(spec, results):
             else:
                 st = "ok" if passes(row, value) else "MISS"
             out.append(f"| {r.rid} | {corner} | {on or '-'} | {_fmt(value)} | {row['sense']} "
-                       f"{_fmt(row['limit'])} | {_fmt(row['brief'])} | {row['unit']} | "
+                       f"{_fmt(row['limit'])} | {_fmt(row['spec'])} | {row['unit']} | "
                        f"{_fmt(margin(row, value))} | {st} |")
     return "\n".join(out)
 

@@ -1,11 +1,12 @@
-# THE one list of what is not met or not built yet (brief: no release while it holds an entry).
+# THE one list of what is not met or not built yet (the statement of work: no release while it
+# holds an entry).
 # CI prints it.  Each entry names a spec row (`row:`) or an inventory item of spec.yaml (`item:`)
 # and says why, with the best figure and its corner where one was measured.
 # agquar/spec/check.py fails CI when a binding row misses and is not here, when a row here passes
 # now (take it off), and when an item's files do not exist and it is not here.
 
 # ---- rows measured short of their limit (figures: reports/long.md, the long form) ----
-- {row: pattern_errors, why: "counts only on the 16x16 array, not built yet; the 4x2 slice reads every word right at all nine corners (no mismatch, R+C, drawn drivers)"}
+- {row: pattern_errors, why: "counts only on the 16x16 array, not built yet; the 4x2 slice reads every word right at all nine corners (long form, run b9f8c5a95733: no mismatch, R+C, drawn drivers)"}
 - {row: mc_read_errors, why: "slice, long form (run b9f8c5a95733: 9 corners, 40 seeds): 2 wrong reads of 320 at ss/125, none at the other 8 corners; the lines have not settled at the sense instant there: with sae 3.5 ns after the word line instead of 1.8 (what-if late_sense, run 958d1eef3a3f) ss/125 and tt/125 read all 40 seeds right (docs/comparators.md); replica-timed sense enable not built yet"}
 - {row: margin, why: "slice, in situ, long form (run b9f8c5a95733, 40 seeds): -2.1 mV at ss/125 and 17.6 mV at tt/125, 28-59 mV elsewhere; worst pair ref_r01 reading level 0 at every corner but tt/-40 (ss/125: smallest gap 47.6 mV, mean offset -18.0, sigma 10.6 mV); 8 of 240 ss/125 trip points sit at an end of the +-32 mV bisection bracket. Sensed 3.5 ns after the word line (what-if late_sense, run 958d1eef3a3f): 36.4 mV at ss/125, 48.4 at tt/125, so the lines have not settled at 1.8 ns; replica-timed sense enable not built yet"}
 - {row: energy_per_word, why: "slice, every supply counted, long form (run b9f8c5a95733): 15.9 pJ (ss/125) to 21.7 pJ (ff/-40), a miss at all nine corners; the comparators' preamps (biased while rwl is on), the two-stage sae chain and the 1.8 ns wait from word line to sae added about 6-10 pJ to the 11.1 pJ the previous comparators took at ff/-40 (run e20e614bfde8); the word line stays on a fixed time (replica-timed sense enable not built yet)"}
@@ -20,7 +21,7 @@
 # ---- stretch rows: measured and printed, not measured yet ----
 - {row: area_saving, why: "stretch: needs the 16x16 array and a one-bit-per-cell build of the same generator"}
 - {row: read_at_1v0, why: "stretch: 1.0 V read bench not built yet"}
-# ---- blocks, benches, deliverables and images of the brief not built yet ----
+# ---- blocks, benches, deliverables and images of the specification not built yet ----
 - {item: array_16x16, why: "only the 4x2 slice is drawn"}
 - {item: row_decoder, why: "the slice's word lines are driven by drawn inverter chains from bench logic inputs; no address decoder yet"}
 - {item: wake_sequencer, why: "no Verilog control yet"}

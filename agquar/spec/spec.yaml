@@ -1,6 +1,6 @@
 # The client's table of figures (../shared/brief.md), as data.  One source of truth for every limit.
-#   brief       : the brief's figure, printed beside the limit
-#   limit       : the limit in force; it equals the brief's figure and never changes (the
+#   spec        : the specification's figure (the client's table), printed beside the limit
+#   limit       : the limit in force; it equals the specification's figure and never changes (the
 #                 first-milestone hand analysis, docs/hand_analysis.md, revised none)
 #   sense       : max (measured <= limit) or min (measured >= limit)
 #   corners     : where the row is checked; "pvt" = every process x temperature in the long form
@@ -14,7 +14,7 @@ supply_v: 1.2
 processes: [tt, ss, ff]
 temperatures_c: [-40, 27, 125]
 typical_corner: [tt, 27]
-# The brief's two extremes: slow and cold, fast and hot.
+# The specification's two extremes: slow and cold, fast and hot.
 extreme_corners: [[ss, -40], [ff, 125]]
 # CI's short form of every bench: typical, the two extremes, and the corner where each binding row
 # was worst in the last long run (reports/long.md; tests/test_bench_config.py holds the two equal).
@@ -28,24 +28,29 @@ cmp_short_corners: [[tt, 27], [ss, 125], [ff, -40]]
 # Interconnect corner paired with each device corner for post-extraction benches: slow devices see
 # the largest wire R and C, fast devices the smallest.  The factors scale Magic's (nominal)
 # extraction; they come from the kit's OpenRCX tables (libs.tech/openlane/rules.openrcx.sky130A.
-# {min,nom,max}.calibre): met1/met2 total C at minimum pitch spans 0.89-0.92x and 1.07-1.13x of
-# nominal, metal R 0.75x and 1.33x.
+# {min,nom,max}.calibre), and tests/test_spec_source.py computes them again from those files: c
+# is the mean over met1 and met2 (over substrate, at minimum pitch) of total C (coupling +
+# fringe) against nominal, to one decimal (0.90 and 1.08); r is met1's R against nominal, to two
+# decimals (0.747 and 1.329).
 rc_corners: {tt: nom, ss: max, ff: min}
 rc_scale:
   nom: {c: 1.0, r: 1.0}
   max: {c: 1.1, r: 1.33}
   min: {c: 0.9, r: 0.75}
 monte_carlo: {seeds_long: 40, seeds_short: 8, first_seed: 1}
-# Bench values of the comparator rows: the input overdrive of the decision-time bench (the
-# issue's 5 mV), which is also the kickback row's limit (docs/comparators.md: a kick on the lines
+# Bench values of the comparator rows: the input overdrive of the decision-time bench (5 mV, the
+# comparator design's choice), which is also the kickback row's limit (docs/comparators.md: a kick on the lines
 # larger than the overdrive the comparators must resolve could reverse such a decision).
 comparator: {overdrive_mv: 5}
-# How closely a measurement must agree with its check (the measuring issue):
+# How closely a measurement must agree with its check:
 #   extraction_c: each net's total C in the R+C netlist against the C-only netlist (relative)
-#   crosscheck  : each reported figure against its independent hand-written deck (relative to
-#                 the larger of the two figures and the row's limit; counts must be equal)
+#   crosscheck  : each reported figure against its cross-check deck (agquar/benches/xcheck;
+#                 relative to the larger of the two figures and the row's limit; counts must be
+#                 equal).  The statement of work sets the Liberty rows' tolerance as this
+#                 check's: their spec figure (10 %) is this value (tests/test_spec_source.py
+#                 holds them equal)
 tolerances: {extraction_c: 0.05, crosscheck: 0.10}
-# What a figure is measured on.  The brief's pattern test reads the 16x16 array.
+# What a figure is measured on.  The specification's pattern test reads the 16x16 array.
 objects:
   slice: 4x2-cell slice (agquar/array/slice.py)
   array16: 16x16-cell array with row decoder and column mux
@@ -54,7 +59,7 @@ rows:
   # ---- Use case 1: read a programmed image ----
   pattern_errors:
     what: words read back different from the image, extracted 16x16 array, transistor level
-    brief: 0
+    spec: 0
     limit: 0
     unit: words
     sense: max
@@ -64,7 +69,7 @@ rows:
   # ---- Use case 2: wake and read (binding figures) ----
   wake_time:
     what: switch-on to first valid word
-    brief: 200
+    spec: 200
     limit: 200
     unit: ns
     sense: max
@@ -72,7 +77,7 @@ rows:
     kind: binding
   access_time:
     what: "word line to latched data: the word line pin's 50 % (rise) to each output bit's 50 % in its expected direction, slowest bit of the slowest read (.meas in the read bench)"
-    brief: 25
+    spec: 25
     limit: 25
     unit: ns
     sense: max
@@ -80,7 +85,7 @@ rows:
     kind: binding
   energy_per_word:
     what: "energy per 16-bit word read, every supply counted (.meas integrals of -v*i over the read): the array's vdd for 8 data columns sharing the 3 references (8 x (read - reference-only period) + reference-only), the comparators' own supply for 8 data columns (8 x its read energy: 3 comparators a column), plus each drawn control-line driver's own supply (word line, column select, precharge, rwl, sae; sized for the 16x16 array and loaded with its gates and wire) and the drivers' logic inputs; the costliest read"
-    brief: 10
+    spec: 10
     limit: 10
     unit: pJ
     sense: max
@@ -88,7 +93,7 @@ rows:
     kind: binding
   gated_leakage:
     what: supply current with the power switch off
-    brief: 100
+    spec: 100
     limit: 100
     unit: nA
     sense: max
@@ -96,7 +101,7 @@ rows:
     kind: binding
   margin:
     what: "smallest level-to-reference gap minus 3 sigma of comparator offset (40-seed MC), in situ (agquar/benches/insitu.py): for each comparator and neighbouring level, the smallest gap at the sense instant over the seeds, plus the mean in-situ offset in its direction, minus 3 sample sigma of the offsets; each offset is the trip point, found by bisection on a bench-only source in series with the comparator's reference input during a read of the extracted slice, less the gap; the smallest over comparators and levels"
-    brief: 20
+    spec: 20
     limit: 20
     unit: mV
     sense: min
@@ -105,7 +110,7 @@ rows:
     kind: binding
   mc_read_errors:
     what: read errors across the fixed-seed Monte Carlo runs
-    brief: 0
+    spec: 0
     limit: 0
     unit: errors
     sense: max
@@ -114,7 +119,7 @@ rows:
     kind: binding
   cmp_decision_time:
     what: "comparator decision time in the read path (design row): the sae pin's 50 % (rise) to the comparator's latched output 50 %, with its reference shifted to the in-situ trip point -+ the overdrive (nominal devices, C-only extraction of the slice), the slowest comparator and read; a latch that turns late or wrongly counts as infinite.  Limit: the sense window (timing.sae_width) / 1.5"
-    brief: null
+    spec: null
     limit: null
     derive: {sizes: [timing, sae_width], divide: 1.5}
     unit: ns
@@ -124,7 +129,7 @@ rows:
     kind: design
   cmp_kickback:
     what: "comparator kickback on the lines (design row): the largest change of v(dl) - v(ref) during the sense window between a read with sae and the same read without it (nominal devices, C-only extraction), every comparator and read.  Limit: the decision-time bench's overdrive (docs/comparators.md)"
-    brief: null
+    spec: null
     limit: null
     derive: {spec: [comparator, overdrive_mv]}
     unit: mV
@@ -135,7 +140,7 @@ rows:
   # ---- Use case 3: hand-over ----
   liberty_access_error:
     what: Liberty access entry against an independent ngspice run
-    brief: 10
+    spec: 10
     limit: 10
     unit: "%"
     sense: max
@@ -143,7 +148,7 @@ rows:
     kind: binding
   liberty_setup_error:
     what: Liberty setup entry against an independent ngspice run
-    brief: 10
+    spec: 10
     limit: 10
     unit: "%"
     sense: max
@@ -151,7 +156,7 @@ rows:
     kind: binding
   model_level_error:
     what: numpy cell-current model against ngspice, worst level voltage error
-    brief: 15
+    spec: 15
     limit: 15
     unit: "%"
     sense: max
@@ -160,7 +165,7 @@ rows:
   # ---- sign-off gates ----
   drc_errors_klayout:
     what: kit KLayout deck (feol, beol, offgrid, floating_met) on the whole slice
-    brief: 0
+    spec: 0
     limit: 0
     unit: errors
     sense: max
@@ -168,7 +173,7 @@ rows:
     kind: binding
   drc_errors_magic:
     what: Magic drc(full) on the whole slice
-    brief: 0
+    spec: 0
     limit: 0
     unit: errors
     sense: max
@@ -176,7 +181,7 @@ rows:
     kind: binding
   lvs_mismatches:
     what: netgen LVS with pins and device sizes (0 = unique match, no property errors)
-    brief: 0
+    spec: 0
     limit: 0
     unit: mismatches
     sense: max
@@ -185,7 +190,7 @@ rows:
   # ---- Use case 4: proof by failure (1 = the named check caught the planted fault) ----
   fault_level2_as_level1:
     what: one level-2 cell drawn at level-1 width, caught by the pattern test
-    brief: 1
+    spec: 1
     limit: 1
     unit: caught
     sense: min
@@ -193,7 +198,7 @@ rows:
     kind: binding
   fault_mid_ref_double_w:
     what: middle reference doubled in W, caught by the margin row
-    brief: 1
+    spec: 1
     limit: 1
     unit: caught
     sense: min
@@ -201,7 +206,7 @@ rows:
     kind: binding
   fault_bitlines_shorted:
     what: two bitlines shorted in layout, caught by LVS
-    brief: 1
+    spec: 1
     limit: 1
     unit: caught
     sense: min
@@ -209,7 +214,7 @@ rows:
     kind: binding
   fault_net_open:
     what: a net opened in layout, caught by LVS
-    brief: 1
+    spec: 1
     limit: 1
     unit: caught
     sense: min
@@ -217,7 +222,31 @@ rows:
     kind: binding
   fault_poly_spacing:
     what: a poly spacing cut, caught by DRC
-    brief: 1
+    spec: 1
+    limit: 1
+    unit: caught
+    sense: min
+    corners: [[layout, layout]]
+    kind: binding
+  fault_w_past_tolerance:
+    what: one device's drawn W just past netgen's W tolerance, caught by LVS alone (DRC clean)
+    spec: 1
+    limit: 1
+    unit: caught
+    sense: min
+    corners: [[layout, layout]]
+    kind: binding
+  fault_l_past_tolerance:
+    what: one device's drawn L just past netgen's L tolerance, caught by LVS alone (DRC clean)
+    spec: 1
+    limit: 1
+    unit: caught
+    sense: min
+    corners: [[layout, layout]]
+    kind: binding
+  fault_ports_swapped:
+    what: two ports swapped on the schematic's .subckt line, caught by LVS alone (DRC clean)
+    spec: 1
     limit: 1
     unit: caught
     sense: min
@@ -225,7 +254,7 @@ rows:
     kind: binding
   fault_replica_half:
     what: sense-enable replica shortened by half, caught by the access row or the pattern test
-    brief: 1
+    spec: 1
     limit: 1
     unit: caught
     sense: min
@@ -234,7 +263,7 @@ rows:
   # ---- stretch rows: measured and printed, gate nothing ----
   area_saving:
     what: area per bit against a one-bit-per-cell ROM from the same generator, with periphery
-    brief: null
+    spec: null
     limit: null
     unit: "%"
     sense: min
@@ -242,14 +271,14 @@ rows:
     kind: stretch
   read_at_1v0:
     what: words read back wrong at 1.0 V supply
-    brief: 0
+    spec: 0
     limit: 0
     unit: words
     sense: max
     corners: [[tt, 27]]
     kind: stretch
 
-# Everything else the brief asks to be built, each with the files that show it exists
+# Everything else the specification asks to be built, each with the files that show it exists
 # ({process} and {temp} expand over every corner).  An item whose files are missing stands on the
 # not-yet-met list; tests/test_spec_check.py fails if one leaves the list before its files exist.
 inventory:

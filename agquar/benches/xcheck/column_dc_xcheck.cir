@@ -1,5 +1,5 @@
 * agquar cross-check: operating point of the read column, schematic devices, no wire.
-* Hand-written and independent of the flow's column bench: one branch per level (0 = no cell) and
+* Written apart from the flow's column bench: one branch per level (0 = no cell) and
 * the three reference branches, each as the architecture draws it: native load (drain vdd, gate
 * vdd), precharge pfet held off, column-select passgate on the selected bitline (the other one
 * off), the cell on the selected bitline with its word line high and rows-1 level-3 cells with

@@ -1,5 +1,5 @@
 * agquar cross-check: decision time of each comparator in the read path (C-only slice, nominal
-* devices), independent of the flow's (benches/insitu.py): one group of four reads (levels
+* devices), written apart from the flow's (benches/insitu.py): one group of four reads (levels
 * 0..3) with the first pair of each comparator shifted to the trip point the ladder deck found
 * (run.py) + the overdrive, the other pairs unshifted; then - the overdrive; then the second
 * pairs, + and -.  Per read: when sae crosses VDD/2 rising, when t next crosses VDD/2, and t at

@@ -1,5 +1,5 @@
 * agquar cross-check: the comparators' trip points and kickback in the read path of the
-* extracted slice (C only), nominal devices.  Hand-written and independent of the flow's
+* extracted slice (C only), nominal devices.  Written apart from the flow's
 * in-situ bench (benches/insitu.py, which bisects one step a transient):
 * one group = one read of each level, levels 0..3 in order, after the settle time.
 *  1. one group, no shift: the line gap of each pair at the sense instant, and the lines'

@@ -1,6 +1,6 @@
 * agquar cross-check: Monte Carlo read of the C-only extracted slice, all 8 addresses and one
 * reference-only period, per seed (kit <corner>_mm section: setseed, mc_source, tran).
-* Hand-written and independent of the flow's read bench: own stimulus, own measurements.
+* Written apart from the flow's read bench: its own stimulus, its own measurements.
 * Placeholders, each written in braces below (filled by agquar/benches/xcheck/run.py with
 * str.replace):
 *   LIB SECTION TEMP              model library, its section, temperature (C)

@@ -1,5 +1,5 @@
 * agquar cross-check: read of the extracted slice, all 8 addresses and one reference-only period.
-* Hand-written and independent of the flow's read bench: own stimulus, own measurements.
+* Written apart from the flow's read bench: its own stimulus, its own measurements.
 * Placeholders, each written in braces below (filled by agquar/benches/xcheck/run.py with
 * str.replace):
 *   LIB SECTION TEMP              model library, its section, temperature (C)

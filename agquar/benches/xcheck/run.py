@@ -1,17 +1,41 @@
-"""Independent cross-check of every figure the flow reports: hand-written ngspice decks beside this
-file, filled here by plain text replacement, run in batch, measured with their own .meas.
+"""Cross-check of every figure the flow reports: ngspice decks beside this file, written apart from
+the flow's templates and analysis code, filled here by plain text replacement, run in batch and
+measured with their own .meas.
 
     from agquar.benches.xcheck import run as xcheck
     got = xcheck.figures("build/xh", [("tt", 27)], "build/xh/xcheck")
     got[("tt", 27)]["access_ns"], ...
 
-Decks (nothing shared with the flow's templates or its analysis code):
-  read_xcheck.cir        the extracted slice (R+C, at the interconnect corner the spec pairs with
-                         the process) with the 16x16 array's load; 8 reads and one reference-only
-                         period; .meas for the outputs, the word-line to output delay, the line
+What it shares with the flow, and why (everything else - stimulus, measurements, the scaling of
+the extracted netlist to its interconnect corner, the cut of the comparator gates, the trip-point
+method, every reduction - is this module's own):
+  - the flow run's netlists: the extracted slice (R+C and C-only) and the array load
+    (RUN/pex, RUN/array_load.spice): the cross-check measures the design the flow measured;
+  - the specification and the design data: agquar/spec (supply, corners, the interconnect pairs
+    and factors, seeds, tolerances), agquar/design/sizes.yaml (timing, sizes), the image;
+  - model_err_pct: the figure is the column model's own error, so this module calls the model
+    (column_model.predict) and holds it against its own DC deck; the model is what is checked;
+  - margin_mv: formed by this module's own code from the per-seed gaps and trip points the flow
+    measured in situ (RUN/mc/<corner>/insitu.json), not from runs of its own: one ladder deck
+    takes about a minute (tt 27, one core), and a ladder per seed and phase would be 16 decks a
+    corner in the short form (8 seeds), 80 in the long form, far more than the CI time the whole
+    cross-check has.  Its own Monte Carlo reads give no stand-in for the gaps: a gap depends on
+    the read before it, and those reads follow the image, not the in-situ group.  What is
+    checked of the margin: the reduction (gap over seeds,
+    mean and sample sigma of the offsets, the smallest pair), and the flow's nominal trip points
+    against this module's ladder (trip_dev_mv, within TRIP_TOL_MV);
+  - the ladder's centre: each pair's nominal offset from the flow's cmp stage
+    (RUN/cmp/<corner>/result.json) places the short ladder about its trip point; the trip point
+    is this module's own, and a flow offset off by more than the ladder's half span leaves no turn
+    on it (an error).  A ladder wide enough without it would double the in-situ decks' time.
+
+Decks (no template or analysis code of the flow's):
+  read_xcheck.cir        the extracted slice (R+C, scaled here to the interconnect corner the
+                         spec pairs with the process: rc_corner()) with the 16x16 array's
+                         load; 8 reads and one reference-only period; .meas for the outputs, the word-line to output delay, the line
                          voltages at the sense instant and the energy drawn per period from every
                          supply and input.
-  mc_xcheck.cir          the same read on the C-only netlist, kit `<corner>_mm` section, per seed
+  mc_xcheck.cir          the same read on the C-only netlist (its C scaled as above), kit `<corner>_mm` section, per seed
                          `setseed s` / `mc_source` / `tran` (slice first, array load second).
   insitu_xcheck.cir      the comparators in the read path of the C-only slice (their input gates
                          cut from the reference lines here, not by the flow's code), nominal
@@ -44,17 +68,27 @@ Figures (per process / temperature corner):
                  smallest pair; the trip points themselves are held against this module's
                  ladder at nominal (trip_dev_mv, within TRIP_TOL_MV);
   decision_ns    the slowest turn of a comparator's output from the sae pin's 50 %, at the
-                 ladder's trip points -+ the overdrive (insitu_timing_xcheck.cir);
+                 ladder's trip points -+ the overdrive (insitu_timing_xcheck.cir); every pair
+                 must end at t = 1 at + and t = 0 at -, and so turn in one of its two reads
+                 (decision_of(): a pair that never turns is undecided, an error);
   kick_mv        the largest change of v(dl) - v(ref) over each sense window, with sense enable
-                 against without it;
-  model_err_pct  max over levels and references of |model - ngspice| / ngspice.
+                 against without it, over both ladder decks (kick_of());
+  model_err_pct  max over levels and references of |model - ngspice| / ngspice (model_error()).
 
 Agreement rule (agree()): a count (pattern, mc_errors) must be equal; any other figure agrees when
     |flow - xcheck| <= tol * max(|flow|, |xcheck|, floor)
 with tol = conditions.TOLERANCES["crosscheck"].  floor is 0 for figures that stay well away from
 zero (access, energy, gap, model error: a pure relative rule, so a factor of 2, a min for a max
 or a wrong edge shows however small the figure is against its limit) and the row's limit for
-the margin, which crosses zero (20 mV: agreement within 2 mV near zero).
+the margin, which crosses zero (20 mV: agreement within 2 mV near zero).  A figure that is
+missing, not a number or infinite on either side never agrees: an undecided result (a latch
+that never turned, an output that never toggled) is no agreement.
+
+A check that cannot run fails: a missing file, a deck that does not end (`@@ done`), a failed
+or missing measurement (other than the output crossings that may legitimately be absent), a
+value that is not a finite number, a pair with no single turn on the ladder or none at its trip
+point -+ the overdrive: each raises XcheckError naming the file, and main() exits 2 on it
+(1 when a figure disagrees, 0 when every compared figure agrees and at least one was compared).
 
 Every ngspice run is bounded by count (Newton caps in the deck, `stop after N` with N = 100 x
 tstop / step), one thread each, at most len(os.sched_getaffinity(0)) at once; supply, corners,
@@ -75,7 +109,7 @@ import numpy as np
 from ...array.image import GRAY_OF_LEVEL, SPINE, read_image
 from ...design import sizes as sizes_mod
 from ...spec import check, conditions
-from .. import column_model, rc
+from .. import column_model
 
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parents[2]
@@ -133,13 +167,15 @@ def agree(flow, xcheck, floor=None, tol=None, count=False):
     otherwise |flow - xcheck| <= tol * max(|flow|, |xcheck|, |floor|) (floor None: none)."""
     if flow is None or xcheck is None:
         return False
+    try:
+        flow, xcheck = float(flow), float(xcheck)
+    except (TypeError, ValueError):
+        return False
+    if not (np.isfinite(flow) and np.isfinite(xcheck)):
+        return False                           # undecided (a latch that never turned): no agreement
     tol = conditions.TOLERANCES["crosscheck"] if tol is None else tol
     if count:
-        return int(flow) == int(xcheck) and float(flow) == float(xcheck)
-    if flow == xcheck:                         # equal, infinities included (a latch that never turned)
-        return True
-    if not (np.isfinite(flow) and np.isfinite(xcheck)):
-        return False
+        return flow == xcheck and flow == int(flow)
     scale = max(abs(flow), abs(xcheck), abs(floor) if floor is not None else 0.0)
     return abs(flow - xcheck) <= tol * scale
 
@@ -160,7 +196,10 @@ def agree_figure(name, flow, xcheck, spec=None, tol=None):
 # ------------------------------------------------------------------------------ decks
 def fill(name, values):
     """The deck `name` beside this file with every {KEY} of `values` replaced; none may be left."""
-    text = (HERE / name).read_text()
+    try:
+        text = (HERE / name).read_text()
+    except OSError as e:
+        raise XcheckError(f"{HERE / name}: {e.strerror or e}") from None
     for k, v in values.items():
         text = text.replace("{" + k + "}", str(v))
     left = sorted(set(re.findall(r"\{[^{}\n]*[A-Z][A-Z0-9_]+[^{}\n]*\}", text)))
@@ -170,16 +209,28 @@ def fill(name, values):
 
 
 def run_deck(text, rundir, name):
-    """ngspice -b on one deck, one thread; the log, after checking it for every failure sign."""
+    """ngspice -b on one deck, one thread, in its own folder (one folder per worker: the caller's
+    rundir is the job's); the log, after check_log()."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / f"{name}.cir").write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     t = time.monotonic()
-    p = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=rundir, env=env,
-                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    try:
+        p = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=rundir, env=env,
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise XcheckError(f"{rundir / name}.cir: ngspice not found on PATH") from None
     log = p.stdout + "\n" + p.stderr
     (rundir / f"{name}.log").write_text(log)
+    check_log(log, p.returncode, f"{rundir / name}.log")
+    return log, time.monotonic() - t
+
+
+def check_log(log, returncode, where):
+    """Raise XcheckError unless the run exited 0, reached its `@@ done` and shows no failure
+    sign: an analysis stopped (the point cap's "interrupted" included), a solver failure, an
+    error line, or a failed measurement other than the crossings of MAY_FAIL."""
     bad = [w for w in LOG_BAD if w in log]
     for line in log.splitlines():
         w = line.split()
@@ -188,37 +239,77 @@ def run_deck(text, rundir, name):
                 bad.append(line.strip())
         elif line.lstrip().startswith(("Error", "error")):
             bad.append(line.strip())
-    if p.returncode != 0 or bad or "@@ done" not in log:
-        raise XcheckError(f"ngspice failed on {rundir / name}.cir (exit {p.returncode}): "
+    done = any(line.strip() == "@@ done" for line in log.splitlines())
+    if returncode != 0 or bad or not done:
+        raise XcheckError(f"{where}: ngspice run failed (exit {returncode}): "
                           f"{bad[:5] or 'no @@ done'}")
-    return log, time.monotonic() - t
 
 
-_MEAS = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+_MEAS = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)")
+_DECK_MEAS = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+([a-z][a-z0-9_]*)\s", re.I | re.M)
 
 
-def parse_meas(log):
-    """[{measure: value}] per run: a run ends where the next `@@ seed` (or `@@ done`) starts."""
-    runs, cur, seed = [], {}, None
-    for line in log.splitlines():
+def number(text, where):
+    """A finite float, or XcheckError naming `where` (an unparsed or NaN value is no figure)."""
+    try:
+        x = float(text)
+    except (TypeError, ValueError):
+        raise XcheckError(f"{where}: {text!r} is not a number") from None
+    if not np.isfinite(x):
+        raise XcheckError(f"{where}: {text!r} is not a finite number")
+    return x
+
+
+def parse_meas(log, where="log"):
+    """[{measure: value}] per run: a run starts at each `@@ seed` and ends at the next marker
+    (`@@ seed` or `@@ done`); a log without markers before `@@ done` is one run.  A measure line
+    whose value is not a finite number, or a measure given twice in one run, raises; a failed
+    crossing of MAY_FAIL is left out (its absence is what the caller reads)."""
+    runs, cur, seed, opened = [], {}, None, False
+    for k, line in enumerate(log.splitlines(), 1):
         s = line.strip()
         if s.startswith("@@ seed") or s == "@@ done":
-            if cur:
+            if cur or opened:
                 runs.append(dict(cur, _seed=seed))
-            cur = {}
-            seed = int(float(s.split()[2])) if s.startswith("@@ seed") else None
+            cur, opened = {}, s.startswith("@@ seed")
+            seed = int(number(s.split()[2] if len(s.split()) > 2 else "", f"{where}:{k}")) \
+                if opened else None
             continue
         m = _MEAS.match(line)
         if m:
-            cur[m.group(1)] = float(m.group(2))
-    if cur:
+            name, val = m.group(1), m.group(2)
+            if val.lower() == "failed" and MAY_FAIL.match(name):
+                continue
+            if name in cur:
+                raise XcheckError(f"{where}:{k}: measure {name} twice in one run")
+            cur[name] = number(val, f"{where}:{k}: {name}")
+    if cur or opened:
         runs.append(dict(cur, _seed=seed))
+    return runs
+
+
+def measures(log, deck, where, n_runs=None):
+    """parse_meas() of a log, with every .meas of its deck (but the crossings of MAY_FAIL) in
+    every run, and `n_runs` runs when given."""
+    runs = parse_meas(log, where)
+    if n_runs is not None and len(runs) != n_runs:
+        raise XcheckError(f"{where}: {len(runs)} result sets, expected {n_runs}")
+    if not runs:
+        raise XcheckError(f"{where}: no results")
+    want = [n.lower() for n in _DECK_MEAS.findall(deck) if not MAY_FAIL.match(n.lower())]
+    for r in runs:
+        missing = [n for n in want if n not in r]
+        if missing:
+            raise XcheckError(f"{where}: run {r['_seed']}: measures missing {missing[:5]}")
     return runs
 
 
 def subckt_ports(path, name):
     """Ports of `.subckt name` in a netlist file, in file order (continuation lines joined)."""
-    lines = Path(path).read_text().splitlines()
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as e:
+        raise XcheckError(f"{path}: {e.strerror or e}") from None
     for i, line in enumerate(lines):
         w = line.split()
         if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == name:
@@ -290,6 +381,11 @@ def gaps(m, levels):
             for i, lv in enumerate(levels) for r, s in neighbours(lv)]
 
 
+def gap_min_of(m, levels):
+    """The smallest gap of a read run (V): over every read and each reference next to its level."""
+    return min(g for _, _, g in gaps(m, levels))
+
+
 def access_ns(m, bits):
     """Slowest toggling output bit of the slowest read, ns: word line 50 % rising in read i to the
     bit's first 50 % crossing in its expected direction after that.  A bit that does not toggle
@@ -333,7 +429,7 @@ def energy_pj(m):
 def read_figures(m, image=IMAGE):
     levels, bits = expected(image)
     return dict(pattern=pattern_errors(m, bits), access_ns=access_ns(m, bits),
-                energy_pj=energy_pj(m), gap_min_v=min(g for _, _, g in gaps(m, levels)),
+                energy_pj=energy_pj(m), gap_min_v=gap_min_of(m, levels),
                 words=words_read(m), expected=bits, access_late=access_late(m, bits))
 
 
@@ -348,23 +444,61 @@ def pex_files(run):
     return files
 
 
+# values Magic writes for R (ohm) and C (with its unit); the scale letters ngspice reads
+_RC_VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(f|p|n|u|m|k|meg)?$", re.I)
+
+
+def rc_corner(pex, rundir, process):
+    """A copy of the extracted netlist `pex` with every R and C scaled to the interconnect
+    corner the specification pairs with `process` (conditions.RC_CORNERS, RC_SCALE), written
+    here apart from the flow's benches/rc.py.  Every R or C line must read `name node node
+    value` with a plain value; any other form (more tokens, a parameter, an expression, a
+    continuation line) raises, never stays unscaled.  Returns the copy's path."""
+    if process not in conditions.RC_CORNERS:
+        raise XcheckError(f"no interconnect corner paired with process {process!r}")
+    corner = conditions.RC_CORNERS[process]
+    f = conditions.RC_SCALE[corner]
+    out, last_rc, n = [], False, {"r": 0, "c": 0}
+    lines = Path(pex).read_text().splitlines()
+    for k, line in enumerate(lines, 1):
+        w = line.split()
+        kind = w[0][0].lower() if w else ""
+        if kind in "rc" and w:
+            m = _RC_VALUE.match(w[3]) if len(w) == 4 else None
+            if not m:
+                raise XcheckError(f"{pex}:{k}: an R or C line not of the form "
+                                  f"'name node node value': {line.strip()[:80]}")
+            if f[kind] != 1.0:
+                w[3] = f"{float(m.group(1)) * f[kind]:.6g}{m.group(2) or ''}"
+                line = " ".join(w)
+            n[kind] += 1
+        elif kind == "+" and last_rc:
+            raise XcheckError(f"{pex}:{k}: a continuation of an R or C line")
+        last_rc = kind in "rc" and bool(w)
+        out.append(line)
+    if not n["c"]:
+        raise XcheckError(f"{pex}: no C lines to scale")
+    dst = Path(rundir) / f"{Path(pex).stem}_{corner}.spice"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
 def read_job(run, process, temp, rundir):
     f = pex_files(run)
     rd = Path(rundir) / f"read_{process}_{temp}"
-    net = rc.corner_netlist(f["rc"], rd, process)
-    log, secs = run_deck(fill("read_xcheck.cir", read_values(net, f["load"], process, temp)),
-                         rd, "read")
-    runs = parse_meas(log)
-    if len(runs) != 1:
-        raise XcheckError(f"{rd}: {len(runs)} result sets, expected 1")
-    return dict(read_figures(runs[0]), meas=runs[0], seconds=secs)
+    net = rc_corner(f["rc"], rd, process)
+    deck = fill("read_xcheck.cir", read_values(net, f["load"], process, temp))
+    log, secs = run_deck(deck, rd, "read")
+    m = measures(log, deck, rd / "read.log", n_runs=1)[0]
+    return dict(read_figures(m), meas=m, seconds=secs)
 
 
 def mc_job(run, process, temp, seeds, rundir, scale_c=True):
     f = pex_files(run)
     tag = f"mc_{process}_{temp}_s{seeds[0]}-{seeds[-1]}"
     rd = Path(rundir) / tag
-    net = rc.corner_netlist(f["c"], rd, process) if scale_c else f["c"]
+    net = rc_corner(f["c"], rd, process) if scale_c else f["c"]
     vals = read_values(net, f["load"], f"{process}_mm", temp)
     vals.update(SEED_FIRST=seeds[0], SEED_LAST=seeds[-1])
     runs, secs = seeded_run("mc_xcheck.cir", vals, seeds, rd, "mc")
@@ -375,11 +509,15 @@ def seeded_run(deck, vals, seeds, rd, name):
     """Run a deck that loops over consecutive seeds; its .meas results, one dict a seed."""
     if list(seeds) != list(range(seeds[0], seeds[-1] + 1)):
         raise XcheckError(f"seeds must be consecutive: {seeds}")
-    log, secs = run_deck(fill(deck, vals), rd, name)
-    runs = parse_meas(log)
+    text = fill(deck, vals)
+    log, secs = run_deck(text, rd, name)
+    runs = measures(log, text, Path(rd) / f"{name}.log")
     if [r["_seed"] for r in runs] != list(seeds):
         raise XcheckError(f"{rd}: results for seeds {[r['_seed'] for r in runs]}, want {seeds}")
     return runs, secs
+
+
+DC_NAMES = ("l0", "l1", "l2", "l3") + REFS
 
 
 def dc_job(process, temp, rundir):
@@ -393,17 +531,29 @@ def dc_job(process, temp, rundir):
                 **{f"{r.upper()}_{k.upper()}": ref[r][k] for r in REFS for k in ("w", "l")})
     rd = Path(rundir) / f"dc_{process}_{temp}"
     log, secs = run_deck(fill("column_dc_xcheck.cir", vals), rd, "column")
-    runs = parse_meas(log)
-    if len(runs) != 1:
-        raise XcheckError(f"{rd}: {len(runs)} result sets, expected 1")
-    m = runs[0]
+    m = measures(log, "", rd / "column.log", n_runs=1)[0]
+    missing = [k for k in DC_NAMES if k not in m]
+    if missing:
+        raise XcheckError(f"{rd / 'column.log'}: values missing {missing}")
     spice = dict(levels=[m[f"l{k}"] for k in range(4)], refs={r: m[r] for r in REFS})
     model = column_model.predict(s, process, temp)
-    err = {f"l{k}": abs(model["levels"][k] - spice["levels"][k]) / spice["levels"][k]
-           for k in range(4)}
-    err |= {r: abs(model["refs"][r] - spice["refs"][r]) / spice["refs"][r] for r in REFS}
+    err, worst = model_error(model, spice, rd / "column.log")
     return dict(spice=spice, model=dict(levels=model["levels"], refs=model["refs"]),
-                rel_err=err, model_err_pct=100 * max(err.values()), seconds=secs)
+                rel_err=err, model_err_pct=worst, seconds=secs)
+
+
+def model_error(model, spice, where="column"):
+    """({line: |model - ngspice| / ngspice}, the greatest of them in %) over the four levels and
+    the three references; a zero or non-finite voltage on either side raises."""
+    pairs = {f"l{k}": (model["levels"][k], spice["levels"][k]) for k in range(4)}
+    pairs |= {r: (model["refs"][r], spice["refs"][r]) for r in REFS}
+    err = {}
+    for k, (a, b) in pairs.items():
+        a, b = number(a, f"{where}: model {k}"), number(b, f"{where}: ngspice {k}")
+        if b == 0:
+            raise XcheckError(f"{where}: ngspice {k} is 0 V: no relative error")
+        err[k] = abs(a - b) / abs(b)
+    return err, 100 * max(err.values())
 
 
 def _chunks(seq, n):
@@ -416,16 +566,44 @@ def _chunks(seq, n):
     return out
 
 
-def insitu_margin(seeds):
+def insitu_margin(seeds, where="insitu.json"):
     """Margin (mV) from the flow's in-situ seed data [{pair: {gap, offset, side, ...}}]: per pair
-    the smallest gap over the seeds + side x mean offset - 3 sample sigma; the smallest pair."""
-    worst = None
-    for p in seeds[0]:
-        offs = np.array([s[p]["offset"] for s in seeds])
-        side = seeds[0][p]["side"]
-        m = min(s[p]["gap"] for s in seeds) + side * offs.mean() - 3 * offs.std(ddof=1)
-        worst = m if worst is None else min(worst, m)
-    return 1e3 * worst
+    the smallest gap over the seeds + side x mean offset - 3 sample sigma; the smallest pair.
+    At least two seeds, every seed with the same pairs, finite numbers, one side a pair; a trip
+    point the flow marks clipped (at its bracket's end: a bound, not a trip point) is undecided.
+    Each of these raises XcheckError."""
+    if not isinstance(seeds, list) or len(seeds) < 2:
+        raise XcheckError(f"{where}: {len(seeds) if isinstance(seeds, list) else 0} seeds: "
+                          f"a sample sigma needs two or more")
+    pairs = sorted(seeds[0]) if isinstance(seeds[0], dict) else []
+    if not pairs:
+        raise XcheckError(f"{where}: no pairs in the first seed")
+    per_pair = []
+    for p in pairs:
+        gap, offs, sides = [], [], set()
+        for k, s in enumerate(seeds):
+            d = s.get(p) if isinstance(s, dict) else None
+            if not isinstance(d, dict) or set(s) != set(pairs):
+                raise XcheckError(f"{where}: seed {k} lacks pair {p} or has others")
+            if d.get("clipped"):
+                raise XcheckError(f"{where}: seed {k}, pair {p}: the trip point is clipped at "
+                                  f"the bracket's end (undecided)")
+            at = f"{where}: seed {k}, pair {p}"
+            gap.append(number(d.get("gap"), f"{at}: gap"))
+            offs.append(number(d.get("offset"), f"{at}: offset"))
+            sides.add(number(d.get("side"), f"{at}: side"))
+        if len(sides) != 1 or sides - {1.0, -1.0}:
+            raise XcheckError(f"{where}: pair {p}: side {sorted(sides)}, want one of +1, -1")
+        o = np.array(offs)
+        per_pair.append(min(gap) + sides.pop() * o.mean() - 3 * o.std(ddof=1))
+    return 1e3 * min(per_pair)
+
+
+def mc_errors_of(runs, bits):
+    """Pattern errors summed over every seed's read."""
+    if not runs:
+        raise XcheckError("no Monte Carlo reads to count")
+    return sum(pattern_errors(m, bits) for m in runs)
 
 
 def figures(run, wanted, rundir, long=False, jobs=None, image=IMAGE, scale_mc_c=True):
@@ -493,21 +671,38 @@ def figures(run, wanted, rundir, long=False, jobs=None, image=IMAGE, scale_mc_c=
                 note(c, "mc", res["seconds"])
     for c in corners:
         if "margin_mv" in need[c]:
-            f = Path(run) / "mc" / f"{c[0]}_{c[1]}" / "insitu.json"
-            if not f.is_file():
-                raise XcheckError(f"no in-situ Monte Carlo data {f}: run the flow's mc stage")
-            out[c]["margin_mv"] = insitu_margin(json.loads(f.read_text())["seeds"])
+            # the margin rests on the flow's data (module doc): a fault there fails this figure
+            # (None, with its reason under "errors"), not the other figures' runs
+            try:
+                out[c]["margin_mv"] = margin_of_run(run, c)
+            except XcheckError as e:
+                out[c]["margin_mv"] = None
+                out[c].setdefault("errors", {})["margin_mv"] = str(e)
     for c in mc_corners:
         mc[c].sort(key=lambda m: m["_seed"])
+        if [m["_seed"] for m in mc[c]] != list(seeds):
+            raise XcheckError(f"{c}: Monte Carlo reads for seeds {[m['_seed'] for m in mc[c]]}, "
+                              f"want {seeds}")
         if "mc_errors" in need[c]:
-            out[c]["mc_errors"] = sum(pattern_errors(m, bits) for m in mc[c])
+            out[c]["mc_errors"] = mc_errors_of(mc[c], bits)
         out[c]["mc_words"] = {m["_seed"]: words_read(m) for m in mc[c]}
-        out[c]["mc_gap_min_v"] = {m["_seed"]: min(g for _, _, g in gaps(m, levels))
-                                  for m in mc[c]}
+        out[c]["mc_gap_min_v"] = {m["_seed"]: gap_min_of(m, levels) for m in mc[c]}
     wall = time.monotonic() - t0
     for c in corners:
         out[c]["seconds"]["wall_all_corners"] = wall
     return out
+
+
+def margin_of_run(run, corner):
+    """insitu_margin() of RUN/mc/<corner>/insitu.json; a missing or unreadable file raises."""
+    f = Path(run) / "mc" / f"{corner[0]}_{corner[1]}" / "insitu.json"
+    if not f.is_file():
+        raise XcheckError(f"no in-situ Monte Carlo data {f}: run the flow's mc stage")
+    try:
+        seeds = json.loads(f.read_text())["seeds"]
+    except (ValueError, KeyError, TypeError) as e:
+        raise XcheckError(f"{f}: unreadable ({type(e).__name__}: {e})") from None
+    return insitu_margin(seeds, f)
 
 
 def trip_deviation(run, corner, trips):
@@ -516,10 +711,14 @@ def trip_deviation(run, corner, trips):
     f = Path(run) / "cmp" / f"{corner[0]}_{corner[1]}" / "result.json"
     if not f.is_file():
         raise XcheckError(f"no in-situ comparator results {f}: run the flow's cmp stage")
-    flow = json.loads(f.read_text())["pairs"]
-    if set(flow) != set(trips):
+    try:
+        flow = json.loads(f.read_text())["pairs"]
+    except (ValueError, KeyError, TypeError) as e:
+        raise XcheckError(f"{f}: unreadable ({type(e).__name__}: {e})") from None
+    if not trips or set(flow) != set(trips):
         raise XcheckError(f"{f}: pairs {sorted(flow)} differ from the ladder's {sorted(trips)}")
-    return 1e3 * max(abs(flow[p]["trip"] - trips[p]) for p in trips)
+    return 1e3 * max(abs(number(flow[p].get("trip"), f"{f}: {p} trip") - trips[p])
+                     for p in trips)
 
 
 # ------------------------------------------------------------------------------ the flow's side
@@ -531,16 +730,25 @@ def flow_figures(run):
     for stage in sorted({st for _, st, _ in FIGURES.values()}):
         path = run / "figures" / f"{stage}.json"
         if not path.is_file():
-            continue
-        for f in json.loads(path.read_text())["figures"]:
-            if f["row"] in by_row and "/" in str(f["corner"]):
-                p, t = f["corner"].split("/")
-                out[by_row[f["row"]]][(p, int(t))] = f["value"]
+            continue                      # its figures stay missing: each then disagrees
+        try:
+            figs = json.loads(path.read_text())["figures"]
+            for f in figs:
+                if f["row"] in by_row and "/" in str(f["corner"]):
+                    p, t = f["corner"].split("/")
+                    slot = out[by_row[f["row"]]]
+                    if (p, int(t)) in slot:
+                        raise XcheckError(f"{path}: {f['row']} at {f['corner']} twice")
+                    slot[(p, int(t))] = f["value"]
+        except (ValueError, KeyError, TypeError, AttributeError) as e:
+            raise XcheckError(f"{path}: unreadable ({type(e).__name__}: {e})") from None
     for res in (run / "bench").glob("*/result.json"):
         p, t = res.parent.name.split("_", 1)
-        g = json.loads(res.read_text()).get("gap_min")
-        if g is not None:
+        try:
+            g = json.loads(res.read_text()).get("gap_min")
             out["gap_min_v"][(p, int(t))] = g
+        except (ValueError, TypeError, AttributeError) as e:
+            raise XcheckError(f"{res}: unreadable ({type(e).__name__}: {e})") from None
     return out
 
 
@@ -584,11 +792,21 @@ def compare(run, xcheck, spec=None, tol=None):
                 continue
             a, b = fl[k].get(c), figs[k]
             rel = None
-            if a is not None and b is not None and max(abs(a), abs(b)) > 0:
+            if all(isinstance(v, (int, float)) and np.isfinite(v) for v in (a, b)) \
+                    and max(abs(a), abs(b)) > 0:
                 rel = (b - a) / max(abs(a), abs(b))
             rows.append(dict(figure=k, corner=f"{c[0]}/{c[1]}", flow=a, xcheck=b, rel=rel,
-                             agree=agree_figure(k, a, b, spec, tol)))
+                             agree=agree_figure(k, a, b, spec, tol),
+                             error=figs.get("errors", {}).get(k)))
     return rows
+
+
+def verdict(rows):
+    """Exit status of a comparison: 2 when a figure could not be formed (its error) or nothing
+    was compared, 1 when a figure disagrees, 0 when every one agrees."""
+    if not rows or any(r.get("error") for r in rows):
+        return 2
+    return 0 if all(r["agree"] for r in rows) else 1
 
 
 def compare_md(rows):
@@ -598,7 +816,8 @@ def compare_md(rows):
         rel = "-" if r["rel"] is None else f"{100 * r['rel']:+.2f} %"
         a, b = ("-" if v is None else f"{v:.6g}" for v in (r["flow"], r["xcheck"]))
         out.append(f"| {r['figure']} | {r['corner']} | {a} | {b} | {rel} | "
-                   f"{'yes' if r['agree'] else 'NO'} |")
+                   f"{'yes' if r['agree'] else 'NO'}"
+                   f"{' (' + r['error'] + ')' if r.get('error') else ''} |")
     return "\n".join(out) + "\n"
 
 
@@ -617,12 +836,17 @@ def main(argv=None):
     else:
         want = plan()
     rundir = Path(a.run) / "xcheck"
-    got = figures(a.run, want, rundir, long=a.long)
-    rows = compare(a.run, got)
+    try:
+        got = figures(a.run, want, rundir, long=a.long)
+        rows = compare(a.run, got)
+    except XcheckError as e:
+        print(f"error: {' | '.join(l.strip() for l in str(e).splitlines() if l.strip())}")
+        return 2
     for r in rows:
         rel = "-" if r["rel"] is None else f"{100 * r['rel']:+.1f} %"
         print(f"{r['figure']:14s} {r['corner']:7s} flow {r['flow']!s:>12.12} xcheck "
-              f"{r['xcheck']!s:>12.12} {rel:>9s} {'ok' if r['agree'] else 'DISAGREE'}")
+              f"{r['xcheck']!s:>12.12} {rel:>9s} {'ok' if r['agree'] else 'DISAGREE'}"
+              + (f"  error: {r['error']}" if r.get("error") else ""))
     for c, v in got.items():
         secs = {k: round(s, 1) for k, s in v["seconds"].items()}
         print(f"{c[0]}/{c[1]}: seconds {json.dumps(secs)}")
@@ -631,11 +855,7 @@ def main(argv=None):
         Path(a.out).write_text(json.dumps(dict(
             rows=rows, xcheck={f"{c[0]}/{c[1]}": v for c, v in got.items()}), indent=1,
             default=str))
-    return 0 if all(r["agree"] for r in rows) else 1
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())
+    return verdict(rows)
 
 
 # ------------------------------------------------------------------------------ comparators in situ
@@ -722,7 +942,7 @@ def insitu_values(run, process, temp, rundir):
     """Placeholders common to both in-situ decks, the pairs and the read addresses."""
     f = pex_files(run)
     rd = Path(rundir)
-    net = rc.corner_netlist(f["c"], rd, process)
+    net = rc_corner(f["c"], rd, process)
     cut = rd / "slice_cut.spice"
     new_ports = cut_gates(net, cut)
     levels, _ = expected()
@@ -753,21 +973,37 @@ def insitu_job(run, process, temp, rundir, overdrive):
     rd.mkdir(parents=True, exist_ok=True)
     vals, pairs, addresses, t, _ = insitu_values(run, process, temp, rd)
     phase = phase_of(pairs)
-    f = Path(run) / "cmp" / f"{process}_{temp}" / "result.json"
-    centre = {p: d["offset"] for p, d in json.loads(f.read_text())["pairs"].items()} \
-        if f.is_file() else {}
-    gap, trips, kick_mv, secs = {}, {}, None, 0.0
+    centre = ladder_centre(run, (process, temp), [q[0] for q in pairs])
+    gap, trips, kw, kn, secs = {}, {}, {}, {}, 0.0
     for ph in (1, 2):
         mine = [q for q in pairs if phase[q[0]] == ph]
         res = ladder_job(vals, mine, addresses, t, rd, f"ladder{ph}", centre)
         gap.update(res["gaps"])
         trips.update(res["trips"])
-        kick_mv = res["kick_mv"] if kick_mv is None else max(kick_mv, res["kick_mv"])
+        kw.update(res["kw"])
+        kn.update(res["kn"])
         secs += res["seconds"]
     dec = decision_job(vals, pairs, addresses, t, trips, overdrive, rd, phase)
     return dict(gaps=gap, trips=trips, offsets={p: trips[p] - gap[p] for p in trips},
-                kick_mv=kick_mv, decision_ns=dec["decision_ns"], turns=dec["turns"],
+                kick_mv=kick_of(kw, kn, rd), decision_ns=dec["decision_ns"], turns=dec["turns"],
                 seconds=secs + dec["seconds"])
+
+
+def ladder_centre(run, corner, pairs):
+    """{pair: the flow's nominal in-situ offset (V)} from RUN/cmp/<corner>/result.json: where
+    the ladder is placed (module doc).  A missing file or pair, or a value that is not a finite
+    number, raises: no centre defaults to 0."""
+    f = Path(run) / "cmp" / f"{corner[0]}_{corner[1]}" / "result.json"
+    if not f.is_file():
+        raise XcheckError(f"no in-situ comparator results {f}: run the flow's cmp stage")
+    try:
+        flow = json.loads(f.read_text())["pairs"]
+    except (ValueError, KeyError, TypeError) as e:
+        raise XcheckError(f"{f}: unreadable ({type(e).__name__}: {e})") from None
+    missing = [p for p in pairs if p not in flow or "offset" not in flow[p]]
+    if missing:
+        raise XcheckError(f"{f}: no offset for pairs {missing}")
+    return {p: number(flow[p]["offset"], f"{f}: {p} offset") for p in pairs}
 
 
 def ladder_job(vals, pairs, addresses, t, rd, name, centre):
@@ -799,7 +1035,7 @@ def ladder_job(vals, pairs, addresses, t, rd, name, centre):
         return out
     ladder = []
     for p, r, i, _, _ in pairs:
-        ladder.append(f"let xb_{p} = xl_{p} - xr_{p} + ({centre.get(p, 0.0):.6g})")
+        ladder.append(f"let xb_{p} = xl_{p} - xr_{p} + ({centre[p]:.6g})")     # no default
         for g in range(1, ng + 1):
             ladder.append(f"let tmp = xb_{p} + {(g - 1 - lad['khalf']) * lad['dstep_mv'] / 1e3:g}\n"
                           f"set s_{p}_{g} = \"$&tmp\"")
@@ -821,27 +1057,63 @@ def ladder_job(vals, pairs, addresses, t, rd, name, centre):
               LADDER="\n".join(ladder), MEAS_LADDER="\n".join(meas_ladder),
               NOSAE="\n".join(nosae), MEAS_KICK_NOSAE="\n".join(kick("kn")))
     log, secs = run_deck(fill("insitu_xcheck.cir", v1), rd, name)
+    res = ladder_result(log, [q[0] for q in pairs], ng, ksteps, vdd, Path(rd) / f"{name}.log")
+    return dict(res, seconds=secs)
+
+
+def ladder_result(log, pairs, steps_each, ksteps, vdd, where):
+    """Gaps (V), trip points (V) and the kickback samples of `pairs` from a ladder deck's log:
+    every pair needs its gap, `steps_each` ladder steps with a single turn (every step read as
+    t = 0 below every step read as t = 1) and `ksteps` samples with and without sense enable."""
     gap, steps, kw, kn = {}, {}, {}, {}
-    for line in log.splitlines():
+    for k, line in enumerate(log.splitlines(), 1):
         w = line.split()
-        if not w:
+        if not w or not w[0].startswith("@@") or w[0] in ("@@", "@@seed"):
             continue
-        if w[0] == "@@gap":
-            gap[w[1]] = float(w[2]) - float(w[3])
-        elif w[0] == "@@step":
-            steps.setdefault(w[1], []).append((float(w[3]), float(w[4]) > vdd / 2))
-        elif w[0] in ("@@kw", "@@kn"):
-            (kw if w[0] == "@@kw" else kn)[(w[1], int(w[2]))] = float(w[3]) - float(w[4])
+        at = f"{where}:{k}"
+        if w[0] == "@@gap" and len(w) == 4:
+            gap[w[1]] = number(w[2], at) - number(w[3], at)
+        elif w[0] == "@@step" and len(w) == 5:
+            steps.setdefault(w[1], []).append((number(w[3], at), number(w[4], at) > vdd / 2))
+        elif w[0] in ("@@kw", "@@kn") and len(w) == 5:
+            (kw if w[0] == "@@kw" else kn)[(w[1], int(number(w[2], at)))] = \
+                number(w[3], at) - number(w[4], at)
+        else:
+            raise XcheckError(f"{at}: unparsed line {line.strip()[:80]!r}")
     trips = {}
-    for p, *_ in pairs:
-        zeros = [s_ for s_, t1 in steps[p] if not t1]
-        ones = [s_ for s_, t1 in steps[p] if t1]
-        if not zeros or not ones or max(zeros) > min(ones):
-            raise XcheckError(f"{rd}/{name}: pair {p}: no single turn on the ladder "
-                              f"{sorted(steps[p])}")
-        trips[p] = (max(zeros) + min(ones)) / 2
-    return dict(gaps=gap, trips=trips, kick_mv=1e3 * max(abs(kw[k] - kn[k]) for k in kw),
-                seconds=secs)
+    for p in pairs:
+        if p not in gap:
+            raise XcheckError(f"{where}: pair {p}: no gap")
+        if len(steps.get(p, ())) != steps_each:
+            raise XcheckError(f"{where}: pair {p}: {len(steps.get(p, ()))} ladder steps, "
+                              f"want {steps_each}")
+        trips[p] = trip_of(steps[p], f"{where}: pair {p}")
+        for tag, got in (("with", kw), ("without", kn)):
+            n = sum(1 for q, _ in got if q == p)
+            if n != ksteps:
+                raise XcheckError(f"{where}: pair {p}: {n} kickback samples {tag} sense enable, "
+                                  f"want {ksteps}")
+    return dict(gaps=gap, trips=trips, kw=kw, kn=kn)
+
+
+def trip_of(steps, where="ladder"):
+    """The trip point of one ladder [(shift V, t read as 1)]: half way between the largest shift
+    read as t = 0 and the smallest read as t = 1; raises unless the ladder turns once (each
+    side non-empty, every 0 below every 1)."""
+    zeros = [s for s, one in steps if not one]
+    ones = [s for s, one in steps if one]
+    if not zeros or not ones or max(zeros) > min(ones):
+        raise XcheckError(f"{where}: no single turn on the ladder {sorted(steps)}")
+    return (max(zeros) + min(ones)) / 2
+
+
+def kick_of(kw, kn, where="ladder"):
+    """Kickback (mV): the greatest |(dl - ref) with sense enable - (dl - ref) without it| over
+    every pair's samples; both sets must hold the same samples."""
+    if not kw or set(kw) != set(kn):
+        raise XcheckError(f"{where}: kickback samples with and without sense enable differ "
+                          f"({len(kw)} against {len(kn)})")
+    return 1e3 * max(abs(kw[k] - kn[k]) for k in kw)
 
 
 def decision_job(vals, pairs, addresses, t, trips, overdrive, rd, phase):
@@ -871,16 +1143,48 @@ def decision_job(vals, pairs, addresses, t, trips, overdrive, rd, phase):
               POINTS=int(round(POINTS_PER_STEP * vals["GROUP_NS"] / t["step"])),
               SHIFT_1=shifts(1, 1), SHIFT_2=shifts(1, -1), SHIFT_3=shifts(2, 1),
               SHIFT_4=shifts(2, -1), MEAS="\n".join(meas))
-    log, secs = run_deck(fill("insitu_timing_xcheck.cir", v2), rd, "timing")
-    worst, turns = 0.0, []
-    for m in parse_meas(log):
-        ph = 1 if m["_seed"] <= 2 else 2
-        for p, *_ in (q for q in pairs if phase[q[0]] == ph):
-            if (m[f"te_{p}"] > vdd / 2) == (m[f"tp_{p}"] > vdd / 2):
-                continue                          # no turn in this read: nothing to time
-            tc = m.get(f"tc_{p}")
-            late = tc is None or tc - m[f"ts_{p}"] > t["period"] * 1e-9
-            d = float("inf") if late else tc - m[f"ts_{p}"]
-            turns.append((m["_seed"], p, d))
-            worst = max(worst, d)
-    return dict(decision_ns=1e9 * worst if turns else None, turns=turns, seconds=secs)
+    deck = fill("insitu_timing_xcheck.cir", v2)
+    log, secs = run_deck(deck, rd, "timing")
+    runs = measures(log, deck, Path(rd) / "timing.log", n_runs=4)
+    dec, turns = decision_of(runs, pairs, phase, t["period"], vdd, Path(rd) / "timing.log")
+    return dict(decision_ns=dec, turns=turns, seconds=secs)
+
+
+def decision_of(runs, pairs, phase, period_ns, vdd, where="timing"):
+    """(decision time ns, [(group, pair, seconds)]) from the timing deck's four runs (groups 1, 2:
+    the first pairs at trip + and - the overdrive; 3, 4: the second pairs).  Each pair must end
+    its read at t = 1 at + the overdrive and at t = 0 at - it, so that it turns from the read
+    before in exactly one of its two groups: a pair that never turns, or turns the wrong way, is
+    undecided and raises.  The turn is timed from sae's 50 % rising to t's first 50 % crossing
+    after the word line; a crossing missing or before sae raises, one later than a period is
+    inf.  The decision time is the slowest turn."""
+    if [m["_seed"] for m in runs] != [1, 2, 3, 4]:
+        raise XcheckError(f"{where}: groups {[m['_seed'] for m in runs]}, want [1, 2, 3, 4]")
+    by_group = {m["_seed"]: m for m in runs}
+    turns = []
+    for p, *_ in pairs:
+        plus, minus = (by_group[g] for g in ((1, 2) if phase[p] == 1 else (3, 4)))
+        end = {sign: m[f"te_{p}"] > vdd / 2 for sign, m in (("+", plus), ("-", minus))}
+        if end != {"+": True, "-": False}:
+            raise XcheckError(f"{where}: pair {p} undecided at its trip point -+ the overdrive: "
+                              f"t ends {int(end['+'])} at +, {int(end['-'])} at - "
+                              f"(want 1 and 0)")
+        turned = [m for m in (plus, minus) if (m[f"te_{p}"] > vdd / 2) != (m[f"tp_{p}"] > vdd / 2)]
+        if len(turned) != 1:
+            raise XcheckError(f"{where}: pair {p} turns in {len(turned)} of its two groups, "
+                              f"want 1")
+        m = turned[0]
+        tc = m.get(f"tc_{p}")
+        if tc is None:
+            raise XcheckError(f"{where}: pair {p}, group {m['_seed']}: t turned but its "
+                              f"crossing was not measured")
+        d = tc - m[f"ts_{p}"]
+        if d < 0:
+            raise XcheckError(f"{where}: pair {p}, group {m['_seed']}: t crossed "
+                              f"{-1e9 * d:.3f} ns before sense enable")
+        turns.append((m["_seed"], p, float("inf") if d > period_ns * 1e-9 else d))
+    return 1e9 * max(d for _, _, d in turns), turns
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -21,7 +21,7 @@ pex bench cmp mc model faults check`. `make whatif` runs the flow again on copie
 with one named change (`agquar/benches/whatif.py`: design attempts, and benches that test a cause
 before it is named); `build/whatif/whatif.md` gets their tables.
 
-## What is built (the spine, issue 2)
+## What is built (the spine)
 
 A 4x2-cell slice of the read path from `tests/cases/spine.hex`:
 
@@ -38,7 +38,7 @@ A 4x2-cell slice of the read path from `tests/cases/spine.hex`:
 | sizes | `agquar/design/sizes.yaml` | every device size and bench timing value |
 | sign-off | `agquar/signoff/` | KLayout deck + Magic drc(full), Magic extraction (R and C) and its reduction for the benches (`reduce.py`), netgen LVS |
 | benches | `agquar/benches/` | read bench (pattern, levels, gaps, access, energy: `.meas` in the deck, the flow only collects them), the 16x16 array's load on the control lines (`array_load.py`), the comparators in situ (`insitu.py`: trip points by bisection on a bench-only source in series with each reference input, decision time, kickback, the margin from the Monte Carlo offsets), Monte Carlo, cell-level comparator benches, numpy column model, the profile of every ngspice run (`profile.py`) |
-| cross-checks | `agquar/benches/xcheck/` | hand-written decks measuring every reported figure a second way, sharing no template or analysis code with the flow (tests/test_crosscheck.py; tests/test_mutations.py plants each way of mis-measuring and sees the cross-check fail) |
+| cross-checks | `agquar/benches/xcheck/` | decks written apart from the flow that measure every reported figure a second way, with no template or analysis code of the flow's; they share its netlists, the spec and sizes, the column model (its error is the figure), the comparators' nominal offsets (to place the ladder) and, for the margin, the flow's per-seed in-situ data (runs of their own would cost too much CI time): run.py's docstring says how (tests/test_crosscheck.py; tests/test_mutations.py plants each way of mis-measuring and sees the cross-check fail) |
 | spec | `agquar/spec/spec.yaml`, `not_yet_met.yaml`, `check.py` | the table, the one not-yet-met list, the checker |
 
 Hex images: one word per line in address order, `#` or `//` comments; each 2-bit cell holds the
@@ -46,17 +46,19 @@ Gray code of its level. A malformed, wrong-size or out-of-range image stops the 
 `file:line:` and writes nothing.
 
 ## Figures, limits and the not-yet-met list
-`agquar/spec/spec.yaml` holds every row of the brief's table. Every limit equals the brief's figure
-and never moves: the checker refuses a spec whose limit differs, whatever reason it gives. The
+`agquar/spec/spec.yaml` holds every row of the specification's table. Every limit equals the
+specification's figure (the row's `spec`, printed beside the limit in the report) and never
+moves: the checker refuses a spec whose limit differs, whatever reason it gives. The
 first-milestone hand analysis (`docs/hand_analysis.md`) revised none.
 
 `agquar/spec/not_yet_met.yaml` is the one list CI prints: every binding row measured short of its
 limit (with its worst figure and corner) or not measured yet, every stretch row not measured yet,
-and every block, bench, deliverable and image of the brief that is not built (`inventory` in
+and every block, bench, deliverable and image of the specification that is not built (`inventory` in
 spec.yaml names the files that show each exists). The checker (`agquar/spec/check.py`) fails when
 a binding row misses and is not listed, when a listed row now passes (take it off), and when an
 unbuilt item is not listed; `released: false` until the list is empty. Each figure names what it
-was measured on (`on: slice` today); the pattern row counts only on the 16x16 array.
+was measured on (`on: slice` today); the pattern row counts only on the 16x16 array, and a
+figure whose `on` names no object of the spec is a run error.
 
 Every figures file carries the run's id, the image's sha256 and the form (`RUN/manifest.json`);
 `check` refuses figures of another run or image (exit 2). Exit status of the flow and the checker:
@@ -64,7 +66,7 @@ Every figures file carries the run's id, the image's sha256 and the form (`RUN/m
 
 Short and long form: `make long` runs every process x temperature corner with 40 seeds and writes
 `reports/long.md` (committed): each row at each corner, its worst corner, run time and cores. CI's
-short form (`short_corners` in spec.yaml, 8 seeds) is the typical corner, the brief's two extremes
+short form (`short_corners` in spec.yaml, 8 seeds) is the typical corner, the specification's two extremes
 (ss -40 C, ff 125 C) and the corner where each binding row was worst in that report; the Monte
 Carlo runs at typical and at the worst corners of its rows (`mc_short_corners`), the nominal
 in-situ comparator benches at typical, at the worst corners of theirs and at every Monte Carlo
@@ -85,13 +87,14 @@ cross-check reads the unreduced netlist. The Monte Carlo and in-situ comparator 
 C-only extraction (wire R shifts data and reference lines alike and is covered by the R+C runs).
 Magic's R+C netlist counts coupling C twice (extresist moves it to substrate and ext2spice keeps
 it too); `extract.count_c_once` puts each C back once, and extraction stops if any net's total C
-differs from the C-only netlist's by more than `tolerances.extraction_c` (5 %).
+differs from the C-only netlist's by more than `tolerances.extraction_c` (5 %); an extresist
+that fails stops it too (the C-only netlist never stands in for the R+C one).
 
 How each figure is measured: the read bench drives only the logic inputs of the drawn drivers;
 every supply (the array's vdd, each driver group's vdd_wl, vdd_csel, vdd_pre, vdd_rwl, vdd_sae,
 and the logic inputs) is integrated by `.meas` over each read. Access is the word line pin's 50 %
 to each toggling output bit's 50 %, slowest bit of the slowest read; levels and references are
-read when sae crosses `sense_at` x vdd. Every figure agrees with its independent deck within
+read when sae crosses `sense_at` x vdd. Every figure agrees with its cross-check deck within
 `tolerances.crosscheck` (10 %; the margin, which crosses zero, within 10 % of its 20 mV limit).
 
 ## Tool notes

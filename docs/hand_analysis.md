@@ -3,15 +3,36 @@
 This is the column and reference sizing behind `agquar/design/sizes.yaml` (sections `cell`, `load`,
 `precharge`, `mux`, `ref`, `timing`). It ends with a judgement on each Use case 2 figure. The
 numbers come from ngspice 45 with the sky130A `tt/ss/ff` (and `_mm`) sections at 1.2 V.
-To regenerate them:
+
+Where each figure comes from.  The runs that first made these tables kept no run id; each table
+below names the command that makes it again (the column benches take the project's sizes, so
+the same command on the same sizes gives the same figures):
 
 ```
+# [dc]   levels, references, systematic gaps, static currents
 python3 -m agquar.benches.column_dc dc       --temps=-40,27,125 --out build/h3/final/dc.json
+# [mc]   Monte Carlo gaps and sigma (40 fixed seeds)
 python3 -m agquar.benches.column_dc mismatch --temps=-40,27,125 --seeds 40 --out build/h3/final/mc40.json
-python3 -m agquar.benches.column_dc tran     --temps=27,-40,125 [--c-scale 0.5|1|1.25] --out ...
-python3 -m agquar.benches.column_dc dc       --temps=-40,27,125 --fault r12x2 --out ...
+# [tran] settling and energy; --c-scale 0.5 / 1 / 1.25 for dl+bl of 20 / 40 / 50 fF
+python3 -m agquar.benches.column_dc tran     --temps=27,-40,125 --c-scale 1 --out build/h3/final/tran.json
+# [model] the numpy model against ngspice
 python3 -m agquar.benches.column_model extract; python3 -m agquar.benches.column_model compare
 ```
+
+[dc], [mc], [tran] and [model] (`compare` on the committed fit; the re-fit, `extract`, was not
+run again) were run again on the sizes of commit f892934 (run folders under /tmp, not kept) and
+gave the tables' figures to the printed digit, except the energy table:
+that one was made with the first milestone's timing (`wl_to_sae` 1.0 ns, `sae_width` 0.5 ns),
+and the same command on a copy of sizes.yaml with those two values (`--sizes COPY`) gives it
+again to the printed digit.  On today's timing (1.8 ns and 1.5 ns) [tran] gives 11.2 pJ at tt 27
+and 14.0 pJ at ff -40 (all level 3, column and comparators only); the flow's energy row, every
+supply counted, is on the not-yet-met list (run b9f8c5a95733).
+
+The planted fault (ref_r12 at twice its W) is a damage of a copy of the sizes that
+tests/test_column.py applies (tests/faults/column_mid_ref_double_w.py), not an option of the
+bench.  Figures with no command in the tree say so where they stand: the sizing sweep, the
+Avt-based sigma, the ref_r12 fault's gaps, the lone-pfet leakage, the control-line drivers'
+delays and energy, and the wake estimate.
 
 ## Assumptions
 
@@ -37,17 +58,21 @@ python3 -m agquar.benches.column_model extract; python3 -m agquar.benches.column
 | precharge | pfet_01v8_lvt | 2.0 | 0.35 |
 | mux passgate and reference replica | nfet_01v8_lvt | 3.0 | 0.15 |
 
-How they were chosen:
+How they were chosen (a sizing sweep with the column benches: the load W 1–4 and L 0.5–0.9, the
+mux W 1–6, the cell W 0.42–6 and the ref_r01 L 0.15–2, at all nine corners; the sweep's script
+is not in the tree and its run was not recorded, so the sweep's own figures below, the 110 mV
+optimum and the 24 mV and 23 mV after it, name no run):
 
-- I swept the load (W 1–4, L 0.5–0.9), the mux (W 1–6), the cell W (0.42–6) and the ref_r01 L (0.15–2) at all nine corners.
 - The L 0.5 bin of the native load gives the best spread of the levels. Its L 0.6–0.9 bins crowd the top of the range, and ref_r01 can no longer fit between level 0 and level 1.
 - Level 1 uses the minimum cell W, which sets the current scale. The load W then places level 1 near 0.85 V.
-- A pure systematic optimum reaches a 110 mV worst gap, but after 3 sigma of mismatch only about 24 mV is left. The gaps on either side of ref_r12 carry the largest sigma (about 23 mV), so I traded systematic gap for robustness.
+- A pure systematic optimum reaches a 110 mV worst gap, but after 3 sigma of mismatch only about 24 mV is left. The gaps on either side of ref_r12 carry the largest sigma (about 23 mV), so the chosen sizes trade systematic gap for robustness.
 - The final sizes maximise the worst (gap − 3 sigma) over corners, with level-3 current ≤ 250 uA at tt 27 and every reference kept inside its comparator window.
-- Result: 98 mV systematic worst, 61 mV after 3 sigma.
+- Result: 98 mV systematic worst (ff 125, [dc]), 61 mV after 3 sigma (ss -40, [mc]).
 - ref_r12 sits at 0.653 V at ff 125, right at the 0.65 V floor of its window. That floor is what limits the middle gaps.
 
 ## Level and reference voltages (V, DC)
+
+Command [dc].
 
 | corner | L0 | ref_r01 | L1 | ref_r12 | L2 | ref_r23 | L3 |
 |---|---|---|---|---|---|---|---|
@@ -63,8 +88,9 @@ How they were chosen:
 
 ## Level-to-reference gaps (mV)
 
-The first seven columns are systematic (DC, references at the same corner). The last two come from
-the 40-seed threshold-mismatch Monte Carlo of the column (comparator offset not included).
+The first seven columns are systematic (DC, references at the same corner; command [dc]). The last
+two come from the 40-seed threshold-mismatch Monte Carlo of the column (command [mc]; comparator
+offset not included).
 
 | corner | L0-r01 | r01-L1 | L1-r12 | r12-L2 | L2-r23 | r23-L3 | worst | MC: worst mean − 3σ | MC: smallest of 40 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -79,33 +105,39 @@ the 40-seed threshold-mismatch Monte Carlo of the column (comparator offset not 
 | ff 125 | 104 | 270 | 173 | 145 | 125 | 98 | **98** | 83 (r23-L3) | 90 |
 
 Planted fault, ref_r12 at twice its W: ref_r12 falls to about 0.40–0.48 V, below level 2. The
-smallest gap becomes −91 to −130 mV at every corner (r12-L2), far below the 20 mV margin row
-(`tests/test_column.py`).
+smallest gap becomes −91 to −130 mV at every corner (r12-L2), far below the 20 mV margin row.
+These figures came from a fault option the bench once had (removed; its runs were not
+recorded, so they name no run); tests/test_column.py now plants the same damage on a copy of the
+sizes at the short corners and holds the gap below the limit.
 
 ## Mismatch sigma (mV)
 
-Hand values take each device's sensitivity dV/dVt (ngspice, gate offset) times the note's
-Avt/sqrt(WL): nfet lvt 5.46 mV·um, native 6 mV·um. MC values are the sample sigma over 40 fixed
-seeds of the kit's `_mm` sections.
+Avt values take each device's sensitivity dV/dVt (ngspice, gate offset) times the note's
+Avt/sqrt(WL): nfet lvt 5.46 mV·um, native 6 mV·um. The sensitivity decks are not in the tree and
+their runs were not recorded: the Avt rows name no run. MC values are the sample sigma over 40
+fixed seeds of the kit's `_mm` sections (command [mc]).
 
 | | L1 | L2 | L3 | r01 | r12 | r23 | L0-r01 | r01-L1 | L1-r12 | r12-L2 | L2-r23 | r23-L3 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hand (Avt), tt 27 | 11.9 | 12.4 | 3.5 | 4.4 | 13.2 | 6.7 | 4.4 | 12.7 | 17.8 | 18.2 | 14.1 | 7.6 |
+| Avt estimate, tt 27 | 11.9 | 12.4 | 3.5 | 4.4 | 13.2 | 6.7 | 4.4 | 12.7 | 17.8 | 18.2 | 14.1 | 7.6 |
 | MC 40, tt 27 | 15.1 | 15.7 | 4.7 | 8.8 | 15.8 | 7.7 | 8.8 | 16.4 | 21.9 | 22.6 | 15.3 | 7.1 |
-| hand (Avt), ss -40 | 11.6 | 13.7 | 5.0 | 5.4 | 13.3 | 10.7 | 5.4 | 12.8 | 19.0 | 19.2 | 17.4 | 11.8 |
+| Avt estimate, ss -40 | 11.6 | 13.7 | 5.0 | 5.4 | 13.3 | 10.7 | 5.4 | 12.8 | 19.0 | 19.2 | 17.4 | 11.8 |
 | MC 40, ss -40 | 15.5 | 17.2 | 6.3 | 10.3 | 16.1 | 12.2 | 10.3 | 17.5 | 22.4 | 23.9 | 17.8 | 10.8 |
 
 What the sigma table shows:
 
 - The cell dominates levels 1 and 2 and ref_r12. The 0.42x0.15 cell alone gives about 11 mV.
-- The native load contributes about 4–5 mV to every line in the hand numbers.
-- The MC sigma is 1.2–2x the hand value. Almost all of the excess is the native load:
-  - r01 is set mostly by its load and comes out at twice the hand value.
+- The native load contributes about 4–5 mV to every line in the Avt estimate.
+- The MC sigma is 1.2–2x the Avt estimate. Almost all of the excess is the native load:
+  - r01 is set mostly by its load and comes out at twice the estimate.
   - Fitting the MC gives the load an effective Avt of about 12.7 mV·um at W 1.6 / L 0.5, not the note's 6.
-  - With that value the hand sum reproduces the MC within about 10 % for L1, L2 and r12, so the lvt cells follow Avt 5.46 mV·um.
+  - With that value the Avt sum reproduces the MC within about 10 % for L1, L2 and r12, so the lvt cells follow Avt 5.46 mV·um.
 - Use the MC sigma, not the Avt estimate.
 
 ## Settling (word line 50 % to within 10 mV of final, ns)
+
+Command [tran] at tt 27 and ss -40 (`--corners tt,ss --temps 27,-40`) and at ss 125, with
+`--c-scale` 0.5, 1 and 1.25 for 20, 40 and 50 fF.
 
 | corner | C dl+bl | L1 | L2 | L3 | ref_r01 | ref_r12 | ref_r23 |
 |---|---|---|---|---|---|---|---|
@@ -127,6 +159,8 @@ How the lines settle:
 
 ## Static current (uA) and leakage
 
+Currents: command [dc] (the word columns: 8 data columns plus the 3 references).
+
 | corner | L1 | L2 | L3 | r01 | r12 | r23 | L0 (bitline leakage, nA) | word, all L3 (mA) | word, mean level (mA) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt 27 | 68 | 159 | 250 | 19 | 111 | 211 | 0.1 | 2.34 | 1.29 |
@@ -134,7 +168,9 @@ How the lines settle:
 | ff -40 | 99 | 214 | 323 | 28 | 154 | 281 | 0.0 | **3.05** | 1.74 |
 | ff 125 | 84 | 169 | 234 | 19 | 129 | 205 | 80 | 2.22 | 1.33 |
 
-Gated leakage, measured on a lone pfet_01v8_lvt, W 100 um:
+Gated leakage, measured on a lone pfet_01v8_lvt, W 100 um (a probe deck that the tree does not
+keep; its run was not recorded, so these figures name no run: the gated_leakage row is measured
+when the power switch is built):
 
 | L | R_on at 50 mV, tt 27 | off at tt 27 | off at tt 125 | off at ff 125 |
 |---|---|---|---|---|
@@ -145,7 +181,9 @@ At L 0.35 a 10 Ω switch would leak about 500 nA at tt 27, so the switch needs L
 
 ## Energy per 16-bit word (pJ)
 
-The charge comes from vdd over one read cycle from the worst start: precharge, word line on for
+Command [tran] (`word_energy` of its cycle run) with the first milestone's timing (`wl_to_sae`
+1.0 ns, `sae_width` 0.5 ns; see the top of this note). The charge comes from vdd over one read
+cycle from the worst start: precharge, word line on for
 1.5 ns, then the line recovers. The word is 8 data columns plus the 3 reference branches plus
 24 x 50 fJ of comparator decisions. Decoder, word-line driver, sense-enable and control logic are
 not included. Estimate for them: the word line is 16 cell gates plus wire, about 90 fF, or 0.13 pJ;
@@ -162,7 +200,7 @@ csel, rwl and sae together about 0.2 pJ; logic a few tenths of a pJ. Together �
 - The static part scales with how long the word line is on: dE/dt ≈ 1.2 V x 3.05 mA ≈ 3.7 pJ per ns at ff -40.
 - At `wl_to_sae` = 1.5 ns the worst word was 9.2–9.3 pJ, which is why the bench value is 1.0 ns.
 
-### Control-line drivers (measuring issue)
+### Control-line drivers
 
 Every control line is now driven by a drawn inverter chain (agquar/cells/driver.py) from its own
 supply pin, sized for its line in the 16x16 array; the bench hangs the rest of the array's gates
@@ -176,17 +214,19 @@ and wire on the slice's pins (agquar/benches/array_load.py). Loads at Cox 8.2 fF
 | rwl | 3 reference cells, ~8 fF | 10 fF | [1, 0.42], [3, 1] |
 | sae | 24 comparators, ~340 fF | 10 fF | [1, 0.42], [3, 1.2], [8, 3], [24, 8] |
 
-Measured (tt 27, extracted slice): the sae chain takes 0.8 ns from sae_in to sae (four stages of
+Measured (tt 27, extracted slice; the run that made these figures was not recorded, so they
+name no run): the sae chain takes 0.8 ns from sae_in to sae (four stages of
 about 0.2 ns: pfet_01v8_lvt at L 0.35 is slow at 1.2 V), the word line 0.36 ns; the drivers take
 1.6-1.7 pJ of a word, 0.8 pJ of it sae's. The estimate above (at most 1 pJ) was low by the sae
 chain's own stages and the slice's drawn control tracks (sae 126 fF in the slice alone).
 
 ## Numpy model against ngspice
 
-`column_model.py` solves, for each branch, the bitline voltage at which load, mux and cell carry
+Command [model]. `column_model.py` solves, for each branch, the bitline voltage at which load, mux and cell carry
 one current. It uses an EKV-style compact model whose parameters were fitted to lone-device
 ngspice I-V points. The cell group is fitted at W 0.42, 1.0 and 3.0 only. The column itself is
-never simulated for the model.
+never simulated for the model. The flow's model row gives the same worst: 6.5 % at ss/-40 in the
+long form (run b9f8c5a95733, reports/long.md).
 
 | corner | worst error | where |
 |---|---|---|
@@ -194,13 +234,13 @@ never simulated for the model.
 | ss -40 | **6.5 %** | L3 |
 | ff 125 | 2.4 % | r23 |
 
-The worst over all nine corners is 6.5 % (ss -40, level 3), against the brief's 15 % limit.
+The worst over all nine corners is 6.5 % (ss -40, level 3), against the specification's 15 % limit.
 
 ## Judgement on the six Use case 2 figures
 
-| figure | brief | estimate | reachable? |
+| figure | spec | estimate | reachable? |
 |---|---|---|---|
-| Wake, switch-on to first valid word | ≤ 200 ns | ~20–60 ns | **Yes, keep 200 ns.** The internal rail (a few pF plus about 10 pF of decap for the comparator kicks) charges in a few ns through a staged switch (about 200 Ω, then 10 Ω). The first read's precharge removes the native load's ~100 ns creep. Precharge, read and latch take under 5 ns. What remains is the wake sequencer's own start-up, which this analysis does not cover. |
+| Wake, switch-on to first valid word | ≤ 200 ns | ~20–60 ns | **Yes, keep 200 ns.** The internal rail (a few pF plus about 10 pF of decap for the comparator kicks) charges in a few ns through a staged switch (about 200 Ω, then 10 Ω). The first read's precharge removes the native load's ~100 ns creep. Precharge, read and latch take under 5 ns. What remains is the wake sequencer's own start-up, which this analysis does not cover. This is an estimate from the figures above; no run made it. |
 | Access, word line to latched data | ≤ 25 ns | ~2–3 ns | **Yes, keep 25 ns.** Lines settle in ≤ 0.9 ns (1.03 ns at 50 fF), sense at 1.0 ns, then StrongARM decision, SR latch and Gray decode (about 0.5–1 ns at ss -40). That is a 10x margin. |
 | Energy per 16-bit word | ≤ 10 pJ | 6.1 pJ tt 27, 7.5 pJ worst (ff -40, all level 3, 50 fF) for column plus comparators; about 4–5 pJ for a mean word | **Yes, but only with a short word-line pulse. Keep 10 pJ.** The worst word leaves about 2.5 pJ for decoder, word line, sense enable and logic (estimate ≤ 1 pJ). The static read current is 2.3–3.1 mA per word and costs about 3.7 pJ per ns of word line, so the replica-timed sense enable must turn the word line off within about 1.5 ns of its rise. At 2.5 ns the worst word would exceed 10 pJ. |
 | Gated leakage, tt 27 | ≤ 100 nA | ~35 nA | **Yes, keep 100 nA.** A pfet_01v8_lvt switch at L 0.5 leaks 0.034 nA/um at tt 27. A 1000 um switch (10 Ω: about 30 mV droop at 3 mA) leaks about 35 nA. A 10 Ω switch at L 0.35 (690 um) would leak about 510 nA, so L ≥ 0.5 is required. |
@@ -212,7 +252,7 @@ No figure needs a revision from this analysis.
 ## Open points for the other blocks
 
 1. **The sense-enable replica fault (Use case 4) is hard to catch with this column.**
-   - The lines settle well inside the 1.0 ns sense delay. Halved to 0.5 ns, the systematic worst gap at the sense instant is still 115 mV (tt 27), 137 mV (ss -40) and 77 mV (ff 125) in the short corners, and 56 mV at ss 125 (40 fF).
+   - The lines settle well inside the 1.0 ns sense delay. Halved to 0.5 ns, the systematic worst gap at the sense instant is still 115 mV (tt 27), 137 mV (ss -40) and 77 mV (ff 125) in the short corners, and 56 mV at ss 125 (40 fF) (command [tran] on a copy of sizes.yaml with the first milestone's timing and `wl_to_sae` 0.5 ns: the gaps of its `v_sense` values).
    - Neither the pattern test nor the margin row (unless comparator σ > 19 mV) fails.
    - The fault needs its own check, for example the sense delay against the measured settle time, or a minimum on the access row.
 2. **ref_r12 sits at the floor of its window.** At ff 125 it is 0.653 V against the NMOS comparator's 0.65 V floor. A lower floor, for example 0.60 V, would let the middle gaps grow.
