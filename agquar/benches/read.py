@@ -41,12 +41,15 @@ LINES = ["dl"] + [f"ref_{r}" for r in REFS]
 # The slice on its bench, shared by every deck that reads it (this one, benches/insitu.py): the
 # kit's section, the extracted netlist and the 16x16 array's load, each supply, the drivers'
 # logic inputs, a bench's own sources (`extra`), the slice instance and the output loads.
+# rshunt: 1 Tohm from every node to ground.  Without it one Monte Carlo seed (13, tt -40 C, long
+# form) aborted with "Timestep too small" at the in-situ offset source's edge; with it, or with
+# gmin 1e-11, that deck runs, and its gaps and trip points stay within 15 uV of the aborted run's.
 SLICE_BENCH = """\
 .lib "{{ lib }}" {{ section }}
 .include "{{ netlist }}"
 .include "{{ load_netlist }}"
 .temp {{ temp }}
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu rshunt=1e12
 {{ option_limits }}
 {% for s in supplies -%}
 V{{ s }} {{ s }} 0 {{ vdd }}
