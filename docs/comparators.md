@@ -107,13 +107,13 @@ offsets dropped to -9..+5 mV. The lines' coupling to switching nets dropped belo
   - Limit: the 5 mV overdrive. The comparators are specified to resolve 5 mV in their window,
     and a kick on the lines larger than that during the window could reverse such a decision.
 
-## Figures (long form, run b9f8c5a95733: nine corners, 40 seeds; `reports/long.md`)
+## Figures (long form, run 5f4416ddd659: nine corners, 40 seeds; `reports/long.md`)
 
 | row | best corner | worst corner | limit | status |
 |---|---|---|---|---|
 | cmp_decision_time (ns) | 1.03 (ff/-40) | 2.18 (ss/125, r01_l1) | <= 1.0 | miss at all nine corners |
-| cmp_kickback (mV) | 11.2 (ss/27) | 13.8 (ff/-40, r01_l0) | <= 5 | miss at all nine corners |
-| margin (mV), in situ | 58.9 (ff/-40) | -2.1 (ss/125), 17.6 (tt/125) | >= 20 | miss at ss/125 and tt/125 |
+| cmp_kickback (mV) | 11.2 (ss/27) | 13.9 (ff/-40, r01_l0) | <= 5 | miss at all nine corners |
+| margin (mV), in situ | 58.9 (ff/-40) | -2.2 (ss/125), 17.6 (tt/125) | >= 20 | miss at ss/125 and tt/125 |
 | mc_read_errors (of 320 reads) | 0 at eight corners | 2 (ss/125) | 0 | miss at ss/125 |
 
 All four are on the not-yet-met list. The two benches below show where each miss comes from, and
@@ -157,9 +157,9 @@ The what-if `late_sense` (run 958d1eef3a3f) fires sense enable 3.5 ns after the 
 instead of 1.8, and lengthens the read period from 8 to 10 ns so that the outputs are sampled
 after they settle. It runs the 40-seed Monte Carlo at the two corners where the margin misses:
 
-| corner | margin (mV), sae at 1.8 ns (run b9f8c5a95733) | margin (mV), sae at 3.5 ns | Monte Carlo read errors, 1.8 / 3.5 ns | pattern errors at 3.5 ns |
+| corner | margin (mV), sae at 1.8 ns (run 5f4416ddd659) | margin (mV), sae at 3.5 ns | Monte Carlo read errors, 1.8 / 3.5 ns | pattern errors at 3.5 ns |
 |---|---|---|---|---|
-| ss/125 | -2.1 | 36.4 | 2 / 0 | 0 |
+| ss/125 | -2.2 | 36.4 | 2 / 0 | 0 |
 | tt/125 | 17.6 | 48.4 | 0 / 0 | 0 |
 
 With the lines sensed later, both corners meet the margin and read every seed right. The

@@ -84,6 +84,10 @@ The long form's profile (which stage, corner and deck took the time) is the last
 reports/long.md. The Monte Carlo is nine tenths of it: 40 seeds x 9 corners of one image read
 and one in-situ bisection (9 transients) each.
 
+The long form of run 5f4416ddd659 (the read and in-situ decks with `rshunt`) took 50.6 min on 8
+cores with 8 workers, on a machine that other jobs loaded at the same time (load average 10-13):
+its run time is not comparable with the 21.8 min above.
+
 Two long runs of the same code on the same layout (runs 772c76730080 and b9f8c5a95733) do not
 give the same figures to the last digit: energy and access moved by up to 0.1 %, two nominal
 trip points by one bisection step (2 mV: r23 reading level 2 at tt/125 and ss/27), the
