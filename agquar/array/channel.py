@@ -210,7 +210,7 @@ def _shield_drop(xs, x_left):
 def _route(cv, terms, ports, power_w, y_top, tracks, pairs=()):
     """Met1 tracks below y_top (one per net, packed into shared rows; differential pairs first,
     in shielded neighbouring rows), met2 stubs from every terminal down to its net's track;
-    each net's track box and stub xs go into `tracks` (the fault planter needs them)."""
+    each net's track box and stub xs go into `tracks` (the damages in tests/faults read them)."""
     xs = sorted(t.x for _, t in terms)
     if any(b - a < pr.STUB_PITCH for a, b in zip(xs, xs[1:])):
         raise AssertionError("two terminals closer than the stub pitch")      # engine bug

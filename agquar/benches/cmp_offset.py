@@ -94,7 +94,7 @@ T_EDGE = 50e-12         # sae edge
 # the decision before the measured one to each side in turn (a full-scale input that ends half a
 # period before it) and takes the mean of the two trip points, as the ramp's mean of its up and
 # down flips does: the offset without the comparator's memory, whose half-width is kept apart
-# (hysteresis_mV).  The offset in the read path itself is the comparator issue's.  The search
+# (hysteresis_mV).  The offset in the read path itself is measured in situ (benches/insitu.py).  The search
 # spans +-150 mV (the forced decision uses the same step): at ss 125 seed 22's cmp_n at ref_r01,
 # after a forced t = 0, did not flip within +-60 mV.
 OFF = dict(t_sae=0.2e-9, t_step=5e-12, vmax=0.15, niter=11, pre=1)

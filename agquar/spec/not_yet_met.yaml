@@ -8,7 +8,7 @@
 # ---- rows measured short of their limit (figures: reports/long.md, the long form) ----
 - {row: pattern_errors, why: "counts only on the 16x16 array, not built yet; the 4x2 slice reads every word right at all nine corners (long form, run 5f4416ddd659: no mismatch, R+C, drawn drivers)"}
 - {row: mc_read_errors, why: "slice, long form (run 5f4416ddd659: 9 corners, 40 seeds): 2 wrong reads of 320 at ss/125, none at the other 8 corners; the lines have not settled at the sense instant there: with sae 3.5 ns after the word line instead of 1.8 (what-if late_sense, run 958d1eef3a3f) ss/125 and tt/125 read all 40 seeds right (docs/comparators.md); replica-timed sense enable not built yet"}
-- {row: margin, why: "slice, in situ, long form (run 5f4416ddd659, 40 seeds): -2.2 mV at ss/125 and 17.6 mV at tt/125, 28-59 mV elsewhere; worst pair ref_r01 reading level 0 at every corner but tt/-40 (ss/125: smallest gap 47.6 mV, mean offset -18.1, sigma 10.6 mV); 8 of 240 ss/125 trip points sit at an end of the +-32 mV bisection bracket. Sensed 3.5 ns after the word line (what-if late_sense, run 958d1eef3a3f): 36.4 mV at ss/125, 48.4 at tt/125, so the lines have not settled at 1.8 ns; replica-timed sense enable not built yet"}
+- {row: margin, why: "slice, in situ, long form (run 5f4416ddd659, 40 seeds): -2.2 mV at ss/125 and 17.6 mV at tt/125, 28-59 mV elsewhere; worst pair ref_r01 reading level 0 at every corner but tt/-40 (ss/125: smallest gap 47.6 mV, mean offset -18.1, sigma 10.6 mV); 8 of 240 ss/125 trip points sat at an end of the +-32 mV bisection bracket in that run; such a trip point is now bisected again over a wider bracket, and the short form so gives -17.2 mV at ss/125 (run 7f7ea07aa64e, 8 seeds); the long form has not run with it yet. Sensed 3.5 ns after the word line (what-if late_sense, run 958d1eef3a3f): 36.4 mV at ss/125, 48.4 at tt/125, so the lines have not settled at 1.8 ns; replica-timed sense enable not built yet"}
 - {row: energy_per_word, why: "slice, every supply counted, long form (run 5f4416ddd659): 15.9 pJ (ss/125) to 21.7 pJ (ff/-40), a miss at all nine corners; the comparators' preamps (biased while rwl is on), the two-stage sae chain and the 1.8 ns wait from word line to sae added about 6-10 pJ to the 11.1 pJ the previous comparators took at ff/-40 (run e20e614bfde8); the word line stays on a fixed time (replica-timed sense enable not built yet)"}
 - {row: cmp_decision_time, why: "in situ, nominal, 5 mV past the trip point, long form (run 5f4416ddd659): 1.03 ns (ff/-40) to 2.18 ns (ss/125) against 1.0 ns (sae_width 1.5 / 1.5), a miss at all nine corners. Three attempts (make whatif; docs/comparators.md): SR latch and output 2x 1.98 ns at ss/125 (run 1f91311fd5cf), and the regeneration loop 2x 1.87 (0e7779920db6), and the latch input pair and tail 2x 1.70, the best, with kickback 19-23 mV (90cb617e6571). Cause test: with the comparators' wire C taken out of the extraction the same design decides in 0.44-0.86 ns (cmp_no_wire, run bb62bb37d6d5); a compact comparator cell not built yet"}
 - {row: cmp_kickback, why: "in situ, nominal, long form (run 5f4416ddd659): 11.2 mV (ss/27) to 13.9 mV (ff/-40) against 5 mV, on ref_r01 reading level 0; the three decision-time attempts give 10.5-23.3 mV. With the comparators' wire C taken out of the extraction 2.9-5.0 mV (cmp_no_wire, run bb62bb37d6d5); a compact comparator cell not built yet"}

@@ -696,25 +696,25 @@ def figures(run, wanted, rundir, long=False, jobs=None, image=IMAGE, scale_mc_c=
 def margin_of_run(run, corner):
     """insitu_margin() of RUN/mc/<corner>/insitu.json; a missing or unreadable file raises."""
     f = Path(run) / "mc" / f"{corner[0]}_{corner[1]}" / "insitu.json"
+    return insitu_margin(flow_json(f, "seeds", "in-situ Monte Carlo data", "mc"), f)
+
+
+def flow_json(f, key, what, stage):
+    """json.loads(f)[key] of a file the flow's `stage` wrote; a missing or unreadable file
+    raises (a figure of the cross-check may not rest on data that is not there)."""
     if not f.is_file():
-        raise XcheckError(f"no in-situ Monte Carlo data {f}: run the flow's mc stage")
+        raise XcheckError(f"no {what} {f}: run the flow's {stage} stage")
     try:
-        seeds = json.loads(f.read_text())["seeds"]
+        return json.loads(f.read_text())[key]
     except (ValueError, KeyError, TypeError) as e:
         raise XcheckError(f"{f}: unreadable ({type(e).__name__}: {e})") from None
-    return insitu_margin(seeds, f)
 
 
 def trip_deviation(run, corner, trips):
     """Largest |flow - ladder| (mV) over the pairs' nominal trip points at `corner` (the flow's
     from its cmp stage, RUN/cmp/<corner>/result.json)."""
     f = Path(run) / "cmp" / f"{corner[0]}_{corner[1]}" / "result.json"
-    if not f.is_file():
-        raise XcheckError(f"no in-situ comparator results {f}: run the flow's cmp stage")
-    try:
-        flow = json.loads(f.read_text())["pairs"]
-    except (ValueError, KeyError, TypeError) as e:
-        raise XcheckError(f"{f}: unreadable ({type(e).__name__}: {e})") from None
+    flow = flow_json(f, "pairs", "in-situ comparator results", "cmp")
     if not trips or set(flow) != set(trips):
         raise XcheckError(f"{f}: pairs {sorted(flow)} differ from the ladder's {sorted(trips)}")
     return 1e3 * max(abs(number(flow[p].get("trip"), f"{f}: {p} trip") - trips[p])
@@ -994,12 +994,7 @@ def ladder_centre(run, corner, pairs):
     the ladder is placed (module doc).  A missing file or pair, or a value that is not a finite
     number, raises: no centre defaults to 0."""
     f = Path(run) / "cmp" / f"{corner[0]}_{corner[1]}" / "result.json"
-    if not f.is_file():
-        raise XcheckError(f"no in-situ comparator results {f}: run the flow's cmp stage")
-    try:
-        flow = json.loads(f.read_text())["pairs"]
-    except (ValueError, KeyError, TypeError) as e:
-        raise XcheckError(f"{f}: unreadable ({type(e).__name__}: {e})") from None
+    flow = flow_json(f, "pairs", "in-situ comparator results", "cmp")
     missing = [p for p in pairs if p not in flow or "offset" not in flow[p]]
     if missing:
         raise XcheckError(f"{f}: no offset for pairs {missing}")
