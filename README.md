@@ -97,6 +97,23 @@ to each toggling output bit's 50 %, slowest bit of the slowest read; levels and 
 read when sae crosses `sense_at` x vdd. Every figure agrees with its cross-check deck within
 `tolerances.crosscheck` (10 %; the margin, which crosses zero, within 10 % of its 20 mV limit).
 
+## Planted faults, mutants and checks that cannot run
+
+No fault is a switch or parameter of the product. Each is a deliberate test bug kept with the
+tests and applied to a copy:
+
+| where | what | applied to | caught by |
+|---|---|---|---|
+| `tests/faults/` | the fixed list of eight planted faults, each with a twin just inside its check's limit that must pass: level 2 drawn as level 1, middle reference at twice its W, bitlines shorted, a net opened, poly one grid step short of poly.2, one device's W and one's L one step past netgen's tolerance (read from the kit's setup file), two ports swapped on the `.subckt` line | copies of the run's built GDS and netlists (`RUN/faults/<name>`, `<name>_twin`) | pattern errors, the margin row, LVS (the last three with DRC clean on the same copy), DRC |
+| `tests/mutants/` | each way the flow could mis-measure a figure (a reduction, a sign, a scale, the seeds counted, a trigger edge) | a copy of the source tree | the cross-check (`tests/test_mutations.py`) |
+| `tests/xcheck_mutants/` | each reduction of the cross-check with min and max swapped | a copy of the source tree | the cross-check's rule tests (`tests/test_xcheck_mutants.py`) |
+
+The flow's `faults` stage (`make faults`, and the main job) loads `tests/faults/`, runs the list
+on the current design and writes the `fault_*` rows. LVS checks the schematic's `.subckt` port
+order against the slice's interface (`slice.PORTS`), as netgen matches pins by name only. A check
+whose input is missing, empty, truncated, unparsed or NaN is a run error (exit 2), never a pass or
+a zero; each gate has a test that garbles its input.
+
 ## Tool notes
 - Packages named in the brief are all served here; none was replaced.
 - `../shared/notes/toolchain.md` has the measured tool facts the flow relies on (exit codes

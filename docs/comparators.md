@@ -54,8 +54,9 @@ their own supply pin, `vdd_cmp`, so the read bench counts their energy once per 
 
 ## Layout: the pairs routed symmetrically
 
-The first extraction of this comparator put 20-40 mV of systematic offset on every comparator
-in situ, while the same schematic alone showed ±1-5 mV. The extracted couplings show why:
+The first extraction of this comparator (a run before the shielded routing, whose id was not
+kept) put 20-40 mV of systematic offset on every comparator in situ, while the same schematic
+alone showed ±1-5 mV. The extracted couplings of that run show why:
 
 - The gate stub of one latch input ran beside its drain stub over a longer length than its
   mirror did: 3.3 fF (ap to dp) against 0.5 fF (an to dn).
@@ -65,9 +66,10 @@ in situ, while the same schematic alone showed ±1-5 mV. The extracted couplings
 
 The channel router (`agquar/array/channel.py`) now routes each differential pair of a
 comparator in neighbouring tracks between vss shields, and the data and reference lines each
-between shields (`slice.SHIELDED`). Measured in situ at tt 27 (nominal devices), the systematic
-offsets dropped to -9..+5 mV. The lines' coupling to switching nets dropped below 0.5 fF
-(sae to ref_r23, 0.44 fF, is the largest).
+between shields (`slice.SHIELDED`). In situ at tt 27 (nominal devices, long form run
+5f4416ddd659) the systematic offsets are -9..+5 mV. In that run's C-only extraction the lines'
+largest couplings to switching nets are to the precharge gate pre_b (1.8-2.2 fF each line) and,
+for dl, to csel1 (1.8 fF), at the devices that join them.
 
 ## Benches (all in the read path of the extracted slice)
 
