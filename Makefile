@@ -14,7 +14,7 @@ SCHEMATICS = agquar/cells/cmp_lvt.sch agquar/cells/cmp_nvt.sch
 
 WHATIFS = as_drawn cmp_out_stage_2x cmp_regen_2x cmp_all_2x cmp_no_wire late_sense
 
-.PHONY: setup docs main long whatif build drc lvs pex bench cmp mc model faults check test clean
+.PHONY: setup docs main long whatif build drc lvs pex blocks blockbench bench cmp mc model faults check test clean
 setup:
 	bash .ci/setup
 # the schematics' drawings in docs/ (xschem, headless); tests/test_comparators.py holds them current
@@ -38,6 +38,12 @@ lvs:
 	$(FLOW) lvs
 pex:
 	$(FLOW) pex
+# the array's blocks alone: cell array (five images) and row decoder, each signed off, then their
+# benches (bitline C, word-line RC, decoder delay and glitch) at every corner of the form
+blocks:
+	$(FLOW) blocks
+blockbench:
+	$(FLOW) blockbench
 cmp:
 	$(FLOW) cmp
 bench:
@@ -47,8 +53,9 @@ mc:
 model:
 	$(FLOW) model
 # the planted faults (tests/faults/: deliberate test bugs, each a damage to a copy of RUN's built
-# views, with a twin just inside its check): the fixed list on the current design.  RUN needs the
-# build and mc stages first (`make main` runs them all, this one last).
+# views, with a twin just inside its check): the fixed lists on the current design (the slice's
+# and the blocks').  RUN needs the build, blocks and mc stages first (`make main` runs them all,
+# this one last).
 faults:
 	$(FLOW) faults
 check:

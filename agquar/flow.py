@@ -4,10 +4,12 @@ the run's built views) -> the spec table.
 
     python3 -m agquar.flow --run build/spine [--long] [--image F] STAGE
 
-Stages: build drc lvs pex bench cmp mc model faults check, or main (all of them in order).  Every
+Stages: build drc lvs pex blocks blockbench bench cmp mc model faults check, or main (all of them
+in order; blocks and blockbench: the array's blocks alone, agquar/blocks.py).  Every
 stage writes its figures to RUN/figures/<stage>.json, stamped with the run's id, the image's
 sha256 and the form (RUN/manifest.json); `check` holds them against the spec and refuses figures
-of another run or image.  Every figure names what it was measured on (`on`: the slice today).
+of another run or image.  Every figure names what it was measured on (`on`: the slice, or the
+array block a block stage measured: cell_array, row_decoder).
 Short form (CI): the spec's short corners and seeds_short Monte Carlo seeds; --long: every
 process x temperature and seeds_long seeds, and a corner matrix (RUN/long.md, copied to
 reports/long.md by `make long`).  ngspice runs are single-threaded and spread over AGQUAR_JOBS
@@ -51,7 +53,7 @@ def cores():
 # or LVS failing fails the run (exit 1) whatever the table says.  (Extraction's own checks,
 # the C check among them, raise ExtractError: a run error, exit 2.)  The rows of the bench
 # stages are judged by the checker with the not-yet-met list.
-SIGNOFF = ("build", "drc", "lvs", "pex")
+SIGNOFF = ("build", "drc", "lvs", "pex", "blocks")
 
 
 def signoff_status(status, verdicts):
@@ -255,6 +257,15 @@ class Flow:
     def stage_pex(self):
         self.pex()
         return True
+
+    # the array's blocks alone (agquar/blocks.py): sign-off, then their benches
+    def stage_blocks(self):
+        from . import blocks
+        return blocks.stage_blocks(self)
+
+    def stage_blockbench(self):
+        from . import blocks
+        return blocks.stage_blockbench(self)
 
     # the extracted netlists: R and C reduced (the read benches: every wire node faster than
     # reduce.TAU_S folded into its neighbours), R and C in full (the cross-check), C only (the
@@ -461,7 +472,8 @@ class Flow:
         return all(r["value"] for r in rows)
 
     def do(self, stage):
-        order = ["build", "drc", "lvs", "pex", "bench", "cmp", "mc", "model", "faults"]
+        order = ["build", "drc", "lvs", "pex", "blocks", "blockbench", "bench", "cmp", "mc",
+                 "model", "faults"]
         if stage == "check":
             return self.check()
         if stage != "main":
@@ -526,6 +538,13 @@ class Flow:
                        f"{max(dts) * 1e9 if dts else float('nan'):.2f} | {tail}")
         return "\n".join(out)
 
+    def area_section(self):
+        """Markdown: the array's blocks' areas (the blocks stage's table), or nothing."""
+        area = self.path("blocks", "area.md")
+        if not area.is_file():
+            return ""
+        return f"## The array's blocks: area (blocks stage)\n\n{area.read_text()}\n"
+
     def write_long_report(self, times):
         """RUN/long.md: each pvt row at each corner with its worst corner, then the whole spec
         table and the list; the run time and the cores it had."""
@@ -534,12 +553,14 @@ class Flow:
         steps = ", ".join(f"{k} {v / 60:.1f}" for k, v in times.items() if k != "total")
         text = (f"# Long form: {len(self.corners)} corners, {len(self.seeds)} Monte Carlo seeds\n\n"
                 f"Run {m['run_id']}, image `{self.image_path.name}` (sha256 "
-                f"{m['image_sha256'][:12]}), measured on the {self.OBJECT}. Run time "
+                f"{m['image_sha256'][:12]}), measured on the {self.OBJECT} (the block rows on "
+                f"the cell array and the row decoder alone, their column `on`). Run time "
                 f"{times['total'] / 60:.1f} min on {m['cores']} cores with {m['jobs']} workers "
                 f"(minutes: {steps}).\n\n"
                 f"## Binding, design and stretch rows at every corner (worst corner named; '-' "
                 f"where every corner gives the same figure)\n\n"
                 f"{check.corner_matrix(self.spec, figs)}\n\n{self.comparator_table()}\n\n"
+                f"{self.area_section()}"
                 f"## Where the time goes (ngspice runs by stage and corner)\n\n"
                 f"{self.path('profile.md').read_text()}\n\n"
                 f"## Spec table and the not-yet-met list\n\n{self.path('report.md').read_text()}")
@@ -549,8 +570,8 @@ class Flow:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("stage", choices=["build", "drc", "lvs", "pex", "bench", "cmp", "mc",
-                                      "model", "faults", "check", "main"])
+    ap.add_argument("stage", choices=["build", "drc", "lvs", "pex", "blocks", "blockbench",
+                                      "bench", "cmp", "mc", "model", "faults", "check", "main"])
     ap.add_argument("--run", default="build/spine")
     ap.add_argument("--image", default=str(DEFAULT_IMAGE))
     ap.add_argument("--long", action="store_true")
@@ -562,7 +583,8 @@ def main(argv=None):
     from .cells import schematic, spice
     from .design.sizes import SizesError
     from .signoff.kit import SignoffError         # NoKitError, ToolError, ExtractError
-    run_errors = (ImageError, FlowError, SignoffError, ngspice.BenchError, cmp_offset.BenchError,
+    from .blocks import BlockError
+    run_errors = (ImageError, BlockError, FlowError, SignoffError, ngspice.BenchError, cmp_offset.BenchError,
                   column_dc.ColumnBenchError, column_model.ModelError, schematic.NetlistError,
                   spice.NetlistError, SizesError, check.SpecError, OSError)
     try:

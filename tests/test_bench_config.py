@@ -29,14 +29,17 @@ def test_short_and_long_corners_are_the_specs():
 
 def test_short_form_is_typical_the_extremes_and_each_rows_worst_corner():
     """CI's short form = the typical corner, the brief's two extremes, and the corner where each
-    binding row was worst in the committed long-form report; nothing more, nothing less."""
+    binding row, and each design row the short form measures at its short corners (not the
+    comparator rows, which have their own list), was worst in the committed long-form report;
+    nothing more, nothing less."""
     assert LONG_REPORT.is_file(), "reports/long.md (make long) is not committed"
     worst = check.parse_worst(LONG_REPORT.read_text())
-    binding_pvt = [r for r, v in SPEC["rows"].items()
-                   if v["kind"] == "binding" and v["corners"] == "pvt"]
+    gated_pvt = [r for r, v in SPEC["rows"].items()
+                   if v["corners"] == "pvt" and (v["kind"] == "binding" or
+                                                 (v["kind"] == "design" and not v.get("short")))]
     assert set(worst) <= set(SPEC["rows"]), worst
     want = {tuple(SPEC["typical_corner"])} | {tuple(c) for c in SPEC["extreme_corners"]}
-    for rid in binding_pvt:
+    for rid in gated_pvt:
         if rid in worst:
             p, t = worst[rid].split("/")
             want.add((p, int(t)))

@@ -188,6 +188,25 @@ def test_tiny_nets_are_not_compared_but_missing_ones_are(c_text):
     assert [n for n, _, _ in bad] == ["f"]
 
 
+@pytest.mark.parametrize("side", [+1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("diff_af, fails", [(2, False), (9.5, False), (10.5, True), (12, True)])
+def test_a_small_net_off_by_less_than_the_floor_passes(c_text, side, diff_af, fails):
+    """A 25 aF node (above the floor) off by 8-38 %: under C_FLOOR (10 aF) of difference it
+    passes (Magic's two netlists differ by a few aF on such nodes), from C_FLOOR on it fails,
+    either side."""
+    small = c_text.replace(".ends", "C30 e vss 0.025f\n.ends", 1)
+    rc = small.replace("C30 e vss 0.025f", f"C30 e vss {(25 + side * diff_af) / 1e3!r}f", 1)
+    bad = sext.check_c_once(small, rc, TOL)
+    assert [n for n, _, _ in bad] == (["e"] if fails else [])
+
+
+def test_a_large_net_off_by_the_tolerance_fails_above_the_floor(c_text):
+    """The floor does not hide a real miss: a 1 fF net 6 % high (60 aF) fails."""
+    big = c_text.replace(".ends", "C30 e vss 1f\n.ends", 1)
+    bad = sext.check_c_once(big, big.replace("C30 e vss 1f", "C30 e vss 1.06f", 1), TOL)
+    assert [n for n, _, _ in bad] == ["e"]
+
+
 # ------------------------------------------------------------------ the slice
 @pytest.fixture(scope="module")
 def slice_pex(tmp_path_factory):

@@ -74,8 +74,8 @@ def test_the_cross_check_decks_cap_the_step_at_the_print_step(deck):
     benches did before; so the cross-check's agreement ties the fast benches to that method."""
     trans = [l.split() for l in (XCHECK / deck).read_text().splitlines()
              if re.match(r"^\s*tran\s", l)]
-    if deck.startswith("column_dc"):
-        assert not trans                       # an operating point: no time step
+    if deck.startswith(("column_dc", "blocks_bitline_c")):
+        assert not trans                       # an operating point, an AC sweep: no time step
         return
     assert trans, deck
     for w in trans:

@@ -5,7 +5,11 @@ only what its first lines say; the runner applies the fixed list with every twin
 fault caught only when its twin passes.  LVS: the port order against the interface, every
 output removed before netgen runs, a missing or garbled json a run error, an own cell treated
 as a black box (undefined, or defined empty) a failure.  The faults' own verdicts on the
-current design are tests/test_flow.py's (the flow's faults stage)."""
+current design are tests/test_flow.py's (the flow's faults stage).
+
+The array's blocks' faults (tests/faults/blocks/) are judged here on their own blocks, built as
+the blocks stage builds them: each caught by its named check with its twin passed (the tools
+run), the list fixed, a garbled view a run error, a missing figure never a pass."""
 import ast
 import inspect
 import json
@@ -19,11 +23,15 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
+from agquar import blocks as blocks_mod
 from agquar import flow as flow_mod
+from agquar.array import cell_array
 from agquar.array import slice as slice_mod
+from agquar.array.image import read_image
 from agquar.process import sky130 as P
 from agquar.signoff import lvs as slvs
 from agquar.signoff.kit import SignoffError, ToolError
+from agquar.spec import check as spec_check
 
 ROOT = Path(__file__).resolve().parents[1]
 PLANTED = flow_mod.load_planted()
@@ -236,7 +244,9 @@ def test_runner_counts_a_fault_only_when_caught_and_its_twin_passes(built, monke
         return chk
     monkeypatch.setattr(PLANTED, "CHECKS", {k: fake(k) for k in PLANTED.CHECKS})
     monkeypatch.setattr(built, "drc", lambda rd=None: SimpleNamespace(clean=True))
-    rows = {r["row"]: r for r in PLANTED.run(built)}
+    # the blocks' faults all caught, their twins passed (their own runner test is below)
+    monkeypatch.setattr(PLANTED, "judge_block", lambda f, b, n, twin: (not twin, "ok", "x"))
+    rows = {r["row"]: r for r in PLANTED.run(built) if "on" not in r}
     assert sorted(seen) == sorted((n, t) for n in PLANTED.FAULTS for t in (False, True))
     bad = {"fault_net_open", "fault_bitlines_shorted", "fault_ports_swapped"}
     assert {r: v["value"] for r, v in rows.items()} == \
@@ -389,3 +399,450 @@ def test_lvs_cli_needs_the_interface(tmp_path, capsys):
     with pytest.raises(SystemExit):
         slvs.main([str(tmp_path / "x.gds"), "top", str(tmp_path / "s.spice"), str(tmp_path)])
     assert "--ports" in capsys.readouterr().err
+
+
+# ================================================================ the blocks' faults
+# tests/faults/blocks/: the same kinds of damage on copies of the array's blocks' built views
+# (RUN/blocks/<block>/), each caught by its named check with its twin passed.
+ARRAY, DECODER = "array_default", "row_decoder"
+BLOCK_LIST = (
+    ("array_default", "wrong_level_cell"), ("array_default", "bitlines_shorted"),
+    ("array_default", "net_open"), ("array_default", "poly_spacing"),
+    ("array_default", "w_past_tolerance"), ("array_default", "l_past_tolerance"),
+    ("array_default", "ports_swapped"),
+    ("row_decoder", "w_past_tolerance"), ("row_decoder", "l_past_tolerance"),
+    ("row_decoder", "ports_swapped"), ("row_decoder", "wordline_pins_swapped"))
+
+
+def of_block(block):
+    return [n for b, n in PLANTED.BLOCK_FAULTS if b == block]
+
+
+@pytest.fixture(scope="module")
+def arr(tmp_path_factory):
+    """A flow whose run folder holds the default image's cell array, built as the blocks stage
+    builds it (RUN/blocks/array_default/)."""
+    f = flow_mod.Flow(tmp_path_factory.mktemp("block_faults") / "run")
+    blocks_mod.build(f, ARRAY)
+    return f
+
+
+def judged(f, block):
+    """Every fault of the block with its twin, judged by its named check (the tools run)."""
+    jobs = [(n, t) for n in of_block(block) for t in (False, True)]
+    return dict(zip(jobs, f.parallel(lambda j: PLANTED.judge_block(f, block, *j), jobs)))
+
+
+@pytest.fixture(scope="module")
+def array_judged(arr):
+    return judged(arr, ARRAY)
+
+
+@pytest.fixture(scope="module")
+def decoder_judged(arr):
+    blocks_mod.build(arr, DECODER)        # the decoder's generator: an error here fails its tests
+    return judged(arr, DECODER)
+
+
+def test_the_block_fault_list_is_fixed():
+    """The list is the literal one, every entry a block of the spec and a fault that applies
+    to it; nothing chosen by hash or count."""
+    assert PLANTED.BLOCK_FAULTS == BLOCK_LIST
+    assert len(set(PLANTED.BLOCK_FAULTS)) == len(PLANTED.BLOCK_FAULTS) == 11
+    spec = check_spec()
+    for block, name in PLANTED.BLOCK_FAULTS:
+        assert block in spec["blocks"], block
+        assert blocks_mod.on_of(block) in PLANTED.block_module(name).ON, (block, name)
+    src = inspect.getsource(PLANTED.run)
+    assert "hash" not in src and "random" not in src
+
+
+def check_spec():
+    return spec_check.load_spec()
+
+
+def test_each_block_fault_says_it_is_a_deliberate_test_bug_and_has_a_spec_row():
+    spec = check_spec()["rows"]
+    for path in sorted((ROOT / "tests" / "faults" / "blocks").glob("[!_]*.py")):
+        assert path.read_text().startswith('"""Deliberate test bug: '), path
+    for name in sorted({n for _, n in PLANTED.BLOCK_FAULTS}):
+        mod = PLANTED.block_module(name)
+        assert mod.CHECK in PLANTED.BLOCK_CHECKS, name
+        row = spec[mod.ROW]
+        assert (row["kind"], row["limit"], row["spec"], row["sense"], row["corners"]) == \
+            ("binding", 1, 1, "min", [["layout", "layout"]]), name
+        assert set(mod.ON) <= set(spec_check.accepted_objects(check_spec(), row)), name
+    for rid, on in (("fault_wrong_level_cell", "cell_array"),
+                    ("fault_wordline_pins_swapped", "row_decoder")):
+        assert spec[rid]["measured_on"] == [on]
+    with pytest.raises(PLANTED.DamageError):
+        PLANTED.block_module("not_a_fault")
+
+
+# ---------------------------------------------------------------- each damage, on a copy
+def block_views(f, block):
+    d = f.path("blocks", block)
+    return {p.name: p.read_bytes() for p in sorted(d.glob("*.*")) if p.is_file()}
+
+
+def test_block_damages_act_on_copies_and_leave_the_block_as_built(arr):
+    before = block_views(arr, ARRAY)
+    for name in of_block(ARRAY):
+        for twin in (False, True):
+            view, what = PLANTED.apply_block(arr, ARRAY, name, twin)
+            assert view.folder == arr.path("faults", ARRAY, name + ("_twin" if twin else ""))
+            assert what
+    assert block_views(arr, ARRAY) == before
+
+
+def drawn(ly):
+    """Every drawn layer's merged region and every label, by (layer, datatype)."""
+    top = ly.top_cells()[0]
+    out = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        key = (info.layer, info.datatype)
+        polys = sorted(str(p) for p in db.Region(top.begin_shapes_rec(li)).merged().each())
+        texts = sorted((t.text.string, t.text.trans.disp.x, t.text.trans.disp.y)
+                       for t in top.shapes(li).each() if t.is_text())
+        if polys or texts:
+            out[key] = (polys, texts)
+    return out
+
+
+def same_drawing(a, b):
+    return drawn(a) == drawn(b)
+
+
+def test_wrong_level_cell_is_the_array_drawn_with_that_cell_at_level_1(arr):
+    """The damaged view is what the array engine draws for the image with the target cell at
+    level 1 (so DRC sees a drawing the engine makes); the twin is the view as built."""
+    mod = PLANTED.block_module("wrong_level_cell")
+    image = read_image(blocks_mod.ARRAY_IMAGES[ARRAY], cell_array.GEOMETRY)
+    for twin, level in ((False, 1), (True, 2)):
+        view, what = PLANTED.apply_block(arr, ARRAY, "wrong_level_cell", twin)
+        r, c = mod.target(view)
+        lv = image.levels()
+        assert lv[r][c] == 2 and lv[r - 1][c] >= 2 and lv[r + 1][c] >= 2
+        lv[r][c] = level
+        want = cell_array.draw(SimpleNamespace(levels=lambda lv=lv: lv,
+                                               geometry=image.geometry), arr.sizes)
+        got = db.Layout()
+        got.read(str(view.gds))
+        assert same_drawing(got, want), what
+        built = db.Layout()
+        built.read(str(arr.path("blocks", ARRAY, "cell_array.gds")))
+        assert same_drawing(got, built) is twin, what
+        assert view.spice.read_bytes() == arr.path("blocks", ARRAY, "cell_array.spice").read_bytes()
+
+
+@pytest.mark.parametrize("name, dw, dl", [("w_past_tolerance", (15, 10), (0, 0)),
+                                          ("l_past_tolerance", (0, 0), (5, 0))])
+def test_array_size_damages_change_one_gate_by_their_steps(arr, name, dw, dl):
+    """W: the first level-2 cell 1010 -> 1025 nm (three steps, past 1 %), twin 1020 (two, inside);
+    L: 150 -> 155 nm (one step is already past), twin: no gate changes at all."""
+    def gates(path):
+        ly, cell = gds_of(path)
+        return [(b.left, b.bottom, b.width(), b.height()) for b in PLANTED._gds.gates(ly, cell)]
+    clean = gates(arr.path("blocks", ARRAY, "cell_array.gds"))
+    for k, twin in enumerate((False, True)):
+        view, _ = PLANTED.apply_block(arr, ARRAY, name, twin)
+        got = gates(view.gds)
+        changed = [(a, b) for a, b in zip(clean, got) if a != b]
+        assert len(got) == len(clean)
+        if (dw[k], dl[k]) == (0, 0):
+            assert not changed
+            continue
+        assert len(changed) == 1, changed
+        (x, y, w, l), (x2, y2, w2, l2) = changed[0]
+        assert (w2 - w, l2 - l) == (dw[k], dl[k]) and w == 1010 and l == 150
+
+
+def test_array_l_has_no_step_inside_the_tolerance_and_one_step_past_it():
+    tol = PLANTED._tolerance
+    with pytest.raises(PLANTED.DamageError):
+        tol.steps_around(150, 0.01, +1)
+    assert tol.first_past(150, 0.01, +1) == 1 and tol.first_past(1010, 0.01, +1) == 3
+    assert tol.first_past(1100, 0.01, -1) == tol.steps_around(1100, 0.01, -1)[1]
+
+
+def arr_pad(f, net):
+    ly, cell = gds_of(f.path("blocks", ARRAY, "cell_array.gds"))
+    return PLANTED._gds.labelled(ly, cell, net, "met2")[0].bbox()
+
+
+def test_array_wiring_damages(arr):
+    """The short: one met2 bar onto bl1's pad, twin m2.2 short of it; the open: the bitline's
+    met1 cut across its width, twin leaving m1.1's width; the poly bar 205 / 210 nm away."""
+    clean = count(arr.path("blocks", ARRAY, "cell_array.gds"), "met2")
+    for twin, gap in ((False, 0), (True, round(P.MET2_SP * 1000))):
+        view, what = PLANTED.apply_block(arr, ARRAY, "bitlines_shorted", twin)
+        assert count(view.gds, "met2") == clean + 1
+        ly, cell = gds_of(view.gds)
+        a = PLANTED._gds.labelled(ly, cell, "bl0", "met2")[0]
+        b = PLANTED._gds.labelled(ly, cell, "bl1", "met2")[0]
+        assert (a ^ b).is_empty() is (not twin)            # one met2 shape holds both pins
+        if twin:
+            assert b.bbox().left - (a.bbox().right + 0) >= gap
+            bar = (a - db.Region(arr_pad(arr, "bl0"))).bbox()
+            assert b.bbox().left - bar.right == gap
+    for twin, left in ((False, 0), (True, round(P.MET1_W * 1000))):
+        view, what = PLANTED.apply_block(arr, ARRAY, "net_open", twin)
+        y0 = int(what.split("at y ")[1].split(" nm")[0])
+        ly, cell = gds_of(view.gds)
+        m1 = db.Region(cell.begin_shapes_rec(ly.layer(*P.DRAWING["met1"]))).merged()
+        x = cell_array.Floorplan(arr.sizes).bl_x[0]
+        band = m1 & db.Region(db.Box(x - 1, y0, x + cell_array.RAIL_W + 1, y0 + 140))
+        assert band.area() == left * 140, (what, band.area())
+    for twin, gap in ((False, 205), (True, 210)):
+        view, what = PLANTED.apply_block(arr, ARRAY, "poly_spacing", twin)
+        assert f"{gap} nm" in what
+        assert count(view.gds, "poly") == count(arr.path("blocks", ARRAY, "cell_array.gds"),
+                                                "poly") + 1
+
+
+def test_array_ports_swapped_on_the_subckt_line_and_the_twin_kept_in_order(arr):
+    view, _ = PLANTED.apply_block(arr, ARRAY, "ports_swapped", False)
+    want = list(cell_array.PORTS)
+    want[0], want[1] = want[1], want[0]
+    assert slvs.subckt_ports(view.spice.read_text(), cell_array.TOP) == want
+    view, _ = PLANTED.apply_block(arr, ARRAY, "ports_swapped", True)
+    text = view.spice.read_text()
+    assert "\n+ " in text and slvs.subckt_ports(text, cell_array.TOP) == cell_array.PORTS
+
+
+# ---------------------------------------------------------------- caught, twins passed (tools)
+@pytest.mark.parametrize("name", of_block(ARRAY))
+def test_each_array_fault_is_caught_and_its_twin_passes(array_judged, name):
+    (caught, how, what), (twin_failed, twin_how, twin_what) = \
+        array_judged[(name, False)], array_judged[(name, True)]
+    assert caught, (how, what)
+    assert not twin_failed, (twin_how, twin_what)
+    mod = PLANTED.block_module(name)
+    if getattr(mod, "DRC_CLEAN", False):
+        assert how.startswith("LVS fail") and how.endswith("; DRC clean"), how
+    if mod.CHECK == "lvs":
+        assert twin_how.startswith("LVS pass"), twin_how
+    else:
+        assert how.startswith("DRC not clean") and twin_how.startswith("DRC clean"), (how, twin_how)
+
+
+def test_array_faults_fail_lvs_for_their_own_reason(array_judged):
+    got = {n: array_judged[(n, False)][1] for n in of_block(ARRAY)}
+    for name in ("wrong_level_cell", "w_past_tolerance", "l_past_tolerance"):
+        assert "property errors yes" in got[name] and "port order ok" in got[name], got[name]
+    assert "port order not as the interface" in got["ports_swapped"]
+    assert "pins not matched" in got["net_open"]
+    assert "nets 32/33" in got["bitlines_shorted"]
+    assert "'poly.2'" in got["poly_spacing"] and "magic {'poly.2'" in got["poly_spacing"]
+
+
+@pytest.mark.parametrize("name", of_block(DECODER))
+def test_each_decoder_fault_is_caught_and_its_twin_passes(decoder_judged, name):
+    (caught, how, what), (twin_failed, twin_how, twin_what) = \
+        decoder_judged[(name, False)], decoder_judged[(name, True)]
+    assert caught, (how, what)
+    assert not twin_failed, (twin_how, twin_what)
+    if PLANTED.drc_clean(PLANTED.block_module(name), "row_decoder"):
+        assert how.endswith("; DRC clean"), how
+
+
+def test_decoder_faults_fail_lvs_for_their_own_reason(decoder_judged):
+    got = {n: decoder_judged[(n, False)][1] for n in of_block(DECODER)}
+    for name in ("w_past_tolerance", "l_past_tolerance"):
+        assert "property errors yes" in got[name] and "port order ok" in got[name], got[name]
+    assert "port order not as the interface" in got["ports_swapped"]
+    assert "pins not matched" in got["wordline_pins_swapped"]
+
+
+def test_the_decoders_l_fault_cannot_be_drc_clean_and_its_twin_is(arr, decoder_judged):
+    """What l_past_tolerance.py says of the decoder: one grid step off the least L is a DRC
+    error (Magic's poly.1b, nothing else), so DRC is not asked to pass that copy; the twin's cut
+    on the riser is clean."""
+    mod = PLANTED.block_module("l_past_tolerance")
+    assert PLANTED.drc_clean(mod, "row_decoder") is False
+    assert PLANTED.drc_clean(mod, "cell_array") is True
+    for twin, clean in ((False, False), (True, True)):
+        folder = arr.path("faults", DECODER, "l_past_tolerance" + ("_twin" if twin else ""))
+        view = PLANTED.BlockView(DECODER, "row_decoder", "row_decoder", (), folder)
+        res = PLANTED.block_drc(view)
+        assert res.clean is clean, res.summary()
+        if not twin:
+            assert set(res.magic) == {"poly.1b"} and not res.klayout, res.summary()
+
+
+# ---------------------------------------------------------------- garbled views: run errors
+def fresh_block(tmp_path, block=ARRAY):
+    f = flow_mod.Flow(tmp_path / "run")
+    blocks_mod.build(f, block)
+    return f
+
+
+@pytest.mark.parametrize("garble, match", [
+    ("no_gds", "run the blocks stage first"), ("no_netlist", "run the blocks stage first"),
+    ("not_a_gds", "not a readable GDS"), ("other_top", "one top cell cell_array"),
+    ("no_subckt", "0 .subckt cell_array lines"), ("ports_reordered", "not the interface")])
+def test_a_garbled_block_view_is_a_run_error(tmp_path, monkeypatch, garble, match):
+    """Missing GDS or netlist, a GDS that is no GDS or has another top cell, a netlist without
+    the top's .subckt line or with its ports out of the interface's order: DamageError from
+    every block fault (nothing judged), and the faults stage turns it into a run error."""
+    f = fresh_block(tmp_path)
+    gds = f.path("blocks", ARRAY, "cell_array.gds")
+    sp = f.path("blocks", ARRAY, "cell_array.spice")
+    if garble == "no_gds":
+        gds.unlink()
+    elif garble == "no_netlist":
+        sp.unlink()
+    elif garble == "not_a_gds":
+        gds.write_bytes(b"\x00\x06\x00\x02garbled")
+    elif garble == "other_top":
+        ly, cell = gds_of(gds)
+        cell.name = "other"
+        ly.write(str(gds))
+    elif garble == "no_subckt":
+        sp.write_text(sp.read_text().replace(".subckt cell_array", "* cell_array"))
+    else:
+        sp.write_text(sp.read_text().replace("bl0 bl1 ", "bl1 bl0 ", 1))
+    for name in of_block(ARRAY):
+        with pytest.raises(PLANTED.DamageError, match=match):
+            PLANTED.apply_block(f, ARRAY, name, False)
+    monkeypatch.setattr(PLANTED, "judge", lambda flow, n, twin: (not twin, "ok", "x"))
+    with pytest.raises(flow_mod.FlowError, match=match):
+        f.stage_faults()
+    assert not f.path("figures", "faults.json").exists()
+
+
+def test_a_block_whose_generator_cannot_be_imported_is_a_run_error(arr, monkeypatch):
+    def gone():
+        raise ModuleNotFoundError("No module named 'agquar.array.row_decoder'")
+    monkeypatch.setattr(blocks_mod, "_decoder_mod", gone)
+    with pytest.raises(PLANTED.DamageError, match="row_decoder"):
+        PLANTED.apply_block(arr, DECODER, "ports_swapped", False)
+
+
+def test_a_damage_whose_target_is_not_in_the_block_is_a_run_error(tmp_path):
+    """The cell array's view drawn otherwise (a cell's diff box moved) or without bl0's pin
+    label: the damages that look for them stop with DamageError."""
+    f = fresh_block(tmp_path)
+    gds = f.path("blocks", ARRAY, "cell_array.gds")
+    ly, cell = gds_of(gds)
+    diff = ly.layer(*P.DRAWING["diff"])
+    for s in list(cell.shapes(diff).each()):
+        cell.shapes(diff).erase(s)
+    labels = cell.shapes(ly.layer(*P.LABEL["met2"]))
+    for t in list(labels.each()):
+        if t.text.string == "bl0":
+            labels.erase(t)
+    ly.write(str(gds))
+    for name in ("wrong_level_cell", "w_past_tolerance", "l_past_tolerance"):
+        with pytest.raises(PLANTED.DamageError, match="diff boxes"):
+            PLANTED.apply_block(f, ARRAY, name, False)
+    for name in ("bitlines_shorted", "net_open"):
+        with pytest.raises(PLANTED.DamageError, match="bl0"):
+            PLANTED.apply_block(f, ARRAY, name, False)
+
+
+# ---------------------------------------------------------------- the runner, with the blocks
+def test_runner_judges_every_block_fault_and_counts_it_only_when_caught_with_its_twin_passing(
+        built, monkeypatch):
+    """Every (block, fault) of the list and its twin judged once; a block fault not caught, or
+    caught for another reason, or whose twin fails, gives 0 on its own figure, stamped with its
+    block's object, while the slice's figure of the same row stays 1."""
+    seen = []
+
+    def fake_check(flow, mod, view):
+        block, name, twin = view.block, view.name, view.twin
+        seen.append((block, name, twin))
+        if (block, name, twin) == (ARRAY, "net_open", False):
+            return False, "missed", True
+        if (block, name, twin) == (DECODER, "w_past_tolerance", False):
+            return True, "other reason", False
+        if (block, name, twin) == (ARRAY, "wrong_level_cell", True):
+            return True, "twin failed", False
+        return not twin, "ok", True
+
+    def fake_apply(flow, block, name, twin):
+        return SimpleNamespace(block=block, on=blocks_mod.on_of(block), name=name,
+                               twin=twin), "what"
+    monkeypatch.setattr(PLANTED, "judge", lambda flow, n, twin: (not twin, "ok", "x"))
+    monkeypatch.setattr(PLANTED, "apply_block", fake_apply)
+    monkeypatch.setattr(PLANTED, "BLOCK_CHECKS", {k: fake_check for k in PLANTED.BLOCK_CHECKS})
+    monkeypatch.setattr(PLANTED, "block_drc", lambda view: SimpleNamespace(clean=True))
+    rows = PLANTED.run(built)
+    assert sorted(seen) == sorted((b, n, t) for b, n in BLOCK_LIST for t in (False, True))
+    assert len(rows) == len(PLANTED.FAULTS) + len(BLOCK_LIST)
+    got = {(r["row"], r.get("on", "slice")): r["value"] for r in rows}
+    bad = {("fault_net_open", "cell_array"), ("fault_w_past_tolerance", "row_decoder"),
+           ("fault_wrong_level_cell", "cell_array")}
+    assert set(got) == PLANTED.expected()
+    assert {k for k, v in got.items() if v == 0} == bad
+    assert got[("fault_net_open", "slice")] == 1
+    assert all(r["corner"] == "layout" for r in rows if "on" in r)
+    summary = json.loads(built.path("faults", "summary.json").read_text())
+    assert summary["array_default/net_open"]["row"] == "fault_net_open"
+    assert not summary["array_default/wrong_level_cell"]["twin_passed"]
+
+
+def test_lvs_alone_block_fault_counts_only_with_drc_clean(monkeypatch):
+    monkeypatch.setattr(PLANTED, "apply_block",
+                        lambda f, b, n, t: (SimpleNamespace(on=blocks_mod.on_of(b)), "w"))
+    monkeypatch.setattr(PLANTED, "BLOCK_CHECKS", dict(PLANTED.BLOCK_CHECKS,
+                                                      lvs=lambda f, m, v: (True, "x", True)))
+    for clean in (True, False):
+        monkeypatch.setattr(PLANTED, "block_drc", lambda v: SimpleNamespace(clean=clean))
+        failed, how, _ = PLANTED.judge_block(None, ARRAY, "w_past_tolerance", False)
+        assert failed is clean and how.endswith("DRC clean" if clean else "DRC NOT clean")
+
+
+@pytest.mark.parametrize("expect, res, own", [
+    ("w", dict(property_errors=True, mismatch=[" w circuit1: 1.025   circuit2: 1.01"]), True),
+    ("w", dict(property_errors=True, mismatch=[" l circuit1: 0.155   circuit2: 0.15"]), False),
+    ("l", dict(property_errors=True, mismatch=[" l circuit1: 0.155   circuit2: 0.15"]), True),
+    ("l", dict(property_errors=False, mismatch=[]), False),
+    ("port_order", dict(port_order_ok=False), True),
+    ("port_order", dict(port_order_ok=True), False),
+    ("pins", dict(pins_matched=False), True), ("pins", dict(pins_matched=True), False),
+    ("fewer_nets", dict(nets=(32, 33)), True), ("fewer_nets", dict(nets=(33, 33)), False),
+    ("fewer_nets", dict(nets=(34, 33)), False)])
+def test_each_lvs_reason_names_its_own_failure(expect, res, own):
+    """A W fault failing on L (or on nothing) is not caught for its own reason, and so on."""
+    assert PLANTED.LVS_REASONS[expect](SimpleNamespace(**res)) is own
+
+
+def test_a_missing_block_figure_is_a_run_error_never_a_pass(built, monkeypatch):
+    """Rows without one block's figure of a row (the slice's figure of that row present and
+    passing): complete() refuses them, and so the stage would; with every figure they pass."""
+    monkeypatch.setattr(PLANTED, "judge", lambda flow, n, twin: (not twin, "ok", "x"))
+    monkeypatch.setattr(PLANTED, "judge_block", lambda f, b, n, twin: (not twin, "ok", "x"))
+    rows = PLANTED.run(built)
+    assert PLANTED.complete(rows) == rows
+    for drop in [("fault_w_past_tolerance", "row_decoder"), ("fault_ports_swapped", "cell_array"),
+                 ("fault_wrong_level_cell", "cell_array"),
+                 ("fault_wordline_pins_swapped", "row_decoder")]:
+        left = [r for r in rows if (r["row"], r.get("on", "slice")) != drop]
+        assert len(left) == len(rows) - 1
+        with pytest.raises(PLANTED.DamageError, match=f"{drop[0]} on {drop[1]}"):
+            PLANTED.complete(left)
+    monkeypatch.setattr(PLANTED, "run", lambda f: PLANTED.complete(rows[:-1]))
+    with pytest.raises(flow_mod.FlowError, match="never a pass"):
+        built.stage_faults()
+
+
+def test_a_row_takes_the_blocks_figures_with_the_slices():
+    """The checker holds every figure of a fault row: the slice caught it and a block did not,
+    the row fails; the two new rows count only figures on their own block's object."""
+    spec = check_spec()
+    row = spec["rows"]["fault_w_past_tolerance"]
+    figs = [dict(row="fault_w_past_tolerance", corner="layout", on="slice", value=1),
+            dict(row="fault_w_past_tolerance", corner="layout", on="row_decoder", value=0)]
+    assert spec_check.row_result(spec, "fault_w_past_tolerance", row, figs,
+                                 "short").status == "miss"
+    assert spec_check.row_result(spec, "fault_w_past_tolerance", row, figs[:1],
+                                 "short").status == "pass"
+    row = spec["rows"]["fault_wrong_level_cell"]
+    on_slice = [dict(row="fault_wrong_level_cell", corner="layout", on="slice", value=1)]
+    assert spec_check.row_result(spec, "fault_wrong_level_cell", row, on_slice,
+                                 "short").status == "missing"
+    on_block = [dict(on_slice[0], on="cell_array")]
+    assert spec_check.row_result(spec, "fault_wrong_level_cell", row, on_block,
+                                 "short").status == "pass"

@@ -32,7 +32,11 @@ def test_every_figure_names_the_run_image_and_object(flow):
     for path in f.figure_files():
         data = json.loads(path.read_text())
         assert (data["run_id"], data["image_sha256"]) == (m["run_id"], m["image_sha256"])
-        assert all(r["on"] == "slice" for r in data["figures"]), path
+        # the slice's stages on the slice; the blocks' on the block each measures
+        want = {"blocks": {"cell_array", "row_decoder"}, "blockbench": {"cell_array",
+                                                                      "row_decoder"},
+                "faults": {"slice", "cell_array", "row_decoder"}}.get(path.stem, {"slice"})
+        assert {r["on"] for r in data["figures"]} <= want, path
 
 
 def test_check_refuses_a_stale_figures_file(flow, tmp_path):
@@ -88,8 +92,11 @@ def test_each_planted_fault_is_caught_by_its_named_check(flow):
     """The fixed list, every one caught by its named check and its twin just inside passed
     (tests/faults/); the three that LVS alone must catch with DRC clean on the same copy."""
     f, _ = flow
-    rows = {r["row"]: r for r in figures(f, "faults")}
+    figs = PLANTED.complete(figures(f, "faults"))          # every (row, object) of the lists
+    rows = {r["row"]: r for r in figs if r["on"] == "slice"}
     assert sorted(rows) == sorted(f"fault_{n}" for n in PLANTED.FAULTS)
+    assert {(r["row"], r["on"]) for r in figs} == PLANTED.expected()
+    assert all(r["value"] == 1 for r in figs), [r for r in figs if r["value"] != 1]
     summary = json.loads(f.path("faults", "summary.json").read_text())
     for name in PLANTED.FAULTS:
         got = summary[name]
@@ -159,14 +166,15 @@ def test_report_prints_table_and_list(flow):
 
 
 # ---------------------------------------------------------------- the flow's own verdict
-@pytest.mark.parametrize("failed", ["drc", "lvs"])
+@pytest.mark.parametrize("failed", ["drc", "lvs", "blocks"])
 @pytest.mark.parametrize("table", [0, 1])
 def test_a_failed_signoff_stage_fails_main_whatever_the_checker_says(tmp_path, monkeypatch,
                                                                       failed, table):
     """DRC not clean or LVS failing: `main` exits 1 even when the spec table passes (0), and
     stays 1 when the table fails too; with every sign-off stage passing, the table decides."""
     f = flow_mod.Flow(tmp_path / "run")
-    for st in ("build", "drc", "lvs", "pex", "bench", "cmp", "mc", "model", "faults"):
+    for st in ("build", "drc", "lvs", "pex", "blocks", "blockbench", "bench", "cmp", "mc",
+               "model", "faults"):
         monkeypatch.setattr(f, f"stage_{st}", lambda st=st: st != failed)
     monkeypatch.setattr(f, "check", lambda: table)
     monkeypatch.setattr(flow_mod.profile, "write", lambda *a, **k: None)
@@ -180,4 +188,5 @@ def test_signoff_status_keeps_a_run_error():
     assert flow_mod.signoff_status(0, ok) == 0 and flow_mod.signoff_status(1, ok) == 1
     assert flow_mod.signoff_status(2, dict(ok, lvs=False)) == 2
     assert flow_mod.signoff_status(0, dict(ok, drc=False)) == 1
+    assert flow_mod.signoff_status(0, dict(ok, blocks=False)) == 1
     assert flow_mod.signoff_status(0, {k: v for k, v in ok.items() if k != "pex"}) == 1

@@ -117,9 +117,13 @@ def make_layout(path: Path, variant: str = "clean") -> Path:
     for table in (P.PIN, P.LABEL):                    # ports belong to the top cell
         for key in table:
             li = ly.find_layer(*table[key])
-            if li is not None:
-                top.shapes(li).insert(core.shapes(li))
-                core.shapes(li).clear()
+            if li is None:
+                continue
+            # pin shapes, and the texts of a label layer (one, diff's, is its drawing layer)
+            moved = [sh for sh in core.shapes(li).each() if table is P.PIN or sh.is_text()]
+            for sh in moved:
+                top.shapes(li).insert(sh)
+                core.shapes(li).erase(sh)
     if variant == "pinlabel":                          # a misspelt pin: bl1 becomes blx
         for t in list(top.shapes(_layer(ly, "met1", P.LABEL)).each()):
             if t.text.string == "bl1":

@@ -15,12 +15,19 @@ BINDING = [r for r, v in SPEC["rows"].items() if v["kind"] in ("binding", "desig
 DESIGN = [r for r, v in SPEC["rows"].items() if v["kind"] == "design"]
 
 
-def figs(row, value, corners=None, on="array16", form="short"):
+def counted_on(row):
+    """An object the row counts figures of: the 16x16 array where it may, else its first."""
+    objects = check.accepted_objects(SPEC, SPEC["rows"][row])
+    return "array16" if "array16" in objects else objects[0]
+
+
+def figs(row, value, corners=None, on=None, form="short"):
     corners = corners or check.required_corners(SPEC, SPEC["rows"][row], form)
+    on = on or counted_on(row)
     return [dict(row=row, corner=c, value=value, on=on, source="test") for c in corners]
 
 
-def status(row, value, corners=None, on="array16", form="short"):
+def status(row, value, corners=None, on=None, form="short"):
     res = {r.rid: r for r in check.evaluate(SPEC, figs(row, value, corners, on, form), form)}
     return res[row].status
 
@@ -166,10 +173,20 @@ def test_design_rows_take_their_limit_from_their_derivation():
     follows the number it is derived from."""
     from agquar.design import sizes as sizes_mod
     s = sizes_mod.load()
-    assert set(DESIGN) == {"cmp_decision_time", "cmp_kickback"}
+    assert set(DESIGN) == {"cmp_decision_time", "cmp_kickback", "bitline_c_level3",
+                           "bitline_c_level1", "bitline_c_checkerboard", "wordline_rc",
+                           "decoder_delay", "wordline_glitch"}
     assert SPEC["rows"]["cmp_decision_time"]["limit"] == pytest.approx(
         s["timing"]["sae_width"] / 1.5)
     assert SPEC["rows"]["cmp_kickback"]["limit"] == SPEC["comparator"]["overdrive_mv"] == 5
+    # the array's blocks (docs/array.md): the bitline C the read benches assume, a tenth of
+    # the word line to sense enable wait, the precharge phase, 10 % of the supply
+    for rid in ("bitline_c_level3", "bitline_c_level1", "bitline_c_checkerboard"):
+        assert SPEC["rows"][rid]["limit"] == s["timing"]["c_bl_ff"] == 25
+    assert SPEC["rows"]["wordline_rc"]["limit"] == pytest.approx(s["timing"]["wl_to_sae"] / 10)
+    assert SPEC["rows"]["decoder_delay"]["limit"] == s["timing"]["precharge"] == 2.0
+    assert SPEC["rows"]["wordline_glitch"]["limit"] == SPEC["wordline"]["glitch_mv"] == 120
+    assert SPEC["wordline"]["glitch_mv"] == pytest.approx(100 * SPEC["supply_v"])
     wider = copy.deepcopy(s)
     wider["timing"]["sae_width"] = 3.0
     assert check.load_spec(sizes=wider)["rows"]["cmp_decision_time"]["limit"] == pytest.approx(2.0)
@@ -311,7 +328,7 @@ def test_the_one_corner_cases_cover_every_row_kind():
 def test_one_corner_just_past_fails_while_eight_pass(row, bad):
     """Eight corners just inside the limit and one just past it: the row misses, the list's
     worst text names that corner; all nine just inside pass."""
-    inside = [dict(row=row, corner=c, value=just_inside(row), on="array16", source="test")
+    inside = [dict(row=row, corner=c, value=just_inside(row), on=counted_on(row), source="test")
               for c in LONG]
     res = {r.rid: r for r in check.evaluate(SPEC, inside, "long")}
     assert res[row].status == "pass"
@@ -327,7 +344,7 @@ def test_one_short_corner_just_past_fails(row):
     corners = check.required_corners(SPEC, SPEC["rows"][row], "short")
     for bad in range(len(corners)):
         got = [dict(row=row, corner=c, value=just_past(row) if i == bad else just_inside(row),
-                    on="array16", source="test") for i, c in enumerate(corners)]
+                    on=counted_on(row), source="test") for i, c in enumerate(corners)]
         assert {r.rid: r for r in check.evaluate(SPEC, got)}[row].status == "miss", corners[bad]
 
 

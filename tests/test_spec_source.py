@@ -43,6 +43,10 @@ SOURCES = {
     "drc_errors_magic": (r"each layout has zero errors on the kit's full DRC deck", 0),
     "lvs_mismatches": (r"matches its schematic in LVS with pins and device sizes \(no property "
                        r"errors, no black box of own cells\)", 0),
+    "block_drc_klayout": (r"each layout has zero errors on the kit's full DRC deck", 0),
+    "block_drc_magic": (r"each layout has zero errors on the kit's full DRC deck", 0),
+    "block_lvs_mismatches": (r"matches its schematic in LVS with pins and device sizes \(no "
+                             r"property errors, no black box of own cells\)", 0),
     "area_saving": (r"The area saving is a question to answer, not a promise", None),
     "read_at_1v0": (r"Operation at 1\.0 V", 0),
 }

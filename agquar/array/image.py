@@ -41,6 +41,8 @@ class Geometry:
 
 
 SPINE = Geometry(rows=4, cols=2, mux=2)
+# The product: 16 word lines x 16 bitlines, 2:1 column mux -> 32 words of 8 two-bit cells.
+ARRAY16 = Geometry(rows=16, cols=16, mux=2)
 
 
 @dataclass(frozen=True)
@@ -118,3 +120,32 @@ def read_image(path, geometry=SPINE):
         raise ImageError(f"{path}:{last_line or 1}: {len(words)} words, the array holds "
                          f"{geometry.words} ({geometry.rows} rows x {geometry.mux} column selects)")
     return Image(str(path), geometry, tuple(words))
+
+
+def read_or_clear(path, geometry, outputs):
+    """read_image(path, geometry); on a bad image the generator's earlier `outputs` are deleted
+    first (no earlier result may pass for this one) and the ImageError goes on."""
+    try:
+        return read_image(path, geometry)
+    except ImageError:
+        for old in outputs:
+            Path(old).unlink(missing_ok=True)
+        raise
+
+
+def generator_main(build, description, argv=None):
+    """The command line of a generator `build(image, rundir) -> (netlist, gds)`: exit 0 when
+    written, 2 with a file:line message on a bad image."""
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description=description)
+    ap.add_argument("image")
+    ap.add_argument("rundir")
+    a = ap.parse_args(argv)
+    try:
+        sch, gds = build(a.image, a.rundir)
+    except ImageError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {sch} and {gds}")
+    return 0

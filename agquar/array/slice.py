@@ -5,13 +5,12 @@ netlist and one layout.
 Both views come from one flat device list, so the layout is drawn from the same devices that the
 schematic netlist lists.
 """
-import argparse
 import sys
 from pathlib import Path
 
 from ..cells import bitcell, column, comparator, driver, gray_dec, spice
 from . import channel
-from .image import SPINE, ImageError, read_image
+from .image import SPINE, generator_main, read_or_clear
 
 TOP = "spine"
 CONTROL = [f"wl{r}" for r in range(SPINE.rows)] + [f"csel{c}" for c in range(SPINE.mux)] + \
@@ -107,12 +106,8 @@ def shorten_nets(group, passes=12):
 def build(image_path, rundir, sizes=None):
     """Write rundir/spine.spice (schematic) and rundir/spine.gds; nothing on a bad image."""
     rundir = Path(rundir)
-    try:
-        image = read_image(image_path, SPINE)      # validates the whole image first
-    except ImageError:
-        for old in (rundir / f"{TOP}.spice", rundir / f"{TOP}.gds"):
-            old.unlink(missing_ok=True)            # no earlier result may pass for this one
-        raise
+    # the whole image is validated first
+    image = read_or_clear(image_path, SPINE, (rundir / f"{TOP}.spice", rundir / f"{TOP}.gds"))
     if sizes is None:
         from ..design import sizes as sizes_mod
         sizes = sizes_mod.load()
@@ -133,17 +128,7 @@ def _atomic_write(path, text):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Draw the spine slice from a hex image.")
-    ap.add_argument("image")
-    ap.add_argument("rundir")
-    a = ap.parse_args(argv)
-    try:
-        sch, gds = build(a.image, a.rundir)
-    except ImageError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    print(f"wrote {sch} and {gds}")
-    return 0
+    return generator_main(build, "Draw the spine slice from a hex image.", argv)
 
 
 if __name__ == "__main__":

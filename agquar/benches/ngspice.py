@@ -75,6 +75,22 @@ def tran_cap(tstop, tstep):
     return point_cap(POINTS_PER_STEP * tstop / tstep)
 
 
+# The .control block of a deck with one nominal transient (the array blocks' benches): a bounded
+# point count, the run marker read.collect() splits on, the transient (its largest step tmax
+# where the deck gives one), and the exit.  Jinja text, appended to a deck template.
+NOMINAL_TRAN = """\
+.control
+set num_threads=1
+{{ stop_limit }}
+option noinit
+echo "AGQUAR_RUN nominal"
+tran {{ step }}n {{ tstop }}n{% if tmax %} 0 {{ tmax }}n{% endif %}
+quit 0
+.endc
+.end
+"""
+
+
 def _meas_failure(line, may_fail):
     """A log line of a failed .meas whose name starts with one of `may_fail`."""
     w = line.split()

@@ -266,6 +266,31 @@ def collect(log, source="ngspice log"):
     return runs
 
 
+def nominal(log, source="ngspice log"):
+    """The .meas results of a log that must hold exactly one (nominal) run."""
+    runs = collect(log, source)
+    if len(runs) != 1:
+        raise ngspice.BenchError(f"{source}: {len(runs)} runs, one expected")
+    return runs[0][1]
+
+
+def positive(m, names, source, what="measurement"):
+    """{name: value} of `names` in .meas results `m`, each a positive number; a missing,
+    failed, NaN or non-positive one is a run error naming the first."""
+    got = {n: m.get(n) for n in names}
+    bad = [n for n, v in got.items() if v is None or not v == v or v <= 0]
+    if bad:
+        raise ngspice.BenchError(f"{source}: {what} {bad[0]} missing or not a positive number "
+                                 f"({got[bad[0]]!r}; {len(bad)} such)")
+    return got
+
+
+def indexed(log, prefix, keys, source, what):
+    """{key: value} of the measurements `<prefix><key>` of a one-run log, each positive."""
+    got = positive(nominal(log, source), [f"{prefix}{k}" for k in keys], source, what)
+    return {k: got[f"{prefix}{k}"] for k in keys}
+
+
 def needed(m, sch, levels, controls, source="read bench"):
     """Check that a run's .meas results `m` hold every measurement analyse() reads, each a
     finite number (an access measurement may be None: that bit never toggled).  A missing,

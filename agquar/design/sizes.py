@@ -103,6 +103,7 @@ def validate(s: dict) -> dict:
             if k.startswith("l_") and _num(s[sec], k, sec) < 0.15 - 1e-9:
                 raise SizesError(f"{sec}.{k} = {v} below the 0.15 um minimum L")
     _check_drivers(s)
+    _check_row_decoder(s)
     # derived views used by the netlist builders
     cell["w"] = {1: w[0], 2: w[1], 3: w[2]}
     for r in REFS:
@@ -133,6 +134,33 @@ def _check_drivers(s: dict) -> None:
                           f"drivers.{g}[{k}] nfet")
     for k in ("rows", "cols", "ref_cols", "pitch", "wire_w"):
         _num(s.get("array16"), k, "array16")
+
+
+# row_decoder: keys ending _w are finger widths, _nf finger counts; l_n / l_p the two lengths
+ROW_DECODER_MODELS = {"l_n": "nfet_01v8_lvt", "l_p": "pfet_01v8_lvt"}
+
+
+def _check_row_decoder(s: dict) -> None:
+    """The row decoder's section: each finger width inside its model's bin at its L (the
+    model by the key's _n_ / _p_), each finger count a whole number >= 1, the bench load a
+    positive number.  That each finger fits the row pitch is the decoder's own check
+    (agquar.array.row_decoder.check_sizes)."""
+    sec = s.get("row_decoder")
+    if not isinstance(sec, dict):
+        raise SizesError("sizes.yaml: missing row_decoder section")
+    ls = {k: _num(sec, k, "row_decoder") for k in ROW_DECODER_MODELS}
+    for k, model in ROW_DECODER_MODELS.items():        # each L alone, at its bin's least W
+        check_device(model, BINS[model][2], ls[k], f"row_decoder.{k}")
+    for k, v in sec.items():
+        if k.endswith("_nf"):
+            if isinstance(v, bool) or not isinstance(v, int) or v < 1:
+                raise SizesError(f"sizes.yaml: row_decoder.{k} = {v!r} is not a finger count")
+        elif k.endswith("_w"):
+            pol = "l_p" if "_p_" in k else "l_n"
+            check_device(ROW_DECODER_MODELS[pol], _num(sec, k, "row_decoder"), ls[pol],
+                         f"row_decoder.{k}")
+        elif k not in ROW_DECODER_MODELS:
+            _num(sec, k, "row_decoder")
 
 
 def load(path: str | os.PathLike | None = None) -> dict:

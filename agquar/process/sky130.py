@@ -183,3 +183,12 @@ def kit_file(key: str) -> Path:
     if not path.is_file():
         raise FileNotFoundError(f"nokit: {path} missing (PDK_ROOT={root})")
     return path
+
+
+# ---------------------------------------------------------------- row decoder (agquar/array/row_decoder.py)
+# A text on the diff drawing layer names a net that lives on diffusion alone (the node between
+# two series gates), so Magic's extracted netlists keep its schematic name (extresist drops the
+# '#' of a net named by position: the C-only and R+C netlists would name it two ways).  Magic
+# attaches a 65/20 text to the n- or p-diffusion under it; a 65/6 text it did not attach to
+# n-diffusion (it made a separate empty node).
+LABEL["diff"] = (65, 20)

@@ -415,10 +415,13 @@ def net_totals(text: str) -> dict[str, float]:
 def check_c_once(c_text: str, rc_text: str, tol: float,
                  skipped: list | None = None) -> list[tuple[str, float, float]]:
     """Nets whose total C in the R+C netlist is off the C-only netlist's by more than `tol`
-    (relative to the C-only total): [(net, c_only F, rc F)], worst first. Nets whose C-only
-    total is below C_FLOOR (0.01 fF) are not held to the relative tolerance (it means nothing
-    there); they are listed only if the two totals differ by C_FLOOR or more (e.g. a net the
-    C-only netlist lacks). The nets let through on the floor are appended to `skipped`."""
+    (relative to the C-only total) and by C_FLOOR (0.01 fF) or more: [(net, c_only F, rc F)],
+    worst first.  C_FLOOR is the check's resolution: a double-counted coupling C (what the check
+    is for) moves a net by its coupling C, while Magic's two netlists differ by a few aF on the
+    smallest nodes (a contactless node between two series gates: 25 aF against 27 aF).  So a
+    net whose C-only total is below C_FLOOR is listed only if the totals differ by C_FLOOR or
+    more (e.g. a net the C-only netlist lacks); the nets let through under the floor are
+    appended to `skipped`."""
     c_tot, rc_tot = net_totals(c_text), net_totals(rc_text)
     if not c_tot or not rc_tot:
         raise ExtractError(f"C check: no capacitor in the "
@@ -426,13 +429,12 @@ def check_c_once(c_text: str, rc_text: str, tol: float,
     bad = []
     for n in sorted(set(c_tot) | set(rc_tot)):
         c, r = c_tot.get(n, 0.0), rc_tot.get(n, 0.0)
-        if c < C_FLOOR:
-            if abs(r - c) >= C_FLOOR:
-                bad.append((float("inf"), n, c, r))
-            elif skipped is not None:
+        diff = abs(r - c)
+        if diff < C_FLOOR:
+            if c < C_FLOOR and skipped is not None:
                 skipped.append(n)
             continue
-        dev = abs(r - c) / c
+        dev = diff / c if c > 0 else float("inf")
         if dev > tol:
             bad.append((dev, n, c, r))
     bad.sort(key=lambda x: (-x[0], x[1]))

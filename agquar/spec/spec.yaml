@@ -54,6 +54,16 @@ tolerances: {extraction_c: 0.05, crosscheck: 0.10}
 objects:
   slice: 4x2-cell slice (agquar/array/slice.py)
   array16: 16x16-cell array with row decoder and column mux
+  cell_array: the 16x16 cell array block alone (agquar/array/cell_array.py)
+  row_decoder: the row decoder with its word-line drivers, a block alone (agquar/array/row_decoder.py)
+# Bench values of the array's blocks (agquar/benches/bitline_c.py, wordline_rc.py,
+# decoder_timing.py; docs/access_budget.md derives each design limit):
+#   glitch_mv: the largest excursion an unselected word line may make over a read sequence
+#              (10 % of the supply: an lvt cell's gate at 0.12 V is far below its threshold)
+wordline: {glitch_mv: 120}
+# The blocks signed off alone (DRC, LVS), each a corner [block, name] of the block rows: the
+# cell array drawn from each image the benches use, and the row decoder.
+blocks: [array_default, array_all_levels, array_checkerboard, array_level1, array_level3, row_decoder]
 
 rows:
   # ---- Use case 1: read a programmed image ----
@@ -187,6 +197,95 @@ rows:
     sense: max
     corners: [[layout, layout]]
     kind: binding
+  # ---- the array's blocks, signed off alone (each block a corner: spec `blocks`) ----
+  block_drc_klayout:
+    what: kit KLayout deck (feol, beol, offgrid, floating_met) on each block alone
+    spec: 0
+    limit: 0
+    unit: errors
+    sense: max
+    corners: [[block, array_default], [block, array_all_levels], [block, array_checkerboard], [block, array_level1], [block, array_level3], [block, row_decoder]]
+    kind: binding
+    measured_on: [cell_array, row_decoder]
+  block_drc_magic:
+    what: Magic drc(full) on each block alone
+    spec: 0
+    limit: 0
+    unit: errors
+    sense: max
+    corners: [[block, array_default], [block, array_all_levels], [block, array_checkerboard], [block, array_level1], [block, array_level3], [block, row_decoder]]
+    kind: binding
+    measured_on: [cell_array, row_decoder]
+  block_lvs_mismatches:
+    what: netgen LVS of each block alone with pins and device sizes (0 = unique match, no property errors, ports in the interface's order)
+    spec: 0
+    limit: 0
+    unit: mismatches
+    sense: max
+    corners: [[block, array_default], [block, array_all_levels], [block, array_checkerboard], [block, array_level1], [block, array_level3], [block, row_decoder]]
+    kind: binding
+    measured_on: [cell_array, row_decoder]
+  # ---- the array's blocks on their benches (design rows: docs/access_budget.md) ----
+  bitline_c_level3:
+    what: "largest bitline C of the cell array drawn from the all-level-3 image (agquar/benches/bitline_c.py: each bitline's charge over a 0.5 -> 0.7 V ramp at its pin, word lines at 0, the other bitlines held; extracted R+C at the corner's interconnect corner, junctions from the kit's model).  Limit: the bitline C the read benches assume (timing.c_bl_ff)"
+    spec: null
+    limit: null
+    derive: {sizes: [timing, c_bl_ff]}
+    unit: fF
+    sense: max
+    corners: pvt
+    kind: design
+    measured_on: [cell_array]
+  bitline_c_level1:
+    what: "largest bitline C of the cell array drawn from the all-level-1 image (as bitline_c_level3)"
+    spec: null
+    limit: null
+    derive: {sizes: [timing, c_bl_ff]}
+    unit: fF
+    sense: max
+    corners: pvt
+    kind: design
+    measured_on: [cell_array]
+  bitline_c_checkerboard:
+    what: "largest bitline C of the cell array drawn from the checkerboard image (as bitline_c_level3)"
+    spec: null
+    limit: null
+    derive: {sizes: [timing, c_bl_ff]}
+    unit: fF
+    sense: max
+    corners: pvt
+    kind: design
+    measured_on: [cell_array]
+  wordline_rc:
+    what: "word-line RC of the cell array (all-level-3 image, R+C extraction; agquar/benches/wordline_rc.py): each word line's pin driven by a timing.edge step, the pin's 50 % to its far end's 90 % (the cell gate farthest from the pin by resistance), the slowest word line.  Limit: a tenth of the word line to sense enable wait (timing.wl_to_sae / 10)"
+    spec: null
+    limit: null
+    derive: {sizes: [timing, wl_to_sae], divide: 10}
+    unit: ns
+    sense: max
+    corners: pvt
+    kind: design
+    measured_on: [cell_array]
+  decoder_delay:
+    what: "row decoder delay: a row address pin's 50 % to the selected word line's far end 90 % (extracted decoder driving the extracted all-level-3 array, wl_en high; agquar/benches/decoder_timing.py), the slowest address change.  Limit: the precharge phase (timing.precharge), in which the address must be decoded"
+    spec: null
+    limit: null
+    derive: {sizes: [timing, precharge]}
+    unit: ns
+    sense: max
+    corners: pvt
+    kind: design
+    measured_on: [row_decoder]
+  wordline_glitch:
+    what: "largest excursion from 0 V of an unselected word line at the decoder's output over a read sequence (agquar/benches/decoder_timing.py, protocol phase: the row address moves while wl_en is low, wl_en rises a setup time later), every step and line.  Limit: wordline.glitch_mv"
+    spec: null
+    limit: null
+    derive: {spec: [wordline, glitch_mv]}
+    unit: mV
+    sense: max
+    corners: pvt
+    kind: design
+    measured_on: [row_decoder]
   # ---- Use case 4: proof by failure (1 = the named check caught the planted fault) ----
   fault_level2_as_level1:
     what: one level-2 cell drawn at level-1 width, caught by the pattern test
@@ -252,6 +351,26 @@ rows:
     sense: min
     corners: [[layout, layout]]
     kind: binding
+  # the array's blocks' own faults (tests/faults/blocks/); the rows above take the blocks'
+  # figures too, each stamped with the block's object
+  fault_wrong_level_cell:
+    what: one level-2 cell of the cell array drawn at the level-1 width, caught by LVS on W (DRC clean)
+    spec: 1
+    limit: 1
+    unit: caught
+    sense: min
+    corners: [[layout, layout]]
+    kind: binding
+    measured_on: [cell_array]
+  fault_wordline_pins_swapped:
+    what: two word-line pins of the row decoder swapped in layout, caught by LVS
+    spec: 1
+    limit: 1
+    unit: caught
+    sense: min
+    corners: [[layout, layout]]
+    kind: binding
+    measured_on: [row_decoder]
   fault_replica_half:
     what: sense-enable replica shortened by half, caught by the access row or the pattern test
     spec: 1

@@ -15,12 +15,17 @@ class DamageError(RuntimeError):
     """A damage could not be applied (its target is not in the view): a run error, never a pass."""
 
 
-def read(path):
+def read(path, top=slice_mod.TOP):
+    """(layout, top cell) of a GDS whose one top cell is `top`; a file that is missing or not
+    a GDS is a DamageError too (a view the damage cannot read is no view)."""
     ly = db.Layout()
-    ly.read(str(path))
+    try:
+        ly.read(str(path))
+    except RuntimeError as e:
+        raise DamageError(f"{path}: not a readable GDS ({str(e).splitlines()[0]})") from None
     tops = ly.top_cells()
-    if len(tops) != 1 or tops[0].name != slice_mod.TOP:
-        raise DamageError(f"{path}: one top cell {slice_mod.TOP} expected, "
+    if len(tops) != 1 or tops[0].name != top:
+        raise DamageError(f"{path}: one top cell {top} expected, "
                           f"found {[c.name for c in tops]}")
     return ly, tops[0]
 
@@ -95,3 +100,17 @@ def track(ly, cell, net):
 def vias_on(ly, cell, box):
     """The via1 cuts inside `box` (a track), as shapes."""
     return [s for s in cell.shapes(layer(ly, "via1")).each() if box.contains(s.box.center())]
+
+
+def labelled(ly, cell, net, name):
+    """The merged polygon of layer `name` under the one label `net` on that layer (a pin's
+    shape and whatever of the layer touches it), as a Region, and the label's point."""
+    labels = [t.text for t in cell.shapes(layer(ly, name, P.LABEL)).each()
+              if t.text.string == net]
+    if len(labels) != 1:
+        raise DamageError(f"{len(labels)} {name} labels {net!r}, one expected")
+    at = labels[0].trans.disp
+    hits = [p for p in region(ly, cell, name).merged().each() if p.inside(at)]
+    if len(hits) != 1:
+        raise DamageError(f"no single {name} shape under the label {net!r}")
+    return db.Region(hits[0]), at

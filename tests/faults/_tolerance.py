@@ -43,3 +43,12 @@ def steps_around(size_nm, tol, sign):
     if k == 1:
         raise DamageError(f"{size_nm} nm: even one grid step is past the tolerance {tol}")
     return sign * (k - 1), sign * k
+
+
+def first_past(size_nm, tol, sign):
+    """The fewest whole grid steps (signed) past the tolerance, growing (+1) or shrinking (-1);
+    for a size whose one step is already past (L 0.15: 3.3 %) that is one step."""
+    k = 1
+    while delta(size_nm, sign * k) <= tol:
+        k += 1
+    return sign * k

@@ -31,9 +31,25 @@ def poly_bar(layout, cell, gap_nm=POLY_CUT):
     diff = db.Region(cell.begin_shapes_rec(_gds.layer(layout, "diff")))
     gate = min((g.bbox() for g in (poly & diff).each()), key=lambda b: (b.height(), b.left))
     stripe = poly.interacting(db.Region(gate)).bbox()     # gate, endcap, contact pad
-    y1 = stripe.bottom - gap_nm
-    cell.shapes(_gds.layer(layout, "poly")).insert(
-        db.Box(gate.left, y1 - BAR_LEN, gate.right, y1))
+    bar_beside(layout, cell, db.Box(gate.left, stripe.bottom, gate.right, stripe.top), "below",
+               gap_nm)
+
+
+def bar_beside(layout, cell, face, side, gap_nm):
+    """A poly bar BAR_LEN deep, gap_nm from the `side` ("below" or "left") edge of the box
+    `face` and as long as that edge: the two end faces make one edge pair; returns the bar."""
+    if gap_nm % pr.G:
+        raise _gds.DamageError(f"gap {gap_nm} nm is off the {P.GRID} um grid")
+    if side == "below":
+        y1 = face.bottom - gap_nm
+        bar = db.Box(face.left, y1 - BAR_LEN, face.right, y1)
+    elif side == "left":
+        x1 = face.left - gap_nm
+        bar = db.Box(x1 - BAR_LEN, face.bottom, x1, face.top)
+    else:
+        raise _gds.DamageError(f"side {side!r}: below or left")
+    cell.shapes(_gds.layer(layout, "poly")).insert(bar)
+    return bar
 
 
 def damage(out, twin, flow):

@@ -17,16 +17,21 @@ SWAP = ("q1", "q0")
 
 
 def damage(out, twin, flow):
-    path = out / "spine.spice"
+    return swap_ports(out / "spine.spice", "spine", SWAP, twin)
+
+
+def swap_ports(path, top, swap, twin):
+    """Ports `swap` exchanged on the .subckt line of `top` in the netlist at `path` (twin: the
+    line kept in order, split over a continuation line); says what it did."""
     lines = path.read_text().splitlines(keepends=True)
-    heads = [i for i, l in enumerate(lines) if l.lower().startswith(".subckt spine ")]
+    heads = [i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {top} ")]
     if len(heads) != 1:
-        raise _gds.DamageError(f"{path}: {len(heads)} .subckt spine lines, one expected")
+        raise _gds.DamageError(f"{path}: {len(heads)} .subckt {top} lines, one expected")
     i = heads[0]
     toks = lines[i].split()
-    if any(t not in toks for t in SWAP):
-        raise _gds.DamageError(f"{path}: the .subckt line has no port {SWAP}")
-    a, b = (toks.index(t) for t in SWAP)
+    if any(t not in toks for t in swap):
+        raise _gds.DamageError(f"{path}: the .subckt line has no port {swap}")
+    a, b = (toks.index(t) for t in swap)
     if twin:
         k = len(toks) // 2
         lines[i] = " ".join(toks[:k]) + "\n+ " + " ".join(toks[k:]) + "\n"
@@ -34,6 +39,6 @@ def damage(out, twin, flow):
     else:
         toks[a], toks[b] = toks[b], toks[a]
         lines[i] = " ".join(toks) + "\n"
-        what = f"ports {SWAP[0]} and {SWAP[1]} swapped on the .subckt line"
+        what = f"ports {swap[0]} and {swap[1]} swapped on the .subckt line"
     path.write_text("".join(lines))
     return what

@@ -842,17 +842,23 @@ def main(argv=None):
     except XcheckError as e:
         print(f"error: {' | '.join(l.strip() for l in str(e).splitlines() if l.strip())}")
         return 2
+    return report(rows, got, a.out, "figure", 14)
+
+
+def report(rows, got, out, key, width):
+    """Print each compared figure (its name under `key`) and each corner's run seconds, write
+    them to `out` (JSON) when given, and return the verdict's exit status."""
     for r in rows:
         rel = "-" if r["rel"] is None else f"{100 * r['rel']:+.1f} %"
-        print(f"{r['figure']:14s} {r['corner']:7s} flow {r['flow']!s:>12.12} xcheck "
+        print(f"{r[key]:{width}s} {r['corner']:7s} flow {r['flow']!s:>12.12} xcheck "
               f"{r['xcheck']!s:>12.12} {rel:>9s} {'ok' if r['agree'] else 'DISAGREE'}"
               + (f"  error: {r['error']}" if r.get("error") else ""))
     for c, v in got.items():
         secs = {k: round(s, 1) for k, s in v["seconds"].items()}
         print(f"{c[0]}/{c[1]}: seconds {json.dumps(secs)}")
-    if a.out:
-        Path(a.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(a.out).write_text(json.dumps(dict(
+    if out:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(json.dumps(dict(
             rows=rows, xcheck={f"{c[0]}/{c[1]}": v for c, v in got.items()}), indent=1,
             default=str))
     return verdict(rows)

@@ -41,6 +41,25 @@ A 4x2-cell slice of the read path from `tests/cases/spine.hex`:
 | cross-checks | `agquar/benches/xcheck/` | decks written apart from the flow that measure every reported figure a second way, with no template or analysis code of the flow's; they share its netlists, the spec and sizes, the column model (its error is the figure), the comparators' nominal offsets (to place the ladder) and, for the margin, the flow's per-seed in-situ data (runs of their own would cost too much CI time): run.py's docstring says how (tests/test_crosscheck.py; tests/test_mutations.py plants each way of mis-measuring and sees the cross-check fail) |
 | spec | `agquar/spec/spec.yaml`, `not_yet_met.yaml`, `check.py` | the table, the one not-yet-met list, the checker |
 
+## The array's blocks (drawn as a memory, signed off alone)
+
+The product's array is drawn as tiles at a pitch, the periphery to that pitch (`make blocks
+blockbench`, also stages of the main job; run folder `RUN/blocks/`, `RUN/blockbench/`):
+
+| block | file (netlist / layout) | what it is |
+|---|---|---|
+| bitcell | `agquar/cells/bitcell.py` | the dense NOR cell: poly word line across, diff W along it at the left of its bitline column; neighbours along a bitline share each contact row (drain rows odd, source rows even); row pitch 0.55 um and column pitch level-3 W + 0.27 um, both from the rules |
+| cell array | `agquar/array/cell_array.py` | 16 x 16 cells from a 32-word image: poly word lines strapped in met2 at the left, middle and right, met1 bitline and vss rail per column, bitline pins (met2) below, a p-tap row with the vss bus above |
+| row decoder | `agquar/array/row_decoder.py` | the row address (ra3..ra0) to 16 word lines: two 2->4 predecoders (one gated by wl_en), per row a NAND2 and the word-line driver, at the array's row pitch; word lines leave on met2 at the array's word-line ys |
+| block flow | `agquar/blocks.py` | each block built, DRC (both decks), LVS (pins, sizes, port order) and R+C extraction; the area table (`RUN/blocks/area.md`, docs/array.md) |
+| block benches | `agquar/benches/bitline_c.py`, `wordline_rc.py`, `decoder_timing.py` | bitline C per image, word-line RC, decoder delay and the unselected word lines' glitch, on the extracted blocks at every corner of the form (design rows; docs/array.md derives each limit from the read cycle's timing) |
+| block cross-checks | `agquar/benches/xcheck/blocks.py` (+ `blocks_*.cir`) | decks written apart from the block benches: bitline C by an AC analysis, the word line's and the decoder's far end as the latest of every gate's crossing, the glitch over a read-like sequence of their own; at the typical corner and ss 125 C on the CI run's netlists (tests/test_blocks_xcheck.py, with the mutants in tests/mutants/blocks/) |
+
+Images for the array (`tests/cases/`): `default.hex` (the default 32-word image), `all_levels.hex`
+(every level on every bitline and every word line in turn), `checkerboard.hex` (neighbouring cells
+at levels 0 and 3), `uniform_level1.hex` and `uniform_level3.hex` (the lightest and heaviest
+bitline and word line, for the benches).
+
 Hex images: one word per line in address order, `#` or `//` comments; each 2-bit cell holds the
 Gray code of its level. A malformed, wrong-size or out-of-range image stops the generator with
 `file:line:` and writes nothing.
@@ -109,7 +128,19 @@ tests and applied to a copy:
 | `tests/xcheck_mutants/` | each reduction of the cross-check with min and max swapped | a copy of the source tree | the cross-check's rule tests (`tests/test_xcheck_mutants.py`) |
 
 The flow's `faults` stage (`make faults`, and the main job) loads `tests/faults/`, runs the list
-on the current design and writes the `fault_*` rows. LVS checks the schematic's `.subckt` port
+on the current design and writes the `fault_*` rows. The array's blocks have a fixed list of
+their own (`BLOCK_FAULTS`, damages in `tests/faults/blocks/`), run by the same stage on the
+views the `blocks` stage built: on the cell array of the default image a cell drawn at the wrong
+level, two bitlines shorted, a bitline opened, a poly spacing cut, one cell's W and one's L past
+netgen's tolerance and two ports swapped; on the row decoder W and L past tolerance, two ports
+swapped and two word-line pins swapped (`tests/damages/swap_wordline_pins.py`). Their figures
+stand on the same rows stamped `on: cell_array` / `on: row_decoder` (and on
+fault_wrong_level_cell, fault_wordline_pins_swapped). Two limits of these damages, stated
+plainly: the cell's L is 0.15 um, where netgen's 1 % tolerance is under the 5 nm grid, so the
+array's L twin (just inside) is a 5 nm widening of field poly that changes no L; and every
+decoder gate is at its model's smallest L with a contact or its series partner at the rule on
+both sides, so no decoder L can move one grid step with DRC clean: the decoder's L fault is
+caught by LVS with DRC not clean too (the other LVS damages are DRC clean). LVS checks the schematic's `.subckt` port
 order against the slice's interface (`slice.PORTS`), as netgen matches pins by name only. A check
 whose input is missing, empty, truncated, unparsed or NaN is a run error (exit 2), never a pass or
 a zero; each gate has a test that garbles its input.
