@@ -184,14 +184,14 @@ def bench_corner(flow, corner):
 def rows_of(corner, res):
     p, t = corner
     c = f"{p}/{t}"
-    rows = [dict(row=row, corner=c, on="cell_array", source="blockbench",
+    rows = [dict(row=row, corner=c, on=on_of(block), source="blockbench",
                  value=1e15 * res["bitline_c"][block]["c"])
             for row, block in BITLINE_ROWS.items()]
-    rows.append(dict(row="wordline_rc", corner=c, on="cell_array", source="blockbench",
+    rows.append(dict(row="wordline_rc", corner=c, on=on_of(WORDLINE_BLOCK), source="blockbench",
                      value=1e9 * res["wordline_rc"]["delay"]))
-    rows += [dict(row="decoder_delay", corner=c, on="row_decoder", source="blockbench",
+    rows += [dict(row="decoder_delay", corner=c, on=on_of(DECODER), source="blockbench",
                   value=1e9 * res["decoder"]["delay"]),
-             dict(row="wordline_glitch", corner=c, on="row_decoder", source="blockbench",
+             dict(row="wordline_glitch", corner=c, on=on_of(DECODER), source="blockbench",
                   value=1e3 * res["decoder"]["glitch"])]
     return rows
 

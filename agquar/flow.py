@@ -584,8 +584,8 @@ def main(argv=None):
     from .design.sizes import SizesError
     from .signoff.kit import SignoffError         # NoKitError, ToolError, ExtractError
     from .blocks import BlockError
-    run_errors = (ImageError, BlockError, FlowError, SignoffError, ngspice.BenchError, cmp_offset.BenchError,
-                  column_dc.ColumnBenchError, column_model.ModelError, schematic.NetlistError,
+    run_errors = (ImageError, BlockError, FlowError, SignoffError, ngspice.BenchError,
+                  cmp_offset.BenchError, column_dc.ColumnBenchError, column_model.ModelError, schematic.NetlistError,
                   spice.NetlistError, SizesError, check.SpecError, OSError)
     try:
         return Flow(a.run, a.image, a.long).do(a.stage)

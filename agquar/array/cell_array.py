@@ -23,7 +23,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from agquar.cells import bitcell, primitives as pr, spice
+from agquar.cells import bitcell, fingers as fg, primitives as pr, spice
 from agquar.cells.bitcell import ROW_PITCH, wordline_y   # noqa: F401  (the decoder's pitch)
 from agquar.process import sky130 as P
 from .image import ARRAY16, generator_main, read_or_clear
@@ -48,19 +48,16 @@ DIFF_ENC_1D = pr.nm(P.LICON_ENC_DIFF_1D)               # licon.5c, at the diff's
 RAIL_W = MCON + 2 * pr.nm(P.MET1_ENC_MCON)             # met1 bitline / vss rail over one mcon
 M1_SP = pr.nm(P.MET1_SP)
 M1_END = pr.nm(P.MET1_ENC_MCON_1D)                     # m1.5 past the end mcon
-# strap column: poly pad, licon, npc, li1 pad, mcon, met1 pad, via1 on the met2 strap
-POLY_PAD_HX = LICON // 2 + pr.nm(P.LICON_ENC_POLY)     # licon.8
-POLY_PAD_HY = LICON // 2 + pr.nm(P.LICON_ENC_POLY_1D)  # licon.8a
+# strap column: a poly contact (fingers.poly_contact: poly pad, licon, li1 pad, mcon), npc,
+# met1 pad, via1 on the met2 strap
 NPC_H = LICON // 2 + pr.nm(P.NPC_ENC_LICON)            # licon.6
-LI_PAD_HX = LICON // 2 + LI_ENC + pr.G                 # li.5 in x, one grid step for li.6 area
-LI_PAD_HY = LICON // 2
 M1_PAD_HX = VIA // 2 + pr.nm(P.MET1_ENC_VIA1_1D) + pr.G  # via.5a in x, a grid step for m1.6
 M1_PAD_HY = VIA // 2 + pr.nm(P.MET1_ENC_VIA1)            # via.4a
 STRAP_HW = pr.PAD_HW                                     # met2 strap half width (m2.4 at the vias)
 STRAP_END = pr.PAD_END                                   # m2.5 past the end via
 # strap-column centre to the nearest column's left diff edge: the column's li1 strips start at
 # most li.5 - licon.5c left of it, then li.3 to the pad; and licon.14 from the poly licon
-STRAP_TO_COL = max(LI_PAD_HX + pr.nm(P.LI_SP) + max(0, LI_ENC - DIFF_ENC_1D),
+STRAP_TO_COL = max(fg.LI_PAD_HX + pr.nm(P.LI_SP) + max(0, LI_ENC - DIFF_ENC_1D),
                    LICON // 2 + pr.nm(P.POLY_LICON_DIFF_SP))
 EDGE = 2 * STRAP_HW + pr.nm(P.MET2_SP)                 # block edge to the outer strap centre
 # bottom: bitline landing (via1 on a met2 pin pad) below the source row 0's licons and the rails
@@ -142,13 +139,9 @@ def _strap(cv, xs, rows):
     """One strap column at x centre xs: each word line's poly to its met2 strap."""
     top = wordline_y(rows - 1) + NPC_H
     cv.box("npc", xs - NPC_H, wordline_y(0) - NPC_H, xs + NPC_H, top)   # one box: npc.2
-    h = LICON // 2
     for r in range(rows):
         y = wordline_y(r)
-        cv.box("poly", xs - POLY_PAD_HX, y - POLY_PAD_HY, xs + POLY_PAD_HX, y + POLY_PAD_HY)
-        cv.box("licon", xs - h, y - h, xs + h, y + h)
-        cv.box("li1", xs - LI_PAD_HX, y - LI_PAD_HY, xs + LI_PAD_HX, y + LI_PAD_HY)
-        cv.box("mcon", xs - h, y - h, xs + h, y + h)
+        fg.poly_contact(cv, xs, y)
         cv.box("met1", xs - M1_PAD_HX, y - M1_PAD_HY, xs + M1_PAD_HX, y + M1_PAD_HY)
         v = VIA // 2
         cv.box("via1", xs - v, y - v, xs + v, y + v)
@@ -158,7 +151,7 @@ def _wordlines(cv, fp):
     for r in range(fp.rows):
         y = wordline_y(r)
         p = bitcell.POLY // 2
-        cv.box("poly", fp.straps[0] - POLY_PAD_HX, y - p, fp.straps[-1] + POLY_PAD_HX, y + p)
+        cv.box("poly", fp.straps[0] - fg.PAD_HX, y - p, fp.straps[-1] + fg.PAD_HX, y + p)
         cv.box("met2", 0, y - STRAP_HW, fp.straps[-1] + VIA // 2 + STRAP_END, y + STRAP_HW)
         cv.pin("met2", f"wl{r}", 0, y - STRAP_HW, 2 * EDGE, y + STRAP_HW)
     for xs in fp.straps:

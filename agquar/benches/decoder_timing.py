@@ -152,8 +152,8 @@ def excursions(m, glitch_names):
 
 
 def largest(values):
-    """(key, value) of the largest value; ties to the first key."""
-    key = max(values, key=lambda k: (values[k], [-x for x in k] if isinstance(k, tuple) else -k))
+    """(key, value) of the largest value; a tie goes to the smallest key."""
+    key = max(sorted(values), key=values.get)
     return key, values[key]
 
 
@@ -184,6 +184,6 @@ def run(decoder, decoder_ports, array, array_ports, corner, temp, vdd, edge, col
                            edge, cols, tmax=tmax), rundir, "decoder")
     f = figures(log, f"{rundir}/decoder.log")
     i, worst = largest(f["delays"])
-    e, worst_en = largest(f["enable"])
+    _, worst_en = largest(f["enable"])
     return dict(f, worst_step=i, worst_change=f"{SEQUENCE[i - 1]}->{SEQUENCE[i]}", delay=worst,
                 enable_delay=worst_en)

@@ -13,6 +13,7 @@ wl<r>.t3 (its share of the line's C is larger), and the cross-check, which takes
 crossing of every gate, reads 4.4 % higher (tests/test_blocks_xcheck.py), inside its tolerance.
 """
 import heapq
+from pathlib import Path
 
 import jinja2
 
@@ -124,7 +125,6 @@ def slowest(d):
 
 def run(netlist, ports, top, rows, cols, corner, temp, vdd, edge, rundir, *, tmax):
     """edge: the pin's edge; tmax: the transient's largest internal step (ns, sizes timing)."""
-    from pathlib import Path
     far = far_gates(Path(netlist).read_text(), rows)
     log = ngspice.run(deck(netlist, far, ports, top, rows, cols, corner, temp, vdd, edge,
                            tmax=tmax), rundir, "wordline_rc")
