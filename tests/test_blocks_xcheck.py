@@ -318,9 +318,13 @@ def test_a_c_that_is_not_a_capacitance_or_a_gate_before_its_pin_is_a_run_error()
 MUTANT_RUNS = {"bitline_c_smallest": ("bitline", "array_default"),
                "bitline_c_halved": ("bitline", "array_level3"),
                "wordline_far_50pct": ("wordline", "array_level3"),
-               "wordline_nearest_gate": ("wordline", "array_level3")}
+               "wordline_nearest_gate": ("wordline", "array_level3"),
+               "decoder_delay_fastest": ("decoder", "row_decoder"),
+               "decoder_delay_falling_edge": ("decoder", "row_decoder"),
+               "wordline_glitch_halved": ("glitch", "row_decoder")}
+# one unpatched decoder run gives both of its figures (the "glitch" entry is filled from it)
 UNPATCHED_RUNS = [("bitline", "array_default"), ("bitline", "array_level3"),
-                  ("wordline", "array_level3")]
+                  ("wordline", "array_level3"), ("decoder", "row_decoder")]
 # the copy's code forms the figure as agquar/blocks.py's bench_corner calls the benches (the
 # largest time step timing.tmax to each bench that takes one); the unpatched copy must give the
 # flow's own figure (test_the_unpatched_copy_gives_the_flows_figures), so a call that drifts
@@ -331,21 +335,29 @@ from pathlib import Path
 import agquar
 from agquar import blocks
 from agquar.array import cell_array
-from agquar.benches import bitline_c, rc, wordline_rc
+from agquar.benches import bitline_c, decoder_timing, rc, wordline_rc
 from agquar.flow import Flow
 run, what, block, p, t, rd = sys.argv[1:]
 f = Flow(run)
 g = cell_array.GEOMETRY
 net = rc.corner_netlist(blocks.pex_netlist(f, block), Path(rd), f.spec, p)
-bench = bitline_c.run if what == "bitline" else wordline_rc.run
+bench = {"bitline": bitline_c.run, "wordline": wordline_rc.run}.get(what, decoder_timing.run)
 kw = {"tmax": f.sizes["timing"]["tmax"]} if "tmax" in inspect.signature(bench).parameters else {}
+both = {}
 if what == "bitline":
     v = 1e15 * bench(net, cell_array.PORTS, cell_array.TOP, g.rows, g.cols, block, p, int(t),
                      Path(rd), **kw)["c"]
-else:
+elif what == "wordline":
     v = 1e9 * bench(net, cell_array.PORTS, cell_array.TOP, g.rows, g.cols, p, int(t),
                     f.spec["supply_v"], f.sizes["timing"]["edge"], Path(rd), **kw)["delay"]
-print(json.dumps(dict(package=str(Path(agquar.__file__).parent), value=v)))
+else:
+    arr = rc.corner_netlist(blocks.pex_netlist(f, blocks.WORDLINE_BLOCK), Path(rd) / "array",
+                            f.spec, p)
+    res = bench(net, blocks.ports_of(block), arr, cell_array.PORTS, p, int(t), f.spec["supply_v"],
+                f.sizes["timing"]["edge"], g.cols, Path(rd), **kw)
+    both = dict(decoder=1e9 * res["delay"], glitch=1e3 * res["glitch"])
+    v = both[what]
+print(json.dumps(dict(package=str(Path(agquar.__file__).parent), value=v, both=both)))
 """
 
 
@@ -358,7 +370,7 @@ def figure_in(tree, run, what, block, corner):
     assert p.returncode == 0, p.stderr[-3000:]
     out = json.loads(p.stdout.splitlines()[-1])
     assert Path(out["package"]) == tree / "agquar", out["package"]   # the copy ran, not the tree
-    return out["value"]
+    return out
 
 
 def changed_lines(tree):
@@ -402,9 +414,16 @@ def mutated(blockrun, tmp_path_factory):
 
     def default_xcheck():
         return 1e15 * xb.bitline_job(f.run, "array_default", *TYPICAL, root / "xcheck")["c"]
+    # the decoder's runs (the longest) first, so the pool's last round is short
+    jobs = sorted(UNPATCHED_RUNS + list(MUTANT_RUNS),
+                  key=lambda j: (j if isinstance(j, tuple) else MUTANT_RUNS[j])[0]
+                  not in ("decoder", "glitch"))
     with ThreadPoolExecutor(xr.cores()) as ex:
         xc = ex.submit(default_xcheck)
-        got = dict(ex.map(one, UNPATCHED_RUNS + list(MUTANT_RUNS)))
+        outs = dict(ex.map(one, jobs))
+        got = {job: out["value"] for job, out in outs.items()}
+        for what, v in outs[("decoder", "row_decoder")]["both"].items():
+            got[(what, "row_decoder")] = v
         got["xcheck_default"] = xc.result()
     return got
 
@@ -415,6 +434,10 @@ def test_the_unpatched_copy_gives_the_flows_figures(mutated, checked):
         fl["bitline_c_level3"][TYPICAL], rel=1e-9)
     assert mutated[("wordline", "array_level3")] == pytest.approx(
         fl["wordline_rc"][TYPICAL], rel=1e-9)
+    assert mutated[("decoder", "row_decoder")] == pytest.approx(
+        fl["decoder_delay"][TYPICAL], rel=1e-9)
+    assert mutated[("glitch", "row_decoder")] == pytest.approx(
+        fl["wordline_glitch"][TYPICAL], rel=1e-9)
     # the default image (no row of its own): the flow's bench agrees with the cross-check there
     assert xr.agree(mutated[("bitline", "array_default")], mutated["xcheck_default"], tol=TOL)
 
@@ -424,7 +447,8 @@ def xcheck_of(mutant, mutated, checked):
     _, got = checked
     if block == "array_default":
         return mutated["xcheck_default"]
-    return got[TYPICAL]["bitline_c_level3" if what == "bitline" else "wordline_rc"]
+    return got[TYPICAL][{"bitline": "bitline_c_level3", "wordline": "wordline_rc",
+                         "decoder": "decoder_delay", "glitch": "wordline_glitch"}[what]]
 
 
 @pytest.mark.parametrize("mutant", sorted(MUTANT_RUNS))
