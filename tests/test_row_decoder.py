@@ -33,7 +33,7 @@ from agquar.spec.conditions import VDD
 SIZES = sizes_mod.load()
 RAW = yaml.safe_load(sizes_mod.SIZES_YAML.read_text())
 DAMAGE = Path(__file__).parent / "damages" / "swap_wordline_pins.py"
-BRIEF_PORTS = ("vdd vss vdd_dec vdd_wl ra0 ra1 ra2 ra3 wl_en " +
+INTERFACE_PORTS = ("vdd vss vdd_dec vdd_wl ra0 ra1 ra2 ra3 wl_en " +
                " ".join(f"wl{r}" for r in range(16))).split()
 
 
@@ -74,9 +74,9 @@ def pins_on(ly, cell, layer):
 
 # ------------------------------------------------------------------ interface and one graph
 def test_ports_are_the_interface_in_order():
-    assert rd.PORTS == BRIEF_PORTS
+    assert rd.PORTS == INTERFACE_PORTS
     head = next(l for l in rd.netlist(SIZES).splitlines() if l.startswith(".subckt"))
-    assert head.split()[1:] == [rd.TOP] + BRIEF_PORTS
+    assert head.split()[1:] == [rd.TOP] + INTERFACE_PORTS
 
 
 def test_the_layout_draws_every_device_of_the_netlist(built):

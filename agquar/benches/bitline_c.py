@@ -11,7 +11,7 @@ lines' swing: level 3 reads near 0.3 V, level 0 near 1.2 V.
 Figure: the largest C of any bitline of the image (the one that settles last), fF.  The
 transient keeps ngspice's step at the print step (STEP_NS): the charge is an integral over a
 0.1 ns ramp, and with the read bench's 0.1 ns largest step it came out 1.4-1.6 % off (ss -40 C
-and ss 125 C, all-level-3 image).
+and ss 125 C, all-level-3 image; the blockbench stage of run 41de048844c4 run both ways).
 """
 import jinja2
 

@@ -16,8 +16,8 @@ bits, every moving bit on one timing.edge):
 Figures: decoder_delay = the slowest decode step (ns); wordline_glitch = the largest excursion
 from 0 V of an unselected word line in the protocol phase, max(hi, -lo) over steps and lines
 (mV).  The transient's largest step is timing.tmax (0.1 ns), as the read bench's: against a
-0.01 ns step (tt 27 C) it moved the delay from 1.412 to 1.421 ns and the glitch from 17.39 to
-17.21 mV, and ran 3x faster (46 s).
+0.01 ns step (tt 27 C, this bench alone on the extraction of run 41de048844c4) it moved the
+delay from 1.412 to 1.421 ns and the glitch from 17.39 to 17.21 mV, and ran 3x faster (46 s).
 """
 from pathlib import Path
 

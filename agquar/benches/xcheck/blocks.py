@@ -115,7 +115,8 @@ DEC_LEAD_NS = 0.5
 DEC_PERIOD_NS = 3.0        # a change's decode, the word line's rise and the old one's fall:
                            # 1.5 x the decoder_delay row's limit (timing.precharge)
 DEC_STEP_NS = 0.01         # largest time step: 10 ps against delays of 1-2 ns (tt 27 C: 1.4144 ns,
-                           # against 1.4146 at 5 ps, in half the time)
+                           # against 1.4146 at 5 ps, in half the time; decoder_job on the
+                           # extraction of a short-form CI run whose id was not kept)
 # the protocol deck (the glitch): the read's own sequence from sizes timing, one step a row:
 # the address moves with wl_en low, wl_en rises `precharge` later (the address is decoded in
 # the precharge phase) and stays high for wl_to_sae + sae_width (the read's word-line pulse),

@@ -21,7 +21,8 @@ form; `agquar/blocks.py` lists the blocks and writes their rows.
 - Word lines: the poly is tied to a met2 strap (0.26 um) at a strap column on the left edge (the
   pin, where the decoder abuts), one between bitlines 7 and 8, and one at the right edge. Poly at
   about 48 ohm/sq over the 50 um row would be about 16 kohm; strapped, the farthest gate sits
-  3.7 kohm from the pin (the extraction's R, `agquar/benches/wordline_rc.py` far_gates).
+  3.7 kohm from the pin (the extraction's R, `agquar/benches/wordline_rc.py` far_gates; run
+  80491f114136).
 - Bitlines land on via1 and a met2 pin below row 0: a bitline with no programmed cell would
   otherwise float (KLayout's floating-met check; the toolchain notes).
 - A p-tap row above row 15 carries the met1 vss bus that joins every column's vss rail: one tap
@@ -78,13 +79,15 @@ worst at ss/125, which the short form holds.
   it stays 0.09 ns inside the precharge phase.
 - **Race with wl_en high.** In the decode phase, wl_en is high while the address moves. The new
   predecode lines then race the old ones and raise a wrong row to a full swing for a moment
-  (result `race` in RUN/blockbench/<corner>/result.json, about 1.19 V at tt/27). So the control
+  (result `race` in RUN/blockbench/<corner>/result.json: 1.19 V at tt/27 in run
+  80491f114136). So the control
   must move the row address only while wl_en is low. The glitch row measures that protocol.
 - **wordline_rc.** The met2 strap at the left, middle and right leaves 3.7 kohm between the pin
   and the farthest gate. Its cross-check takes the latest of every gate's crossing and reads
   4.4 % higher (tests/test_blocks_xcheck.py).
 
-Area (blocks stage, `RUN/blocks/area.md`; the same table is in reports/long.md):
+Area (blocks stage of run 80491f114136, `RUN/blocks/area.md`; the same table is in
+reports/long.md):
 
 | what | um x um | um2 | um2 / bit |
 |---|---|---|---|
